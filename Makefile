@@ -1,0 +1,48 @@
+#------------------------------------------------------------------------------
+# Makefile  Build, calibrate and test burnish
+#------------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/burnish.toml
+COSIM   := build/cosim/burnish_cal.so
+RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv
+
+.PHONY: all cosim netlists calibrate test unit signoff clean
+
+all: cosim netlists
+
+#------------------------------------------------------------------------------
+# Build
+#------------------------------------------------------------------------------
+# vlnggen names its library after the first .v file, and there is none, so the
+# library it leaves as .so is renamed.
+$(COSIM): $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b -- vlnggen --top-module burnish_cal_cosim \
+	    $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
+	mv build/cosim/.so $@
+
+cosim: $(COSIM)
+
+netlists: spice/burnish_trim.spice
+
+spice/burnish_trim.spice: spice/burnish_trim.py
+	$(PYTHON) spice/burnish_trim.py
+
+#------------------------------------------------------------------------------
+# Runs
+#------------------------------------------------------------------------------
+calibrate: all
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+test: all unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,175 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# gmr.py  Trim search and gm*R drift over temperature
+#------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmr_measure import (MeasureError, check_temperature, code_bits, gm_from_step,
+                         gm_r, parse_values, resistance, sar_search, worst_drift_pct)
+
+TEMPS      = (0, 27, 70)
+STEP_A     = 10e-9        # gm step into vbn, 1 % of the core current
+BIT_SOURCE = "1k"         # trim bits are driven through a real source impedance
+TIMEOUT_S  = 300
+
+
+#------------------------------------------------------------------------------
+# Decks
+#------------------------------------------------------------------------------
+def circuit(env, code, hold_vbp=None):
+    vdd = env["vdd"]
+    lines = [
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        "",
+        "Vdd    vdd    0      {vdd}",
+        "Xcore  vdd    0      vbn  vbp  rtopc  burnish_core",
+        "Xstart vdd    0      vbn  vbp  ok     burnish_startup",
+        "Vrtop  rtopc  rtopt  0",
+        "Xtrim  vdd    0      rtopt t0 t1 t2 t3 t4 t5 t6  burnish_trim",
+    ]
+    for bit, value in enumerate(code_bits(code)):
+        level = "{vdd}" if value else "0"
+        lines += [f"Vt{bit}    t{bit}s    0      {level}", f"Rt{bit}    t{bit}s    t{bit}     {BIT_SOURCE}"]
+    if hold_vbp is not None:
+        lines += [f"Vhold  vbp    0      {hold_vbp:.10e}", "Iinj   0      vbn    0"]
+    return "\n".join(lines)
+
+
+def trim_deck(env, code, temp):
+    return f"""* gmr trim point, code {code} at {temp} C
+{circuit(env, code)}
+
+.control
+set num_threads=1
+set numdgt=10
+set temp={temp}
+op
+let i_rtop = i(vrtop)
+let v_rtop = v(rtopc)
+let v_vbp  = v(vbp)
+let v_ok   = v(ok)
+print i_rtop v_rtop v_vbp v_ok
+.endc
+.end
+"""
+
+
+def gm_deck(env, code, temp, vbp):
+    return f"""* gmr gm of M1, code {code} at {temp} C
+{circuit(env, code, hold_vbp=vbp)}
+
+.control
+set num_threads=1
+set numdgt=10
+set temp={temp}
+op
+let i_held   = i(vrtop)
+let v_held   = v(rtopc)
+let vbn_mid  = v(vbn)
+print i_held v_held vbn_mid
+alter iinj dc={STEP_A}
+op
+let vbn_high = v(vbn)
+print vbn_high
+alter iinj dc={-STEP_A}
+op
+let vbn_low  = v(vbn)
+print vbn_low
+.endc
+.end
+"""
+
+
+#------------------------------------------------------------------------------
+# Simulation
+#------------------------------------------------------------------------------
+def simulate(folder, name, deck, names, temp):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                         text=True, timeout=TIMEOUT_S)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice failed on {path} (exit {run.returncode})")
+    # gmin stepping may fail on the way to a converged point; only a failed
+    # source stepping or an aborted analysis leaves no operating point
+    bad = re.search(r"(?im)^.*(\berror\b|timestep too small|simulation interrupted|"
+                    r"source stepping failed|aborted|no convergence).*$", log)
+    if bad:
+        raise MeasureError(f"{path}: {bad[0].strip()}")
+    check_temperature(log, temp)
+    return parse_values(log, names)
+
+
+def measure_temperature(env, temp):
+    folder = Path(env["dir"]) / f"gmr_{temp}c"
+    points = {}
+
+    def trim_point(code):
+        values = simulate(folder, f"trim_{code:03d}", trim_deck(env, code, temp),
+                          ("i_rtop", "v_rtop", "v_vbp", "v_ok"), temp)
+        if values["v_ok"] < env["vdd"] / 2:
+            raise MeasureError(f"ok is low at code {code}, {temp} C: the core is not running")
+        points[code] = values
+        return values["i_rtop"]
+
+    target = env["vref"] / env["rext"]
+    code = sar_search(trim_point, target)
+    final = points[code] if code in points else (trim_point(code), points[code])[1]
+
+    step = simulate(folder, "gm", gm_deck(env, code, temp, final["v_vbp"]),
+                    ("i_held", "v_held", "vbn_mid", "vbn_high", "vbn_low"), temp)
+    if abs(step["i_held"] / final["i_rtop"] - 1) > 1e-3:
+        raise MeasureError(f"holding vbp moved the core current at {temp} C "
+                           f"({step['i_held']} A against {final['i_rtop']} A)")
+
+    r = resistance(final["v_rtop"], final["i_rtop"])
+    gm = gm_from_step(STEP_A, step["vbn_high"], -STEP_A, step["vbn_low"])
+    return {"code": code, "i": final["i_rtop"], "r": r, "gm": gm, "gmr": gm_r(gm, r)}
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+def environment():
+    try:
+        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+               "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+               "vref": float(os.environ["SIGNOFF_VREF"]), "rext": float(os.environ["SIGNOFF_REXT"])}
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"bench environment incomplete: {error}")
+    for key in ("header", "netlist"):
+        if not Path(env[key]).is_file():
+            raise MeasureError(f"no file at ${key.upper()}: {env[key]}")
+    return env
+
+
+def main():
+    try:
+        env = environment()
+        results = {temp: measure_temperature(env, temp) for temp in TEMPS}
+        drift, _ = worst_drift_pct({temp: result["gmr"] for temp, result in results.items()})
+    except (MeasureError, subprocess.SubprocessError, OSError) as error:
+        print(f"gmr bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for temp, result in results.items():
+        print(f"code_{temp}c = {result['code']}")
+        print(f"i_trim_{temp}c_ua = {result['i'] * 1e6:.5f}")
+        print(f"r_{temp}c_kohm = {result['r'] / 1e3:.4f}")
+        print(f"gm_{temp}c_us = {result['gm'] * 1e6:.5f}")
+        print(f"gmr_{temp}c = {result['gmr']:.5f}")
+    print(f"drift_pct = {drift:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,83 @@
+*------------------------------------------------------------------------------
+* burnish.spice  Top level of the self-calibrating bias generator
+*------------------------------------------------------------------------------
+.subckt burnish vdd vss clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done
+
+*------------------------------------------------------------------------------
+* Analog blocks
+*------------------------------------------------------------------------------
+xcore   vdd vss vbn vbp rtop                                  burnish_core
+xstart  vdd vss vbn vbp ok                                    burnish_startup
+xtrim   vdd vss rtop t0 t1 t2 t3 t4 t5 t6                     burnish_trim
+xdist   vdd vss vbn en pin vpg vcp
++       out0 out1 out2 out3 out4 out5 out6 out7               burnish_dist
+xcomp   vdd vss vpg vcp pin vref strobe en cmp                burnish_comp
+
+*------------------------------------------------------------------------------
+* Calibration logic
+*------------------------------------------------------------------------------
+* The FSM is a d_cosim of its Verilator model, built by make before any bench.
+acal_in   [cmp ok rst_n clk]  [cmp_d ok_d rst_d clk_d]          cal_adc
+acal      [cmp_d ok_d rst_d clk_d]
++         [done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]  cal_cosim
+acal_out  [done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++         [done_a strobe_a en_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a]  cal_dac
+
+.model cal_adc   adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
+.model cal_dac   dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
++                           t_rise=2e-10 t_fall=2e-10)
+.model cal_cosim d_cosim(simulation="$ROOT/build/cosim/burnish_cal.so")
+
+* output drivers
+xbuf_t0      t0      t0_a      vdd vss  sg13g2_buf_2
+xbuf_t1      t1      t1_a      vdd vss  sg13g2_buf_2
+xbuf_t2      t2      t2_a      vdd vss  sg13g2_buf_2
+xbuf_t3      t3      t3_a      vdd vss  sg13g2_buf_2
+xbuf_t4      t4      t4_a      vdd vss  sg13g2_buf_2
+xbuf_t5      t5      t5_a      vdd vss  sg13g2_buf_2
+xbuf_t6      t6      t6_a      vdd vss  sg13g2_buf_2
+xbuf_en      en      en_a      vdd vss  sg13g2_buf_2
+xbuf_strobe  strobe  strobe_a  vdd vss  sg13g2_buf_2
+xbuf_done    done    done_a    vdd vss  sg13g2_buf_2
+
+*------------------------------------------------------------------------------
+* Estimated wire loads
+*------------------------------------------------------------------------------
+* bias nets
+xw_vbn     vbn     vss  cparasitic c=40f
+xw_vbp     vbp     vss  cparasitic c=30f
+xw_rtop    rtop    vss  cparasitic c=20f
+xw_vpg     vpg     vss  cparasitic c=60f
+xw_vcp     vcp     vss  cparasitic c=60f
+xw_ok      ok      vss  cparasitic c=20f
+
+* comparator and pin
+xw_pin     pin     vss  cparasitic c=50f
+xw_vref    vref    vss  cparasitic c=30f
+xw_cmp     cmp     vss  cparasitic c=20f
+xw_clk     clk     vss  cparasitic c=30f
+xw_rst     rst_n   vss  cparasitic c=30f
+
+* logic to analog
+xw_t0      t0      vss  cparasitic c=20f
+xw_t1      t1      vss  cparasitic c=20f
+xw_t2      t2      vss  cparasitic c=20f
+xw_t3      t3      vss  cparasitic c=20f
+xw_t4      t4      vss  cparasitic c=20f
+xw_t5      t5      vss  cparasitic c=20f
+xw_t6      t6      vss  cparasitic c=20f
+xw_en      en      vss  cparasitic c=30f
+xw_strobe  strobe  vss  cparasitic c=20f
+xw_done    done    vss  cparasitic c=20f
+
+* branch routes to the channels
+xw_out0    out0    vss  cparasitic c=0.5p
+xw_out1    out1    vss  cparasitic c=0.5p
+xw_out2    out2    vss  cparasitic c=0.5p
+xw_out3    out3    vss  cparasitic c=0.5p
+xw_out4    out4    vss  cparasitic c=0.5p
+xw_out5    out5    vss  cparasitic c=0.5p
+xw_out6    out6    vss  cparasitic c=0.5p
+xw_out7    out7    vss  cparasitic c=0.5p
+
+.ends burnish

@@ -1,0 +1,80 @@
+*------------------------------------------------------------------------------
+* burnish_comp.spice  Preamplifier and clocked latch comparator
+*------------------------------------------------------------------------------
+.subckt burnish_comp vdd vss vpg vcp inp inn clk en out
+
+*------------------------------------------------------------------------------
+* Preamplifier
+*------------------------------------------------------------------------------
+
+* tail, two master units
+XMt0   mt0    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ same unit as the distribution master
+XMtc0  ts     tcg  mt0    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMt1   mt1    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMtc1  ts     tcg  mt1    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMts   tail   enb  ts     vdd  sg13_lv_pmos w=4u  l=0.5u ng=1  $ stacks on the off cascodes, hot leakage of those alone is 30 nA
+
+* input pair, bulk on the tail to lower VSG for the 0.4 V common mode
+XMip   pa     inp  tail   tail sg13_lv_pmos w=80u l=4u  ng=8  $ deep weak inversion, 320 um2 for 0.2 mV sigma
+XMin   pb     inn  tail   tail sg13_lv_pmos w=80u l=4u  ng=8
+
+* loads, 0.48 V drop at 1 uA, a larger drop squeezes the input pair when hot
+XRa    pa     vss  vss    rppd w=0.5u l=93u b=9
+XRb    pb     vss  vss    rppd w=0.5u l=93u b=9
+
+* The latch's turn-on kicks pa and pb by more than the signal through the
+* 480 kOhm loads, so both carry 1 pF (a 480 ns pole, well inside the cycle).
+XCa    pa     vss  cap_cmim w=26u l=26u
+XCb    pb     vss  cap_cmim w=26u l=26u
+
+* tail enable
+XMsn   tcg    en   vcp    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMsp   tcg    enb  vcp    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMpu   tcg    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1  $ cascodes off while en is low
+XMen   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMep   enb    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+
+*------------------------------------------------------------------------------
+* Latch
+*------------------------------------------------------------------------------
+
+* clock inverter
+XMkn   clkb   clk  vss    vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+XMkp   clkb   clk  vdd    vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+
+* PMOS-input strongARM, reset low while clk is low
+XMlt   lt     clkb vdd    vdd  sg13_lv_pmos w=4u  l=0.3u  ng=1  $ longer than minimum for leakage, it feeds the on input pair
+XMl1   da     pa   lt     vdd  sg13_lv_pmos w=8u  l=0.5u  ng=2  $ 2 mV sigma, divided by the preamp gain
+XMl2   db     pb   lt     vdd  sg13_lv_pmos w=8u  l=0.5u  ng=2
+XMl3   op     on   da     vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+XMl4   on     op   db     vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+XMl5   op     on   vss    vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+XMl6   on     op   vss    vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+XMr1   op     clkb vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr2   on     clkb vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr3   da     clkb vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMr4   db     clkb vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* NOR set-reset latch holds the decision through the reset phase
+XMq1   q      on   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMq2   q      qb   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMq3   q1     on   vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
+XMq4   q      qb   q1     vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
+XMq5   qb     op   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMq6   qb     q    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMq7   qb1    op   vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
+XMq8   qb     q    qb1    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
+
+*------------------------------------------------------------------------------
+* Output
+*------------------------------------------------------------------------------
+
+* NAND with en, then the output inverter
+XMa1   ob     q    oa     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMa2   oa     en   vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMa3   ob     q    vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
+XMa4   ob     en   vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
+XMon   out    ob   vss    vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+XMop   out    ob   vdd    vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+
+.ends burnish_comp

@@ -1,0 +1,32 @@
+*------------------------------------------------------------------------------
+* burnish_core.spice  Weak-inversion beta-multiplier core
+*------------------------------------------------------------------------------
+.subckt burnish_core vdd vss vbn vbp rtop
+
+* PMOS 1:1 mirror
+XMp1  vcn  vbp  vdd  vdd  sg13_lv_pmos w=4u  l=4u  ng=1   $ 16 um2, long L against the 0.3 V drain difference
+XMp2  vbp  vbp  vdd  vdd  sg13_lv_pmos w=4u  l=4u  ng=1
+
+* drain levelling
+* The kit's NMOS loses about 45 % of its weak-inversion current between VDS
+* 0.6 V and 0.14 V, so M2's drain is held near vbn by Mc2, biased from the
+* Mc1 diode stacked on M1. Mc1 at a quarter of Mc2's W/L lifts M2's drain by
+* the drop across rtop. This sets I*R near UT*ln(8) and cuts the supply
+* dependence from 6 % to 0.5 % over 1.08 to 1.32 V.
+XMc1  vcn  vcn  vbn  vss  sg13_lv_nmos w=10u l=2u  ng=1   $ W/L 5
+XMc2  vbp  vcn  mid  vss  sg13_lv_nmos w=40u l=2u  ng=4   $ W/L 20
+
+* M1, one unit, diode
+XM1   vbn  vbn  vss  vss  sg13_lv_nmos w=40u l=2u  ng=4   $ W/L 20 for IC 0.06 at 1 uA, 80 um2 for matching
+
+* M2, eight units, each its own instance for independent mismatch
+XM2a  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2b  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2c  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2d  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2e  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2f  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2g  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2h  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+
+.ends burnish_core

@@ -1,0 +1,51 @@
+*------------------------------------------------------------------------------
+* burnish_dist.spice  Cascoded PMOS distribution mirrors
+*------------------------------------------------------------------------------
+.subckt burnish_dist vdd vss vbn en pin vpg vcp out0 out1 out2 out3 out4 out5
++ out6 out7
+
+* master leg
+XMn    xn     vbn  vss    vss  sg13_lv_nmos w=40u l=2u  ng=4  $ exactly the core's M1 unit, 1:1
+XMnc   vpg    vbc  xn     vss  sg13_lv_nmos w=20u l=4u  ng=2  $ holds XMn's drain near vbn, unheld DIBL adds 57 %
+XMm    mm     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ W/L 3, IC about 2, gm/Id 18 /V at 0 C, 300 um2
+XMmc   vpg    vcp  mm     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ weak inversion, VDS,sat near 0.1 V
+
+* cascode bias
+XMbn   vcp    vbn  vss    vss  sg13_lv_nmos w=20u l=2u  ng=2  $ half of M1 with its finger width, 0.5 uA
+XMbp   vcp    vcp  vdd    vdd  sg13_lv_pmos w=2u  l=10u ng=1  $ W/L 0.2 sets the mirror VSD near 0.23 V
+
+* NMOS cascode bias, a stack that repeats M1's diode
+XMbq   vbc    vcp  vdd    vdd  sg13_lv_pmos w=1.2u l=10u ng=1
+XMbc   vbc    vbc  xd     vss  sg13_lv_nmos w=10u l=4u  ng=1  $ half of XMnc at half its current
+XMbd   xd     xd   vss    vss  sg13_lv_nmos w=20u l=2u  ng=2  $ half of M1, so xd sits at vbn
+
+* branches
+XMb0   mb0    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ same geometry as XMm, L steps cost 1 %
+XMc0   out0   vcp  mb0    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMb1   mb1    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMc1   out1   vcp  mb1    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMb2   mb2    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMc2   out2   vcp  mb2    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMb3   mb3    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMc3   out3   vcp  mb3    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMb4   mb4    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMc4   out4   vcp  mb4    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMb5   mb5    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMc5   out5   vcp  mb5    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMb6   mb6    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMc6   out6   vcp  mb6    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+XMb7   mb7    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMc7   out7   vcp  mb7    vdd  sg13_lv_pmos w=20u l=1u  ng=2
+
+* replica into the resistor pin
+XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMrc   pin    rcg  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2
+
+* replica enable
+XMsn   rcg    en   vcp    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMsp   rcg    enb  vcp    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMpu   rcg    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1  $ holds the cascode off while en is low
+XMin   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMip   enb    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+
+.ends burnish_dist
