@@ -72,7 +72,7 @@ set num_threads=1
 save @n.xdut.xmip.nsg13_lv_pmos[ids] @n.xdut.xmin.nsg13_lv_pmos[ids] v(xdut.tail) v(xdut.pa) v(xdut.pb) v(inn) v(vdd) v(inp) v(clk) v(out) v(src) i(vddc)
 tran 1n 192u 0 20n
 
-* strobe rising edges in microseconds: slot start plus 15 us at 1 MHz
+* measure times follow the deck's timeline for fclk = 1 MHz
 let tc = 1u
 let ts = 32 * tc
 let pre = v(xdut.pb) - v(xdut.pa)
