@@ -34,9 +34,14 @@ spice/burnish_trim.spice: spice/burnish_trim.py
 # Runs
 #------------------------------------------------------------------------------
 calibrate: all
-	$(SIGNOFF) sim $(CONFIG) powerup --corner tt
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 --out build/calibrate
 
-unit:
+build/.deps: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+unit: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -20,7 +20,7 @@ burnish_comp: decisions at 1 and 0.5 mV, resolve time, kickback, off current
 Vdd     vdd   0  {vdd}
 Vddc    vddc  0  {vdd}
 Ibn     0     vbn  1u
-XMcore  vbn   vbn  0  0  sg13_lv_nmos w=40u l=2u ng=4
+XMcore  vbn   vbn  0  0  sg13_lv_nmos w=20u l=8u ng=2
 
 Xdist vdd 0 vbn 0 pind vpg vcp o0 o1 o2 o3 o4 o5 o6 o7 burnish_dist
 Rpind pind 0 {rext}

@@ -14,9 +14,9 @@ Xstart vdds  0  vbns vbps ok    burnish_startup
 Vinjn  vbn   vbns  0
 Vinjp  vbp   vbps  0
 
-* bench resistor of Rnom, rppd 2 um by 456 um
+* bench resistor of Rnom, rppd 2 um by 520 um
 Vrtop  rtop  rbot  0
-XRnom  rbot  0  0  rppd w=2u l=456u
+XRnom  rbot  0  0  rppd w=2u l=520u
 
 .control
 set num_threads=1

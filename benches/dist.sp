@@ -16,7 +16,7 @@ burnish_dist: branch and replica accuracy, pin settling, off current
 *------------------------------------------------------------------------------
 Vdd     vdd  0  {vdd}
 Ibn     0    vbn  pwl(0 1u 80u 1u 80.01u 1.01u)
-XMcore  vbn  vbn  0  0  sg13_lv_nmos w=40u l=2u ng=4
+XMcore  vbn  vbn  0  0  sg13_lv_nmos w=20u l=8u ng=2
 
 *------------------------------------------------------------------------------
 * Device under test

@@ -52,7 +52,15 @@ save v(done) v(pin) v(vdd) v(xdut.strobe) v(xdut.ok) i(vsupply)
 +    v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 +    i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
 +    @n.xdut.xdist.xmm.nsg13_lv_pmos[ids]
-tran 20n 230u 0 20n
+tran 10n 230u 0 10n
+
+* An aborted transient leaves short vectors, and every figure below would
+* read from them, so the run stops here.
+let t_last = time[length(time)-1]
+if t_last < 229u
+  echo "powerup: transient ended at $&t_last s"
+  quit 1
+end
 
 let half     = 0.5*p_vdd
 let inom     = p_vref/p_rext

@@ -11,22 +11,21 @@ XMp2  vbp  vbp  vdd  vdd  sg13_lv_pmos w=4u  l=4u  ng=1
 * The kit's NMOS loses about 45 % of its weak-inversion current between VDS
 * 0.6 V and 0.14 V, so M2's drain is held near vbn by Mc2, biased from the
 * Mc1 diode stacked on M1. Mc1 at a quarter of Mc2's W/L lifts M2's drain by
-* the drop across rtop. This sets I*R near UT*ln(8) and cuts the supply
-* dependence from 6 % to 0.5 % over 1.08 to 1.32 V.
+* the drop across rtop, so M1 and every M2 unit see one VDS.
 XMc1  vcn  vcn  vbn  vss  sg13_lv_nmos w=10u l=2u  ng=1   $ W/L 5
 XMc2  vbp  vcn  mid  vss  sg13_lv_nmos w=40u l=2u  ng=4   $ W/L 20
 
 * M1, one unit, diode
-XM1   vbn  vbn  vss  vss  sg13_lv_nmos w=40u l=2u  ng=4   $ W/L 20 for IC 0.06 at 1 uA, 80 um2 for matching
+XM1   vbn  vbn  vss  vss  sg13_lv_nmos w=20u l=8u  ng=2   $ W/L 2.5 keeps VDS above 4 UT at ff 70 C, 160 um2
 
 * M2, eight units, each its own instance for independent mismatch
-XM2a  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
-XM2b  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
-XM2c  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
-XM2d  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
-XM2e  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
-XM2f  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
-XM2g  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
-XM2h  mid  vbn  rtop vss  sg13_lv_nmos w=40u l=2u  ng=4
+XM2a  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
+XM2b  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
+XM2c  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
+XM2d  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
+XM2e  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
+XM2f  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
+XM2g  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
+XM2h  mid  vbn  rtop vss  sg13_lv_nmos w=20u l=8u  ng=2
 
 .ends burnish_core

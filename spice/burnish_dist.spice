@@ -5,19 +5,19 @@
 + out6 out7
 
 * master leg
-XMn    xn     vbn  vss    vss  sg13_lv_nmos w=40u l=2u  ng=4  $ exactly the core's M1 unit, 1:1
+XMn    xn     vbn  vss    vss  sg13_lv_nmos w=20u l=8u  ng=2  $ exactly the core's M1 unit, 1:1
 XMnc   vpg    vbc  xn     vss  sg13_lv_nmos w=20u l=4u  ng=2  $ holds XMn's drain near vbn, unheld DIBL adds 57 %
 XMm    mm     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ W/L 3, IC about 2, gm/Id 18 /V at 0 C, 300 um2
 XMmc   vpg    vcp  mm     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ weak inversion, VDS,sat near 0.1 V
 
 * cascode bias
-XMbn   vcp    vbn  vss    vss  sg13_lv_nmos w=20u l=2u  ng=2  $ half of M1, DIBL at the vcp drain lifts it to 0.7 uA
+XMbn   vcp    vbn  vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, DIBL at the vcp drain lifts it to 0.7 uA
 XMbp   vcp    vcp  vdd    vdd  sg13_lv_pmos w=2u  l=10u ng=1  $ W/L 0.2 sets the mirror VSD near 0.23 V
 
 * NMOS cascode bias, a stack that repeats M1's diode
 XMbq   vbc    vcp  vdd    vdd  sg13_lv_pmos w=1.2u l=10u ng=1  $ about 0.45 uA, so xd sits within 5 mV of vbn at tt
 XMbc   vbc    vbc  xd     vss  sg13_lv_nmos w=10u l=4u  ng=1  $ half of XMnc at half its current
-XMbd   xd     xd   vss    vss  sg13_lv_nmos w=20u l=2u  ng=2  $ half of M1, so xd sits at vbn
+XMbd   xd     xd   vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, so xd sits at vbn
 
 * branches
 XMb0   mb0    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ same geometry as XMm, L steps cost 1 %

@@ -7,7 +7,7 @@ from pathlib import Path
 #------------------------------------------------------------------------------
 # Design values
 #------------------------------------------------------------------------------
-RNOM       = 59.0e3      # Ohm, core resistance for 1 uA at tt, 27 C
+RNOM       = 67.4e3      # Ohm, core resistance for 1 uA at tt, 27 C
 BITS       = 7
 FIXED_RNOM = 0.6         # fixed part over Rnom
 

@@ -39,6 +39,25 @@ stepping, an aborted analysis or an error now counts as a failure.
 Vectors made with `let` before a second `op` belong to the earlier plot and
 could not be printed later. Each value is now printed right after its `op`.
 
+### 2.5 gm·R drift of 13 % at fast
+The gmr row measured 13.3 % at fast (0.28 % at slow, 3.7 % at tt), with gm·R
+rising at 70 C. M1, at W/L 20, sat at VGS = VDS = 64 mV (2.2 UT) at ff and
+70 C, so its diode was not saturated and the step into vbn saw gds as well
+as gm. Three sizes were run on the gmr bench at every corner.
+
+The table gives the unit size (M1, each M2 and the M1 copy in burnish_dist)
+against the worst drift.
+
+| Unit | W/L | tt | slow | fast |
+|---|---|---|---|---|
+| 40/2, 4 fingers | 20 | 3.67 % | 0.28 % | 13.3 % |
+| 20/4, 2 fingers | 5 | 0.30 % | 0.09 % | 3.64 % |
+| 20/8, 2 fingers | 2.5 | 0.12 % | 0.14 % | 1.45 % |
+
+The unit is now 20/8, which keeps VDS above 4 UT at every corner. Rnom rose
+from 59.0 to 67.4 kOhm, and the start-up's sense device and the half-size
+bias devices in burnish_dist were scaled with the unit.
+
 ## 3 Trim array
 
 ### 3.1 Systematic DNL from switch gate current
@@ -64,10 +83,11 @@ An NMOS cascode, biased by a stack that repeats M1's diode, now holds the
 copy's drain near vbn.
 
 ### 4.2 Master copy error at fast
-The master is still 8.8 % above the core current at ff and 70 C, where vbn is
-only 64 mV and the copy's drain sits at 0.085 V. Longer cascodes did not help,
-because the threshold shift with VDS stays large even at long L. Calibration
-absorbs the error, and the fast corner lands at code 102 of 127.
+The master was 8.8 % above the core current at ff and 70 C, where vbn was
+only 64 mV and the copy's drain sat at 0.085 V. Longer cascodes did not help,
+because the threshold shift with VDS stays large even at long L. The core
+change of section 2.5 raised vbn, and the dist bench now gives a master of
+0.997 uA at fast, so the fast corner calibrates at code 84 instead of 102.
 
 ### 4.3 Comparator decided one way only
 The latch's turn-on kicked the preamplifier outputs by 150 mV through their
@@ -77,7 +97,10 @@ preamplifier output fixed it.
 ### 4.4 Preamplifier gain at fast
 With 560 kOhm loads the gain was 8.6 at fast, because the input pair ran in
 triode at 86 mV. The loads are now 480 kOhm and the input pair is twice as
-wide, for a gain of 10.4 or more at every corner.
+wide, for a gain of 10.4 or more at every corner. After the core change of
+section 2.5 the comp bench gives 9.9 at fast, 12.2 at tt and 14.4 at slow,
+just under the budget of 10 at fast. Every decision at 0.5 mV is still
+correct, so the loads are left as they are.
 
 ### 4.5 Comparator draw with en low
 The comparator drew 30 nA at fast with en low, through the off tail cascodes
@@ -94,3 +117,11 @@ use `gt` and `lt`.
 The first powerup run measured nothing, because `.param` values such as vref
 and rext are not vectors in the control section. The deck passes them with
 `.csparam`.
+
+### 5.2 Transient aborted during the supply ramp
+At slow, mismatch sample 7, the transient stopped at 4.92 us with "Timestep
+too small", while the supply stood at 0.53 V and the core had not started.
+The deck still printed a branch error of 0 from the empty vectors. The
+maximum step is now 10 ns, with which the same sample runs to the end (code
+30, master error −0.03 %), and the deck stops with an error when the
+transient ends early.
