@@ -129,7 +129,7 @@ The folders are listed in the table below.
 |---|---|
 | spice/ | one block a file, the trim generator and the top |
 | rtl/ | the FSM and its d_cosim wrapper |
-| benches/ | ngspice decks and the gmr and trim_dnl scripts |
+| benches/ | ngspice decks, and the powerup, trim_dnl and gmr scripts that turn their records into figures |
 | tests/ | tests of the measurement code in benches/ |
 | signoff/ | burnish.limits.toml, burnish.toml, pending |
 | doc/ | design_review.rst, failures.md |
