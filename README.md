@@ -91,9 +91,9 @@ own supply) are given in the table below. The code is the final trim code.
 
 | Corner | Code | Master error | Branch error | start | done | iq | Pin change before a strobe |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 50 | 0.50 % | 0.20 % | 12.3 us | 145.5 us | 4.04 uA | 0.48 mV |
+| tt, 1.2 V, 27 C | 50 | 0.50 % | 0.20 % | 12.3 us | 145.5 us | 4.04 uA | 0.49 mV |
 | slow, 1.08 V, 0 C | 28 | 0.17 % | 0.19 % | 16.2 us | 146.5 us | 3.96 uA | 0.78 mV |
-| fast, 1.32 V, 70 C | 84 | 0.16 % | 0.20 % | 7.3 us | 145.5 us | 4.24 uA | 0.67 mV |
+| fast, 1.32 V, 70 C | 84 | 0.16 % | 0.20 % | 7.3 us | 145.5 us | 4.24 uA | 0.66 mV |
 
 Over all 41 powerup runs the code lies between 23 and 89 of 127.
 
@@ -118,8 +118,8 @@ do the set-up and the work.
 | `make test` | installs the Python packages, runs the tests of the project's measurement code, then `signoff run signoff/burnish.toml` whole |
 
 .ci/run installs what is missing, runs `make test` and prints signoff/pending.
-On a clean clone with an empty HOME on this 8-core machine it took 8 min 24 s,
-of which the sign-off run is about 7 minutes.
+On a clean clone with an empty HOME on an 8-core machine it took 365 s, of
+which the specification check of the sign-off run took 356 s.
 
 ## 6 Files
 
