@@ -6,17 +6,17 @@
 
 * master leg
 XMn    xn     vbn  vss    vss  sg13_lv_nmos w=20u l=8u  ng=2  $ exactly the core's M1 unit, 1:1
-XMnc   vpg    vbc  xn     vss  sg13_lv_nmos w=20u l=4u  ng=2  $ holds XMn's drain near vbn, unheld DIBL adds 57 %
+XMnc   vpg    vbc  xn     vss  sg13_lv_nmos w=20u l=4u  ng=2  $ holds XMn's drain near vbn against DIBL
 XMm    mm     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ W/L 3, IC about 2, gm/Id 18 /V at 0 C, 300 um2
 XMmc   vpg    vcp  mm     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ weak inversion, VDS,sat near 0.1 V
 
 * cascode bias
-XMbn   vcp    vbn  vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, DIBL at the vcp drain lifts it to 0.7 uA
+XMbn   vcp    vbn  vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, DIBL at the vcp drain lifts it to 0.6 uA
 XMbp   vcp    vcp  vdd    vdd  sg13_lv_pmos w=2u  l=10u ng=1  $ W/L 0.2 sets the mirror VSD near 0.23 V
 
 * NMOS cascode bias, a stack that repeats M1's diode
-XMbq   vbc    vcp  vdd    vdd  sg13_lv_pmos w=1.2u l=10u ng=1  $ about 0.45 uA, so xd sits within 5 mV of vbn at tt
-XMbc   vbc    vbc  xd     vss  sg13_lv_nmos w=10u l=4u  ng=1  $ half of XMnc at half its current
+XMbq   vbc    vcp  vdd    vdd  sg13_lv_pmos w=1.2u l=10u ng=1  $ about 0.38 uA, so xd sits 11 mV below vbn at tt
+XMbc   vbc    vbc  xd     vss  sg13_lv_nmos w=10u l=4u  ng=1  $ half of XMnc
 XMbd   xd     xd   vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, so xd sits at vbn
 
 * branches

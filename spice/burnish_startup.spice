@@ -9,7 +9,7 @@
 * current, so sense falls only once the M1 side passes about a quarter of it.
 XMsa   sense  vbp    ms   vdd  sg13_lv_pmos w=0.15u l=30u ng=1  $ two in series for 1/400, 3 to 4 nA when running
 XMsb   ms     vbp    vdd  vdd  sg13_lv_pmos w=0.15u l=30u ng=1
-XMk    sense  vbn    vss  vss  sg13_lv_nmos w=0.5u  l=16u ng=1  $ 1/80 of M1, narrow-width gain makes it about four times the PMOS copy
+XMk    sense  vbn    vss  vss  sg13_lv_nmos w=0.5u  l=16u ng=1  $ 1/80 of M1, about four times the PMOS copy
 XCs    sense  vdd    cap_cmim w=6u l=6u                          $ holds sense high while the supply ramps
 
 * flag

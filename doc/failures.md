@@ -1,6 +1,8 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix.
+Each note gives what failed, its cause and the fix. Every figure here comes
+from the named bench run by `signoff sim` on the schematic netlists, at the
+corner's nominal point unless a mismatch sample is named.
 
 ## 1 Calibration logic
 
@@ -123,5 +125,6 @@ At slow, mismatch sample 7, the transient stopped at 4.92 us with "Timestep
 too small", while the supply stood at 0.53 V and the core had not started.
 The deck still printed a branch error of 0 from the empty vectors. The
 maximum step is now 10 ns, with which the same sample runs to the end (code
-30, master error −0.03 %), and the deck stops with an error when the
-transient ends early.
+30, master error −0.03 %). Which device forced the step down was not found.
+benches/powerup.py now fails when the record ends before the last
+measurement time, so a short transient can no longer give a figure.
