@@ -118,8 +118,9 @@ do the set-up and the work.
 | `make test` | installs the Python packages, runs the tests of the project's measurement code, then `signoff run signoff/burnish.toml` whole |
 
 .ci/run installs what is missing, runs `make test` and prints signoff/pending.
-On a clean clone with an empty HOME on an 8-core machine it took 365 s, of
-which the specification check of the sign-off run took 356 s.
+On a clean clone with an empty HOME on an 8-core machine it took 431 s at
+this commit, of which the specification check of the sign-off run took
+423 s (365 s and 356 s at the commit before).
 
 ## 6 Files
 
