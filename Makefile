@@ -6,10 +6,13 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/burnish.toml
 COSIM   := build/cosim/burnish_cal.so
 RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv
+DRAWN   := burnish_core burnish_startup burnish_trim
+GDS     := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all cosim netlists calibrate test unit signoff clean
+.PHONY: all cosim netlists layout calibrate test unit signoff clean
 
-all: cosim netlists
+all: netlists layout cosim
 
 #------------------------------------------------------------------------------
 # Build
@@ -29,6 +32,12 @@ netlists: spice/burnish_trim.spice
 
 spice/burnish_trim.spice: spice/burnish_trim.py
 	$(PYTHON) spice/burnish_trim.py
+
+# PCells are created one at a time in one process.
+$(GDS) &: layout/*.py spice/burnish_trim.py
+	$(KLAYOUT_PYTHON) layout/burnish_layout.py build/gds $(DRAWN)
+
+layout: $(GDS)
 
 #------------------------------------------------------------------------------
 # Runs

@@ -28,7 +28,7 @@ def circuit(env, code, hold_vbp=None):
         f'.include "{env["netlist"]}"',
         "",
         "Vdd    vdd    0      {vdd}",
-        "Xcore  vdd    0      vbn  vbp  rtopc  burnish_core",
+        "Xcore  vdd    0      vbn  vbp  vcn  rtopc  burnish_core",
         "Xstart vdd    0      vbn  vbp  ok     burnish_startup",
         "Vrtop  rtopc  rtopt  0",
         "Xtrim  vdd    0      rtopt t0 t1 t2 t3 t4 t5 t6  burnish_trim",

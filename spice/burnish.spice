@@ -6,10 +6,10 @@
 *------------------------------------------------------------------------------
 * Analog blocks
 *------------------------------------------------------------------------------
-xcore   vdd vss vbn vbp rtop                                  burnish_core
+xcore   vdd vss vbn vbp vcn rtop                              burnish_core
 xstart  vdd vss vbn vbp ok                                    burnish_startup
 xtrim   vdd vss rtop t0 t1 t2 t3 t4 t5 t6                     burnish_trim
-xdist   vdd vss vbn en pin vpg vcp
+xdist   vdd vss vbn vcn en pin vpg vcp
 +       out0 out1 out2 out3 out4 out5 out6 out7               burnish_dist
 xcomp   vdd vss vpg vcp pin vref strobe en cmp                burnish_comp
 
@@ -46,6 +46,7 @@ xbuf_done    done    done_a    vdd vss  sg13g2_buf_2
 * bias nets
 xw_vbn     vbn     vss  cparasitic c=40f
 xw_vbp     vbp     vss  cparasitic c=30f
+xw_vcn     vcn     vss  cparasitic c=40f
 xw_rtop    rtop    vss  cparasitic c=20f
 xw_vpg     vpg     vss  cparasitic c=60f
 xw_vcp     vcp     vss  cparasitic c=60f

@@ -1,23 +1,23 @@
 *------------------------------------------------------------------------------
 * burnish_dist.spice  Cascoded PMOS distribution mirrors
 *------------------------------------------------------------------------------
-.subckt burnish_dist vdd vss vbn en pin vpg vcp out0 out1 out2 out3 out4 out5
+.subckt burnish_dist vdd vss vbn vcn en pin vpg vcp out0 out1 out2 out3 out4 out5
 + out6 out7
 
 * master leg
+* The copy's cascodes take the core's own vcn, so with equal current density
+* they put the copy's drain where Mc1 puts M1's. XMnd shields XMnc from vpg,
+* which follows the supply.
 XMn    xn     vbn  vss    vss  sg13_lv_nmos w=20u l=8u  ng=2  $ exactly the core's M1 unit, 1:1
-XMnc   vpg    vbc  xn     vss  sg13_lv_nmos w=20u l=4u  ng=2  $ holds XMn's drain near vbn against DIBL
+XMnc   zn     vcn  xn     vss  sg13_lv_nmos w=10u l=2u  ng=1  $ the core's Mc1
+XMnd   vpg    vcn  zn     vss  sg13_lv_nmos w=40u l=0.5u ng=4 $ W/L 80, XMnc's VDS near 0.1 V
 XMm    mm     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ W/L 3, IC about 2, gm/Id 18 /V at 0 C, 300 um2
 XMmc   vpg    vcp  mm     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ weak inversion, VDS,sat near 0.1 V
 
 * cascode bias
-XMbn   vcp    vbn  vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, DIBL at the vcp drain lifts it to 0.6 uA
+XMbn   xb     vbn  vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, 0.5 uA
+XMbnc  vcp    vcn  xb     vss  sg13_lv_nmos w=5u  l=2u  ng=1  $ half of Mc1, keeps the leg off the supply
 XMbp   vcp    vcp  vdd    vdd  sg13_lv_pmos w=2u  l=10u ng=1  $ W/L 0.2 sets the mirror VSD near 0.23 V
-
-* NMOS cascode bias, a stack that repeats M1's diode
-XMbq   vbc    vcp  vdd    vdd  sg13_lv_pmos w=1.2u l=10u ng=1  $ about 0.38 uA, so xd sits 11 mV below vbn at tt
-XMbc   vbc    vbc  xd     vss  sg13_lv_nmos w=10u l=4u  ng=1  $ half of XMnc
-XMbd   xd     xd   vss    vss  sg13_lv_nmos w=10u l=8u  ng=1  $ half of M1, so xd sits at vbn
 
 * branches
 XMb0   mb0    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ same geometry as XMm, L steps cost 1 %
@@ -38,7 +38,9 @@ XMb7   mb7    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
 XMc7   out7   vcp  mb7    vdd  sg13_lv_pmos w=20u l=1u  ng=2
 
 * replica into the resistor pin
-XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+* Half an LSB (0.36 % at code 64) wider than the master, so the search leaves
+* the master within half an LSB of Vref/Rext instead of up to one LSB above.
+XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=30.105u l=10u ng=3
 XMrc   pin    rcg  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2
 
 * replica enable

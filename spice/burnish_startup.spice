@@ -3,13 +3,12 @@
 *------------------------------------------------------------------------------
 .subckt burnish_startup vdd vss vbn vbp ok
 
-* current sense
-* sense is pulled up by a 1/400 copy of the PMOS side and down by a 1/80 copy
-* of M1. While the injector runs, the PMOS side also carries the injected
-* current, so sense falls only once the M1 side passes about a quarter of it.
-XMsa   sense  vbp    ms   vdd  sg13_lv_pmos w=0.15u l=30u ng=1  $ two in series for 1/400, 3 to 4 nA when running
-XMsb   ms     vbp    vdd  vdd  sg13_lv_pmos w=0.15u l=30u ng=1
-XMk    sense  vbn    vss  vss  sg13_lv_nmos w=0.5u  l=16u ng=1  $ 1/80 of M1, about four times the PMOS copy
+* fixed reference, two long PMOS fully on
+XMra   ra     vss    vdd  vdd  sg13_lv_pmos w=0.15u l=100u ng=1  $ 29 nA at tt, 19 at slow, 38 at fast
+XMrb   sense  vss    ra   vdd  sg13_lv_pmos w=0.15u l=100u ng=1
+
+* core current sense
+XMk    sense  vbn    vss  vss  sg13_lv_nmos w=1.4u  l=8u  ng=1   $ 1/14 of M1, beats the reference above 0.4 uA at tt
 XCs    sense  vdd    cap_cmim w=6u l=6u                          $ holds sense high while the supply ramps
 
 * flag

@@ -17,10 +17,12 @@ W_DELTA    = 0.006e-6    # m, rppd width bias in the model
 UNIT_W     = 3.0e-6      # m, rppd unit width
 GRID       = 5e-9        # m, drawing grid
 
-# The MSB switch is one 2 um finger (about 380 Ohm at tt), so switch Ron is
-# about 1.3 % of each segment and its code-dependent Vgs moves a step by
-# well under 0.1 LSB.
-SWITCH_W   = 2.0e-6      # m, finger width of every bypass switch
+# The MSB switch is one 4 um finger (about 190 Ohm at tt), so switch Ron is
+# about 0.7 % of each segment and its code-dependent Vgs moves a step by
+# well under 0.1 LSB. Ron follows the gate drive, which is the supply, so the
+# fingers are twice the width that linearity alone needs: the on switches
+# then move the core current by about 0.07 % between 1.08 and 1.32 V.
+SWITCH_W   = 4.0e-6      # m, finger width of every bypass switch
 SWITCH_L   = 0.13e-6     # m
 INV_NW     = 0.5e-6      # m
 INV_PW     = 1.0e-6      # m
@@ -116,7 +118,7 @@ def netlist():
         )
         lines.append(
             f"XMp{bit}  g{bit}  t{bit}  vdd  vdd  sg13_lv_pmos w={um(INV_PW)} l={um(INV_L)} ng=1  "
-            "$ charges the widest gate, 0.3 pF, in a few ns"
+            "$ charges the widest gate, 0.6 pF, in about 10 ns"
         )
 
     lines += ["", ".ends burnish_trim"]
