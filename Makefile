@@ -60,3 +60,11 @@ test: all unit signoff
 
 clean:
 	rm -rf build
+
+#------------------------------------------------------------------------------
+# Own layout rules
+#------------------------------------------------------------------------------
+.PHONY: rules
+
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)

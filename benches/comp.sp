@@ -17,52 +17,76 @@ burnish_comp: decisions at 1 and 0.5 mV, resolve time, kickback, off current
 .param tc = {1/fclk}
 .param ts = {32*tc}
 
-Vdd     vdd   0  {vdd}
-Vddc    vddc  0  {vdd}
-Ibn     0     vbn  1u
-XMcore  vbn   vbn  0  0  sg13_lv_nmos w=20u l=8u ng=2
+Vdd     vdd    0      {vdd}
+Vddc    vddc   0      {vdd}
+Xcore   vdd    0      vbn  vbp  vcn  rtop  burnish_core
+Xstart  vdd    0      vbn  vbp  ok         burnish_startup
+Xtrim   vdd    0      rtop t0 t1 t2 t3 t4 t5 t6  burnish_trim
+Vlo     lo     0      0
+Xb0     t0     lo     vdd  0  sg13g2_buf_2
+Xb1     t1     lo     vdd  0  sg13g2_buf_2
+Xb2     t2     lo     vdd  0  sg13g2_buf_2
+Xb3     t3     lo     vdd  0  sg13g2_buf_2
+Xb4     t4     lo     vdd  0  sg13g2_buf_2
+Xb5     t5     lo     vdd  0  sg13g2_buf_2
+Xb6     t6     vdd    vdd  0  sg13g2_buf_2
 
-Xdist vdd 0 vbn 0 pind vpg vcp o0 o1 o2 o3 o4 o5 o6 o7 burnish_dist
-Rpind pind 0 {rext}
-Vo0 o0 0 0.6
-Vo1 o1 0 0.6
-Vo2 o2 0 0.6
-Vo3 o3 0 0.6
-Vo4 o4 0 0.6
-Vo5 o5 0 0.6
-Vo6 o6 0 0.6
-Vo7 o7 0 0.6
+Xdist   vdd 0 vbn vcn vdd pind vpg vcp o0 o1 o2 o3 o4 o5 o6 o7 burnish_dist
+Rpind   pind   0      {rext}
+Vo0     o0     0      0.6
+Vo1     o1     0      0.6
+Vo2     o2     0      0.6
+Vo3     o3     0      0.6
+Vo4     o4     0      0.6
+Vo5     o5     0      0.6
+Vo6     o6     0      0.6
+Vo7     o7     0      0.6
 
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
-Xdut vddc 0 vpg vcp inp inn clk en out burnish_comp
+Xdut    vddc 0 vpg inp inn clk en out burnish_comp
 
 * wire loads and the next stage
-Xwpg  vpg  0  cparasitic c=200f
-Xwcp  vcp  0  cparasitic c=100f
-Xwinp inp  0  cparasitic c=100f
-Xwinn inn  0  cparasitic c=100f
-Xwout out  0  cparasitic c=20f
+Xwpg    vpg    0      cparasitic c=60f
+Xwcp    vcp    0      cparasitic c=60f
+Xwinp   inp    0      cparasitic c=100f
+Xwinn   inn    0      cparasitic c=100f
+Xwout   out    0      cparasitic c=20f
 
 * resistor pin, driven through Rext
-Vsrc  src  0  pwl(0 {vref-10m} {ts} {vref-10m} {ts+100n} {vref+1m}
-+                {2*ts} {vref+1m} {2*ts+100n} {vref-1m}
-+                {3*ts} {vref-1m} {3*ts+100n} {vref+0.5m}
-+                {4*ts} {vref+0.5m} {4*ts+100n} {vref-0.5m}
-+                {5*ts} {vref-0.5m} {5*ts+100n} {vref+1m})
-Rext  src  inp  {rext}
-Cpin  inp  0    {cpin}
+Vsrc    src    0      pwl(0 {vref-10m} {ts} {vref-10m} {ts+100n} {vref+1m}
++                         {2*ts} {vref+1m} {2*ts+100n} {vref-1m}
++                         {3*ts} {vref-1m} {3*ts+100n} {vref+0.5m}
++                         {4*ts} {vref+0.5m} {4*ts+100n} {vref-0.5m}
++                         {5*ts} {vref-0.5m} {5*ts+100n} {vref+1m})
+Rext    src    inp    {rext}
+Cpin    inp    0      {cpin}
 
 * reference through 1 kOhm
-Vref  refs 0    {vref}
-Rref  refs inn  1k
+Vref    refs   0      {vref}
+Rref    refs   inn    1k
 
 * strobe and enable through 1 kOhm, 1 ns edges
-Vclk  clks 0    pulse(0 {vdd} {15*tc} 1n 1n {tc-1n} {ts})
-Rclk  clks clk  1k
-Ven   ens  0    pwl(0 {vdd} {5*ts} {vdd} {5*ts+1n} 0)
-Ren   ens  en   1k
+Vclk    clks   0      pulse(0 {vdd} {15*tc} 1n 1n {tc-1n} {ts})
+Rclk    clks   clk    1k
+Ven     ens    0      pwl(0 {vdd} {5*ts} {vdd} {5*ts+1n} 0)
+Ren     ens    en     1k
+
+*------------------------------------------------------------------------------
+* Offset copy
+*------------------------------------------------------------------------------
+* A second comparator sees a staircase of 0.1 mV steps from vref - 3 mV,
+* one step a clock period from 20 us, and is strobed every period.
+Xoff    vdd  0 vpg inpo inno clko vdd outo burnish_comp
+Bstair  stair  0      v = {vref} - 3m + 0.1m * max(0, floor((time - 20u) / {tc}))
+Rstair  stair  inpo   1k
+Rrefo   refs   inno   1k
+Vclko   clkso  0      pulse(0 {vdd} {0.5*tc} 1n 1n {0.5*tc-1n} {tc})
+Rclko   clkso  clko   1k
+Xwinpo  inpo   0      cparasitic c=100f
+Xwinno  inno   0      cparasitic c=100f
+Xwouto  outo   0      cparasitic c=20f
 
 *------------------------------------------------------------------------------
 * Measurements
@@ -70,6 +94,8 @@ Ren   ens  en   1k
 .control
 set num_threads=1
 save @n.xdut.xmip.nsg13_lv_pmos[ids] @n.xdut.xmin.nsg13_lv_pmos[ids] v(xdut.tail) v(xdut.pa) v(xdut.pb) v(inn) v(vdd) v(inp) v(clk) v(out) v(src) i(vddc)
++    v(outo) v(inpo) v(inno) @n.xdut.xmt0.nsg13_lv_pmos[vds] @n.xdut.xmt0.nsg13_lv_pmos[vdss]
++    @n.xdut.xmts.nsg13_lv_pmos[vds] @n.xdut.xmts.nsg13_lv_pmos[vdss]
 tran 1n 192u 0 20n
 
 * measure times follow the deck's timeline for fclk = 1 MHz
@@ -122,7 +148,43 @@ let t2 = 5 * ts + 30 * tc
 let iddoff = 1e99
 meas tran iddoff avg i(vddc) from=$&t1 to=$&t2 > /dev/null
 
-foreach m vdiff1 vdiff2 vin1 vin2 vsup vout1 vout2 vout3 vout4 vbefore1 vbefore2 vbefore3 vbefore4 vhi1 vhi2 vhi3 vhi4 vlo1 vlo2 vlo3 vlo4 vback1 vback2 vback3 vback4 vsrc1 vsrc2 vsrc3 vsrc4 tclk1 tclk2 tclk3 tclk4 voutoff iddoff
+* offset: first strobe of the staircase that reads high
+let offset_mv = 1e99
+let step = 0
+while step < 61
+  let tread = 20u + (step + 0.95) * tc
+  let vo = 1e99
+  meas tran vo find v(outo) at=$&tread > /dev/null
+  let vi = 1e99
+  meas tran vi find v(inpo) at=$&tread > /dev/null
+  let vr = 1e99
+  meas tran vr find v(inno) at=$&tread > /dev/null
+  if abs(vo) > 1e98
+    let nfail = nfail + 1
+  end
+  if offset_mv > 1e98
+    if vo gt vhalf
+      let offset_mv = (vi - vr - 0.05m) * 1e3
+    end
+  end
+  let step = step + 1
+end
+if offset_mv > 1e98
+  echo "offset beyond 3 mV or no decision"
+  let nfail = nfail + 1
+end
+
+* tail devices, saturation margin while the preamplifier runs
+let tmargin = 2 * ts
+let vdst = 1e99
+meas tran vdst find @n.xdut.xmt0.nsg13_lv_pmos[vds] at=$&tmargin > /dev/null
+let vdsst = 1e99
+meas tran vdsst find @n.xdut.xmt0.nsg13_lv_pmos[vdss] at=$&tmargin > /dev/null
+let vdss = 1e99
+meas tran vdss find @n.xdut.xmts.nsg13_lv_pmos[vds] at=$&tmargin > /dev/null
+let tail_margin_mv = (vdst - vdsst) * 1e3
+
+foreach m vdst vdsst vdss vdiff1 vdiff2 vin1 vin2 vsup vout1 vout2 vout3 vout4 vbefore1 vbefore2 vbefore3 vbefore4 vhi1 vhi2 vhi3 vhi4 vlo1 vlo2 vlo3 vlo4 vback1 vback2 vback3 vback4 vsrc1 vsrc2 vsrc3 vsrc4 tclk1 tclk2 tclk3 tclk4 voutoff iddoff
   if abs($m) > 1e98
     let nfail = nfail + 1
   end
@@ -180,6 +242,8 @@ if nfail = 0
     echo "out missed its crossing in $&ntime slots"
   end
   echo "preamp_gain = $&gain"
+  echo "offset_mv = $&offset_mv"
+  echo "tail_margin_mv = $&tail_margin_mv"
   echo "kick_mv = $&kick_mv"
   echo "kick_left_pct = $&back_pct"
   echo "iq_off_na = $&iq_off_na"

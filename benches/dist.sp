@@ -1,6 +1,6 @@
-burnish_dist: branch and replica accuracy, pin settling, off current
+burnish dist bench: replica and branches against the master, settling, power-down
 *------------------------------------------------------------------------------
-* dist.sp  Testbench of the distribution mirrors
+* dist.sp  Distribution mirrors on the core at a fixed code
 *------------------------------------------------------------------------------
 
 *------------------------------------------------------------------------------
@@ -8,135 +8,136 @@ burnish_dist: branch and replica accuracy, pin settling, off current
 *------------------------------------------------------------------------------
 * 0 to 40 us    out0..3 at 0.3 V, out4..7 at vdd-0.4 V
 * 40 to 80 us   outputs swapped
-* 80 us         bench current steps by 1 %
+* 80 us         trim code steps from 64 to 65
 * 140 us        en falls
 
 *------------------------------------------------------------------------------
-* Supply and core stand-in
+* Supply, core and trim array
 *------------------------------------------------------------------------------
-Vdd     vdd  0  {vdd}
-Ibn     0    vbn  pwl(0 1u 80u 1u 80.01u 1.01u)
-XMcore  vbn  vbn  0  0  sg13_lv_nmos w=20u l=8u ng=2
+Vdd     vdd    0      {vdd}
+Xcore   vdd    0      vbn  vbp  vcn  rtop  burnish_core
+Xstart  vdd    0      vbn  vbp  ok         burnish_startup
+Xtrim   vdd    0      rtop t0 t1 t2 t3 t4 t5 t6  burnish_trim
+Vlo     lo     0      0
+Vstep   a0     0      pwl(0 0 80u 0 80.005u {vdd})
+Xb0     t0     a0     vdd  0  sg13g2_buf_2
+Xb1     t1     lo     vdd  0  sg13g2_buf_2
+Xb2     t2     lo     vdd  0  sg13g2_buf_2
+Xb3     t3     lo     vdd  0  sg13g2_buf_2
+Xb4     t4     lo     vdd  0  sg13g2_buf_2
+Xb5     t5     lo     vdd  0  sg13g2_buf_2
+Xb6     t6     vdd    vdd  0  sg13g2_buf_2
 
 *------------------------------------------------------------------------------
-* Device under test
+* Device under test and its loads
 *------------------------------------------------------------------------------
-Xdut vdd 0 vbn en pin vpg vcp out0 out1 out2 out3 out4 out5 out6 out7
-+ burnish_dist
+Xdut    vdd 0 vbn vcn en pin vpg vcp out0 out1 out2 out3 out4 out5 out6 out7
++       burnish_dist
+
+* The comparator's tail hangs on vpg and vcp and powers down with the replica.
+Xcomp   vdd 0 vpg pin vref clk en cmp  burnish_comp
+Vref    vrefs  0      {vref}
+Rref    vrefs  vref   1k
+* One strobe at 10 us settles its latch, which a DC start leaves half-way.
+Vclk    clks   0      pulse(0 {vdd} 10u 1n 1n 0.5u 1)
+Rclk    clks   clk    1k
 
 * wire loads
-Xwbn  vbn  0  cparasitic c=50f
-Xwpg  vpg  0  cparasitic c=200f
-Xwcp  vcp  0  cparasitic c=100f
-Xwpin pin  0  cparasitic c=100f
+Xwbn    vbn    0      cparasitic c=40f
+Xwcn    vcn    0      cparasitic c=40f
+Xwpg    vpg    0      cparasitic c=60f
+Xwcp    vcp    0      cparasitic c=60f
+Xwpin   pin    0      cparasitic c=50f
 
 * enable through a gate's output impedance
-Ven   enr  0  pwl(0 {vdd} 140u {vdd} 140.1u 0)
-Ren   enr  en 1k
+Ven     enr    0      pwl(0 {vdd} 140u {vdd} 140.1u 0)
+Ren     enr    en     1k
 
 * resistor pin
-Vsense pin  pinr  0
-Rext  pinr  0  {rext}
-Cpin  pin  0  {cpin}
+Vsense  pin    pinr   0
+Rext    pinr   0      {rext}
+Cpin    pin    0      {cpin}
 
 * branch outputs
-Vo0 out0 0 pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
-Vo1 out1 0 pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
-Vo2 out2 0 pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
-Vo3 out3 0 pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
-Vo4 out4 0 pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
-Vo5 out5 0 pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
-Vo6 out6 0 pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
-Vo7 out7 0 pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
+Vo0     out0   0      pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
+Vo1     out1   0      pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
+Vo2     out2   0      pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
+Vo3     out3   0      pwl(0 0.3 40u 0.3 40.1u {vdd-0.4})
+Vo4     out4   0      pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
+Vo5     out5   0      pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
+Vo6     out6   0      pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
+Vo7     out7   0      pwl(0 {vdd-0.4} 40u {vdd-0.4} 40.1u 0.3)
+Xwo0    out0   0      cparasitic c=0.5p
+Xwo1    out1   0      cparasitic c=0.5p
+Xwo2    out2   0      cparasitic c=0.5p
+Xwo3    out3   0      cparasitic c=0.5p
+Xwo4    out4   0      cparasitic c=0.5p
+Xwo5    out5   0      cparasitic c=0.5p
+Xwo6    out6   0      cparasitic c=0.5p
+Xwo7    out7   0      cparasitic c=0.5p
 
 *------------------------------------------------------------------------------
 * Measurements
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(pin) i(vsense) v(vpg) v(vcp) i(vdd) i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5)
+save v(pin) i(vsense) i(vdd) i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5)
 + i(vo6) i(vo7) @n.xdut.xmm.nsg13_lv_pmos[ids]
-tran 20n 180u 0 50n
+tran 10n 180u 0 10n
 
-* every measure starts from a sentinel, so a failed one is seen
-let nfail = 0
-set tmeas_a = 38u
-set tmeas_b = 78u
-let ima = 1e99
-meas tran ima find @n.xdut.xmm.nsg13_lv_pmos[ids] at=$tmeas_a > /dev/null
-let vpa = 1e99
-meas tran vpa find v(pin) at=$tmeas_a > /dev/null
-let ira = 1e99
-meas tran ira find i(vsense) at=$tmeas_a > /dev/null
+let imaster = abs(@n.xdut.xmm.nsg13_lv_pmos[ids])
+
+* replica and branches, both output levels
+meas tran ima find imaster at=38u
+meas tran ira find i(vsense) at=38u
+meas tran imb find imaster at=78u
 foreach k 0 1 2 3 4 5 6 7
-  let iba$k = 1e99
-  meas tran iba$k find i(vo$k) at=$tmeas_a > /dev/null
-end
-let imb = 1e99
-meas tran imb find @n.xdut.xmm.nsg13_lv_pmos[ids] at=$tmeas_b > /dev/null
-let vpb = 1e99
-meas tran vpb find v(pin) at=$tmeas_b > /dev/null
-let irb = 1e99
-meas tran irb find i(vsense) at=$tmeas_b > /dev/null
-foreach k 0 1 2 3 4 5 6 7
-  let ibb$k = 1e99
-  meas tran ibb$k find i(vo$k) at=$tmeas_b > /dev/null
-end
-let vpre = 1e99
-meas tran vpre avg v(pin) from=70u to=80u > /dev/null
-let vfin = 1e99
-meas tran vfin avg v(pin) from=130u to=140u > /dev/null
-let idd = 1e99
-meas tran idd avg i(vdd) from=170u to=180u > /dev/null
-let ioff = 1e99
-meas tran ioff avg i(vsense) from=170u to=180u > /dev/null
-foreach k 0 1 2 3 4 5 6 7
-  let ibo$k = 1e99
-  meas tran ibo$k avg i(vo$k) from=170u to=180u > /dev/null
+  meas tran iba$k find i(vo$k) at=38u
+  meas tran ibb$k find i(vo$k) at=78u
 end
 
-foreach m ima ira vpa imb irb vpb vpre vfin idd ioff iba0 iba1 iba2 iba3 iba4 iba5 iba6 iba7 ibb0 ibb1 ibb2 ibb3 ibb4 ibb5 ibb6 ibb7 ibo0 ibo1 ibo2 ibo3 ibo4 ibo5 ibo6 ibo7
-  if abs($m) > 1e98
-    let nfail = nfail + 1
-  end
+* pin settling after one LSB
+meas tran vpre avg v(pin) from=70u to=80u
+meas tran vfin avg v(pin) from=130u to=140u
+
+* power-down
+meas tran iref0 find i(vo0) at=139u
+meas tran iend0 find i(vo0) at=180u
+meas tran ilow0 min i(vo0) from=140u to=180u
+meas tran idd avg i(vdd) from=170u to=180u
+meas tran ioff avg i(vsense) from=170u to=180u
+foreach k 0 1 2 3 4 5 6 7
+  meas tran ibo$k avg i(vo$k) from=170u to=180u
 end
 
 * figures
-if nfail = 0
-  let master = abs(ima)
-  let worst = 0
-  foreach phase a b
-    foreach k 0 1 2 3 4 5 6 7
-      let err = abs(ib$phase$k / abs(im$phase) - 1) * 100
-      if err > worst
-        let worst = err
-      end
+let worst = 0
+foreach phase a b
+  foreach k 0 1 2 3 4 5 6 7
+    let err = abs(ib$phase$k / im$phase - 1) * 100
+    if err > worst
+      let worst = err
     end
   end
-  let replica_err = abs(ira / abs(ima) - 1) * 100
-  let delivered = ibo0 + ibo1 + ibo2 + ibo3 + ibo4 + ibo5 + ibo6 + ibo7
-  let iq = (-idd - delivered) * 1e6
-  let ipin_off = ioff * 1e9
-
-  * settling: last sample outside 0.15 % of the step
-  let step = vfin - vpre
-  let band = 0.0015 * abs(step)
-  let late = time gt 80.01u
-  let outside = late * (abs(v(pin) - vfin) gt band) * (time lt 140u)
-  let tlast = vecmax(outside * time)
-  let settle = (tlast - 80.01u) * 1e6
-
-  let master_ua = master * 1e6
-  echo "master_ua = $&master_ua"
-  echo "branch_err_pct = $&worst"
-  echo "replica_err_pct = $&replica_err"
-  echo "v_pin = $&vpa"
-  echo "iq_ua = $&iq"
-  echo "pin_off_na = $&ipin_off"
-  echo "settle_us = $&settle"
-else
-  echo "measures failed: $&nfail"
 end
-.endc
+let replica_err_pct = (ira / ima - 1) * 100
+let branch0_err_pct = (iba0 / ima - 1) * 100
+let delivered = ibo0 + ibo1 + ibo2 + ibo3 + ibo4 + ibo5 + ibo6 + ibo7
+let iq_off_ua = (-idd - delivered) * 1e6
+let pin_off_na = ioff * 1e9
 
+* settling: last sample outside 0.15 % of the step, and outside 0.1 % after en falls
+let step = vfin - vpre
+let band = 0.0015 * abs(step)
+let outside = (time gt 80.01u) * (time lt 140u) * (abs(v(pin) - vfin) gt band)
+let settle_us = (vecmax(outside * time) - 80.01u) * 1e6
+let after = (time gt 140u) * (abs(i(vo0) / iend0 - 1) gt 1e-3)
+let powerdown_settle_us = (vecmax(after * time) - 140u) * 1e6
+let kick_pct = (1 - ilow0 / iend0) * 100
+let master_ua = ima * 1e6
+let branch_err_pct = worst
+let step_lsb_mv = step * 1e3
+print master_ua replica_err_pct branch0_err_pct branch_err_pct step_lsb_mv settle_us
+print kick_pct powerdown_settle_us iq_off_ua pin_off_na
+.endc
 .end

@@ -73,14 +73,12 @@ let i_held   = i(vrtop)
 let v_held   = v(rtopc)
 let vbn_mid  = v(vbn)
 print i_held v_held vbn_mid
-alter iinj dc={STEP_A}
-op
-let vbn_high = v(vbn)
-print vbn_high
-alter iinj dc={-STEP_A}
-op
-let vbn_low  = v(vbn)
-print vbn_low
+* A sweep carries each point from the last; separate operating points
+* from scratch failed to converge at -10 nA in the slow corner.
+dc iinj {STEP_A} {-STEP_A} {-STEP_A}
+let vbn_high = v(vbn)[0]
+let vbn_low  = v(vbn)[2]
+print vbn_high vbn_low
 .endc
 .end
 """

@@ -14,12 +14,16 @@ BENCH      = "powerup_bench.txt"
 OUTPUTS    = 8
 BITS       = 7
 STROBES    = 7
-T_LOW      = 200e-6      # s, outputs at 0.3 V and VDD-0.4 V as listed in the deck
-T_HIGH     = 225e-6      # s, outputs swapped
+RAMP       = 10e-6       # s, the supply ramp that the times below assume
+T_LOW      = 200e-6      # s, outputs at 0.3 V and VDD-0.4 V since the end of the ramp
+T_HIGH     = 225e-6      # s, outputs swapped at 205 us
 DONE_BY    = 195e-6      # s, figures after calibration need done before T_LOW
 SETTLE_GAP = 2e-6        # s, pin change over this time before each strobe
+DECAY_GAP  = 1e-6        # s, spacing of the three pin samples that fit the decay
+FLAT_V     = 10e-6       # V, pin changes below this are taken as settled
+BAND       = 1e-3        # branch settling band, share of the final current
 
-COLUMNS = (["time", "v(vdd)", "v(xdut.ok)", "v(done)", "v(xdut.strobe)", "v(pin)", "imaster"]
+COLUMNS = (["time", "v(vdd)", "v(xdut.ok)", "v(xdut.en)", "v(done)", "v(xdut.strobe)", "v(pin)", "imaster"]
            + [f"v(xdut.t{bit})" for bit in range(BITS)]
            + [f"i(vout{out})" for out in range(OUTPUTS)]
            + ["i(vsupply)"])
@@ -68,13 +72,13 @@ def read_waves(path):
 
 
 def read_bench(path):
-    """Return (vdd, vref, rext) from the deck's one-line parameter file."""
+    """Return (vdd, vref, rext, tramp) from the deck's one-line parameter file."""
     try:
         fields = Path(path).read_text().split()
     except OSError as error:
         raise PowerupError(f"cannot read {path}: {error.strerror}") from error
-    if len(fields) != 3:
-        raise PowerupError(f"{path}: expected 'vdd vref rext'")
+    if len(fields) != 4:
+        raise PowerupError(f"{path}: expected 'vdd vref rext tramp'")
     try:
         values = [float(field) for field in fields]
     except ValueError as error:
@@ -87,13 +91,15 @@ def read_bench(path):
 #------------------------------------------------------------------------------
 # Waveform arithmetic
 #------------------------------------------------------------------------------
-def rising(time, values, level, count=1):
-    """Times of the first `count` rising crossings of `level`, interpolated."""
-    below = values[:-1] < level
-    above = values[1:] >= level
-    edges = np.nonzero(below & above)[0]
+def rising(time, values, level, count=1, falling=False):
+    """Times of the first `count` rising (or falling) crossings of `level`, interpolated."""
+    if falling:
+        edges = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    else:
+        edges = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
     if len(edges) < count:
-        raise PowerupError(f"{len(edges)} rising crossings of {level:g}, expected {count}")
+        sense = "falling" if falling else "rising"
+        raise PowerupError(f"{len(edges)} {sense} crossings of {level:g}, expected {count}")
     found = []
     for index in edges[:count]:
         t0, t1 = time[index], time[index + 1]
@@ -112,6 +118,54 @@ def settle_mv(time, pin, strobes, gap=SETTLE_GAP):
     """Largest pin change over `gap` before each strobe, in mV."""
     changes = [abs(value_at(time, pin, t) - value_at(time, pin, t - gap)) for t in strobes]
     return max(changes) * 1e3
+
+
+def strobe_residual_pct(time, pin, strobes, reference, gap=DECAY_GAP):
+    """Largest pin step still to come at a strobe, in % of `reference`.
+
+    Three samples `gap` apart before each strobe fit one exponential decay,
+    whose remaining step after the strobe is d2 * r / (1 - r), r = d2 / d1.
+    """
+    worst = 0.0
+    for when in strobes:
+        v0, v1, v2 = (value_at(time, pin, when - k * gap) for k in (2, 1, 0))
+        first, second = v1 - v0, v2 - v1
+        if max(abs(first), abs(second)) < FLAT_V:
+            left = abs(second)
+        else:
+            ratio = second / first if first != 0 else math.inf
+            if not 0 < ratio < 1:
+                raise PowerupError(f"pin at the strobe at {when * 1e6:.2f} us does not decay "
+                                   f"({first * 1e3:.4g} mV then {second * 1e3:.4g} mV)")
+            left = abs(second) * ratio / (1 - ratio)
+        worst = max(worst, left)
+    return worst / reference * 100
+
+
+def settle_time(time, currents, until, band=BAND):
+    """First time after which every current stays within `band` of its value at `until`."""
+    end = np.searchsorted(time, until, side="right")
+    latest = time[0]
+    for current in currents:
+        final = value_at(time, current, until)
+        if not final > 0:
+            raise PowerupError(f"branch current {final:g} A is not positive")
+        outside = np.nonzero(np.abs(current[:end] / final - 1) > band)[0]
+        if len(outside):
+            latest = max(latest, time[min(outside[-1] + 1, end - 1)])
+    return latest
+
+
+def largest_step_pct(time, currents, since, until):
+    """Largest deviation of any current from its value at `until`, after `since`, in %."""
+    window = (time >= since) & (time <= until)
+    if not np.any(window):
+        raise PowerupError(f"no samples between {since:g} and {until:g} s")
+    worst = 0.0
+    for current in currents:
+        final = value_at(time, current, until)
+        worst = max(worst, float(np.max(np.abs(current[window] / final - 1))) * 100)
+    return worst
 
 
 def code_at(time, bits, high, when):
@@ -133,38 +187,50 @@ def branch_error_pct(masters, branches):
 #------------------------------------------------------------------------------
 # Figures
 #------------------------------------------------------------------------------
-def figures(waves, vdd, vref, rext):
+def figures(waves, vdd, vref, rext, tramp=RAMP):
     time = waves["time"]
-    if time[-1] < T_HIGH:
-        raise PowerupError(f"transient ends at {time[-1]:g} s, before {T_HIGH:g} s")
+    offset = tramp - RAMP
+    t_low, t_high = T_LOW + offset, T_HIGH + offset
+    if time[-1] < t_high:
+        raise PowerupError(f"transient ends at {time[-1]:g} s, before {t_high:g} s")
     half = vdd / 2
     target = vref / rext
 
     result = {}
     result["start_us"] = rising(time, waves["imaster"], target / 2)[0] * 1e6
     result["ok_us"] = rising(time, waves["v(xdut.ok)"], half)[0] * 1e6
-    done = rising(time, waves["v(done)"], half)[0]
-    result["done_us"] = done * 1e6
-    if done > DONE_BY:
-        raise PowerupError(f"done at {done * 1e6:.1f} us, after {DONE_BY * 1e6:.0f} us")
 
     strobes = rising(time, waves["v(xdut.strobe)"], half, STROBES)
     result["pin_settle_mv"] = settle_mv(time, waves["v(pin)"], strobes)
+    result["pin_residual_pct"] = strobe_residual_pct(time, waves["v(pin)"], strobes, vref)
 
-    masters = [value_at(time, waves["imaster"], when) for when in (T_LOW, T_HIGH)]
+    # done means ready: the later of the flag and the branches' settling
+    outputs = [waves[f"i(vout{out})"] for out in range(OUTPUTS)]
+    power_down = rising(time, waves["v(xdut.en)"], half, falling=True)[0]
+    flag = rising(time, waves["v(done)"], half)[0]
+    settled = settle_time(time, outputs, t_low)
+    done = max(flag, settled)
+    result["done_edge_us"] = flag * 1e6
+    result["settle_us"] = settled * 1e6
+    result["done_us"] = done * 1e6
+    if done > DONE_BY + offset:
+        raise PowerupError(f"done at {done * 1e6:.1f} us, after {(DONE_BY + offset) * 1e6:.0f} us")
+    result["kick_pct"] = largest_step_pct(time, outputs, power_down, t_low)
+    result["after_done_pct"] = largest_step_pct(time, outputs, flag, t_low)
+
+    masters = [value_at(time, waves["imaster"], when) for when in (t_low, t_high)]
     result["master_err_pct"] = (masters[0] / target - 1) * 100
     result["master_ua"] = masters[0] * 1e6
 
     bits = [waves[f"v(xdut.t{bit})"] for bit in range(BITS)]
-    result["code"] = code_at(time, bits, vdd, T_LOW)
+    result["code"] = code_at(time, bits, vdd, t_low)
 
-    branches = [[value_at(time, waves[f"i(vout{out})"], when) for out in range(OUTPUTS)]
-                for when in (T_LOW, T_HIGH)]
+    branches = [[value_at(time, wave, when) for wave in outputs] for when in (t_low, t_high)]
     for out, current in enumerate(branches[0]):
         result[f"i_branch{out}"] = current * 1e6
     result["branch_err_pct"] = branch_error_pct(masters, branches)
 
-    supply = value_at(time, waves["i(vsupply)"], T_LOW)
+    supply = value_at(time, waves["i(vsupply)"], t_low)
     result["iq_ua"] = (-supply - sum(branches[0])) * 1e6
     return result
 
@@ -172,8 +238,8 @@ def figures(waves, vdd, vref, rext):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd, vref, rext = read_bench(folder / BENCH)
-        result = figures(read_waves(folder / WAVES), vdd, vref, rext)
+        vdd, vref, rext, tramp = read_bench(folder / BENCH)
+        result = figures(read_waves(folder / WAVES), vdd, vref, rext, tramp)
     except PowerupError as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1

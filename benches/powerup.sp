@@ -12,7 +12,7 @@ vsupply  vsrc  0     pwl(0 0 {tramp} {vdd})
 rsupply  vsrc  vdd   1
 
 * chip power-on reset, released 5 us after the ramp
-vrst     rst_src  0  pwl(0 0 15u 0 15.1u {vdd})
+vrst     rst_src  0  pwl(0 0 {tramp+5u} 0 {tramp+5.1u} {vdd})
 rrst     rst_src  rst_n  1k
 
 * clock and reference
@@ -25,16 +25,20 @@ rvref    vref_src vref 1k
 rext     pin   0  {rext}
 cext     pin   0  {cpin}
 
-* branch outputs, swapped between 0.3 V and vdd - 0.4 V after done
-vout0    out0  0  pwl(0 0 {tswap} 0.3          {tswap+1u} {vdd-0.4})
-vout1    out1  0  pwl(0 0 {tswap} {vdd-0.4}    {tswap+1u} 0.3)
-vout2    out2  0  pwl(0 0 {tswap} 0.3          {tswap+1u} {vdd-0.4})
-vout3    out3  0  pwl(0 0 {tswap} {vdd-0.4}    {tswap+1u} 0.3)
-vout4    out4  0  pwl(0 0 {tswap} 0.3          {tswap+1u} {vdd-0.4})
-vout5    out5  0  pwl(0 0 {tswap} {vdd-0.4}    {tswap+1u} 0.3)
-vout6    out6  0  pwl(0 0 {tswap} 0.3          {tswap+1u} {vdd-0.4})
-vout7    out7  0  pwl(0 0 {tswap} {vdd-0.4}    {tswap+1u} 0.3)
-.param tswap = 205u
+* branch outputs
+* Each output rises with the supply to 0.3 V or vdd - 0.4 V, so no drain
+* junction is forward biased, holds that level through the calibration and
+* the first reading, and is swapped after done.
+vout0    out0  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
+vout1    out1  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
+vout2    out2  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
+vout3    out3  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
+vout4    out4  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
+vout5    out5  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
+vout6    out6  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
+vout7    out7  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
+.param tswap = {tramp+195u}
+.param tstop = {tramp+220u}
 
 *------------------------------------------------------------------------------
 * Device under test
@@ -45,14 +49,16 @@ xdut  vdd 0 clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done  bur
 .csparam p_vdd  = {vdd}
 .csparam p_vref = {vref}
 .csparam p_rext = {rext}
+.csparam p_tramp = {tramp}
+.csparam p_tstop = {tstop}
 
 .control
 set num_threads=1
-save v(done) v(pin) v(vdd) v(xdut.strobe) v(xdut.ok) i(vsupply)
+save v(done) v(pin) v(vdd) v(xdut.strobe) v(xdut.ok) v(xdut.en) i(vsupply)
 +    v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 +    i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
 +    @n.xdut.xdist.xmm.nsg13_lv_pmos[ids]
-tran 10n 230u 0 10n
+tran 10n $&p_tstop 0 10n
 
 *------------------------------------------------------------------------------
 * Waveforms for benches/powerup.py
@@ -60,10 +66,10 @@ tran 10n 230u 0 10n
 let imaster = abs(@n.xdut.xdist.xmm.nsg13_lv_pmos[ids])
 set wr_singlescale
 set wr_vecnames
-wrdata powerup_wave.txt v(vdd) v(xdut.ok) v(done) v(xdut.strobe) v(pin) imaster
+wrdata powerup_wave.txt v(vdd) v(xdut.ok) v(xdut.en) v(done) v(xdut.strobe) v(pin) imaster
 +    v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 +    i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
 +    i(vsupply)
-echo $&p_vdd $&p_vref $&p_rext > powerup_bench.txt
+echo $&p_vdd $&p_vref $&p_rext $&p_tramp > powerup_bench.txt
 .endc
 .end

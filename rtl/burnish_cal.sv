@@ -12,11 +12,12 @@ module burnish_cal (
     output logic       done
 );
 
-    typedef enum logic [1:0] {
-        WAIT_CORE = 2'd0,
-        SETTLE    = 2'd1,
-        SEARCH    = 2'd2,
-        FINISHED  = 2'd3
+    typedef enum logic [2:0] {
+        WAIT_CORE  = 3'd0,
+        SETTLE     = 3'd1,
+        SEARCH     = 3'd2,
+        POWER_DOWN = 3'd3,
+        FINISHED   = 3'd4
     } state_t;
 
     localparam logic [6:0] MID_CODE = 7'd64;
@@ -66,13 +67,21 @@ module burnish_cal (
                     if (count == 4'd15) begin
                         trim[bit_index] <= cmp;
                         if (bit_index == 3'd0) begin
-                            state <= FINISHED;
+                            state <= POWER_DOWN;
                             en    <= 1'b0;
-                            done  <= 1'b1;
                         end else begin
                             bit_index            <= bit_index - 3'd1;
                             trim[bit_index - 1]  <= 1'b1;
                         end
+                    end
+                end
+
+                // The replica and comparator power-down kicks the mirror
+                // gates, so done waits 16 cycles for the branches to settle.
+                POWER_DOWN: begin
+                    if (count == 4'd15) begin
+                        state <= FINISHED;
+                        done  <= 1'b1;
                     end
                 end
 

@@ -11,7 +11,7 @@ xstart  vdd vss vbn vbp ok                                    burnish_startup
 xtrim   vdd vss rtop t0 t1 t2 t3 t4 t5 t6                     burnish_trim
 xdist   vdd vss vbn vcn en pin vpg vcp
 +       out0 out1 out2 out3 out4 out5 out6 out7               burnish_dist
-xcomp   vdd vss vpg vcp pin vref strobe en cmp                burnish_comp
+xcomp   vdd vss vpg pin vref strobe en cmp                    burnish_comp
 
 *------------------------------------------------------------------------------
 * Calibration logic

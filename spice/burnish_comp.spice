@@ -1,18 +1,18 @@
 *------------------------------------------------------------------------------
 * burnish_comp.spice  Preamplifier and clocked latch comparator
 *------------------------------------------------------------------------------
-.subckt burnish_comp vdd vss vpg vcp inp inn clk en out
+.subckt burnish_comp vdd vss vpg inp inn clk en out
 
 *------------------------------------------------------------------------------
 * Preamplifier
 *------------------------------------------------------------------------------
 
 * tail, two master units
-XMt0   mt0    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ same unit as the distribution master
-XMtc0  ts     tcg  mt0    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMt1   mt1    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
-XMtc1  ts     tcg  mt1    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMts   tail   enb  ts     vdd  sg13_lv_pmos w=4u  l=0.5u ng=1  $ stacks on the off cascodes, hot leakage of those alone is 30 nA
+* No cascode: with one the tail devices were 22 mV short of saturation at
+* slow, 1.08 V and 0 C. The tail current only sets the preamplifier's gain.
+XMt0   ts     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ same unit as the distribution master
+XMt1   ts     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMts   tail   enb  ts     vdd  sg13_lv_pmos w=4u  l=0.5u ng=1  $ tail switch
 
 * input pair, bulk on the tail to lower VSG for the 0.4 V common mode
 XMip   pa     inp  tail   tail sg13_lv_pmos w=80u l=4u  ng=8  $ deep weak inversion, 320 um2 for 0.2 mV sigma
@@ -28,9 +28,6 @@ XCa    pa     vss  cap_cmim w=26u l=26u
 XCb    pb     vss  cap_cmim w=26u l=26u
 
 * tail enable
-XMsn   tcg    en   vcp    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
-XMsp   tcg    enb  vcp    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
-XMpu   tcg    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1  $ cascodes off while en is low
 XMen   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMep   enb    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
 

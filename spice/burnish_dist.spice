@@ -44,9 +44,14 @@ XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=30.105u l=10u ng=3
 XMrc   pin    rcg  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2
 
 * replica enable
+* The cascode gate is let go from vcp at once but pulled up slowly, so the
+* replica current fades over a few microseconds. Cut at once, the mirror
+* device left saturation in nanoseconds and its gate charge kicked vpg,
+* which took every branch down to 40 % of its current.
 XMsn   rcg    en   vcp    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMsp   rcg    enb  vcp    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
-XMpu   rcg    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1  $ holds the cascode off while en is low
+XMpu   rcg    en   rpu    vdd  sg13_lv_pmos w=0.15u l=100u ng=1  $ about 30 nA, takes rcg up over a few us
+XMpv   rpu    en   vdd    vdd  sg13_lv_pmos w=0.15u l=100u ng=1
 XMin   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMip   enb    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
 

@@ -49,6 +49,74 @@ def um(value):
 
 
 #------------------------------------------------------------------------------
+# Array placement
+#------------------------------------------------------------------------------
+ROWS       = 7
+COLUMNS    = 29          # units a row, without the dummy at each end
+DUMMY      = "dummy"
+
+
+def segments():
+    """Segment names, units and (upper, lower) nodes, fixed part first."""
+    table = [("f", UNITS, "rtop", f"b{BITS - 1}")]
+    for bit in reversed(range(BITS)):
+        table.append((f"b{bit}", 2**bit, f"b{bit}", "vss" if bit == 0 else f"b{bit - 1}"))
+    return table
+
+
+def placement():
+    """Segment and chain order of every array position, rows from the bottom.
+
+    Every row is a list of (segment, order) from left to right, with a dummy at
+    both ends. Order 0 is the unit on the segment's upper node, as in netlist().
+    """
+    table = segments()
+    if ROWS * COLUMNS != sum(units for _, units, _, _ in table):
+        raise ValueError("array size does not match the unit count")
+    centre = ((ROWS - 1) / 2, (COLUMNS - 1) / 2)
+    grid = [[None] * COLUMNS for _ in range(ROWS)]
+
+    # The single LSB unit takes the centre and every other segment takes
+    # point-symmetric pairs, so that each centroid is the array's centre.
+    single = [name for name, units, _, _ in table if units % 2]
+    if len(single) != 1 or ROWS % 2 == 0 or COLUMNS % 2 == 0:
+        raise ValueError("common centroid needs one odd segment and an odd array")
+    grid[ROWS // 2][COLUMNS // 2] = single[0]
+
+    def radius(position):
+        row, column = position
+        return ((row - centre[0]) / ROWS) ** 2 + ((column - centre[1]) / COLUMNS) ** 2
+
+    pairs = sorted((position for position in
+                    ((row, column) for row in range(ROWS) for column in range(COLUMNS))
+                    if position < (ROWS - 1 - position[0], COLUMNS - 1 - position[1])),
+                   key=lambda position: (radius(position), position))
+
+    # pairs from the centre outwards, each to the segment furthest behind its
+    # share, so that every segment spans the same spread of radii
+    quota = {name: units // 2 for name, units, _, _ in table}
+    taken = {name: 0 for name in quota}
+    for count, (row, column) in enumerate(pairs, 1):
+        name = max(quota, key=lambda key: (count * quota[key] / len(pairs) - taken[key], quota[key]))
+        taken[name] += 1
+        grid[row][column] = grid[ROWS - 1 - row][COLUMNS - 1 - column] = name
+
+    # series order along each segment: rows upwards, alternate directions
+    order = {}
+    for name, _, _, _ in table:
+        index = 0
+        rows = [row for row in range(ROWS) if name in grid[row]]
+        for turn, row in enumerate(rows):
+            columns = [column for column in range(COLUMNS) if grid[row][column] == name]
+            for column in columns if turn % 2 == 0 else reversed(columns):
+                order[row, column] = index
+                index += 1
+
+    return [[(DUMMY, None)] + [(grid[row][column], order[row, column]) for column in range(COLUMNS)]
+            + [(DUMMY, None)] for row in range(ROWS)]
+
+
+#------------------------------------------------------------------------------
 # Netlist
 #------------------------------------------------------------------------------
 def netlist():

@@ -15,47 +15,68 @@ spec.loader.exec_module(powerup)
 VDD    = 1.2
 VREF   = 0.4
 REXT   = 400e3
+TRAMP  = 10e-6
 STEP   = 0.05e-6                 # s, time step of the made-up record
 CODE   = 50                      # t1, t4 and t5 high
-SLOPE  = 0.25                    # V/s per us, pin drift, 0.5 mV over 2 us
 MASTER = 1.01e-6                 # A, 1 % above Vref/Rext
+KICK   = 10e-3                   # V, pin step at the start of each trial
+TAU    = 2.5e-6                  # s, pin decay
+TRIAL  = 15e-6                   # s, from the start of a trial to its strobe
 
 
 def edge(time, at, low=0.0, high=VDD):
     return np.where(time < at, low, high)
 
 
-def record(master=MASTER, branch_low=None, branch_high=None, done_at=145e-6, end=230e-6,
-           strobes=7, iq=4e-6):
-    """A made-up power-up record with known figures."""
-    time = np.arange(0, end + STEP / 2, STEP)
+def record(master=MASTER, branch_low=None, branch_high=None, done_at=161e-6, end=230e-6,
+           strobes=7, iq=4e-6, dip=0.0, recover=5e-6, shift=0.0, pin=None):
+    """A made-up power-up record with known figures.
+
+    en falls 16 us before done_at, and every branch then drops by the share
+    `dip` and climbs back linearly over `recover`.
+    """
+    time = np.arange(0, end + shift + STEP / 2, STEP)
     branch_low = branch_low if branch_low is not None else [master] * 8
     branch_high = branch_high if branch_high is not None else [master] * 8
+    en_falls = done_at - 16e-6
 
-    imaster = np.clip((time - 12e-6) / 2e-6, 0, 1) * master
+    imaster = np.clip((time - 12e-6 - shift) / 2e-6, 0, 1) * master
     strobe = np.zeros_like(time)
+    trace = np.full_like(time, VREF)
     for k in range(strobes):
-        start = 48.5e-6 + 16e-6 * k
+        start = 48.5e-6 + 16e-6 * k + shift
         strobe[(time >= start) & (time < start + 0.5e-6)] = VDD
+        after = time >= start - TRIAL
+        trace[after] = VREF + KICK * np.exp(-(time[after] - start + TRIAL) / TAU)
+
+    shape = np.ones_like(time)
+    falling = (time >= en_falls + shift) & (time < en_falls + shift + recover)
+    shape[falling] = 1 - dip * (1 - (time[falling] - en_falls - shift) / recover)
 
     waves = {
         "time": time,
         "v(vdd)": np.full_like(time, VDD),
-        "v(xdut.ok)": edge(time, 9e-6),
-        "v(done)": edge(time, done_at),
+        "v(xdut.ok)": edge(time, 9e-6 + shift),
+        "v(xdut.en)": edge(time, en_falls + shift, VDD, 0.0),
+        "v(done)": edge(time, done_at + shift),
         "v(xdut.strobe)": strobe,
-        "v(pin)": 0.3 + SLOPE * time * 1e3,
+        "v(pin)": trace if pin is None else pin(time),
         "imaster": imaster,
     }
     for bit in range(7):
         waves[f"v(xdut.t{bit})"] = np.full_like(time, VDD if CODE >> bit & 1 else 0.0)
     for out in range(8):
-        waves[f"i(vout{out})"] = np.where(time < 212e-6, branch_low[out], branch_high[out])
+        waves[f"i(vout{out})"] = np.where(time < 212e-6 + shift, branch_low[out], branch_high[out]) * shape
     waves["i(vsupply)"] = -(sum(waves[f"i(vout{out})"] for out in range(8)) + iq)
     return waves
 
 
-def write(folder, waves, bench=f"{VDD} {VREF} {REXT}"):
+def left_at_strobe():
+    """Pin step still to come at a strobe of the made-up record, in %."""
+    return KICK * np.exp(-TRIAL / TAU) / VREF * 100
+
+
+def write(folder, waves, bench=f"{VDD} {VREF} {REXT} {TRAMP}"):
     names = list(waves)
     rows = np.column_stack([waves[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
@@ -71,13 +92,74 @@ def test_known_record():
     result = powerup.figures(record(), VDD, VREF, REXT)
     assert result["start_us"] == pytest.approx(12 + 2 * 0.5 / 1.01, abs=1e-3)
     assert result["ok_us"] == pytest.approx(9, abs=0.06)
-    assert result["done_us"] == pytest.approx(145, abs=0.06)
+    assert result["done_edge_us"] == pytest.approx(161, abs=0.06)
+    assert result["done_us"] == pytest.approx(161, abs=0.06)
     assert result["master_err_pct"] == pytest.approx(1.0, abs=1e-6)
     assert result["master_ua"] == pytest.approx(1.01, abs=1e-9)
     assert result["code"] == CODE
-    assert result["pin_settle_mv"] == pytest.approx(0.5, abs=1e-6)
+    settle = KICK * (np.exp(-13e-6 / TAU) - np.exp(-15e-6 / TAU)) * 1e3
+    assert result["pin_settle_mv"] == pytest.approx(settle, rel=0.02)
+    assert result["pin_residual_pct"] == pytest.approx(left_at_strobe(), rel=0.02)
     assert result["branch_err_pct"] == pytest.approx(0, abs=1e-9)
+    assert result["kick_pct"] == pytest.approx(0, abs=1e-9)
     assert result["iq_ua"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_late_settling_moves_done():
+    # 40 % dip at 145 us, back within 0.1 % at 145 + 20 us * (1 - 0.001 / 0.4)
+    result = powerup.figures(record(dip=0.4, recover=20e-6), VDD, VREF, REXT)
+    assert result["done_edge_us"] == pytest.approx(161, abs=0.06)
+    assert result["settle_us"] == pytest.approx(145 + 20 * (1 - 0.001 / 0.4), abs=0.06)
+    assert result["done_us"] == pytest.approx(result["settle_us"], abs=1e-9)
+    assert result["kick_pct"] == pytest.approx(40, abs=0.01)
+    assert result["after_done_pct"] == pytest.approx(40 * (1 - 16 / 20), abs=0.15)
+
+
+def test_early_settling_keeps_the_flag():
+    result = powerup.figures(record(dip=0.4, recover=4e-6), VDD, VREF, REXT)
+    assert result["settle_us"] == pytest.approx(145 + 4 * (1 - 0.001 / 0.4), abs=0.06)
+    assert result["done_us"] == pytest.approx(161, abs=0.06)
+    assert result["after_done_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_unsettled_record_fails():
+    with pytest.raises(powerup.PowerupError, match="done"):
+        powerup.figures(record(dip=0.4, recover=80e-6), VDD, VREF, REXT)
+
+
+def test_slow_ramp_shifts_the_readings():
+    shift = 990e-6
+    result = powerup.figures(record(shift=shift), VDD, VREF, REXT, TRAMP + shift)
+    assert result["done_us"] == pytest.approx(161 + 990, abs=0.06)
+    assert result["master_err_pct"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_slow_ramp_without_its_time_fails():
+    with pytest.raises(powerup.PowerupError):
+        powerup.figures(record(shift=990e-6), VDD, VREF, REXT)
+
+
+@pytest.mark.parametrize("tau", [2.5e-6, 4e-6])
+def test_pin_residual_follows_decay(tau):
+    time = np.linspace(0, 20e-6, 4001)
+    pin = VREF - 0.05 * np.exp(-time / tau)
+    left = 0.05 * np.exp(-15e-6 / tau) / VREF * 100
+    assert powerup.strobe_residual_pct(time, pin, [15e-6], VREF) == pytest.approx(left, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [(2e-6, 4e-6), (4e-6, 2e-6)])
+def test_pin_residual_worst_strobe(order):
+    time = np.linspace(0, 40e-6, 8001)
+    pin = np.where(time < 20e-6, VREF + 0.02 * np.exp(-time / order[0]),
+                   VREF + 0.02 * np.exp(-(time - 20e-6) / order[1]))
+    left = 0.02 * np.exp(-15e-6 / max(order)) / VREF * 100
+    assert powerup.strobe_residual_pct(time, pin, [15e-6, 35e-6], VREF) == pytest.approx(left, rel=0.01)
+
+
+def test_pin_that_does_not_decay_fails():
+    time = np.linspace(0, 20e-6, 4001)
+    with pytest.raises(powerup.PowerupError, match="does not decay"):
+        powerup.strobe_residual_pct(time, VREF + 1e3 * time, [15e-6], VREF)
 
 
 def test_master_below_target_is_negative():
@@ -135,6 +217,13 @@ def test_done_too_late():
         powerup.figures(record(done_at=196e-6), VDD, VREF, REXT)
 
 
+def test_missing_power_down():
+    waves = record()
+    waves["v(xdut.en)"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(powerup.PowerupError, match="falling crossings"):
+        powerup.figures(waves, VDD, VREF, REXT)
+
+
 def test_short_transient():
     with pytest.raises(powerup.PowerupError, match="transient ends"):
         powerup.figures(record(end=220e-6), VDD, VREF, REXT)
@@ -177,7 +266,7 @@ def test_short_line(tmp_path):
         powerup.read_waves(path)
 
 
-@pytest.mark.parametrize("text", ["", "1.2 0.4", "1.2 0.4 abc", "1.2 -0.4 400e3"])
+@pytest.mark.parametrize("text", ["", "1.2 0.4 400e3", "1.2 0.4 abc 1e-5", "1.2 -0.4 400e3 1e-5"])
 def test_bad_bench_file(tmp_path, text):
     path = tmp_path / powerup.BENCH
     path.write_text(text)
