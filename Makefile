@@ -4,6 +4,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/burnish.toml
+BLOCKS  := signoff/burnish_core.toml signoff/burnish_startup.toml signoff/burnish_trim.toml
 COSIM   := build/cosim/burnish_cal.so
 RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv
 DRAWN   := burnish_core burnish_startup burnish_trim
@@ -53,10 +54,11 @@ build/.deps: requirements.txt
 unit: build/.deps
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks are signed off alone first, then the whole circuit on them.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	set -e; for config in $(BLOCKS) $(CONFIG); do $(SIGNOFF) run $$config; done
 
-test: all unit signoff
+test: all unit rules signoff
 
 clean:
 	rm -rf build
@@ -68,3 +70,49 @@ clean:
 
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py $(GDS)
+
+#------------------------------------------------------------------------------
+# Layout pictures for the datasheet (committed, made by layout/plot.py)
+#------------------------------------------------------------------------------
+.PHONY: plots
+
+plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds doc $(DRAWN)
+
+#------------------------------------------------------------------------------
+# Power-up at the corner crossings (gates nothing)
+#------------------------------------------------------------------------------
+.PHONY: crossings
+
+# The 1 ms ramp is the longest run, so it goes first.
+CROSSINGS := tt_ramp1ms,slow_bcs,fast_low,fast_wcs
+
+# signoff empties its output folder first, so its log is moved in afterwards.
+crossings: all
+	mkdir -p build/crossings
+	$(SIGNOFF) sim crossings/burnish_crossings.toml powerup --corner $(CROSSINGS) \
+	    --samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1; \
+	status=$$?; mv build/crossings.log build/crossings/summary.log; \
+	cat build/crossings/summary.log; exit $$status
+
+#------------------------------------------------------------------------------
+# Block benches with mismatch at every corner (gates nothing)
+#------------------------------------------------------------------------------
+.PHONY: blocks
+
+blocks: all
+	$(SIGNOFF) sim $(CONFIG) core dist comp --corner tt,slow,fast --samples 8 -j 3 \
+	    --out build/blocks/mismatch
+	$(SIGNOFF) sim $(CONFIG) threshold --corner tt,slow,fast --at vdd=1.08,1.32 --samples 8 -j 3 \
+	    --out build/blocks/threshold
+
+#------------------------------------------------------------------------------
+# Power-up at a 20 ns maximum step (gates nothing)
+#------------------------------------------------------------------------------
+.PHONY: coarse
+
+# Slow sample 7 once stopped at this step while the supply ramped, where the
+# comparator's output latch split from its balance point.
+coarse: all
+	$(SIGNOFF) sim $(CONFIG) powerup --corner slow --samples 8 --at tmax=20n \
+	    -j 2 --out build/coarse

@@ -204,14 +204,20 @@ if nfail = 0
   let ok_plus_half = vout3 gt vhalf
   let ok_minus_half = vout4 lt vhalf
   let ok_off = voutoff lt vhalf
+  let right1 = ok_plus
+  let right2 = ok_minus
+  let right3 = ok_plus_half
+  let right4 = ok_minus_half
   let resolve = 0
   let kick = 0
   let back = 0
   foreach slot 1 2 3 4
     if ntime = 0
-      let tr = (tout$slot - tclk$slot) * 1e9
-      if tr > resolve
-        let resolve = tr
+      if right$slot
+        let tr = (tout$slot - tclk$slot) * 1e9
+        if tr > resolve
+          let resolve = tr
+        end
       end
     end
     let up = vhi$slot - vbefore$slot

@@ -46,10 +46,8 @@ Vlo     lo     0      0
 
 * wire loads
 Xwbna   vbna   0      cparasitic c=40f
-Xwbpa   vbpa   0      cparasitic c=30f
 Xwoka   oka    0      cparasitic c=20f
 Xwbnb   vbnb   0      cparasitic c=40f
-Xwbpb   vbpb   0      cparasitic c=30f
 Xwokb   okb    0      cparasitic c=20f
 
 .csparam p_half = {vdd/2}

@@ -22,6 +22,7 @@ SETTLE_GAP = 2e-6        # s, pin change over this time before each strobe
 DECAY_GAP  = 1e-6        # s, spacing of the three pin samples that fit the decay
 FLAT_V     = 10e-6       # V, pin changes below this are taken as settled
 BAND       = 1e-3        # branch settling band, share of the final current
+AVERAGE    = 100e-9      # s, window of the branch currents' running average
 
 COLUMNS = (["time", "v(vdd)", "v(xdut.ok)", "v(xdut.en)", "v(done)", "v(xdut.strobe)", "v(pin)", "imaster"]
            + [f"v(xdut.t{bit})" for bit in range(BITS)]
@@ -142,6 +143,16 @@ def strobe_residual_pct(time, pin, strobes, reference, gap=DECAY_GAP):
     return worst / reference * 100
 
 
+def averaged(time, values, width=AVERAGE):
+    """Centred running average over `width`, shortened at the ends of the record."""
+    if not width > 0:
+        raise PowerupError(f"averaging window {width:g} s is not positive")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    low = np.clip(time - width / 2, time[0], time[-1])
+    high = np.clip(time + width / 2, time[0], time[-1])
+    return (np.interp(high, time, integral) - np.interp(low, time, integral)) / (high - low)
+
+
 def settle_time(time, currents, until, band=BAND):
     """First time after which every current stays within `band` of its value at `until`."""
     end = np.searchsorted(time, until, side="right")
@@ -205,7 +216,11 @@ def figures(waves, vdd, vref, rext, tramp=RAMP):
     result["pin_residual_pct"] = strobe_residual_pct(time, waves["v(pin)"], strobes, vref)
 
     # done means ready: the later of the flag and the branches' settling
-    outputs = [waves[f"i(vout{out})"] for out in range(OUTPUTS)]
+    # The branches are judged through a 100 ns average, as a bias input sees
+    # them. Each logic edge couples a spike of under a nanosecond into them,
+    # which only the peak figure keeps.
+    raw = [waves[f"i(vout{out})"] for out in range(OUTPUTS)]
+    outputs = [averaged(time, current) for current in raw]
     power_down = rising(time, waves["v(xdut.en)"], half, falling=True)[0]
     flag = rising(time, waves["v(done)"], half)[0]
     settled = settle_time(time, outputs, t_low)
@@ -217,6 +232,7 @@ def figures(waves, vdd, vref, rext, tramp=RAMP):
         raise PowerupError(f"done at {done * 1e6:.1f} us, after {(DONE_BY + offset) * 1e6:.0f} us")
     result["kick_pct"] = largest_step_pct(time, outputs, power_down, t_low)
     result["after_done_pct"] = largest_step_pct(time, outputs, flag, t_low)
+    result["after_done_peak_pct"] = largest_step_pct(time, raw, flag, t_low)
 
     masters = [value_at(time, waves["imaster"], when) for when in (t_low, t_high)]
     result["master_err_pct"] = (masters[0] / target - 1) * 100
@@ -225,7 +241,7 @@ def figures(waves, vdd, vref, rext, tramp=RAMP):
     bits = [waves[f"v(xdut.t{bit})"] for bit in range(BITS)]
     result["code"] = code_at(time, bits, vdd, t_low)
 
-    branches = [[value_at(time, wave, when) for wave in outputs] for when in (t_low, t_high)]
+    branches = [[value_at(time, wave, when) for wave in raw] for when in (t_low, t_high)]
     for out, current in enumerate(branches[0]):
         result[f"i_branch{out}"] = current * 1e6
     result["branch_err_pct"] = branch_error_pct(masters, branches)

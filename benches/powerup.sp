@@ -40,6 +40,9 @@ vout7    out7  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
 .param tswap = {tramp+195u}
 .param tstop = {tramp+220u}
 
+* maximum time step
+.param tmax = 10n
+
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
@@ -51,6 +54,7 @@ xdut  vdd 0 clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done  bur
 .csparam p_rext = {rext}
 .csparam p_tramp = {tramp}
 .csparam p_tstop = {tstop}
+.csparam p_tmax = {tmax}
 
 .control
 set num_threads=1
@@ -58,7 +62,7 @@ save v(done) v(pin) v(vdd) v(xdut.strobe) v(xdut.ok) v(xdut.en) i(vsupply)
 +    v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 +    i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
 +    @n.xdut.xdist.xmm.nsg13_lv_pmos[ids]
-tran 10n $&p_tstop 0 10n
+tran 10n $&p_tstop 0 $&p_tmax
 
 *------------------------------------------------------------------------------
 * Waveforms for benches/powerup.py

@@ -89,3 +89,100 @@ it.
        Verilator model is built once by make, and planted circuit faults go
        on the short rows.
      - CI run time, recorded in the README (not a gate).
+
+2 Review of the first circuit
+=============================
+
+The first whole circuit was read as netlists and waveforms of its sign-off
+run, and again through one operating point at slow and a start-up from the
+zero-current state. Its rows held on the schematic. The ten findings below
+were fixed on the schematic before the core, the start-up and the trim array
+were drawn. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - done rose while the bias still moved. When en fell, the replica and
+       the comparator tail powered down, every branch dropped to 0.06 to
+       0.66 of its current for about 0.8 us, and the branches were within
+       0.1 % only 7.5 to 8.4 us after done.
+     - medium
+     - The replica's cascode gate is pulled up slowly, and the FSM powers
+       the replica and comparator down 16 cycles before done. done_us is
+       the later of the done edge and the branches' settling to 0.1 %.
+     - powerup prints ``done_edge_us``, ``settle_us``, ``kick_pct`` and
+       ``after_done_pct`` (100 ns average) beside ``after_done_peak_pct``;
+       tests in tests/test_powerup.py; rows ``done`` and ``startup``.
+   * - R10
+     - Quantisation was one-sided, so the master lay in [0, +1 LSB) of
+       target and the 1 % stretch row failed at low codes with mismatch.
+     - medium
+     - The replica is half an LSB (0.36 % at code 64) wider than the
+       master, so the master lands within about half an LSB of target.
+     - Rows ``master`` and ``residual`` at every corner.
+   * - R11
+     - The block benches held stand-in copies of M1 and of Rnom, and a
+       stale copy once gave a comparator gain of 6.8.
+     - low
+     - benches/core.sp, dist.sp and comp.sp instantiate burnish_core and
+       burnish_trim at a fixed code. Rnom and the unit are written once, in
+       spice/burnish_trim.py.
+     - ``make blocks``: core, dist and comp at tt, slow and fast with 8
+       samples.
+   * - R12
+     - R12_CASE
+     - medium
+     - R12_FIX
+     - R12_COVER
+   * - R13
+     - With the code held, the master moved +2.2 % from 1.08 to 1.32 V at
+       slow.
+     - high
+     - The core mirror is self-cascoded and its drains are levelled, and
+       the NMOS copy and the cascode bias leg in burnish_dist are cascoded.
+     - Supply bench at tt, slow and fast (R13_FIGURES).
+   * - R14
+     - The start-up did not fire from a dead core at a steady supply, and
+       ok rose whenever any current flowed.
+     - high
+     - The sensed core current is compared with a reference current, with
+       hysteresis: ok rises at 0.28 to 0.73 uA and the injector fires again
+       below 0.11 to 0.35 uA.
+     - Row ``startup`` of signoff/burnish_startup.toml (core bench, ramped
+       and held-off copies, ``ok_early``) and the threshold bench at both
+       supply ends.
+   * - R15
+     - The branch row never read VDD − 0.4 V, because the outputs reached
+       their levels only at 205 us.
+     - medium
+     - The outputs reach 0.3 V and VDD − 0.4 V with the supply ramp and
+       hold them until the swap.
+     - Row ``branch`` (slow, 8 samples).
+   * - R16
+     - The comparator's tail cascode was out of saturation at slow, 1.08 V,
+       0 C.
+     - low
+     - The tail cascode was removed. The tail device keeps R16_MARGIN of
+       margin at slow.
+     - comp bench at every corner (``tail_margin_mv``).
+   * - R17
+     - The pin still moved 0.78 mV in the 2 us before a strobe at slow,
+       about 0.2 % left against the 0.1 % budget.
+     - low
+     - powerup estimates the residual at each strobe from the pin's decay.
+       It is R17_FIGURES.
+     - powerup (``pin_residual_pct``), with tests of the estimate.
+   * - R18
+     - A 21-sample run at slow gave the master a sigma of 0.58 % against
+       0.42 % from the budget.
+     - medium
+     - Each term is measured at block level at every corner with 8
+       samples. R18_FIGURES
+     - ``make blocks`` (dist ``replica_err_pct``, comp ``offset_mv``).

@@ -4,13 +4,21 @@
 #------------------------------------------------------------------------------
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KLAYOUT_PYTHON = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api/source/python")]
 
 import klayout.db as db          # noqa: E402
+
+# The kit's PCell library writes and removes fixed file names in the temporary
+# folder while it loads, so two drawings at once collide. Each run loads it in
+# a folder of its own.
+PCELL_TEMP = tempfile.TemporaryDirectory(prefix="burnish-pcell-")
+tempfile.tempdir = PCELL_TEMP.name
 import sg13g2_pycell_lib         # noqa: E402,F401  registers the SG13_dev library
+tempfile.tempdir = None
 
 #------------------------------------------------------------------------------
 # Layers (number, datatype)

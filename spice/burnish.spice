@@ -43,11 +43,12 @@ xbuf_done    done    done_a    vdd vss  sg13g2_buf_2
 *------------------------------------------------------------------------------
 * Estimated wire loads
 *------------------------------------------------------------------------------
-* bias nets
+* Nets that stay among the drawn core, start-up and trim array (vbp, rtop)
+* carry their extracted capacitance and no estimate.
+
+* bias nets to the distribution
 xw_vbn     vbn     vss  cparasitic c=40f
-xw_vbp     vbp     vss  cparasitic c=30f
 xw_vcn     vcn     vss  cparasitic c=40f
-xw_rtop    rtop    vss  cparasitic c=20f
 xw_vpg     vpg     vss  cparasitic c=60f
 xw_vcp     vcp     vss  cparasitic c=60f
 xw_ok      ok      vss  cparasitic c=20f

@@ -62,6 +62,16 @@ XMq6   qb     q    vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMq7   qb1    op   vdd    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
 XMq8   qb     q    qb1    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
 
+* power-up state
+* While the strobe holds the latch in reset, neither input sets it, so it
+* rises with the supply at its balance point and splits in about 100 ns once
+* its loop gain passes one (0.57 V at slow). A 20 ns transient step across
+* that split failed to converge. The two plates pull qb up with the supply
+* and hold q at ground, so the latch powers up with out low and never
+* crosses the balance point. They add 0.7 ns to the resolve time.
+XCq    q      vss    cap_cmim w=4u l=4u
+XCqb   qb     vdd    cap_cmim w=4u l=4u
+
 *------------------------------------------------------------------------------
 * Output
 *------------------------------------------------------------------------------

@@ -134,24 +134,17 @@ def netlist():
         f"* its heads, and its {UNIT_W * length * 1e12:.1f} um2 give {sigma:.2f}% sheet mismatch sigma.",
     ]
 
-    # fixed part, rtop down to the top of the MSB
-    lines += ["", f"* fixed part, {UNITS} units ({UNITS / STEPS:.3f} Rnom)"]
-    upper = "rtop"
-    for index in range(UNITS):
-        lower = f"b{BITS - 1}" if index == UNITS - 1 else f"f{index + 1}"
-        lines.append(f"XRf{index:<4d} {upper:<6s} {lower:<6s} vss  {unit}  $ unit")
-        upper = lower
-
-    # segments in series, MSB under the fixed part and LSB on vss
-    for bit in reversed(range(BITS)):
-        units = 2**bit
-        top = f"b{bit}"
-        base = "vss" if bit == 0 else f"b{bit - 1}"
-        lines += ["", f"* bit {bit} segment, {units} unit{'s' if units > 1 else ''}"]
+    # fixed part under rtop, then the segments in series, MSB first and LSB on vss
+    for name, units, top, base in segments():
+        if name == "f":
+            lines += ["", f"* fixed part, {units} units ({units / STEPS:.3f} Rnom)"]
+        else:
+            lines += ["", f"* bit {name[1:]} segment, {units} unit{'s' if units > 1 else ''}"]
         upper = top
         for index in range(units):
-            lower = base if index == units - 1 else f"b{bit}u{index + 1}"
-            lines.append(f"XRb{bit}u{index:<3d} {upper:<6s} {lower:<6s} vss  {unit}  $ unit")
+            lower = base if index == units - 1 else (f"f{index + 1}" if name == "f" else f"{name}u{index + 1}")
+            label = f"XRf{index:<4d}" if name == "f" else f"XR{name}u{index:<3d}"
+            lines.append(f"{label} {upper:<6s} {lower:<6s} vss  {unit}  $ unit")
             upper = lower
 
     # bypass switches

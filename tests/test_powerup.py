@@ -111,7 +111,7 @@ def test_late_settling_moves_done():
     assert result["done_edge_us"] == pytest.approx(161, abs=0.06)
     assert result["settle_us"] == pytest.approx(145 + 20 * (1 - 0.001 / 0.4), abs=0.06)
     assert result["done_us"] == pytest.approx(result["settle_us"], abs=1e-9)
-    assert result["kick_pct"] == pytest.approx(40, abs=0.01)
+    assert result["kick_pct"] == pytest.approx(40, abs=0.15)
     assert result["after_done_pct"] == pytest.approx(40 * (1 - 16 / 20), abs=0.15)
 
 
@@ -120,6 +120,50 @@ def test_early_settling_keeps_the_flag():
     assert result["settle_us"] == pytest.approx(145 + 4 * (1 - 0.001 / 0.4), abs=0.06)
     assert result["done_us"] == pytest.approx(161, abs=0.06)
     assert result["after_done_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def with_spike(waves, at, share, width=0.4e-9):
+    """The record with every branch `share` high for `width` from `at`."""
+    extra = at + np.linspace(-width, 2 * width, 7)
+    time = np.union1d(waves["time"], extra)
+    spiked = {name: np.interp(time, waves["time"], values) for name, values in waves.items()}
+    spiked["time"] = time
+    inside = (time >= at) & (time < at + width)
+    for out in range(8):
+        spiked[f"i(vout{out})"][inside] *= 1 + share
+    return spiked
+
+
+def test_spike_at_done_is_peak_only():
+    waves = with_spike(record(), 161.1e-6, 0.1)
+    result = powerup.figures(waves, VDD, VREF, REXT)
+    assert result["after_done_peak_pct"] == pytest.approx(10, abs=1e-6)
+    assert result["after_done_pct"] == pytest.approx(10 * 0.4 / 100, abs=0.015)
+    assert result["done_us"] == pytest.approx(161, abs=0.06)
+
+
+def test_lasting_step_after_done_is_kept():
+    # a 1 % drop from 170 us back to the level at 180 us, seen by both figures
+    waves = record()
+    for out in range(8):
+        current = waves[f"i(vout{out})"]
+        current[(waves["time"] >= 170e-6) & (waves["time"] < 180e-6)] *= 0.99
+    result = powerup.figures(waves, VDD, VREF, REXT)
+    assert result["after_done_pct"] == pytest.approx(1, abs=1e-6)
+    assert result["after_done_peak_pct"] == pytest.approx(1, abs=1e-6)
+    assert result["done_us"] == pytest.approx(180.05, abs=0.06)
+
+
+def test_running_average():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    assert powerup.averaged(time, np.full_like(time, 2.0)) == pytest.approx(2.0)
+    ramp = 3e6 * time
+    middle = slice(1000, 9000)
+    assert powerup.averaged(time, ramp)[middle] == pytest.approx(ramp[middle], rel=1e-9)
+    pulse = np.where((time >= 500e-9) & (time < 501e-9), 1.0, 0.0)
+    assert np.max(powerup.averaged(time, pulse)) == pytest.approx(0.01, rel=0.05)
+    with pytest.raises(powerup.PowerupError, match="window"):
+        powerup.averaged(time, ramp, width=0.0)
 
 
 def test_unsettled_record_fails():

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# supply.py  Master current against the supply, trim code held
+#------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gmr_measure import MeasureError, check_temperature, code_bits, parse_values, sar_search
+from supply_measure import change_pct, check_supply, master_current, worst_change
+
+# The two supplies are the bench's own; the corner's vdd is not used.
+SUPPLY_LOW  = 1.08
+SUPPLY_HIGH = 1.32
+OUTPUT_V    = 0.6         # branch outputs, inside 0.3 V to vdd - 0.4 V at both supplies
+SOURCE_R    = "1k"        # bits, en, clk and vref are driven through a real source impedance
+PIN_OFF     = 0.01        # largest pin voltage with en low, as a fraction of vref
+NAMES       = ("v_supply", "v_pin", "v_ok", "i_core", "ids_master")
+
+
+#------------------------------------------------------------------------------
+# Decks
+#------------------------------------------------------------------------------
+def circuit(env, supply, code, enable):
+    lines = [
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        "",
+        "* supply, core and trim array",
+        f"Vdd    vdd    0      {supply}",
+        "Xcore  vdd    0      vbn  vbp  vcn  rtopc  burnish_core",
+        "Xstart vdd    0      vbn  vbp  ok     burnish_startup",
+        "Vrtop  rtopc  rtopt  0",
+        "Xtrim  vdd    0      rtopt t0 t1 t2 t3 t4 t5 t6  burnish_trim",
+    ]
+    for bit, value in enumerate(code_bits(code)):
+        level = supply if value else 0
+        lines += [f"Vt{bit}    t{bit}s    0      {level}", f"Rt{bit}    t{bit}s    t{bit}     {SOURCE_R}"]
+
+    lines += [
+        "",
+        "* distribution and comparator, clock held low",
+        "Xdut   vdd 0 vbn vcn en pin vpg vcp out0 out1 out2 out3 out4 out5 out6 out7",
+        "+      burnish_dist",
+        "Xcomp  vdd    0      vpg  pin  vref  clk  en  cmp  burnish_comp",
+        f"Ven    ens    0      {supply if enable else 0}",
+        f"Ren    ens    en     {SOURCE_R}",
+        "Vclk   clks   0      0",
+        f"Rclk   clks   clk    {SOURCE_R}",
+        "Vref   vrefs  0      {vref}",
+        f"Rref   vrefs  vref   {SOURCE_R}",
+        "",
+        "* resistor pin",
+        "Vsense pin    pinr   0",
+        "Rext   pinr   0      {rext}",
+        "",
+        "* branch outputs",
+    ]
+    lines += [f"Vo{k}    out{k}   0      {OUTPUT_V}" for k in range(8)]
+    return "\n".join(lines)
+
+
+def point_deck(env, supply, code, enable):
+    state = "en high" if enable else "en low"
+    return f"""* supply point, code {code} at {supply} V, {state}
+{circuit(env, supply, code, enable)}
+
+.control
+set num_threads=1
+set numdgt=10
+op
+let v_supply   = v(vdd)
+let v_pin      = v(pin)
+let v_ok       = v(ok)
+let i_core     = i(vrtop)
+let ids_master = @n.xdut.xmm.nsg13_lv_pmos[ids]
+print v_supply v_pin v_ok i_core ids_master
+.endc
+.end
+"""
+
+
+#------------------------------------------------------------------------------
+# Simulation
+#------------------------------------------------------------------------------
+def simulate(folder, name, deck, temp):
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0:
+        raise MeasureError(f"ngspice failed on {path} (exit {run.returncode})")
+    # gmin stepping may fail on the way to a converged point; only a failed
+    # source stepping or an aborted analysis leaves no operating point
+    bad = re.search(r"(?im)^.*(\berror\b|timestep too small|simulation interrupted|"
+                    r"source stepping failed|aborted|no convergence).*$", log)
+    if bad:
+        raise MeasureError(f"{path}: {bad[0].strip()}")
+    check_temperature(log, temp)
+    return parse_values(log, NAMES)
+
+
+def operating_point(env, folder, supply, code, enable):
+    name = f"{'search' if enable else 'held'}_{code:03d}_{supply * 100:.0f}"
+    values = simulate(folder, name, point_deck(env, supply, code, enable), env["temp"])
+    check_supply(values["v_supply"], supply)
+    if values["v_ok"] < supply / 2:
+        raise MeasureError(f"ok is low at code {code}, {supply} V, with {values['i_core'] * 1e6:.3f} uA "
+                           "in the core: the start-up is not released")
+    if not enable and values["v_pin"] > PIN_OFF * env["vref"]:
+        raise MeasureError(f"pin at {values['v_pin']} V with en low, code {code}, {supply} V")
+    return values
+
+
+def measure_direction(env, calibrate_at, read_at):
+    folder = Path(env["dir"]) / f"supply_{calibrate_at * 100:.0f}_to_{read_at * 100:.0f}"
+
+    def pin_at(code):
+        return operating_point(env, folder, calibrate_at, code, enable=True)["v_pin"]
+
+    code = sar_search(pin_at, env["vref"])
+
+    before = operating_point(env, folder, calibrate_at, code, enable=False)
+    after = operating_point(env, folder, read_at, code, enable=False)
+    master_before = master_current(before["ids_master"])
+    master_after = master_current(after["ids_master"])
+    return {"code": code, "before": master_before, "after": master_after,
+            "change": change_pct(master_before, master_after),
+            "core_change": change_pct(before["i_core"], after["i_core"])}
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+def environment():
+    try:
+        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+               "dir": os.environ["SIGNOFF_DIR"], "temp": float(os.environ["SIGNOFF_TEMP"]),
+               "vref": float(os.environ["SIGNOFF_VREF"])}
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"bench environment incomplete: {error}")
+    for key in ("header", "netlist"):
+        if not Path(env[key]).is_file():
+            raise MeasureError(f"no file at ${key.upper()}: {env[key]}")
+    return env
+
+
+def main():
+    try:
+        env = environment()
+        rising = measure_direction(env, SUPPLY_LOW, SUPPLY_HIGH)
+        falling = measure_direction(env, SUPPLY_HIGH, SUPPLY_LOW)
+        worst, _ = worst_change({"rising": rising["change"], "falling": falling["change"]})
+    except (MeasureError, subprocess.SubprocessError, OSError) as error:
+        print(f"supply bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code_low = {rising['code']}")
+    print(f"master_low_ua = {rising['before'] * 1e6:.5f}")
+    print(f"master_low_to_high_ua = {rising['after'] * 1e6:.5f}")
+    print(f"change_low_to_high_pct = {rising['change']:.4f}")
+    print(f"core_change_low_to_high_pct = {rising['core_change']:.4f}")
+    print(f"code_high = {falling['code']}")
+    print(f"master_high_ua = {falling['before'] * 1e6:.5f}")
+    print(f"master_high_to_low_ua = {falling['after'] * 1e6:.5f}")
+    print(f"change_high_to_low_pct = {falling['change']:.4f}")
+    print(f"core_change_high_to_low_pct = {falling['core_change']:.4f}")
+    print(f"change_pct = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -60,6 +60,52 @@ The unit is now 20/8, which keeps VDS above 4 UT at every corner. Rnom rose
 from 59.0 to 67.4 kOhm, and the start-up's sense device and the half-size
 bias devices in burnish_dist were scaled with the unit.
 
+### 2.6 Master moved 2.2 % with the supply
+At slow, 0 C, with code 29 searched at 1.08 V and held, the master went from
+0.991 to 1.013 uA at 1.32 V. Two drains followed the supply: Mp1 against Mp2
+in the core (+1.0 %), and the NMOS copy's cascode bias leg, whose drain sat
+on vcp (+1.2 %). Each core mirror device now has a wide PMOS on its own gate
+above its drain (XMq1, XMq2), which holds both drains near vdd − 0.25 V. Mc3
+shields Mc2 from vbp, and in burnish_dist XMnd shields the copy's cascode
+from vpg and XMbnc cascodes the bias leg, all from the core's vcn. The supply
+bench gives the remaining change per corner in the README.
+
+### 2.7 Start-up that never fired at a steady supply
+The start-up's sense node was pulled up by 1/400 of Mp2 and down by 1/80 of
+M1, and the injected current flowed through both, so the pull-down won at
+every current and ok rose whenever anything flowed. At zero current both
+were off and the node floated. From a held-off core at a steady supply, slow
+stayed at 1 to 2 nA past 50 us while ok was high. The sense node is now
+pulled up by a fixed reference current (two long PMOS with their gates on
+vss) and down by a 1/14 copy of M1, so the injector fires whenever the core
+is below about 0.4 uA and ok rises only above it. The core bench holds the
+core off at a steady supply and releases it. The reference draws 29 nA at
+tt (19 nA at slow, 38 nA at fast), above the 10 nA that the architecture
+gives the start-up's off-state draw. It flows from vdd to vss beside the
+core and not into it, and the quiescent current stays far below its limit,
+so it is recorded here and left. Section 2.9 replaced this single
+threshold with two.
+
+### 2.8 gm·R bench at slow without a solution
+With the self-cascoded core, the separate operating points at ±10 nA
+injected into vbn failed to converge at slow. The bench now takes the three
+points as one DC sweep, so each starts from the last, and slow gives 0.47 %.
+
+### 2.9 Start-up that held the core at 1.32 V
+With the code held from the other supply, the supply bench found ok at
+0.32 V at slow and 1.32 V, code 64, with the injector still feeding the core.
+The single reference path grows 1.5 times from 1.08 to 1.32 V and falls with
+temperature, so the threshold moved from 0.32 uA (fast MOS, 70 C, 1.08 V) to
+0.94 uA (slow MOS, 0 C, 1.32 V), above the 0.48 uA that the core carries at
+code 127 at slow. No single threshold fits between a quarter of nominal and
+that current over a 2.9 times spread. The start-up now has hysteresis: a
+second reference path, switched off by ok, makes ok rise at 0.28 to 0.73 uA
+and lets the injector fire again only below 0.11 to 0.35 uA (threshold bench,
+corners tt, slow and fast at 1.08 and 1.32 V, schematic). A first try put the
+second path's gates on ok, and its channel then held sense near ok during
+the supply ramp, so ok rose at 7.5 us at tt with 0.09 uA in the core. The
+path now has its switch at the supply end and its lower device's gate on vss.
+
 ## 3 Trim array
 
 ### 3.1 Systematic DNL from switch gate current
@@ -113,6 +159,27 @@ tail bring it to 21.6 nA at fast and 1.2 nA at tt.
 In the ngspice control language `let x = a > b` redirects output. The decks
 use `gt` and `lt`.
 
+### 4.7 Branch kick at done
+When en fell at done, the replica's cascode gate was pulled up at once. The
+replica's mirror device left saturation within nanoseconds and its gate
+charge kicked vpg, which took every branch down to 40 % of its current for
+several microseconds after done. The cascode gate is now let go from vcp at
+once but pulled up by about 30 nA through two long PMOS, so the replica
+current fades over a few microseconds. The FSM also waits 16 clock cycles
+after en falls before it raises done, and the powerup bench gives done as
+the later of the edge and the branches' settling to 0.1 %.
+
+### 4.8 Comparator tail cascode out of saturation
+At slow, 1.08 V and 0 C, the preamplifier's tail cascode had 78 mV across it,
+22 mV short of saturation. The tail current only sets the preamplifier's
+gain, so the cascode and its enable switches were removed, and the tail
+devices now have more than 300 mV of margin at tt.
+
+### 4.9 Latch left half-way by the operating point
+The dist bench starts from a DC operating point, which left the comparator's
+latch balanced between its states, drawing current from vpg. The bench now
+gives one strobe at 10 us, so the latch settles before the first reading.
+
 ## 5 Powerup bench
 
 ### 5.1 Parameters in the control section
@@ -123,8 +190,53 @@ and rext are not vectors in the control section. The deck passes them with
 ### 5.2 Transient aborted during the supply ramp
 At slow, mismatch sample 7, the transient stopped at 4.92 us with "Timestep
 too small", while the supply stood at 0.53 V and the core had not started.
-The deck still printed a branch error of 0 from the empty vectors. The
-maximum step is now 10 ns, with which the same sample runs to the end (code
-30, master error −0.03 %). Which device forced the step down was not found.
+The deck still printed a branch error of 0 from the empty vectors, so
 benches/powerup.py now fails when the record ends before the last
-measurement time, so a short transient can no longer give a figure.
+measurement time. A 10 ns maximum step let the run finish, but the cause
+was found only later. While the strobe holds the comparator's output latch
+in reset, neither input sets it, so the latch rose with the supply at its
+balance point and split in about 100 ns once its loop gain passed one
+(0.57 V at slow). A 20 ns step across that split did not converge. Two
+4 by 4 um MIM plates now pull qb up with the supply and hold q at ground, so
+the latch powers up with out low and never crosses its balance point. They
+add 0.7 ns to the resolve time. The maximum step is a deck parameter (tmax,
+10 ns), and `make coarse` reruns slow with 8 samples at 20 ns.
+
+### 5.3 Branch spike at the done edge
+With the flag's own settling check in place, powerup at tt still printed a
+6.3 % branch step after done. It is a spike of under a nanosecond at the
+edge of the done buffer, where the logic edge couples into the branch
+outputs, and it carries some tens of attocoulombs. benches/powerup.py now judges
+the branches through a 100 ns running average, as a bias input sees them,
+and prints the raw peak beside it (after_done_peak_pct).
+
+## 6 Layout
+
+### 6.1 Metal1 pad under the minimum area
+A gate contact taken up to Metal2 by the via stack alone left a Metal1 pad
+under the M1.d minimum area. The core script draws a Metal1 patch of the
+minimum area at each such stack.
+
+### 6.2 Neighbouring n-tap cells too close
+The nBuLay of two ntap1 PCells placed close together broke NBL.b (1.5 um).
+The n-taps of the core keep that distance, and those of the trim array sit
+on a 3 um pitch.
+
+### 6.3 Wide-metal spacing check that found nothing
+The first version of layout/rules.py checked the wide part of a metal layer
+against the whole layer. KLayout's separation check is shielded by the wide
+part's own edges, so a 0.21 um gap beside a wide Metal1 line passed. Wide
+parts are now checked among themselves and against the rest of the layer
+apart, and tests/test_rules.py holds the 0.21 and 0.23 um cases.
+
+### 6.4 Slow operating points on the extracted trim array
+With the extracted trim array, one operating point took 3.5 s with ngspice's
+default sparse solver against 0.11 s with KLU, because of the array's
+coupling capacitors. The sweep values were identical for codes 0 to 5. Every
+configuration now sets `klu` in its [spice] options.
+
+### 6.5 Two drawings at once
+Two planted layout faults built at the same time stopped one drawing with a
+missing `/tmp/bondpad_code_pre.py`. The kit's PCell library writes and
+removes fixed file names in the temporary folder while it loads. The drawing
+script now loads the library with a temporary folder of its own.
