@@ -204,6 +204,7 @@ if nfail = 0
   let ok_plus_half = vout3 gt vhalf
   let ok_minus_half = vout4 lt vhalf
   let ok_off = voutoff lt vhalf
+* out flips at a slot only while every decision before it was right
   let right1 = ok_plus
   let right2 = ok_minus
   let right3 = ok_plus_half
@@ -211,9 +212,11 @@ if nfail = 0
   let resolve = 0
   let kick = 0
   let back = 0
+  let chain = 1
   foreach slot 1 2 3 4
+    let chain = chain * right$slot
     if ntime = 0
-      if right$slot
+      if chain
         let tr = (tout$slot - tclk$slot) * 1e9
         if tr > resolve
           let resolve = tr

@@ -137,17 +137,22 @@ were drawn. No limit was changed.
      - ``make blocks``: core, dist and comp at tt, slow and fast with 8
        samples.
    * - R12
-     - R12_CASE
+     - "Timestep too small" near vdd = 0.53 V in the supply ramp (slow,
+       sample 7, 20 ns step) was cured by a 10 ns step, not at its cause.
      - medium
-     - R12_FIX
-     - R12_COVER
+     - The cause was the comparator's output latch, held in reset while the
+       supply ramped, rising at its balance point and splitting in about
+       100 ns. Two 4 by 4 um MIM plates preset it, so it powers up with out
+       low. The maximum step is a deck parameter.
+     - ``make coarse``: powerup at slow, 8 samples, at a 20 ns step.
    * - R13
      - With the code held, the master moved +2.2 % from 1.08 to 1.32 V at
        slow.
      - high
      - The core mirror is self-cascoded and its drains are levelled, and
        the NMOS copy and the cascode bias leg in burnish_dist are cascoded.
-     - Supply bench at tt, slow and fast (R13_FIGURES).
+     - Supply bench at tt, slow and fast (+0.27 %, +0.46 % and +0.32 % on the extracted core, start-up and
+       trim array).
    * - R14
      - The start-up did not fire from a dead core at a steady supply, and
        ok rose whenever any current flowed.
@@ -169,20 +174,23 @@ were drawn. No limit was changed.
      - The comparator's tail cascode was out of saturation at slow, 1.08 V,
        0 C.
      - low
-     - The tail cascode was removed. The tail device keeps R16_MARGIN of
-       margin at slow.
+     - The tail cascode was removed. The tail device keeps 178 mV of
+       saturation margin at slow (341 mV at tt, 508 mV at fast).
      - comp bench at every corner (``tail_margin_mv``).
    * - R17
      - The pin still moved 0.78 mV in the 2 us before a strobe at slow,
        about 0.2 % left against the 0.1 % budget.
      - low
      - powerup estimates the residual at each strobe from the pin's decay.
-       It is R17_FIGURES.
+       It is 0.087 % at tt, 0.167 % at slow and 0.192 % at fast, above the
+       budget at slow and fast and not yet fixed (doc/failures.md, 5.4).
      - powerup (``pin_residual_pct``), with tests of the estimate.
    * - R18
      - A 21-sample run at slow gave the master a sigma of 0.58 % against
        0.42 % from the budget.
      - medium
      - Each term is measured at block level at every corner with 8
-       samples. R18_FIGURES
+       samples. The comparator offset sigma is 0.29 to 0.37 mV, inside
+       its 0.5 mV. The replica pair sigma is 0.31 to 0.40 %, above its
+       0.3 %, and is written down, not fixed (doc/failures.md, 4.10).
      - ``make blocks`` (dist ``replica_err_pct``, comp ``offset_mv``).

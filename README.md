@@ -147,12 +147,44 @@ where it falls again.
 | slow | +0.46 % | 0.49 uA | 0.22 uA |
 | fast | +0.32 % | 0.38 uA | 0.16 uA |
 
-Over both supply ends and the three corners, ok rises at 0.28 to 0.73 uA
-and the injector fires again below 0.11 to 0.35 uA, while the core carries
-at least 0.48 uA at any code. doc/crossings.md gives the power-up at the
+Over both supply ends, the three corners and their samples (section 3.4),
+ok rises at 0.28 to 0.75 uA and the injector fires again below 0.11 to
+0.37 uA. The core carries at least 0.48 uA at any code (slow, code 127, an
+operating point of the schematic core, start-up and trim array), so the
+injector stays off through the whole search. doc/crossings.md gives the power-up at the
 corner crossings that the three corners leave out.
 
-BLOCKS_SECTION
+### 3.4 Block benches
+
+`make blocks` runs the core, dist and comp benches at tt, slow and fast with
+8 mismatch samples each, on the extracted core, start-up and trim array, and
+the threshold bench at both supply ends. The figures below come from one
+such run at this commit (62 minutes on three cores). The budgets are those
+of the master error in its design plan (replica pair sigma at most 0.3 %,
+comparator offset sigma at most 0.5 mV).
+
+| Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, sigma | Tail margin | Resolve time |
+|---|---|---|---|---|---|
+| tt | 0.71 %, 0.36 % | 0.28 % | 0.35 mV | 341 mV | 1.4 to 1.6 ns |
+| slow | 0.76 %, 0.40 % | 0.32 % | 0.29 mV | 178 mV | 2.4 to 2.5 ns |
+| fast | 0.66 %, 0.31 % | 0.24 % | 0.37 mV (6 samples) | 508 mV | 1.0 to 1.1 ns |
+
+The replica term is above its budget at every corner, by up to a third at
+slow. Eight samples fix a sigma only to about ±25 %, and the master row,
+which holds every term together, stays within −0.83 to 1.15 %. The
+comparator decides ±1 mV right in every run but one (fast sample 5 reads
+−1 mV high), and ±0.5 mV wrong in one sample at each corner. At fast,
+samples 3 and 6 stop at 69.5 us with "Timestep too small" in the core, so
+the fast column holds six samples. The resolve time is read only while every
+decision before it was right, because out does not flip after a wrong one.
+The run read fast sample 5 before that rule and gave 49 us, which is left
+out above. Both findings are recorded in doc/failures.md.
+
+The start-up brings the core up in 3.4 to 9.8 us from the ramp and in 0.08
+to 1.0 us from the held-off state, and ok is never high while the core
+carries less than a quarter of its final current. With mismatch, ok rises
+at 0.28 to 0.75 uA and the injector fires again below 0.11 to 0.37 uA.
+
 ## 4 Layout
 
 layout/burnish_layout.py draws the core, the start-up and the trim array
@@ -196,9 +228,10 @@ in the table below.
 | signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) on the whole circuit | SIGNOFF OPEN |
 
 The two planted faults are patches in tests/faults/, applied by signoff to
-a copy. One makes a trim segment one unit short in spice/burnish_trim.py and
-must fail trim_dnl. The other swaps two segments in the drawing and must
-fail LVS.
+a copy. One generates the bit-5 trim segment two units short in
+spice/burnish_trim.py, so code 32 gives less resistance than code 31, and
+must fail trim_dnl on the extracted array. The other exchanges the stubs of
+two units of different segments in the drawing and must fail LVS.
 
 ## 6 Use
 
@@ -217,7 +250,12 @@ in the table below. Only `make test` gates anything.
 | `make plots` | the layout pictures in doc/ |
 
 .ci/run installs what is missing, runs `make test` and prints
-signoff/pending. CI_LENGTH
+signoff/pending. On a clean clone with an empty HOME on an 8-core machine it
+took 1546 s at this commit (431 s at the commit before the blocks were
+drawn), of which the main configuration's specification check took 1294 s.
+Another job held three of the cores for its first ten minutes. The four
+configurations ended as in section 5, and every figure of the main
+configuration equalled the run of section 3.1.
 
 ## 7 Files
 

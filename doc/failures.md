@@ -1,8 +1,9 @@
 # Design failures
 
 Each note gives what failed, its cause and the fix. Every figure here comes
-from the named bench run by `signoff sim` on the schematic netlists, at the
-corner's nominal point unless a mismatch sample is named.
+from the named bench run by `signoff sim`, at the corner's nominal point
+unless a mismatch sample is named. Figures are from the schematic netlists
+unless the note names the extracted core, start-up and trim array.
 
 ## 1 Calibration logic
 
@@ -180,6 +181,35 @@ The dist bench starts from a DC operating point, which left the comparator's
 latch balanced between its states, drawing current from vpg. The bench now
 gives one strobe at 10 us, so the latch settles before the first reading.
 
+### 4.10 Replica pair spread above its budget
+`make blocks` gives the replica's error against the master a sigma of
+0.36 % at tt, 0.40 % at slow and 0.31 % at fast over 8 samples, against the
+0.3 % that the master budget gives the pair. Master and replica are 300 um²
+each, and 0.3 % would need about 1.8 times that area at slow. Eight samples
+fix a sigma only to about ±25 %, and the master row holds with the term
+(−0.83 to 1.15 % over 30 samples), so the area is left and the figure is
+written down here. The samples' mean, 0.66 to 0.76 %, also lies above the
+designed 0.36 % offset by about 2.5 standard errors.
+
+### 4.11 Comparator decisions near its offset
+The comp bench decides a ±1 mV and a ±0.5 mV input in turn. In `make
+blocks`, fast sample 5 read −1 mV high although its staircase offset is
+−0.45 mV, and one sample at each corner read −0.5 mV high after a +0.5 mV
+decision. The decision after an opposite one thus carries a memory of a
+few tenths of a millivolt, which the staircase (always from below) does not
+see. A millivolt is 0.25 % of Vref, so a few tenths of a millivolt stay
+inside the comparator's 0.4 % term, and the memory is written down here. The bench first read a resolve time of
+49 us for the decision after a wrong one, where out does not flip, and now
+reads it only while every decision before it was right.
+
+### 4.12 Comparator bench stopped at fast
+After the latch preset of section 5.2, fast samples 3 and 6 of the comp
+bench stopped at 69.5 us with "Timestep too small", trouble with node
+xcore.mid, during the offset staircase. The same samples ran before the
+preset, and every powerup run at fast (main sign-off run, crossings) ran to
+its end with it. The cause is not found yet, so `make blocks` prints the two
+runs as failed and its fast comparator figures hold six samples.
+
 ## 5 Powerup bench
 
 ### 5.1 Parameters in the control section
@@ -209,6 +239,20 @@ edge of the done buffer, where the logic edge couples into the branch
 outputs, and it carries some tens of attocoulombs. benches/powerup.py now judges
 the branches through a 100 ns running average, as a bias input sees them,
 and prints the raw peak beside it (after_done_peak_pct).
+
+### 5.4 Pin residual above its budget at slow and fast
+On the extracted core, start-up and trim array, powerup estimates the step
+still to come at the worst strobe at 0.087 % of Vref at tt, 0.167 % at slow
+and 0.192 % at fast (nominal runs of the main sign-off run), 0.217 % at
+worst over its samples (slow sample 6), and 0.193 % at the fast_low
+crossing. The budget for pin and core settling is 0.1 %. The worst strobe is
+the second trial, a step of about 97 mV. The master current settles there
+with a time constant of about 1.2 us (the master gate), and the pin follows
+with about 2.3 us (400 kOhm on the 5 pF of the test condition and the pin's
+own load). The sixteen cycles a bit are fixed, and the pin pole alone would
+leave about 0.04 % after a step of that size, so the master gate must get
+faster, which costs the mirror area that the matching budget needs. This is
+not fixed. The master row holds with the term, at −0.83 to 1.15 %.
 
 ## 6 Layout
 
