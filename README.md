@@ -253,7 +253,7 @@ in the table below. Only `make test` gates anything.
 signoff/pending. On a clean clone with an empty HOME on an 8-core machine it
 took 1546 s at this commit (431 s at the commit before the blocks were
 drawn), of which the main configuration's specification check took 1294 s.
-Another job held three of the cores for its first ten minutes. The four
+A single comparator bench held one core for about five of those minutes. The four
 configurations ended as in section 5, and every figure of the main
 configuration equalled the run of section 3.1.
 
