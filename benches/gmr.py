@@ -2,15 +2,14 @@
 #------------------------------------------------------------------------------
 # gmr.py  Trim search and gm*R drift over temperature
 #------------------------------------------------------------------------------
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmr_measure import (MeasureError, check_temperature, code_bits, gm_from_step,
-                         gm_r, parse_values, resistance, sar_search, worst_drift_pct)
+from bench_run import environment, simulate
+from gmr_measure import (MeasureError, code_bits, gm_from_step, gm_r, resistance, sar_search,
+                         worst_drift_pct)
 
 TEMPS      = (0, 27, 70)
 STEP_A     = 10e-9        # gm step into vbn, 1 % of the core current
@@ -22,7 +21,6 @@ TIMEOUT_S  = 300
 # Decks
 #------------------------------------------------------------------------------
 def circuit(env, code, hold_vbp=None):
-    vdd = env["vdd"]
     lines = [
         f'.include "{env["header"]}"',
         f'.include "{env["netlist"]}"',
@@ -87,33 +85,13 @@ print vbn_high vbn_low
 #------------------------------------------------------------------------------
 # Simulation
 #------------------------------------------------------------------------------
-def simulate(folder, name, deck, names, temp):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                         text=True, timeout=TIMEOUT_S)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice failed on {path} (exit {run.returncode})")
-    # gmin stepping may fail on the way to a converged point; only a failed
-    # source stepping or an aborted analysis leaves no operating point
-    bad = re.search(r"(?im)^.*(\berror\b|timestep too small|simulation interrupted|"
-                    r"source stepping failed|aborted|no convergence).*$", log)
-    if bad:
-        raise MeasureError(f"{path}: {bad[0].strip()}")
-    check_temperature(log, temp)
-    return parse_values(log, names)
-
-
 def measure_temperature(env, temp):
     folder = Path(env["dir"]) / f"gmr_{temp}c"
     points = {}
 
     def trim_point(code):
         values = simulate(folder, f"trim_{code:03d}", trim_deck(env, code, temp),
-                          ("i_rtop", "v_rtop", "v_vbp", "v_ok"), temp)
+                          ("i_rtop", "v_rtop", "v_vbp", "v_ok"), temp, TIMEOUT_S)
         if values["v_ok"] < env["vdd"] / 2:
             raise MeasureError(f"ok is low at code {code}, {temp} C: the core is not running")
         points[code] = values
@@ -124,7 +102,7 @@ def measure_temperature(env, temp):
     final = points[code] if code in points else (trim_point(code), points[code])[1]
 
     step = simulate(folder, "gm", gm_deck(env, code, temp, final["v_vbp"]),
-                    ("i_held", "v_held", "vbn_mid", "vbn_high", "vbn_low"), temp)
+                    ("i_held", "v_held", "vbn_mid", "vbn_high", "vbn_low"), temp, TIMEOUT_S)
     if abs(step["i_held"] / final["i_rtop"] - 1) > 1e-3:
         raise MeasureError(f"holding vbp moved the core current at {temp} C "
                            f"({step['i_held']} A against {final['i_rtop']} A)")
@@ -137,22 +115,9 @@ def measure_temperature(env, temp):
 #------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
-def environment():
-    try:
-        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-               "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-               "vref": float(os.environ["SIGNOFF_VREF"]), "rext": float(os.environ["SIGNOFF_REXT"])}
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"bench environment incomplete: {error}")
-    for key in ("header", "netlist"):
-        if not Path(env[key]).is_file():
-            raise MeasureError(f"no file at ${key.upper()}: {env[key]}")
-    return env
-
-
 def main():
     try:
-        env = environment()
+        env = environment({"vdd": "SIGNOFF_VDD", "vref": "SIGNOFF_VREF", "rext": "SIGNOFF_REXT"})
         results = {temp: measure_temperature(env, temp) for temp in TEMPS}
         drift, _ = worst_drift_pct({temp: result["gmr"] for temp, result in results.items()})
     except (MeasureError, subprocess.SubprocessError, OSError) as error:

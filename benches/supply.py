@@ -2,14 +2,13 @@
 #------------------------------------------------------------------------------
 # supply.py  Master current against the supply, trim code held
 #------------------------------------------------------------------------------
-import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from gmr_measure import MeasureError, check_temperature, code_bits, parse_values, sar_search
+from bench_run import environment, simulate
+from gmr_measure import MeasureError, code_bits, sar_search
 from supply_measure import change_pct, check_supply, master_current, worst_change
 
 # The two supplies are the bench's own; the corner's vdd is not used.
@@ -86,28 +85,9 @@ print v_supply v_pin v_ok i_core ids_master
 #------------------------------------------------------------------------------
 # Simulation
 #------------------------------------------------------------------------------
-def simulate(folder, name, deck, temp):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0:
-        raise MeasureError(f"ngspice failed on {path} (exit {run.returncode})")
-    # gmin stepping may fail on the way to a converged point; only a failed
-    # source stepping or an aborted analysis leaves no operating point
-    bad = re.search(r"(?im)^.*(\berror\b|timestep too small|simulation interrupted|"
-                    r"source stepping failed|aborted|no convergence).*$", log)
-    if bad:
-        raise MeasureError(f"{path}: {bad[0].strip()}")
-    check_temperature(log, temp)
-    return parse_values(log, NAMES)
-
-
 def operating_point(env, folder, supply, code, enable):
     name = f"{'search' if enable else 'held'}_{code:03d}_{supply * 100:.0f}"
-    values = simulate(folder, name, point_deck(env, supply, code, enable), env["temp"])
+    values = simulate(folder, name, point_deck(env, supply, code, enable), NAMES, env["temp"])
     check_supply(values["v_supply"], supply)
     if values["v_ok"] < supply / 2:
         raise MeasureError(f"ok is low at code {code}, {supply} V, with {values['i_core'] * 1e6:.3f} uA "
@@ -137,22 +117,9 @@ def measure_direction(env, calibrate_at, read_at):
 #------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
-def environment():
-    try:
-        env = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-               "dir": os.environ["SIGNOFF_DIR"], "temp": float(os.environ["SIGNOFF_TEMP"]),
-               "vref": float(os.environ["SIGNOFF_VREF"])}
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"bench environment incomplete: {error}")
-    for key in ("header", "netlist"):
-        if not Path(env[key]).is_file():
-            raise MeasureError(f"no file at ${key.upper()}: {env[key]}")
-    return env
-
-
 def main():
     try:
-        env = environment()
+        env = environment({"temp": "SIGNOFF_TEMP", "vref": "SIGNOFF_VREF"})
         rising = measure_direction(env, SUPPLY_LOW, SUPPLY_HIGH)
         falling = measure_direction(env, SUPPLY_HIGH, SUPPLY_LOW)
         worst, _ = worst_change({"rising": rising["change"], "falling": falling["change"]})
