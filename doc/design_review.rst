@@ -96,8 +96,10 @@ it.
 The first whole circuit was read as netlists and waveforms of its sign-off
 run, and again through one operating point at slow and a start-up from the
 zero-current state. Its rows held on the schematic. The ten findings below
-were fixed on the schematic before the core, the start-up and the trim array
-were drawn. No limit was changed.
+were worked on the schematic before the core, the start-up and the trim
+array were drawn. Two terms of the master budget remain above their shares
+(R17 and R18) and are written down with their figures. No limit was
+changed.
 
 .. list-table::
    :header-rows: 1
@@ -151,15 +153,16 @@ were drawn. No limit was changed.
      - high
      - The core mirror is self-cascoded and its drains are levelled, and
        the NMOS copy and the cascode bias leg in burnish_dist are cascoded.
-     - Supply bench at tt, slow and fast (+0.27 %, +0.46 % and +0.32 % on the extracted core, start-up and
-       trim array).
+     - Supply bench at tt, slow and fast (+0.27 %, +0.46 % and +0.32 % on
+       the extracted core, start-up and trim array).
    * - R14
      - The start-up did not fire from a dead core at a steady supply, and
        ok rose whenever any current flowed.
      - high
      - The sensed core current is compared with a reference current, with
-       hysteresis: ok rises at 0.28 to 0.73 uA and the injector fires again
-       below 0.11 to 0.35 uA.
+       hysteresis: ok rises at 0.28 to 0.75 uA and the injector fires again
+       below 0.11 to 0.37 uA, over both supply ends, the three corners and
+       8 samples.
      - Row ``startup`` of signoff/burnish_startup.toml (core bench, ramped
        and held-off copies, ``ok_early``) and the threshold bench at both
        supply ends.
