@@ -250,12 +250,12 @@ in the table below. Only `make test` gates anything.
 | `make plots` | the layout pictures in doc/ |
 
 .ci/run installs what is missing, runs `make test` and prints
-signoff/pending. On a clean clone with an empty HOME on an 8-core machine it
-took 1546 s at this commit (431 s at the commit before the blocks were
-drawn), of which the main configuration's specification check took 1294 s.
-A single comparator bench held one core for about five of those minutes. The four
-configurations ended as in section 5, and every figure of the main
-configuration equalled the run of section 3.1.
+signoff/pending. On a clean clone with an empty HOME on an 8-core machine,
+with nothing else running, it took 1406 s for the last code change of this
+commit (431 s before the blocks were drawn), of which the main
+configuration's specification check took 1164 s. The four configurations
+ended as in section 5, and every figure of the main configuration equalled
+the run of section 3.1.
 
 ## 7 Files
 
