@@ -2,20 +2,33 @@ burnish threshold bench: core current at which the start-up lets go
 *------------------------------------------------------------------------------
 * threshold.sp  Start-up flag thresholds against the core current
 *------------------------------------------------------------------------------
-* The swept current feeds a diode of M1's size in burnish_core, which is what
-* the start-up's sense device copies. vbp is held a diode drop below the
-* supply, so the injector's pull is taken by the source.
+* The swept current feeds the core's own M1 diode, whose copy the start-up
+* senses. vbp is held at the supply, so the core's mirror is off and the
+* injector's pull is taken by the source.
 Vdd     vdd    0      {vdd}
 Icore   vdd    vbn    0
-XM1     vbn    vbn    0    0    sg13_lv_nmos w=20u l=8u ng=2
-Vbp     vbp    0      {vdd-0.55}
-Xstart  vdd    0      vbn  vbp  ok  burnish_startup
+Vbp     vbp    0      {vdd}
+Xcore   vdd    0      vbn  vbp  vcn  0      burnish_core
+Xstart  vdd    0      vbn  vbp  ok        burnish_startup
 Xwok    ok     0      cparasitic c=20f
+
+* the lowest current that the running core carries, code 127
+Xcorem  vdd    0      vbnm vbpm vcnm rtopm  burnish_core
+Xstartm vdd    0      vbnm vbpm okm         burnish_startup
+Vrtopm  rtopm  rtrimm 0
+Xtrimm  vdd    0      rtrimm vdd vdd vdd vdd vdd vdd vdd  burnish_trim
+Xwokm   okm    0      cparasitic c=20f
 
 .csparam p_half = {vdd/2}
 
 .control
 set num_threads=1
+
+* core at code 127, and its flag
+op
+let lowest_ua = i(vrtopm) * 1e6
+let ok_lowest = v(okm) gt $&p_half
+print lowest_ua ok_lowest
 
 * ok rising, core current swept up
 dc Icore 0 1.2u 2n

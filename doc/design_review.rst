@@ -160,9 +160,9 @@ changed.
        ok rose whenever any current flowed.
      - high
      - The sensed core current is compared with a reference current, with
-       hysteresis: ok rises at 0.28 to 0.75 uA and the injector fires again
-       below 0.11 to 0.37 uA, over both supply ends, the three corners and
-       8 samples.
+       hysteresis: ok rises at 0.27 to 0.78 uA and the injector fires again
+       below 0.10 to 0.38 uA, over both supply ends, the three corners and
+       8 samples, while the core carries at least 0.476 uA at code 127.
      - Row ``startup`` of signoff/burnish_startup.toml (core bench, ramped
        and held-off copies, ``ok_early``) and the threshold bench at both
        supply ends.

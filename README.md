@@ -138,19 +138,19 @@ The master row holds with this term, and doc/failures.md records it.
 `signoff sim signoff/burnish.toml supply threshold --corner tt,slow,fast`
 gives the figures below. The supply bench searches the code at one supply,
 holds it and reads the master at the other, both ways. The threshold bench
-sweeps a current into a diode of M1's size and reads where ok rises and
-where it falls again.
+sweeps a current into the core's M1, with the core's mirror held off, and
+reads where ok rises and where it falls again. It also reads the current of
+the running core at code 127, the lowest that the search can set.
 
-| Corner | Master change, code held, 1.08 to 1.32 V | ok rises | Injector fires again |
-|---|---|---|---|
-| tt | +0.27 % | 0.51 uA | 0.24 uA |
-| slow | +0.46 % | 0.49 uA | 0.22 uA |
-| fast | +0.32 % | 0.38 uA | 0.16 uA |
+| Corner | Master change, code held, 1.08 to 1.32 V | ok rises | Injector fires again | Core at code 127 |
+|---|---|---|---|---|
+| tt | +0.27 % | 0.51 uA | 0.24 uA | 0.58 uA |
+| slow | +0.46 % | 0.49 uA | 0.22 uA | 0.48 uA |
+| fast | +0.32 % | 0.38 uA | 0.16 uA | 0.73 uA |
 
 Over both supply ends, the three corners and their samples (section 3.4),
-ok rises at 0.28 to 0.75 uA and the injector fires again below 0.11 to
-0.37 uA. The core carries at least 0.48 uA at any code (slow, code 127, an
-operating point of the schematic core, start-up and trim array), so the
+ok rises at 0.27 to 0.78 uA and the injector fires again below 0.10 to
+0.38 uA, while the core carries at least 0.476 uA at code 127, so the
 injector stays off through the whole search. doc/crossings.md gives the power-up at the
 corner crossings that the three corners leave out.
 
@@ -158,8 +158,9 @@ corner crossings that the three corners leave out.
 
 `make blocks` runs the core, dist and comp benches at tt, slow and fast with
 8 mismatch samples each, on the extracted core, start-up and trim array, and
-the threshold bench at both supply ends. The figures below come from one
-such run at this commit (62 minutes on three cores). The budgets are those
+the threshold bench at both supply ends. The figures below come from its
+two commands at this commit, the block benches in 62 minutes and the
+threshold bench in 2 minutes on three cores. The budgets are those
 of the master error in its design plan (replica pair sigma at most 0.3 %,
 comparator offset sigma at most 0.5 mV).
 
@@ -183,7 +184,8 @@ out above. Both findings are recorded in doc/failures.md.
 The start-up brings the core up in 3.4 to 9.8 us from the ramp and in 0.08
 to 1.0 us from the held-off state, and ok is never high while the core
 carries less than a quarter of its final current. With mismatch, ok rises
-at 0.28 to 0.75 uA and the injector fires again below 0.11 to 0.37 uA.
+at 0.27 to 0.78 uA and the injector fires again below 0.10 to 0.38 uA, and
+the core carries 0.476 uA or more at code 127, with ok high in every run.
 
 ## 4 Layout
 

@@ -96,13 +96,15 @@ points as one DC sweep, so each starts from the last, and slow gives 0.47 %.
 With the code held from the other supply, the supply bench found ok at
 0.32 V at slow and 1.32 V, code 64, with the injector still feeding the core.
 The single reference path grows 1.5 times from 1.08 to 1.32 V and falls with
-temperature, so the threshold moved from 0.32 uA (fast MOS, 70 C, 1.08 V) to
-0.94 uA (slow MOS, 0 C, 1.32 V), above the 0.48 uA that the core carries at
-code 127 at slow. No single threshold fits between a quarter of nominal and
+temperature. DC sweeps of the schematic start-up alone at tt, ss and ff, 0,
+27 and 70 C and both supply ends put the threshold at 0.32 uA (fast MOS,
+70 C, 1.08 V) to 0.94 uA (slow MOS, 0 C, 1.32 V), above the 0.48 uA that the
+core carries at code 127 at slow (threshold bench). No single threshold fits between a quarter of nominal and
 that current over a 2.9 times spread. The start-up now has hysteresis: a
 second reference path, switched off by ok, makes ok rise at 0.28 to 0.73 uA
 and lets the injector fire again only below 0.11 to 0.35 uA (threshold bench,
-corners tt, slow and fast at 1.08 and 1.32 V, schematic). A first try put the
+corners tt, slow and fast at 1.08 and 1.32 V, schematic, before the bench
+fed the core's own M1). A first try put the
 second path's gates on ok, and its channel then held sense near ok during
 the supply ramp, so ok rose at 7.5 us at tt with 0.09 uA in the core. The
 path now has its switch at the supply end and its lower device's gate on vss.
