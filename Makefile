@@ -87,13 +87,12 @@ plots: layout
 # The 1 ms ramp is the longest run, so it goes first.
 CROSSINGS := tt_ramp1ms,slow_bcs,fast_low,fast_wcs
 
-# signoff empties its output folder first, so its log is moved in afterwards.
 crossings: all
 	mkdir -p build/crossings
 	$(SIGNOFF) sim crossings/burnish_crossings.toml powerup --corner $(CROSSINGS) \
-	    --samples 0 -j 2 --out build/crossings > build/crossings.log 2>&1; \
-	status=$$?; mv build/crossings.log build/crossings/summary.log; \
-	cat build/crossings/summary.log; exit $$status
+	    --samples 0 -j 2 --out build/crossings/runs > build/crossings/summary.log 2>&1 \
+	    || (cat build/crossings/summary.log; exit 1)
+	cat build/crossings/summary.log
 
 #------------------------------------------------------------------------------
 # Block benches with mismatch at every corner (gates nothing)

@@ -203,7 +203,7 @@ so it costs trim range and not accuracy.
 | Cell | Area | Matching |
 |---|---|---|
 | burnish_core | 5884.1 um² | M1 at the centre of the eight M2 units, dummies at both row ends; the PMOS mirror pair and its cascodes side by side in one n-well, not interdigitated |
-| burnish_startup | 1076.3 um² | the long reference devices stacked so that their gates merge |
+| burnish_startup | 1076.3 um² | the long reference devices stacked, the three with their gates on vss merged into one gate |
 | burnish_trim | 15591 um² | rppd units common-centroid, one orientation, dummies at the row ends |
 
 The pictures doc/layout_burnish_core.png, doc/layout_burnish_startup.png and
