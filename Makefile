@@ -55,7 +55,7 @@ unit: build/.deps
 	$(PYTHON) -m pytest -q tests
 
 # The drawn blocks are signed off alone first, then the whole circuit on them.
-signoff: all
+signoff: all flow
 	set -e; for config in $(BLOCKS) $(CONFIG); do $(SIGNOFF) run $$config; done
 
 test: all unit rules signoff
@@ -115,3 +115,33 @@ blocks: all
 coarse: all
 	$(SIGNOFF) sim $(CONFIG) powerup --corner slow --samples 8 --at tmax=20n \
 	    -j 2 --out build/coarse
+
+#------------------------------------------------------------------------------
+# OpenROAD flow of the FSM (read by the fsm_flow bench)
+#------------------------------------------------------------------------------
+.PHONY: flow
+
+FLOW_DIR := build/flow
+
+$(FLOW_DIR)/done: rtl/burnish_cal.sv flow/config.mk flow/constraint.sdc flow/run_flow.sh
+	bash flow/run_flow.sh $(FLOW_DIR)
+	touch $@
+
+flow: $(FLOW_DIR)/done
+
+#------------------------------------------------------------------------------
+# Error model at every corner (gates nothing)
+#------------------------------------------------------------------------------
+.PHONY: model
+
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast -j 3 --out build/model
+
+#------------------------------------------------------------------------------
+# Datasheet plots (committed, made by doc/plots.py)
+#------------------------------------------------------------------------------
+.PHONY: datasheet
+
+# reads the last sign-off run of signoff/burnish.toml and `make model`
+datasheet: build/.deps
+	$(PYTHON) doc/plots.py build/signoff/burnish/spec build/model doc

@@ -85,8 +85,8 @@ print vbn_high vbn_low
 #------------------------------------------------------------------------------
 # Simulation
 #------------------------------------------------------------------------------
-def measure_temperature(env, temp):
-    folder = Path(env["dir"]) / f"gmr_{temp}c"
+def measure_temperature(env, temp, held=None):
+    folder = Path(env["dir"]) / (f"gmr_{temp}c" if held is None else f"gmr_{temp}c_held")
     points = {}
 
     def trim_point(code):
@@ -98,7 +98,7 @@ def measure_temperature(env, temp):
         return values["i_rtop"]
 
     target = env["vref"] / env["rext"]
-    code = sar_search(trim_point, target)
+    code = sar_search(trim_point, target) if held is None else held
     final = points[code] if code in points else (trim_point(code), points[code])[1]
 
     step = simulate(folder, "gm", gm_deck(env, code, temp, final["v_vbp"]),
@@ -120,6 +120,12 @@ def main():
         env = environment({"vdd": "SIGNOFF_VDD", "vref": "SIGNOFF_VREF", "rext": "SIGNOFF_REXT"})
         results = {temp: measure_temperature(env, temp) for temp in TEMPS}
         drift, _ = worst_drift_pct({temp: result["gmr"] for temp, result in results.items()})
+
+        # code of the 27 C search held at the other ends, as between power-ups
+        held = {temp: measure_temperature(env, temp, results[27]["code"])
+                for temp in TEMPS if temp != 27}
+        held[27] = results[27]
+        drift_held, _ = worst_drift_pct({temp: result["gmr"] for temp, result in held.items()})
     except (MeasureError, subprocess.SubprocessError, OSError) as error:
         print(f"gmr bench failed: {error}", file=sys.stderr)
         return 1
@@ -131,6 +137,11 @@ def main():
         print(f"gm_{temp}c_us = {result['gm'] * 1e6:.5f}")
         print(f"gmr_{temp}c = {result['gmr']:.5f}")
     print(f"drift_pct = {drift:.4f}")
+    for temp in TEMPS:
+        if temp != 27:
+            print(f"gmr_{temp}c_held = {held[temp]['gmr']:.5f}")
+            print(f"i_trim_{temp}c_held_ua = {held[temp]['i'] * 1e6:.5f}")
+    print(f"drift_held_pct = {drift_held:.4f}")
     return 0
 
 

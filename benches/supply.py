@@ -7,15 +7,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import analog_chain
 from bench_run import environment, simulate
-from gmr_measure import MeasureError, code_bits, sar_search
+from gmr_measure import MeasureError, sar_search
 from supply_measure import change_pct, check_supply, master_current, worst_change
 
 # The two supplies are the bench's own; the corner's vdd is not used.
 SUPPLY_LOW  = 1.08
 SUPPLY_HIGH = 1.32
-OUTPUT_V    = 0.6         # branch outputs, inside 0.3 V to vdd - 0.4 V at both supplies
-SOURCE_R    = "1k"        # bits, en, clk and vref are driven through a real source impedance
 PIN_OFF     = 0.01        # largest pin voltage with en low, as a fraction of vref
 NAMES       = ("v_supply", "v_pin", "v_ok", "i_core", "ids_master")
 
@@ -24,42 +23,7 @@ NAMES       = ("v_supply", "v_pin", "v_ok", "i_core", "ids_master")
 # Decks
 #------------------------------------------------------------------------------
 def circuit(env, supply, code, enable):
-    lines = [
-        f'.include "{env["header"]}"',
-        f'.include "{env["netlist"]}"',
-        "",
-        "* supply, core and trim array",
-        f"Vdd    vdd    0      {supply}",
-        "Xcore  vdd    0      vbn  vbp  vcn  rtopc  burnish_core",
-        "Xstart vdd    0      vbn  vbp  ok     burnish_startup",
-        "Vrtop  rtopc  rtopt  0",
-        "Xtrim  vdd    0      rtopt t0 t1 t2 t3 t4 t5 t6  burnish_trim",
-    ]
-    for bit, value in enumerate(code_bits(code)):
-        level = supply if value else 0
-        lines += [f"Vt{bit}    t{bit}s    0      {level}", f"Rt{bit}    t{bit}s    t{bit}     {SOURCE_R}"]
-
-    lines += [
-        "",
-        "* distribution and comparator, clock held low",
-        "Xdut   vdd 0 vbn vcn en pin vpg vcp out0 out1 out2 out3 out4 out5 out6 out7",
-        "+      burnish_dist",
-        "Xcomp  vdd    0      vpg  pin  vref  clk  en  cmp  burnish_comp",
-        f"Ven    ens    0      {supply if enable else 0}",
-        f"Ren    ens    en     {SOURCE_R}",
-        "Vclk   clks   0      0",
-        f"Rclk   clks   clk    {SOURCE_R}",
-        "Vref   vrefs  0      {vref}",
-        f"Rref   vrefs  vref   {SOURCE_R}",
-        "",
-        "* resistor pin",
-        "Vsense pin    pinr   0",
-        "Rext   pinr   0      {rext}",
-        "",
-        "* branch outputs",
-    ]
-    lines += [f"Vo{k}    out{k}   0      {OUTPUT_V}" for k in range(8)]
-    return "\n".join(lines)
+    return "\n".join(analog_chain.circuit(env, env["header"], supply, code, enable))
 
 
 def point_deck(env, supply, code, enable):
@@ -75,7 +39,7 @@ let v_supply   = v(vdd)
 let v_pin      = v(pin)
 let v_ok       = v(ok)
 let i_core     = i(vrtop)
-let ids_master = @n.xdut.xmm.nsg13_lv_pmos[ids]
+let ids_master = @n.xdist.xmm.nsg13_lv_pmos[ids]
 print v_supply v_pin v_ok i_core ids_master
 .endc
 .end

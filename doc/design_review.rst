@@ -72,8 +72,10 @@ it.
      - high
      - The model bench also runs the typical powerup deck, and the model
        repeats the SAR on the simulated I(code), so both land on one code.
-     - Row ``model_agreement``. Open: the model and its bench are not built
-       yet.
+     - Row ``model_agreement``. The model bench (benches/model.py) runs the
+       powerup deck at the corner and the model on I(code) of the same
+       blocks. Both land on code 49 at tt, 28 at slow and 78 at fast, and
+       the errors agree within 0.0002 pp (``make model``).
    * - R7
      - The body effect of M2 lowers I·R to about 2.2 UT, so a drawn 70 kOhm
        puts the slow corner at codes 3 to 13, where one LSB is 1.1 to 1.3 %.
@@ -196,4 +198,7 @@ changed.
        samples. The comparator offset sigma is 0.29 to 0.37 mV, inside
        its 0.5 mV. The replica pair sigma is 0.31 to 0.40 %, above its
        0.3 %, and is written down, not fixed (doc/failures.md, 4.10).
-     - ``make blocks`` (dist ``replica_err_pct``, comp ``offset_mv``).
+     - ``make blocks`` (dist ``replica_err_pct``, comp ``offset_mv``). The
+       model gives each term's share of the variance at every corner: the
+       replica 0.50 to 0.61, quantisation 0.36 to 0.48, the comparator
+       offset 0.02 to 0.03 (doc/datasheet.md, section 6).

@@ -1,0 +1,241 @@
+#------------------------------------------------------------------------------
+# model_measure.py  Decks' headers, records and statistics of the model bench
+#------------------------------------------------------------------------------
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from gmr_measure import MeasureError, finite
+
+# A failed operating point falls back to a transient one without an error.
+NOT_CONVERGED = re.compile(r"(?im)^.*(transient op|source stepping failed|"
+                           r"too many iterations without convergence).*$")
+LIB_LINE = re.compile(r"(?im)^(\.lib\s+)(\S+)(\s+)(\w+)\s*$")
+SEED_OPTION = re.compile(r"(?i)\bseed\s*=\s*\d+")
+
+
+#------------------------------------------------------------------------------
+# Headers
+#------------------------------------------------------------------------------
+def lib_sections(path):
+    """Section names that a kit library file defines, in lower case."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    return {name.lower() for name in re.findall(r"(?im)^\.lib\s+(\w+)\s*$", text)}
+
+
+def mismatch_header(text, seed, sections=lib_sections):
+    """The header with every kit section that has a mismatch twin switched to
+    it (mos_tt to mos_tt_mismatch) and the seed option fixed."""
+    if not isinstance(seed, int) or seed < 1:
+        raise MeasureError(f"seed must be a positive integer: {seed!r}")
+    switched = 0
+
+    def swap(match):
+        nonlocal switched
+        section = match[4]
+        if section.lower().endswith("_mismatch"):
+            switched += 1
+            return match[0]
+        if f"{section}_mismatch".lower() in sections(match[2]):
+            switched += 1
+            return f"{match[1]}{match[2]}{match[3]}{section}_mismatch"
+        return match[0]
+
+    result = LIB_LINE.sub(swap, text)
+    if not switched:
+        raise MeasureError("the header names no kit section with a mismatch twin")
+    if SEED_OPTION.search(result):
+        result = SEED_OPTION.sub(f"seed={seed}", result, count=1)
+    else:
+        result += f"\n.option seed={seed}\n"
+    return result
+
+
+def section_header(text, prefix, section):
+    """The header with the kit section that starts with `prefix` replaced."""
+    found = 0
+
+    def swap(match):
+        nonlocal found
+        if not match[4].lower().startswith(prefix):
+            return match[0]
+        found += 1
+        return f"{match[1]}{match[2]}{match[3]}{section}"
+
+    result = LIB_LINE.sub(swap, text)
+    if found != 1:
+        raise MeasureError(f"the header has {found} sections starting with {prefix!r}, expected 1")
+    return result
+
+
+#------------------------------------------------------------------------------
+# Netlists
+#------------------------------------------------------------------------------
+def device_line(text, name):
+    """Model and parameters of instance `name` in a subcircuit file, for copies."""
+    for line in text.splitlines():
+        fields = line.split("$")[0].split()
+        if fields and fields[0].lower() == name.lower():
+            if len(fields) < 6:
+                raise MeasureError(f"instance {name} is garbled: {line.strip()!r}")
+            parameters = fields[6:]
+            if not all("=" in field for field in parameters):
+                raise MeasureError(f"instance {name} is garbled: {line.strip()!r}")
+            return fields[5], " ".join(parameters)
+    raise MeasureError(f"no instance {name}")
+
+
+#------------------------------------------------------------------------------
+# Simulator output
+#------------------------------------------------------------------------------
+def check_converged(log):
+    bad = NOT_CONVERGED.search(log)
+    if bad:
+        raise MeasureError(f"operating point did not converge: {bad[0].strip()}")
+
+
+def check_sweep(name, table, codes, supply):
+    """Every code 0..codes once, ok high and every current and voltage but
+    the pin's positive."""
+    code = table["v(code)"]
+    if len(code) != codes + 1 or np.any(np.abs(code - np.arange(codes + 1)) > 1e-6):
+        raise MeasureError(f"{name}: the sweep does not hold every code once")
+    low = code[table["v(ok)"] < supply / 2]
+    if len(low):
+        raise MeasureError(f"{name}: ok is low at code {int(low[0])}, the start-up is not released")
+    for column, values in table.items():
+        if column not in ("v(code)", "v(pin)") and np.any(values <= 0):
+            raise MeasureError(f"{name}: {column} is not positive at every code")
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, each required once."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if len(lines) < 2:
+        raise MeasureError(f"{path} holds no data")
+    header = lines[0].split()
+    for name in names:
+        if header.count(name) != 1:
+            raise MeasureError(f"{path}: column {name} appears {header.count(name)} times")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def read_raw(path):
+    """Vectors of an ASCII ngspice rawfile with one real plot."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    try:
+        variables = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise MeasureError(f"{path}: not an ngspice ASCII rawfile") from error
+
+    names = []
+    for line in lines[start:start + variables]:
+        fields = line.strip("\n").split("\t")
+        fields = [field for field in fields if field != ""]
+        if len(fields) < 3:
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != points * (variables + 1):
+        raise MeasureError(f"{path}: {len(numbers)} numbers for {points} points of {variables} vectors")
+    try:
+        table = np.array([float(value) for value in numbers]).reshape(points, variables + 1)[:, 1:]
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+#------------------------------------------------------------------------------
+# Statistics
+#------------------------------------------------------------------------------
+def relative_sigma(values):
+    """Sample sigma over the mean of a set of copies."""
+    values = np.asarray([finite("copy", value) for value in values])
+    if len(values) < 2:
+        raise MeasureError("a sigma needs at least two copies")
+    mean = float(np.mean(values))
+    if mean == 0:
+        raise MeasureError("the copies have a zero mean")
+    return float(np.std(values, ddof=1)) / abs(mean)
+
+
+def sigma(values):
+    values = np.asarray([finite("copy", value) for value in values])
+    if len(values) < 2:
+        raise MeasureError("a sigma needs at least two copies")
+    return float(np.std(values, ddof=1))
+
+
+def pair_sigma(single):
+    """A pair's difference has sqrt(2) times one device's sigma."""
+    return math.sqrt(2) * finite("sigma", single)
+
+
+def offset_sigma(preamp, latch, gain):
+    """sigma_off = sqrt(sigma_preamp**2 + (sigma_latch / A)**2)."""
+    preamp, latch, gain = finite("preamp sigma", preamp), finite("latch sigma", latch), finite("gain", gain)
+    if gain <= 0:
+        raise MeasureError(f"preamplifier gain is not positive: {gain}")
+    return math.hypot(preamp, latch / gain)
+
+
+def sheet_spread(typical, worst):
+    """One sigma of the sheet: (wcs - typ) / 3 over typ, the corners being 3 sigma."""
+    typical, worst = finite("typical unit", typical), finite("wcs unit", worst)
+    if typical <= 0 or worst <= typical:
+        raise MeasureError(f"the wcs unit ({worst}) must exceed the typical one ({typical})")
+    return (worst - typical) / 3 / typical
+
+
+def integrated_rms(frequency, density):
+    """sqrt of the integral of density**2 over frequency.
+
+    Each interval is integrated as the power law through its two ends, which
+    is exact for flat and 1/f spectra alike.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.ndim != 1 or len(frequency) < 2 or frequency.shape != power.shape:
+        raise MeasureError("a spectrum needs two or more points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))):
+        raise MeasureError("the spectrum holds values that are not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and rising")
+    total = 0.0
+    for f1, f2, p1, p2 in zip(frequency[:-1], frequency[1:], power[:-1], power[1:]):
+        if p1 <= 0 or p2 <= 0:
+            total += (p1 + p2) / 2 * (f2 - f1)
+            continue
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += p1 * f1 * math.log(f2 / f1)
+        else:
+            total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return math.sqrt(total)

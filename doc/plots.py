@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# plots.py  Generates the datasheet plots in doc/
+#------------------------------------------------------------------------------
+# Usage: plots.py SIGNOFF_SPEC MODEL_RUN DOC_DIR
+#   SIGNOFF_SPEC  build/signoff/burnish/spec of `signoff run signoff/burnish.toml`
+#   MODEL_RUN     the folder of `make model` (build/model)
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import burnish_model
+from model_measure import read_raw
+from powerup import read_waves
+
+CORNERS = (("tt", "C0"), ("slow", "C1"), ("fast", "C2"))
+SIZE = (6.4, 3.6)
+DPI  = 100
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+#------------------------------------------------------------------------------
+# Power-up at tt
+#------------------------------------------------------------------------------
+def powerup(spec, doc):
+    wave = read_waves(spec / "powerup" / "tt" / "powerup_wave.txt")
+    time = wave["time"] * 1e6
+    vdd = wave["v(vdd)"]
+    code = sum((wave[f"v(xdut.t{bit})"] > vdd / 2) * (1 << bit) for bit in range(7))
+
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(6.4, 5.6))
+    axes[0].plot(time, vdd, label="vdd")
+    axes[0].plot(time, wave["v(done)"], label="done")
+    axes[0].plot(time, wave["v(xdut.ok)"], "--", label="ok")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="lower right", fontsize=8)
+    axes[1].plot(time, wave["imaster"] * 1e6)
+    axes[1].set_ylabel("master (uA)")
+    axes[1].set_ylim(0, 2)
+    axes[2].step(time, code, where="post")
+    axes[2].set_ylabel("code")
+    axes[3].plot(time, wave["v(pin)"])
+    axes[3].axhline(0.4, color="grey", lw=0.8)
+    axes[3].set_ylabel("PIN (V)")
+    axes[3].set_xlabel("time (us)")
+    axes[0].set_title("Power-up at tt, 1.2 V, 27 C (schematic dist and comp, extracted core, start-up, trim)",
+                      fontsize=8)
+    save(figure, doc / "datasheet_powerup.png")
+
+
+#------------------------------------------------------------------------------
+# Trim transfer and DNL
+#------------------------------------------------------------------------------
+def trim(spec, doc):
+    figure, (transfer, dnl) = plt.subplots(1, 2, figsize=SIZE)
+    for corner, colour in CORNERS:
+        runs = sorted((spec / "trim_dnl").glob(f"{corner}_sample_*/trim_sweep.txt"))
+        if not runs:
+            raise FileNotFoundError(f"no trim sweep at {corner}")
+        for index, run in enumerate(runs):
+            data = np.loadtxt(run)
+            codes, volts = data[:, 0], data[:, 1]
+            steps = np.diff(volts)
+            lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
+            label = corner if index == 0 else None
+            transfer.plot(codes, volts / 1e-6 / 1e3, color=colour, lw=0.6, label=label)
+            dnl.plot(codes[1:], steps / lsb - 1, color=colour, lw=0.5, label=label)
+    transfer.set_xlabel("code")
+    transfer.set_ylabel("R at 1 uA (kOhm)")
+    transfer.legend(fontsize=8)
+    dnl.set_xlabel("code")
+    dnl.set_ylabel("DNL (LSB)")
+    dnl.set_ylim(-0.5, 0.5)
+    figure.suptitle("Extracted trim array, 10 mismatch samples a corner", fontsize=9)
+    save(figure, doc / "datasheet_trim.png")
+
+
+#------------------------------------------------------------------------------
+# Calibrated spread, model against transistors
+#------------------------------------------------------------------------------
+def master_samples(spec):
+    """Master errors of the master row's mismatch runs, by corner."""
+    samples = {corner: [] for corner, _ in CORNERS}
+    with open(spec / "values.csv") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] == "master":
+                samples[row["where"].split()[0]].append(float(row["value"]))
+    return samples
+
+
+def spread(spec, model, doc):
+    transistors = master_samples(spec)
+    figure, axes = plt.subplots(1, 3, sharey=True, figsize=(7.2, 3.0))
+    bins = np.linspace(-2, 2, 41)
+    for axis, (corner, colour) in zip(axes, CORNERS):
+        params = burnish_model.load(model / "spec" / "model" / corner / "model_params.json")
+        sweep = burnish_model.find_sweep(params, params["vdd"], params["temp"])
+        terms = burnish_model.draw(params, params["seeds"], params["seed"])
+        _, errors, _ = burnish_model.calibrate(params, sweep, terms)
+        axis.hist(errors * 100, bins=bins, density=True, color=colour, alpha=0.6,
+                  label=f"model, {len(errors)} seeds")
+        axis.plot(transistors[corner], np.full(len(transistors[corner]), 0.05), "kx",
+                  label=f"transistors, 1.08 and 1.32 V, {len(transistors[corner])} runs")
+        axis.set_title(f"{corner}, {params['vdd']:g} V", fontsize=9)
+        axis.set_xlabel("master error (%)")
+    axes[0].set_ylabel("density")
+    axes[0].legend(fontsize=7, loc="upper left")
+    save(figure, doc / "datasheet_spread.png")
+
+
+#------------------------------------------------------------------------------
+# Branch noise at tt
+#------------------------------------------------------------------------------
+def noise(model, doc):
+    raw = read_raw(model / "spec" / "model" / "tt" / "noise" / "noise.raw")
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(raw["frequency"], raw["onoise_spectrum"] * 1e12)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("branch noise (pA/rtHz)")
+    axis.set_title("Branch 0 output current noise at tt, 1.2 V, 27 C (.noise)", fontsize=9)
+    axis.grid(True, which="both", lw=0.3)
+    save(figure, doc / "datasheet_noise.png")
+
+
+#------------------------------------------------------------------------------
+# Main
+#------------------------------------------------------------------------------
+def main(argv):
+    if len(argv) != 4:
+        print("usage: plots.py SIGNOFF_SPEC MODEL_RUN DOC_DIR", file=sys.stderr)
+        return 2
+    spec, model, doc = (Path(arg) for arg in argv[1:])
+    powerup(spec, doc)
+    trim(spec, doc)
+    spread(spec, model, doc)
+    noise(model, doc)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,324 @@
+#!/usr/bin/env python3
+#------------------------------------------------------------------------------
+# burnish_model.py  Error model of the calibrated master current
+#------------------------------------------------------------------------------
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class ModelError(ValueError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Parameter file
+#------------------------------------------------------------------------------
+SWEEP_KEYS = ("vdd", "temp", "i_master", "i_replica", "v_rtop", "i_rtop")
+SIGMA_KEYS = ("replica", "offset_v", "unit", "sheet")
+
+
+def number(name, value, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{name} is not a finite number: {value!r}")
+    if positive and value <= 0:
+        raise ModelError(f"{name} must be positive: {value!r}")
+    return float(value)
+
+
+def series(name, values, length, positive=True):
+    if not isinstance(values, list) or len(values) != length:
+        raise ModelError(f"{name} must hold {length} values")
+    return np.array([number(f"{name}[{index}]", value, positive) for index, value in enumerate(values)])
+
+
+def load(path):
+    """Parameters of one corner from the bench's JSON file, checked."""
+    try:
+        raw = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path} is not JSON: {error}") from error
+    if not isinstance(raw, dict):
+        raise ModelError(f"{path} does not hold an object")
+
+    try:
+        bits = raw["bits"]
+        if isinstance(bits, bool) or not isinstance(bits, int) or not 1 <= bits <= 12:
+            raise ModelError(f"bits out of range: {bits!r}")
+        codes = 1 << bits
+        params = {
+            "corner": str(raw["corner"]),
+            "bits": bits,
+            "fixed_units": number("fixed_units", raw["fixed_units"], positive=True),
+            "vdd": number("vdd", raw["vdd"], positive=True),
+            "temp": number("temp", raw["temp"]),
+            "hold_temp": number("hold_temp", raw["hold_temp"]),
+            "vref": number("vref", raw["vref"], positive=True),
+            "rext": number("rext", raw["rext"], positive=True),
+            "seeds": int(number("seeds", raw["seeds"], positive=True)),
+            "seed": int(number("seed", raw["seed"])),
+            "bands_pct": [number("bands_pct", band, positive=True) for band in raw["bands_pct"]],
+            "sigma": {key: number(f"sigma.{key}", raw["sigma"][key]) for key in SIGMA_KEYS},
+        }
+        if any(value < 0 for value in params["sigma"].values()):
+            raise ModelError("a sigma is negative")
+        sweeps = []
+        for index, sweep in enumerate(raw["sweeps"]):
+            entry = {"vdd": number(f"sweeps[{index}].vdd", sweep["vdd"], positive=True),
+                     "temp": number(f"sweeps[{index}].temp", sweep["temp"])}
+            for key in SWEEP_KEYS[2:]:
+                entry[key] = series(f"sweeps[{index}].{key}", sweep[key], codes)
+            sweeps.append(entry)
+    except KeyError as error:
+        raise ModelError(f"{path}: missing {error}") from error
+    except TypeError as error:
+        raise ModelError(f"{path}: garbled entry ({error})") from error
+    if not sweeps:
+        raise ModelError(f"{path}: no I(code) sweep")
+    params["sweeps"] = sweeps
+    find_sweep(params, params["vdd"], params["temp"])
+    return params
+
+
+def find_sweep(params, vdd, temp):
+    for sweep in params["sweeps"]:
+        if abs(sweep["vdd"] - vdd) < 1e-9 and abs(sweep["temp"] - temp) < 1e-9:
+            return sweep
+    raise ModelError(f"no I(code) sweep at {vdd:g} V, {temp:g} C")
+
+
+#------------------------------------------------------------------------------
+# Equations
+#------------------------------------------------------------------------------
+def resistance(sweep):
+    """R(code) = V(rtop) / I(rtop), the trim array as the core sees it."""
+    return sweep["v_rtop"] / sweep["i_rtop"]
+
+
+def segment_units(bits):
+    """Units in segment k: 2**k."""
+    return 2.0 ** np.arange(bits)
+
+
+def code_bits(bits):
+    """b_k(code) for every code, one row a code."""
+    return (np.arange(1 << bits)[:, None] >> np.arange(bits)[None, :]) & 1
+
+
+def array_factor(params, sheet, fixed_error, segment_errors):
+    """R'(code) / R(code) = s * (1 + (F*e_f + sum_k b_k * 2**k * e_k) / (F + code)).
+
+    One row a seed. The body of the array is F + code units in series, so a
+    segment's relative error weighs in by its share of the units in use.
+    """
+    bits = params["bits"]
+    units = segment_units(bits)
+    fixed = params["fixed_units"]
+    table = code_bits(bits)
+    in_use = fixed + np.arange(1 << bits)
+    moved = fixed * fixed_error[:, None] + (segment_errors * units) @ table.T
+    return sheet[:, None] * (1 + moved / in_use)
+
+
+def sar(replica, rext, vref, offset, bits):
+    """Successive approximation from t6 down to t0, one row a seed.
+
+    A bit on trial is kept when I_r(code) * Rext > VREF + offset, because a set
+    bit adds resistance and takes the current down.
+    """
+    replica = np.atleast_2d(replica)
+    offset = np.atleast_1d(np.asarray(offset, dtype=float))
+    count = max(replica.shape[0], offset.shape[0])
+    replica = np.broadcast_to(replica, (count, replica.shape[1]))
+    offset = np.broadcast_to(offset, (count,))
+    rows = np.arange(count)
+    code = np.zeros(count, dtype=int)
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        above = replica[rows, trial] * rext > vref + offset
+        code = np.where(above, trial, code)
+    return code
+
+
+def master_error(master, rext, vref):
+    """e = I_m * Rext / VREF - 1."""
+    return master * rext / vref - 1
+
+
+#------------------------------------------------------------------------------
+# Nominal prediction
+#------------------------------------------------------------------------------
+def nominal(params, sweep):
+    """Code and master error with no random term."""
+    code = int(sar(sweep["i_replica"], params["rext"], params["vref"], 0.0, params["bits"])[0])
+    return code, float(master_error(sweep["i_master"][code], params["rext"], params["vref"]))
+
+
+def drift(params):
+    """Master error over temperature at the corner's supply.
+
+    Calibrated again at every temperature, and calibrated once at the hold
+    temperature with its code then held.
+    """
+    sweeps = sorted((sweep for sweep in params["sweeps"] if abs(sweep["vdd"] - params["vdd"]) < 1e-9),
+                    key=lambda sweep: sweep["temp"])
+    held_code, _ = nominal(params, find_sweep(params, params["vdd"], params["hold_temp"]))
+    table = []
+    for sweep in sweeps:
+        code, error = nominal(params, sweep)
+        held = float(master_error(sweep["i_master"][held_code], params["rext"], params["vref"]))
+        table.append({"temp": sweep["temp"], "code": code, "error": error, "held": held})
+    return held_code, table
+
+
+#------------------------------------------------------------------------------
+# Spread over seeds
+#------------------------------------------------------------------------------
+def draw(params, count, seed):
+    """Random terms of every seed: offset, replica, sheet, fixed part, segments."""
+    sigma = params["sigma"]
+    bits = params["bits"]
+    rng = np.random.default_rng(seed)
+    return {
+        "offset": rng.normal(0.0, sigma["offset_v"], count),
+        "replica": rng.normal(0.0, sigma["replica"], count),
+        "sheet": 1 + rng.normal(0.0, sigma["sheet"], count),
+        "fixed": rng.normal(0.0, sigma["unit"] / math.sqrt(params["fixed_units"]), count),
+        "segments": rng.normal(0.0, 1.0, (count, bits)) * sigma["unit"] / np.sqrt(segment_units(bits)),
+    }
+
+
+def calibrate(params, sweep, terms, units=True):
+    """Final code, master error and its parts for every seed.
+
+    The core keeps I(code)*R(code) from simulation, so I'(code) = I(code) * R / R'.
+    I_r is the replica during the search and I_m the master as done leaves it.
+    The error splits exactly into three parts, in logarithms:
+    ln(1 + e) = q + o + r, with o = ln(1 + offset/VREF), r = -ln(1 + replica
+    error) and q the replica's distance above the comparator's own threshold
+    at the final code, less the nominal ln(I_r/I_m) there.
+    """
+    count = len(terms["offset"])
+    if units:
+        factor = array_factor(params, terms["sheet"], terms["fixed"], terms["segments"])
+    else:
+        factor = array_factor(params, terms["sheet"], np.zeros(count), np.zeros_like(terms["segments"]))
+    master = sweep["i_master"][None, :] / factor
+    replica = sweep["i_replica"][None, :] * (1 + terms["replica"][:, None]) / factor
+
+    rext, vref = params["rext"], params["vref"]
+    code = sar(replica, rext, vref, terms["offset"], params["bits"])
+    rows = np.arange(count)
+    error = master_error(master[rows, code], rext, vref)
+
+    designed = sweep["i_replica"][code] / sweep["i_master"][code]
+    parts = {
+        "quantisation": np.log(replica[rows, code] * rext / (vref + terms["offset"])) - np.log(designed),
+        "offset": np.log1p(terms["offset"] / vref),
+        "replica": -np.log1p(terms["replica"]),
+    }
+    return code, error, parts
+
+
+def spread(errors):
+    """Mean, sigma and the error of largest magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ModelError("spread needs at least two finite errors")
+    worst = float(errors[np.argmax(np.abs(errors))])
+    return float(np.mean(errors)), float(np.std(errors, ddof=1)), worst
+
+
+def shares(parts):
+    """Each part's share of the variance of their sum: cov(part, sum) / var(sum).
+
+    The shares add up to one. A part that the search partly cancels, such as
+    an offset too small to move the code, takes less than its own variance.
+    """
+    total = sum(parts.values())
+    variance = float(np.var(total))
+    if not variance > 0:
+        raise ModelError("the error has no variance")
+    return {name: float(np.mean((part - part.mean()) * (total - total.mean()))) / variance
+            for name, part in parts.items()}
+
+
+def outside(errors, band):
+    """Share of errors beyond +-band."""
+    return float(np.mean(np.abs(np.asarray(errors)) > band))
+
+
+#------------------------------------------------------------------------------
+# Report
+#------------------------------------------------------------------------------
+def report(params):
+    """Every figure of the model as (name, value) pairs."""
+    lines = []
+    sweep = find_sweep(params, params["vdd"], params["temp"])
+    code, error = nominal(params, sweep)
+    lines += [("model_code", code), ("model_err_pct", error * 100)]
+    r = resistance(sweep)
+    step = min(code, len(r) - 2)
+    lines.append(("lsb_pct", (r[step + 1] / r[step] - 1) * 100))
+
+    # other supplies at the corner's temperature
+    for other in params["sweeps"]:
+        if abs(other["temp"] - params["temp"]) < 1e-9 and abs(other["vdd"] - params["vdd"]) > 1e-9:
+            other_code, other_error = nominal(params, other)
+            tag = f"{other['vdd'] * 100:.0f}"
+            lines += [(f"model_code_{tag}", other_code), (f"model_err_{tag}_pct", other_error * 100)]
+
+    # spread
+    terms = draw(params, params["seeds"], params["seed"])
+    codes, errors, parts = calibrate(params, sweep, terms)
+    mean, sigma, worst = spread(errors * 100)
+    lines += [("seeds", len(errors)), ("spread_mean_pct", mean), ("spread_sigma_pct", sigma),
+              ("spread_worst_pct", worst), ("code_min", int(codes.min())), ("code_max", int(codes.max()))]
+    for band in params["bands_pct"]:
+        lines.append((f"outside_{band:g}pct", outside(errors * 100, band) * 100))
+    for name, share in shares(parts).items():
+        lines.append((f"share_{name}", share))
+
+    # The resistor terms act only through the code that the search lands on.
+    # The sheet moves the code by several LSB and so spreads the quantisation
+    # residual over the whole step, which the quantisation share holds. The
+    # units' mismatch makes the steps unequal, and its share is the variance
+    # that goes when it is off on the same seeds.
+    _, equal_units, _ = calibrate(params, sweep, terms, units=False)
+    lines.append(("share_resistor", 1 - float(np.var(equal_units)) / float(np.var(errors))))
+    lines.append(("spread_sigma_equal_units_pct", float(np.std(equal_units, ddof=1)) * 100))
+
+    # drift over temperature
+    held_code, table = drift(params)
+    lines.append(("drift_held_code", held_code))
+    base = next(row for row in table if abs(row["temp"] - params["hold_temp"]) < 1e-9)
+    for row in table:
+        tag = f"{row['temp']:g}c".replace("-", "m")
+        lines += [(f"drift_code_{tag}", row["code"]), (f"drift_cal_{tag}_pct", row["error"] * 100),
+                  (f"drift_held_{tag}_pct", row["held"] * 100)]
+    lines.append(("drift_cal_pp", max(abs(row["error"] - base["error"]) for row in table) * 100))
+    lines.append(("drift_held_pp", max(abs(row["held"] - base["held"]) for row in table) * 100))
+    return lines
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: burnish_model.py PARAMS.json", file=sys.stderr)
+        return 2
+    try:
+        lines = report(load(argv[1]))
+    except ModelError as error:
+        print(f"burnish_model: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,95 @@
+//------------------------------------------------------------------------------
+// burnish_cal_reset_tb.sv  Unknown outputs of the calibration FSM after reset
+//------------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module burnish_cal_reset_tb;
+
+    localparam real PERIOD       = 1000.0;     // ns, 1 MHz
+    localparam int  RESET_CYCLES = 4;
+    localparam int  AFTER_CYCLES = 64;
+    localparam int  MAX_CYCLES   = 1000;
+
+    logic       clk;
+    logic       rst_n;
+    logic       ok;
+    logic       cmp;
+    logic [6:0] trim;
+    logic       en;
+    logic       strobe;
+    logic       done;
+
+    logic       running  = 1'b0;
+    int         unknown  = 0;
+    int         cycles   = 0;
+
+    burnish_cal dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .ok     (ok),
+        .cmp    (cmp),
+        .trim   (trim),
+        .en     (en),
+        .strobe (strobe),
+        .done   (done)
+    );
+
+    // clk stays unknown until the clock is started
+    always begin
+        wait (running);
+        #(PERIOD / 2) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+    end
+
+    always @(posedge clk) cycles++;
+
+    initial begin
+        wait (cycles >= MAX_CYCLES);
+        $fatal(1, "cycle bound of %0d reached before the checks finished", MAX_CYCLES);
+    end
+
+    // Every output bit that is x or z counts once per check.
+    task automatic count_unknown(input string where);
+        logic [9:0] outputs;
+        int         found;
+        outputs = {done, strobe, en, trim};
+        found   = 0;
+        for (int position = 0; position < 10; position++)
+            if (outputs[position] !== 1'b0 && outputs[position] !== 1'b1)
+                found++;
+        if (found > 0)
+            $display("UNKNOWN %s: done %b strobe %b en %b trim %b", where, done, strobe, en, trim);
+        unknown += found;
+    endtask
+
+    initial begin
+        // power-on reset with the clock, ok and cmp unknown
+        #(PERIOD * 0.1) rst_n = 1'b0;
+        #(PERIOD * 0.1) count_unknown("reset, clk stopped unknown");
+
+        // clock running, ok and cmp unknown
+        running = 1'b1;
+        repeat (RESET_CYCLES) @(negedge clk);
+        count_unknown("reset, ok and cmp unknown");
+
+        // ok and cmp held at each level
+        for (int level = 0; level < 4; level++) begin
+            ok  = level[0];
+            cmp = level[1];
+            repeat (RESET_CYCLES) @(negedge clk);
+            count_unknown($sformatf("reset, ok %b cmp %b", ok, cmp));
+        end
+
+        // release with ok and cmp unknown again
+        ok  = 1'bx;
+        cmp = 1'bx;
+        @(negedge clk) rst_n = 1'b1;
+        for (int cycle = 1; cycle <= AFTER_CYCLES; cycle++) begin
+            @(negedge clk);
+            count_unknown($sformatf("cycle %0d after release", cycle));
+        end
+
+        $display("unknown_outputs = %0d", unknown);
+        $finish(0);
+    end
+
+endmodule

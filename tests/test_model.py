@@ -1,0 +1,420 @@
+#------------------------------------------------------------------------------
+# test_model.py  Tests of the error model and its bench's arithmetic
+#------------------------------------------------------------------------------
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import burnish_model as model
+from gmr_measure import MeasureError
+from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
+                           offset_sigma, read_columns, read_raw, relative_sigma, section_header,
+                           sheet_spread)
+
+BITS = 7
+CODES = 1 << BITS
+RNOM = 67.4e3
+LSB = RNOM / 127
+VREF = 0.4
+REXT = 400e3
+
+
+#------------------------------------------------------------------------------
+# Synthetic corner
+#------------------------------------------------------------------------------
+def linear_sweep(vdd=1.2, temp=27, volts=0.0674, ratio=1.0):
+    """I = V / (0.6 Rnom + code LSB), with V chosen so that 1 uA falls at code 50.8."""
+    r = 0.6 * RNOM + np.arange(CODES) * LSB
+    master = volts / r
+    return {"vdd": vdd, "temp": temp, "i_master": list(master), "i_replica": list(master * ratio),
+            "v_rtop": list(master * r), "i_rtop": list(master)}
+
+
+def parameters(sweeps=None, **sigma):
+    return {
+        "corner": "tt", "bits": BITS, "fixed_units": 76, "vdd": 1.2, "temp": 27, "hold_temp": 27,
+        "vref": VREF, "rext": REXT, "seeds": 400, "seed": 1, "bands_pct": [3, 1],
+        "sigma": {"replica": 0.0, "offset_v": 0.0, "unit": 0.0, "sheet": 0.0, **sigma},
+        "sweeps": sweeps or [linear_sweep()],
+    }
+
+
+@pytest.fixture
+def params_file(tmp_path):
+    def write(content):
+        path = tmp_path / "params.json"
+        path.write_text(content if isinstance(content, str) else json.dumps(content))
+        return path
+    return write
+
+
+def loaded(params_file, **sigma):
+    return model.load(params_file(parameters(**sigma)))
+
+
+#------------------------------------------------------------------------------
+# Search and error, known answers
+#------------------------------------------------------------------------------
+def test_linear_array_lands_on_the_known_code(params_file):
+    # 0.0674 V over 0.6 Rnom + code LSB is 1 uA at code 50.8: codes up to 50 read above
+    params = loaded(params_file)
+    code, error = model.nominal(params, params["sweeps"][0])
+    assert code == 50
+    expected = 0.0674 / (0.6 * RNOM + 50 * LSB) * REXT / VREF - 1
+    assert error == pytest.approx(expected, rel=1e-12)
+    assert 0 < error < 0.01
+
+
+def test_search_keeps_a_bit_only_while_the_pin_is_above_vref():
+    high = np.full(CODES, 2 * VREF / REXT)
+    low = np.full(CODES, 0.5 * VREF / REXT)
+    assert model.sar(high, REXT, VREF, 0.0, BITS)[0] == 127
+    assert model.sar(low, REXT, VREF, 0.0, BITS)[0] == 0
+
+
+def test_a_doubled_rext_moves_the_code_to_half_the_current(params_file):
+    params = loaded(params_file)
+    replica = np.array(params["sweeps"][0]["i_replica"])
+    assert model.sar(replica, REXT, VREF, 0.0, BITS)[0] == 50
+    # 0.5 uA needs 134.8 kOhm, beyond the array, so every bit is kept
+    assert model.sar(replica, 2 * REXT, VREF, 0.0, BITS)[0] == 127
+    assert model.master_error(1e-6, REXT, VREF) == pytest.approx(0.0)
+    assert model.master_error(1e-6, 2 * REXT, VREF) == pytest.approx(1.0)
+
+
+def test_offset_of_each_sign_moves_the_code_its_own_way(params_file):
+    params = loaded(params_file)
+    replica = np.array(params["sweeps"][0]["i_replica"])
+    # one LSB is 0.79 % of the current here, 3.2 mV at the pin
+    assert model.sar(replica, REXT, VREF, 5e-3, BITS)[0] < 50
+    assert model.sar(replica, REXT, VREF, -5e-3, BITS)[0] > 50
+    higher, lower = model.sar(replica, REXT, VREF, [5e-3, -5e-3], BITS).tolist()
+    assert higher < 50 < lower
+
+
+def test_wider_replica_lowers_the_master(params_file):
+    wide = model.load(params_file(parameters(sweeps=[linear_sweep(ratio=1.004)])))
+    code, error = model.nominal(wide, wide["sweeps"][0])
+    assert code == 51
+    assert error < 0
+
+
+#------------------------------------------------------------------------------
+# Trim array and seeds
+#------------------------------------------------------------------------------
+def test_sheet_scales_every_code(params_file):
+    params = loaded(params_file)
+    factor = model.array_factor(params, np.array([1.1]), np.zeros(1), np.zeros((1, BITS)))
+    assert factor == pytest.approx(np.full((1, CODES), 1.1))
+
+
+def test_segment_error_weighs_by_its_share_of_the_units(params_file):
+    params = loaded(params_file)
+    segments = np.zeros((1, BITS))
+    segments[0, 5] = 0.01
+    factor = model.array_factor(params, np.ones(1), np.zeros(1), segments)[0]
+    assert factor[31] == pytest.approx(1.0)
+    assert factor[32] == pytest.approx(1 + 0.01 * 32 / (76 + 32))
+    assert factor[127] == pytest.approx(1 + 0.01 * 32 / (76 + 127))
+
+
+def test_parts_add_up_to_the_error(params_file):
+    params = loaded(params_file, replica=0.003, offset_v=0.3e-3, unit=0.004, sheet=0.03)
+    terms = model.draw(params, 300, 7)
+    _, errors, parts = model.calibrate(params, params["sweeps"][0], terms)
+    assert np.exp(sum(parts.values())) - 1 == pytest.approx(errors, abs=1e-12)
+    shares = model.shares(parts)
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_draws_repeat_with_a_seed(params_file):
+    params = loaded(params_file, replica=0.003, offset_v=0.3e-3, unit=0.004, sheet=0.03)
+    first, second = model.draw(params, 50, 3), model.draw(params, 50, 3)
+    assert all(np.array_equal(first[key], second[key]) for key in first)
+    assert np.std(first["segments"][:, 0]) > np.std(first["segments"][:, 6])
+
+
+def test_no_random_term_gives_the_nominal_error_on_every_seed(params_file):
+    params = loaded(params_file)
+    _, errors, _ = model.calibrate(params, params["sweeps"][0], model.draw(params, 20, 1))
+    assert errors == pytest.approx(np.full(20, model.nominal(params, params["sweeps"][0])[1]))
+
+
+def test_drift_holds_the_code_of_the_hold_temperature(params_file):
+    cold = linear_sweep(temp=0, volts=0.0674 * 0.95)
+    warm = linear_sweep(temp=27)
+    params = model.load(params_file(parameters(sweeps=[warm, cold])))
+    held, table = model.drift(params)
+    assert held == 50
+    assert [row["temp"] for row in table] == [0, 27]
+    assert table[0]["held"] == pytest.approx(0.95 * (1 + table[1]["held"]) - 1)
+    assert table[0]["code"] < 50
+
+
+#------------------------------------------------------------------------------
+# Statistics on known data
+#------------------------------------------------------------------------------
+def test_spread_of_known_errors():
+    mean, sigma, worst = model.spread([1.0, -3.0, 2.0])
+    assert mean == pytest.approx(0.0)
+    assert sigma == pytest.approx(math.sqrt(7.0))
+    assert worst == -3.0
+
+
+def test_worst_is_picked_in_both_orders():
+    assert model.spread([-1.0, 3.0, 2.0])[2] == 3.0
+    assert model.spread([3.0, 2.0, -1.0])[2] == 3.0
+    assert model.spread([1.0, -4.0])[2] == -4.0
+    assert model.spread([-4.0, 1.0])[2] == -4.0
+
+
+def test_shares_of_independent_parts():
+    a = np.array([1.0, -1.0, 1.0, -1.0])
+    b = np.array([2.0, 2.0, -2.0, -2.0])
+    shares = model.shares({"a": a, "b": b})
+    assert shares["a"] == pytest.approx(0.2)
+    assert shares["b"] == pytest.approx(0.8)
+
+
+def test_a_cancelled_part_takes_no_share():
+    a = np.array([1.0, -1.0, 1.0, -1.0])
+    b = np.array([2.0, 2.0, -2.0, -2.0])
+    shares = model.shares({"a": a, "b": b, "c": -a})
+    assert shares["b"] == pytest.approx(1.0)
+    assert shares["a"] + shares["c"] == pytest.approx(0.0)
+
+
+def test_outside_share_counts_both_signs():
+    assert model.outside([0.5, -1.5, 2.0, -0.2], 1.0) == 0.5
+    assert model.outside([0.5, -1.5, 2.0, -0.2], 3.0) == 0.0
+
+
+#------------------------------------------------------------------------------
+# Parameter file
+#------------------------------------------------------------------------------
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.load(tmp_path / "none.json")
+    assert model.main(["burnish_model.py", str(tmp_path / "none.json")]) == 1
+
+
+def test_garbled_parameter_file_fails(params_file):
+    with pytest.raises(model.ModelError, match="not JSON"):
+        model.load(params_file("{ bits: 7"))
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("rext"),
+    lambda p: p["sigma"].pop("offset_v"),
+    lambda p: p["sweeps"][0]["i_master"].pop(),
+    lambda p: p["sweeps"][0]["i_replica"].__setitem__(3, "0.1u"),
+    lambda p: p["sweeps"][0]["i_rtop"].__setitem__(3, -1e-6),
+    lambda p: p["sigma"].__setitem__("replica", -0.01),
+    lambda p: p.__setitem__("temp", 70),
+    lambda p: p.__setitem__("bits", True),
+])
+def test_incomplete_parameter_file_fails(params_file, change):
+    params = parameters()
+    change(params)
+    with pytest.raises(model.ModelError):
+        model.load(params_file(params))
+
+
+def test_nan_in_parameter_file_fails(params_file):
+    text = json.dumps(parameters()).replace('"vref": 0.4', '"vref": NaN')
+    with pytest.raises(model.ModelError, match="vref"):
+        model.load(params_file(text))
+
+
+#------------------------------------------------------------------------------
+# Bench arithmetic
+#------------------------------------------------------------------------------
+def test_flat_noise_integrates_to_density_times_root_bandwidth():
+    frequency = np.geomspace(0.5, 100, 47)
+    assert integrated_rms(frequency, np.full(47, 2e-12)) == pytest.approx(2e-12 * math.sqrt(99.5), rel=1e-9)
+
+
+def test_flicker_noise_integrates_to_a_logarithm():
+    frequency = np.geomspace(0.5, 100, 5)
+    density = np.sqrt(1e-20 / frequency)
+    assert integrated_rms(frequency, density) == pytest.approx(math.sqrt(1e-20 * math.log(200)), rel=1e-9)
+
+
+def test_noise_integration_rejects_bad_spectra():
+    with pytest.raises(MeasureError):
+        integrated_rms([1.0], [1e-12])
+    with pytest.raises(MeasureError):
+        integrated_rms([10.0, 1.0], [1e-12, 1e-12])
+    with pytest.raises(MeasureError):
+        integrated_rms([1.0, 10.0], [1e-12, float("nan")])
+
+
+HEADER = """* tt
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerDIO.lib dio_tt
+.include /kit/sg13g2_bondpad.lib
+.option seed=1 reltol=1e-4 method=gear klu
+.temp 27
+"""
+
+
+def kit_sections(path):
+    return {"mos_tt", "mos_tt_mismatch", "res_typ", "res_typ_mismatch", "res_wcs", "dio_tt"}
+
+
+def test_mismatch_header_switches_sections_with_a_twin():
+    text = mismatch_header(HEADER, 5, kit_sections)
+    assert ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n" in text
+    assert ".lib /kit/cornerRES.lib res_typ_mismatch\n" in text
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=5 reltol=1e-4 method=gear klu" in text
+    assert ".temp 27" in text
+
+
+def test_mismatch_header_without_a_twin_fails():
+    with pytest.raises(MeasureError):
+        mismatch_header(".lib /kit/cornerDIO.lib dio_tt\n", 5, kit_sections)
+    with pytest.raises(MeasureError):
+        mismatch_header(HEADER, 0, kit_sections)
+
+
+def test_section_header_replaces_one_section():
+    text = section_header(HEADER, "res_", "res_wcs")
+    assert ".lib /kit/cornerRES.lib res_wcs\n" in text
+    assert "mos_tt\n" in text
+    with pytest.raises(MeasureError):
+        section_header(HEADER, "hbt_", "hbt_wcs")
+
+
+def test_failed_operating_points_are_caught():
+    with pytest.raises(MeasureError):
+        check_converged("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError):
+        check_converged("doAnalyses: Too many iterations without convergence\n")
+    check_converged("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_device_line_reads_the_instance():
+    text = "XMm    mm     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ master\n"
+    assert device_line(text, "XMm") == ("sg13_lv_pmos", "w=30u l=10u ng=3")
+    with pytest.raises(MeasureError):
+        device_line(text, "XMr")
+
+
+def test_device_line_reads_the_project_netlists():
+    dist = (ROOT / "spice" / "burnish_dist.spice").read_text()
+    model_name, parameters_text = device_line(dist, "XMm")
+    assert model_name == "sg13_lv_pmos" and "w=" in parameters_text and "l=" in parameters_text
+
+
+def test_offset_sigma_adds_the_latch_over_the_gain():
+    assert offset_sigma(0.3e-3, 4e-3, 10) == pytest.approx(0.5e-3)
+    with pytest.raises(MeasureError):
+        offset_sigma(0.3e-3, 4e-3, 0)
+
+
+def test_sheet_spread_is_a_third_of_the_worst_corner():
+    assert sheet_spread(260.0, 286.0) == pytest.approx(0.1 / 3)
+    with pytest.raises(MeasureError):
+        sheet_spread(286.0, 260.0)
+
+
+def test_relative_sigma_of_known_copies():
+    assert relative_sigma([0.99, 1.01]) == pytest.approx(0.02 / math.sqrt(2))
+    with pytest.raises(MeasureError):
+        relative_sigma([1.0])
+
+
+def sweep_table(**change):
+    table = {"v(code)": np.arange(CODES, dtype=float), "imaster": np.full(CODES, 1e-6),
+             "v(ok)": np.full(CODES, 1.2), "v(pin)": np.zeros(CODES)}
+    table.update(change)
+    return table
+
+
+def test_complete_sweep_passes():
+    check_sweep("sweep", sweep_table(), CODES - 1, 1.2)
+
+
+@pytest.mark.parametrize("change", [
+    {"v(code)": np.arange(CODES - 1, dtype=float)},
+    {"v(code)": np.r_[np.arange(CODES - 1), 126.0]},
+    {"v(ok)": np.r_[np.full(CODES - 1, 1.2), 0.1]},
+    {"imaster": np.r_[np.full(CODES - 1, 1e-6), -1e-9]},
+])
+def test_incomplete_sweep_fails(change):
+    with pytest.raises(MeasureError):
+        check_sweep("sweep", sweep_table(**change), CODES - 1, 1.2)
+
+
+def test_columns_are_read_by_name(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v(code) imaster\n 0 1e-6\n 1 0.9e-6\n")
+    columns = read_columns(path, ("v(code)", "imaster"))
+    assert columns["imaster"].tolist() == [1e-6, 0.9e-6]
+
+
+@pytest.mark.parametrize("content", [
+    "",
+    " v(code) imaster\n 0 1e-6\n 1\n",
+    " v(code) imaster\n 0 1e-6\n 1 0.9e-6x\n",
+    " v(code) other\n 0 1e-6\n",
+    " v(code) imaster\n 0 nan\n",
+])
+def test_garbled_columns_fail(tmp_path, content):
+    path = tmp_path / "sweep.txt"
+    path.write_text(content)
+    with pytest.raises(MeasureError):
+        read_columns(path, ("v(code)", "imaster"))
+
+
+def test_missing_columns_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        read_columns(tmp_path / "none.txt", ("v(code)",))
+
+
+RAW = """Title: * model branch noise
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_n.xtrim.x0.nr1_body 1/f noise\tvoltage-density
+Values:
+ 0\t1.0
+\t2e-12
+\t1e-13
+
+ 1\t10.0
+\t1e-12
+\t5e-14
+
+"""
+
+
+def test_raw_vectors_keep_names_with_spaces(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    vectors = read_raw(path)
+    assert vectors["frequency"].tolist() == [1.0, 10.0]
+    assert vectors["onoise_n.xtrim.x0.nr1_body 1/f noise"].tolist() == [1e-13, 5e-14]
+
+
+def test_short_raw_file_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW.replace("\t5e-14\n", ""))
+    with pytest.raises(MeasureError):
+        read_raw(path)
+    with pytest.raises(MeasureError):
+        read_raw(tmp_path / "none.raw")

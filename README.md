@@ -58,14 +58,17 @@ above VREF keeps the bit. After t0 it drops en, which powers the replica and
 the comparator down, and raises done 16 cycles later, once the branches have
 settled from that step. In ngspice the FSM is a d_cosim instance of its
 Verilator model and draws no supply current, so the quiescent figure below
-holds the analog blocks and the kit's buffer cells only.
+holds the analog blocks and the kit's buffer cells only. The flow's power
+report (section 3.6) gives the FSM 1.61 uW at 1.2 V and 1 MHz after done,
+1.34 uA, which brings the quiescent current at tt to 4.89 uA.
 
 ## 3 Results
 
 ### 3.1 Specification rows
 
 The figures below come from `signoff run signoff/burnish.toml` at this
-commit (42 minutes on four cores). Its powerup, gmr and trim_dnl benches run
+commit, which ends SIGNOFF PASS (37 minutes on five cores, with its two
+planted faults). Its powerup, gmr and trim_dnl benches run
 the core, the start-up and the trim array as extracted from their layouts,
 and burnish_dist, burnish_comp, the kit's buffer cells and the top-level
 wiring as schematic. signoff marks a row "met on the schematic" whenever any
@@ -85,14 +88,14 @@ was found.
 | iq | ≤ 6 uA | 3.55 uA | tt | extracted core, start-up, trim; schematic rest |
 | function_tt | −3 to 3 % | −0.21 % | tt | extracted core, start-up, trim; schematic rest |
 | function_corners | −3 to 3 % | −0.21 % (greatest 0.18 %) | tt | extracted core, start-up, trim; schematic rest |
-| model_agreement | ≤ 0.5 pp | not measured, the model is not built | | |
-| fsm_bench | 0 failures | not measured, the bench is not built | | |
-| fsm_reset | 0 unknown outputs | not measured, the test is not built | | |
-| fsm_route | 0 violations | not measured, the flow is not set up | | |
-| fsm_setup | ≥ 0 ns | not measured, the flow is not set up | | |
-| fsm_hold | ≥ 0 ns | not measured, the flow is not set up | | |
+| model_agreement | ≤ 0.5 pp | 0.00014 pp (code 49 on both sides) | tt | model, on I(code) of the extracted core, start-up, trim and schematic rest, against the powerup deck on the same |
+| fsm_bench | 0 failures | 0 | no corner | RTL in Icarus |
+| fsm_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
+| fsm_route | 0 violations | 0 | slow and fast | routed standard cells |
+| fsm_setup | ≥ 0 ns | 18.406 ns | slow | routed standard cells, 5 % derate |
+| fsm_hold | ≥ 0 ns | 0.125 ns | fast | routed standard cells, 5 % derate |
 | residual (stretch) | −1 to 1 % | −0.21 % (greatest 0.18 %) | tt | extracted core, start-up, trim; schematic rest |
-| noise (stretch) | ≤ 0.1 % | not measured, the model is not built | | |
+| noise (stretch) | ≤ 0.1 % | 0.035 % (0.351 nA) | tt | model, .noise of the extracted core, start-up, trim and schematic rest |
 
 The residual row judges the nominal run at each corner: −0.21 % at tt,
 0.18 % at slow and 0.002 % at fast. With mismatch the master spreads from
@@ -187,6 +190,54 @@ carries less than a quarter of its final current. With mismatch, ok rises
 at 0.27 to 0.78 uA and the injector fires again below 0.10 to 0.38 uA, and
 the core carries 0.476 uA or more at code 127, with ok high in every run.
 
+### 3.5 Error model
+
+model/burnish_model.py repeats the search on the simulated I(code) over 2000
+fixed seeds at a corner, with a comparator offset, a replica error, the
+mismatch of every trim segment and a sheet factor drawn for each seed.
+benches/model.py is its bench. At the corner it simulates the core, the
+start-up, the trim array, the distribution and the comparator's tail over
+all 128 codes (at the corner's supply, at 1.08 and 1.32 V, and from 0 to
+70 C), 64 mismatch copies of the distribution, of the comparator's pairs and
+of the trim unit, the trim unit at the kit's three resistor corners and the
+branch noise with .noise. It then runs the powerup deck on the same blocks
+for the transistors' side. `make model` runs it at the three corners, in
+about 10 minutes on three cores. The figures of that run are given in the
+table below (extracted core, start-up and trim, schematic dist and comp).
+
+| Corner | Code, model and powerup | Error, model | Error, powerup | Spread over 2000 seeds (mean, sigma, worst) | Outside ±1 % | Noise 0.5 to 100 Hz |
+|---|---|---|---|---|---|---|
+| tt | 49, 49 | −0.2111 % | −0.2110 % | 0.07, 0.41, 1.40 % | 1.2 % | 0.035 % |
+| slow | 28, 28 | 0.1848 % | 0.1849 % | 0.19, 0.47, 1.70 % | 4.35 % | 0.037 % |
+| fast | 78, 78 | 0.0017 % | 0.0017 % | −0.04, 0.36, −1.13 % | 0.65 % | 0.034 % |
+
+No seed lies outside ±3 % at any corner. The replica term takes 0.50 to
+0.61 of the variance, quantisation 0.36 to 0.48 and the comparator offset
+0.02 to 0.03. Calibrated at 27 C and held, the master moves by −9.5 % at
+0 C and +14.7 % at 70 C at tt, because the core current is PTAT. Calibrated
+again at each temperature it stays within −0.25 to 0.51 %. doc/datasheet.md
+gives the parameters and the drift at every corner.
+
+### 3.6 Calibration logic
+
+tb/burnish_cal_tb.sv checks the FSM in Icarus around a behavioural
+comparator: all 128 thresholds, comparator offsets of both signs, a late
+ok, rst_n asserted during a search and a second power-up, with the cycle
+protocol checked throughout. tb/burnish_cal_reset_tb.sv counts outputs left
+unknown after reset with unknown or held inputs. flow/run_flow.sh takes the
+FSM through the stock OpenROAD flow on sg13g2_stdcell with the slow and fast
+views and 5 % derates, and stops before the flow's own LVS target, which
+fails as installed. The figures of `make flow` are given in the table
+below.
+
+| Figure | Value |
+|---|---|
+| Cells, cell area | 135, 2191.8 um² (core 4768.2 um²) |
+| Routing violations | 0 |
+| Worst setup and hold slack | 18.406 ns (slow), 0.125 ns (fast) |
+| Power at 1 MHz, 1.2 V, during the search and after done | 2.07 uW, 1.61 uW |
+| Leakage at 1.2 V, 25 C | 26 nW |
+
 ## 4 Layout
 
 layout/burnish_layout.py draws the core, the start-up and the trim array
@@ -219,7 +270,7 @@ cells, and all three are clean at this commit.
 The project needs `signoff`, the sign-off command installed on the machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which
-also lists the parts not built yet. Four configurations are run, as listed
+is empty at this commit. Four configurations are run, as listed
 in the table below.
 
 | Configuration | Judges | Verdict at this commit |
@@ -227,19 +278,26 @@ in the table below.
 | signoff/burnish_core.toml | DRC, LVS, extraction and the gmr row of the drawn core | SIGNOFF PASS |
 | signoff/burnish_startup.toml | DRC, LVS, extraction and the startup row of the drawn start-up, on the core bench from a 10 us ramp | SIGNOFF PASS |
 | signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | SIGNOFF PASS |
-| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) on the whole circuit | SIGNOFF OPEN |
+| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | SIGNOFF PASS |
 
-The two planted faults are patches in tests/faults/, applied by signoff to
-a copy. One generates the bit-5 trim segment two units short in
-spice/burnish_trim.py, so code 32 gives less resistance than code 31, and
-must fail trim_dnl on the extracted array. The other exchanges the stubs of
-two units of different segments in the drawing and must fail LVS.
+The planted faults are patches in tests/faults/, applied by signoff to a
+copy, and each must fail its check. They are listed in the table below.
+
+| Fault | Configuration | Slip | Must fail |
+|---|---|---|---|
+| circuit_short_segment | burnish_trim | spice/burnish_trim.py generates the bit-5 segment two units short, so code 32 gives less resistance than code 31 | trim_dnl on the extracted array |
+| layout_swapped_segments | burnish_trim | the drawing exchanges the stubs of two units of different segments | LVS |
+| logic_early_strobe | burnish | the FSM strobes the comparator on the 15th cycle of a bit | fsm_bench |
+| circuit_pin_load | burnish | the top level's estimated wire load on the pin is 50 pF instead of 50 fF, so the pin lags the search, which ends on code 31 (+19.3 %) while the model stays on code 49 | model_agreement |
 
 ## 6 Use
 
-The tools must be on PATH: ngspice 45 with OSDI, Verilator, make, g++,
-python3, Magic, netgen and signoff, with the IHP SG13G2 kit under $PDK_ROOT
-and KLayout's Python module under $PYTHON_EXE. The make targets are listed
+The tools must be on PATH: ngspice 45 with OSDI, Verilator, Icarus
+Verilog, Yosys, OpenROAD, make, g++, python3, Magic, netgen and signoff,
+with the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow scripts under
+$FLOW_HOME and KLayout's Python module under $PYTHON_EXE. The flow's
+constraints source the clock arrival procedures of signoff's own SDC file
+(/opt/signoff/sdc.tcl). The make targets are listed
 in the table below. Only `make test` gates anything.
 
 | Command | Action |
@@ -250,14 +308,17 @@ in the table below. Only `make test` gates anything.
 | `make crossings` | powerup at the corner crossings (doc/crossings.md) |
 | `make coarse` | powerup at slow with 8 samples at a 20 ns maximum step, the case that once stopped the transient |
 | `make plots` | the layout pictures in doc/ |
+| `make flow` | the OpenROAD flow of the FSM into build/flow (also run by `make test`) |
+| `make model` | the model bench at tt, slow and fast into build/model |
+| `make datasheet` | the plots of doc/datasheet.md, from the last sign-off run and `make model` |
 
 .ci/run installs what is missing, runs `make test` and prints
 signoff/pending. On a clean clone with an empty HOME on an 8-core machine,
-with nothing else running, it took 1406 s for the last code change of this
-commit (431 s before the blocks were drawn), of which the main
-configuration's specification check took 1164 s. The four configurations
-ended as in section 5, and every figure of the main configuration equalled
-the run of section 3.1.
+with nothing else running, it took 1771 s for the last code change of this
+commit, of which the main configuration's specification check took 1232 s
+and its two planted faults 276 s. The four configurations ended as in
+section 5, and every figure of the main configuration, the model bench's
+included, equalled the run of section 3.1.
 
 ## 7 Files
 
@@ -267,9 +328,12 @@ The folders are listed in the table below.
 |---|---|
 | spice/ | one block a file, the trim generator and the top |
 | rtl/ | the FSM and its d_cosim wrapper |
+| tb/ | the FSM's self-checking testbench, its reset test and their Icarus runner |
+| model/ | the error model |
+| flow/ | the OpenROAD configuration, constraints, flow script and its report reader |
 | layout/ | the drawing script, one placement file a cell, the own rule script and the picture script |
 | benches/ | ngspice decks, and the scripts that turn their records into figures |
 | crossings/ | the configuration of the corner crossings |
 | tests/ | tests of the measurement code in benches/ and of layout/rules.py; planted faults in tests/faults/ |
 | signoff/ | burnish.limits.toml, the four configurations, pending |
-| doc/ | design_review.rst, failures.md, crossings.md, layout pictures |
+| doc/ | datasheet.md and its plots (doc/plots.py), design_review.rst, failures.md, crossings.md, layout pictures |

@@ -286,3 +286,42 @@ Two planted layout faults built at the same time stopped one drawing with a
 missing `/tmp/bondpad_code_pre.py`. The kit's PCell library writes and
 removes fixed file names in the temporary folder while it loads. The drawing
 script now loads the library with a temporary folder of its own.
+
+## 7 Calibration logic flow
+
+### 7.1 Unconstrained synchroniser input
+OpenROAD's check_setup reported the D pin of the first ok synchroniser
+register as unconstrained. A set_max_delay bound alone starts from no
+clock. rst_n and ok now also have a zero input delay against clk, which
+gives each bound a clocked start.
+
+### 7.2 Zero power at the second corner
+With several corners in one OpenROAD session, report_power gave zero power
+for every corner after the first once set_power_activity had been used. The
+flow script sets the activity again before each report.
+
+### 7.3 Empty reports of a clean route
+The first flow script required the routing DRC report and the antenna log to
+be non-empty, so a clean route stopped it. Both must now exist, and
+flow/fsm_flow.py reads the violation counts from the routing log and checks
+them against those reports.
+
+## 8 Error model
+
+### 8.1 Master read with the replica on
+The first model took the master current from the sweep with en high, as
+the search sees it, and differed from the powerup run by 0.031 pp at tt on
+the same code. The master drops by 0.015 to 0.076 % when the replica and
+the comparator tail power down, and the row reads it after done. The model
+now searches on the replica with en high and reads the master from a second
+sweep with en low.
+
+### 8.2 Noise operating point with the sparse solver
+.noise needs the sparse solver, and its operating point failed on the nets
+of the extracted trim array that have no DC path. The noise deck adds
+rshunt of 1 TOhm, which moves the branch current by 3e-5 of its value.
+
+### 8.3 Separate operating points for I(code)
+128 separate operating points took 111 s for one sweep. The sweep is now a
+DC sweep of one code source decoded into the seven bits, each code starting
+from the last one's solution, in about 5 s with the same currents to 1e-7.
