@@ -7,13 +7,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import analog_chain
 from bench_run import environment, simulate
-from gmr_measure import (MeasureError, code_bits, gm_from_step, gm_r, resistance, sar_search,
+from gmr_measure import (MeasureError, gm_from_step, gm_r, resistance, sar_search,
                          worst_drift_pct)
 
 TEMPS      = (0, 27, 70)
 STEP_A     = 10e-9        # gm step into vbn, 1 % of the core current
-BIT_SOURCE = "1k"         # trim bits are driven through a real source impedance
 TIMEOUT_S  = 300
 
 
@@ -21,19 +21,8 @@ TIMEOUT_S  = 300
 # Decks
 #------------------------------------------------------------------------------
 def circuit(env, code, hold_vbp=None):
-    lines = [
-        f'.include "{env["header"]}"',
-        f'.include "{env["netlist"]}"',
-        "",
-        "Vdd    vdd    0      {vdd}",
-        "Xcore  vdd    0      vbn  vbp  vcn  rtopc  burnish_core",
-        "Xstart vdd    0      vbn  vbp  ok     burnish_startup",
-        "Vrtop  rtopc  rtopt  0",
-        "Xtrim  vdd    0      rtopt t0 t1 t2 t3 t4 t5 t6  burnish_trim",
-    ]
-    for bit, value in enumerate(code_bits(code)):
-        level = "{vdd}" if value else "0"
-        lines += [f"Vt{bit}    t{bit}s    0      {level}", f"Rt{bit}    t{bit}s    t{bit}     {BIT_SOURCE}"]
+    # the corner's own supply, parameter {vdd} of the header
+    lines = analog_chain.core(env, env["header"], "{vdd}", code)
     if hold_vbp is not None:
         lines += [f"Vhold  vbp    0      {hold_vbp:.10e}", "Iinj   0      vbn    0"]
     return "\n".join(lines)

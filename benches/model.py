@@ -20,9 +20,9 @@ from bench_run import environment, simulate
 from burnish_model import ModelError, nominal
 from gmr_measure import MeasureError, parse_values
 from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
-                           offset_sigma, pair_sigma, read_columns, read_raw, relative_sigma,
+                           offset_sigma, pair_sigma, read_raw, relative_sigma,
                            section_header, sheet_spread, sigma)
-from powerup import PowerupError, figures, read_bench, read_waves
+from powerup import PowerupError, figures, read_bench, read_table, read_waves
 
 SUPPLIES      = (1.08, 1.32)
 DRIFT_TEMPS   = (0, 10, 20, 27, 30, 40, 50, 60, 70)
@@ -78,9 +78,9 @@ def sweep_codes(env, supply, temp):
     simulate(folder, name, text, (), temp)
     check_converged((folder / f"{name}.log").read_text())
 
-    search = read_columns(folder / f"{name}_search.txt", SEARCH_COLUMNS)
+    search = read_table(folder / f"{name}_search.txt", SEARCH_COLUMNS)
     check_sweep(name, search, codes, supply)
-    done = read_columns(folder / f"{name}_done.txt", DONE_COLUMNS)
+    done = read_table(folder / f"{name}_done.txt", DONE_COLUMNS)
     check_sweep(name, done, codes, supply)
     if max(done["v(pin)"]) > PIN_OFF * env["vref"]:
         raise MeasureError(f"{name}: pin at {max(done['v(pin)']):.4g} V with en low")

@@ -113,34 +113,6 @@ def check_sweep(name, table, codes, supply):
             raise MeasureError(f"{name}: {column} is not positive at every code")
 
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and
-    wr_vecnames, each required once."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
-    if len(lines) < 2:
-        raise MeasureError(f"{path} holds no data")
-    header = lines[0].split()
-    for name in names:
-        if header.count(name) != 1:
-            raise MeasureError(f"{path}: column {name} appears {header.count(name)} times")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values that are not finite")
-    return {name: data[:, header.index(name)] for name in names}
-
-
 def read_raw(path):
     """Vectors of an ASCII ngspice rawfile with one real plot."""
     try:

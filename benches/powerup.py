@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from gmr_measure import MeasureError
+
 WAVES      = "powerup_wave.txt"
 BENCH      = "powerup_bench.txt"
 OUTPUTS    = 8
@@ -30,43 +32,49 @@ COLUMNS = (["time", "v(vdd)", "v(xdut.ok)", "v(xdut.en)", "v(done)", "v(xdut.str
            + ["i(vsupply)"])
 
 
-class PowerupError(Exception):
+class PowerupError(MeasureError):
     pass
 
 
 #------------------------------------------------------------------------------
 # Input
 #------------------------------------------------------------------------------
-def read_waves(path):
-    """Return a dict of columns from an ngspice wrdata file with a name row."""
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and
+    wr_vecnames, each of names required once."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise PowerupError(f"cannot read {path}: {error.strerror}") from error
-    if not lines:
-        raise PowerupError(f"{path} is empty")
+    if len(lines) < 2:
+        raise PowerupError(f"{path} holds no data")
 
-    names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise PowerupError(f"{path}: columns missing: {' '.join(missing)}")
+    header = lines[0].split()
+    for name in names:
+        if header.count(name) != 1:
+            raise PowerupError(f"{path}: column {name} appears {header.count(name)} times")
 
     rows = []
     for number, line in enumerate(lines[1:], 2):
         fields = line.split()
-        if len(fields) != len(names):
-            raise PowerupError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        if len(fields) != len(header):
+            raise PowerupError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError as error:
             raise PowerupError(f"{path}:{number}: {error}") from error
-    if len(rows) < 2:
-        raise PowerupError(f"{path}: fewer than two time points")
 
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise PowerupError(f"{path}: values that are not finite")
-    waves = {name: data[:, index] for index, name in enumerate(names)}
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def read_waves(path):
+    """The power-up columns, in time order."""
+    waves = read_table(path, COLUMNS)
+    if len(waves["time"]) < 2:
+        raise PowerupError(f"{path}: fewer than two time points")
     if np.any(np.diff(waves["time"]) < 0):
         raise PowerupError(f"{path}: time runs backwards")
     return waves

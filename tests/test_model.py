@@ -15,8 +15,9 @@ sys.path.insert(0, str(ROOT / "model"))
 import burnish_model as model
 from gmr_measure import MeasureError
 from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
-                           offset_sigma, read_columns, read_raw, relative_sigma, section_header,
+                           offset_sigma, read_raw, relative_sigma, section_header,
                            sheet_spread)
+from powerup import read_table
 
 BITS = 7
 CODES = 1 << BITS
@@ -358,7 +359,7 @@ def test_incomplete_sweep_fails(change):
 def test_columns_are_read_by_name(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(" v(code) imaster\n 0 1e-6\n 1 0.9e-6\n")
-    columns = read_columns(path, ("v(code)", "imaster"))
+    columns = read_table(path, ("v(code)", "imaster"))
     assert columns["imaster"].tolist() == [1e-6, 0.9e-6]
 
 
@@ -373,12 +374,12 @@ def test_garbled_columns_fail(tmp_path, content):
     path = tmp_path / "sweep.txt"
     path.write_text(content)
     with pytest.raises(MeasureError):
-        read_columns(path, ("v(code)", "imaster"))
+        read_table(path, ("v(code)", "imaster"))
 
 
 def test_missing_columns_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
-        read_columns(tmp_path / "none.txt", ("v(code)",))
+        read_table(tmp_path / "none.txt", ("v(code)",))
 
 
 RAW = """Title: * model branch noise

@@ -2,12 +2,14 @@
 # test_powerup.py  Tests of the power-up figures
 #------------------------------------------------------------------------------
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "powerup.py"
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("powerup", SCRIPT)
 powerup = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(powerup)
