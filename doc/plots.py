@@ -23,6 +23,7 @@ from model_measure import read_raw
 from powerup import read_waves
 
 CORNERS = (("tt", "C0"), ("slow", "C1"), ("fast", "C2"))
+SUPPLIES = ((1.08, "C3", "x"), (1.32, "C4", "+"))
 SIZE = (6.4, 3.6)
 DPI  = 100
 
@@ -94,12 +95,14 @@ def trim(spec, doc):
 # Calibrated spread, model against transistors
 #------------------------------------------------------------------------------
 def master_samples(spec):
-    """Master errors of the master row's mismatch runs, by corner."""
-    samples = {corner: [] for corner, _ in CORNERS}
+    """Master errors of the master row's mismatch runs, by corner and supply."""
+    samples = {}
     with open(spec / "values.csv") as handle:
         for row in csv.DictReader(handle):
             if row["row"] == "master":
-                samples[row["where"].split()[0]].append(float(row["value"]))
+                corner, supply = row["where"].split()[:2]
+                vdd = float(supply.removeprefix("vdd="))
+                samples.setdefault((corner, vdd), []).append(float(row["value"]))
     return samples
 
 
@@ -107,19 +110,21 @@ def spread(spec, model, doc):
     transistors = master_samples(spec)
     figure, axes = plt.subplots(1, 3, sharey=True, figsize=(7.2, 3.0))
     bins = np.linspace(-2, 2, 41)
-    for axis, (corner, colour) in zip(axes, CORNERS):
+    for axis, (corner, _) in zip(axes, CORNERS):
         params = burnish_model.load(model / "spec" / "model" / corner / "model_params.json")
-        sweep = burnish_model.find_sweep(params, params["vdd"], params["temp"])
         terms = burnish_model.draw(params, params["seeds"], params["seed"])
-        _, errors, _ = burnish_model.calibrate(params, sweep, terms)
-        axis.hist(errors * 100, bins=bins, density=True, color=colour, alpha=0.6,
-                  label=f"model, {len(errors)} seeds")
-        axis.plot(transistors[corner], np.full(len(transistors[corner]), 0.05), "kx",
-                  label=f"transistors, 1.08 and 1.32 V, {len(transistors[corner])} runs")
-        axis.set_title(f"{corner}, {params['vdd']:g} V", fontsize=9)
+        for vdd, colour, mark in SUPPLIES:
+            sweep = burnish_model.find_sweep(params, vdd, params["temp"])
+            _, errors, _ = burnish_model.calibrate(params, sweep, terms)
+            axis.hist(errors * 100, bins=bins, density=True, histtype="step", color=colour,
+                      label=f"model, {vdd:g} V, {len(errors)} seeds")
+            runs = transistors.get((corner, vdd), [])
+            axis.plot(runs, np.full(len(runs), 0.05), mark, color=colour,
+                      label=f"transistors, {vdd:g} V, {len(runs)} runs")
+        axis.set_title(f"{corner}, {params['temp']:g} C", fontsize=9)
         axis.set_xlabel("master error (%)")
     axes[0].set_ylabel("density")
-    axes[0].legend(fontsize=7, loc="upper left")
+    axes[0].legend(fontsize=6, loc="upper left")
     save(figure, doc / "datasheet_spread.png")
 
 

@@ -256,25 +256,18 @@ def outside(errors, band):
 #------------------------------------------------------------------------------
 # Report
 #------------------------------------------------------------------------------
-def report(params):
-    """Every figure of the model as (name, value) pairs."""
+def tagged(name, tag):
+    """name with a supply tag before its unit: spread_mean_pct, spread_mean_108_pct."""
+    if not tag:
+        return name
+    if name.endswith("_pct"):
+        return f"{name[:-4]}_{tag}_pct"
+    return f"{name}_{tag}"
+
+
+def spread_report(params, sweep, terms):
+    """Spread, shares and bands of one I(code) sweep over the drawn seeds."""
     lines = []
-    sweep = find_sweep(params, params["vdd"], params["temp"])
-    code, error = nominal(params, sweep)
-    lines += [("model_code", code), ("model_err_pct", error * 100)]
-    r = resistance(sweep)
-    step = min(code, len(r) - 2)
-    lines.append(("lsb_pct", (r[step + 1] / r[step] - 1) * 100))
-
-    # other supplies at the corner's temperature
-    for other in params["sweeps"]:
-        if abs(other["temp"] - params["temp"]) < 1e-9 and abs(other["vdd"] - params["vdd"]) > 1e-9:
-            other_code, other_error = nominal(params, other)
-            tag = f"{other['vdd'] * 100:.0f}"
-            lines += [(f"model_code_{tag}", other_code), (f"model_err_{tag}_pct", other_error * 100)]
-
-    # spread
-    terms = draw(params, params["seeds"], params["seed"])
     codes, errors, parts = calibrate(params, sweep, terms)
     mean, sigma, worst = spread(errors * 100)
     lines += [("seeds", len(errors)), ("spread_mean_pct", mean), ("spread_sigma_pct", sigma),
@@ -292,6 +285,35 @@ def report(params):
     _, equal_units, _ = calibrate(params, sweep, terms, units=False)
     lines.append(("share_resistor", 1 - float(np.var(equal_units)) / float(np.var(errors))))
     lines.append(("spread_sigma_equal_units_pct", float(np.std(equal_units, ddof=1)) * 100))
+    return lines
+
+
+def report(params):
+    """Every figure of the model as (name, value) pairs."""
+    lines = []
+    sweep = find_sweep(params, params["vdd"], params["temp"])
+    code, error = nominal(params, sweep)
+    lines += [("model_code", code), ("model_err_pct", error * 100)]
+    r = resistance(sweep)
+    step = min(code, len(r) - 2)
+    lines.append(("lsb_pct", (r[step + 1] / r[step] - 1) * 100))
+
+    # other supplies at the corner's temperature
+    for other in params["sweeps"]:
+        if abs(other["temp"] - params["temp"]) < 1e-9 and abs(other["vdd"] - params["vdd"]) > 1e-9:
+            other_code, other_error = nominal(params, other)
+            tag = f"{other['vdd'] * 100:.0f}"
+            lines += [(f"model_code_{tag}", other_code), (f"model_err_{tag}_pct", other_error * 100)]
+
+    # Spread at every supply of the corner's temperature, the corner's own
+    # first. Every supply takes the same seeds, and the mismatch sigmas that
+    # the bench simulated at the corner's own supply.
+    terms = draw(params, params["seeds"], params["seed"])
+    supplies = sorted((other for other in params["sweeps"] if abs(other["temp"] - params["temp"]) < 1e-9),
+                      key=lambda other: abs(other["vdd"] - params["vdd"]) > 1e-9)
+    for other in supplies:
+        tag = "" if other is sweep else f"{other['vdd'] * 100:.0f}"
+        lines += [(tagged(name, tag), value) for name, value in spread_report(params, other, terms)]
 
     # drift over temperature
     held_code, table = drift(params)

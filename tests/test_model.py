@@ -197,6 +197,28 @@ def test_outside_share_counts_both_signs():
     assert model.outside([0.5, -1.5, 2.0, -0.2], 3.0) == 0.0
 
 
+def test_spread_is_reported_at_each_supply(params_file):
+    # The 1.08 V sweep keeps the replica and gives a master 1 % higher, so its
+    # spread moves up by about 1 pp on the same seeds.
+    sweeps = [linear_sweep(), linear_sweep(vdd=1.08, volts=0.0674 * 1.01, ratio=1 / 1.01),
+              linear_sweep(vdd=1.32, temp=70)]
+    params = model.load(params_file({**parameters(sweeps), "sigma": {
+        "replica": 0.003, "offset_v": 0.0, "unit": 0.0, "sheet": 0.0}}))
+    figures = dict(model.report(params))
+    assert figures["seeds"] == figures["seeds_108"] == 400
+    shift = figures["spread_mean_108_pct"] - figures["spread_mean_pct"]
+    assert 0.9 < shift < 1.1
+    assert figures["spread_sigma_108_pct"] == pytest.approx(figures["spread_sigma_pct"], rel=0.1)
+    assert "outside_1pct_108" in figures and "share_replica_108" in figures
+    assert not any(name.endswith("_132") or "_132_" in name for name in figures)
+
+
+def test_tagged_names_keep_their_unit():
+    assert model.tagged("spread_mean_pct", "") == "spread_mean_pct"
+    assert model.tagged("spread_mean_pct", "108") == "spread_mean_108_pct"
+    assert model.tagged("code_min", "132") == "code_min_132"
+
+
 #------------------------------------------------------------------------------
 # Parameter file
 #------------------------------------------------------------------------------

@@ -193,7 +193,7 @@ the core carries 0.476 uA or more at code 127, with ok high in every run.
 ### 3.5 Error model
 
 model/burnish_model.py repeats the search on the simulated I(code) over 2000
-fixed seeds at a corner, with a comparator offset, a replica error, the
+fixed seeds at a corner, at its own supply and at 1.08 and 1.32 V, with a comparator offset, a replica error, the
 mismatch of every trim segment and a sheet factor drawn for each seed.
 benches/model.py is its bench. At the corner it simulates the core, the
 start-up, the trim array, the distribution and the comparator's tail over
@@ -211,9 +211,10 @@ table below (extracted core, start-up and trim, schematic dist and comp).
 | slow | 28, 28 | 0.1848 % | 0.1849 % | 0.19, 0.47, 1.70 % | 4.35 % | 0.037 % |
 | fast | 78, 78 | 0.0017 % | 0.0017 % | −0.04, 0.36, −1.13 % | 0.65 % | 0.034 % |
 
-No seed lies outside ±3 % at any corner. The replica term takes 0.50 to
-0.61 of the variance, quantisation 0.36 to 0.48 and the comparator offset
-0.02 to 0.03. Calibrated at 27 C and held, the master moves by −9.5 % at
+No seed lies outside ±3 % at any corner or supply, and at the other supply
+ends the sigma stays between 0.36 and 0.47 % (doc/datasheet.md, section 6).
+The replica term takes 0.50 to 0.61 of the variance, quantisation 0.36 to
+0.49 and the comparator offset 0.01 to 0.04. Calibrated at 27 C and held, the master moves by −9.5 % at
 0 C and +14.7 % at 70 C at tt, because the core current is PTAT. Calibrated
 again at each temperature it stays within −0.25 to 0.51 %. doc/datasheet.md
 gives the parameters and the drift at every corner.

@@ -116,8 +116,11 @@ at the tt code, 0.95 % at slow and 0.65 % at fast.
 
 ## 6 Calibrated spread
 
-The model repeats the search over 2000 fixed seeds at each corner. Each
-seed draws a comparator offset, a replica-to-master error, the mismatch of
+The model repeats the search over 2000 fixed seeds at each corner, at the
+corner's temperature and at each supply that the model bench sweeps there:
+the corner's own supply and both ends, 1.08 and 1.32 V. Every supply takes
+the same seeds and the mismatch sigmas simulated at the corner's own supply.
+Each seed draws a comparator offset, a replica-to-master error, the mismatch of
 every trim segment and of the fixed part, and a sheet resistance factor. The
 parameters are simulated at the corner by the model bench, as listed in the
 table below.
@@ -130,9 +133,10 @@ table below.
 | Trim unit, sigma | 0.432 % | 0.433 % | 0.431 % | copies of the 531 Ohm rppd unit with mismatch |
 | Sheet resistance, sigma | 3.19 % | 3.18 % | 3.19 % | (wcs − typ)/3 of the unit |
 
-The calibrated spread that results is given in the table below, with each
-term's share of the variance. A share is the term's covariance with the
-whole error over the error's variance, so the shares add up to one. The
+The calibrated spread that results in the `make model` run is given in the
+table below, with each term's share of the variance. A share is the term's
+covariance with the whole error over the error's variance, so the shares
+add up to one. The
 quantisation share includes the sheet factor, which moves the code by
 several LSB and so spreads the residual over a whole step. The resistor
 share is the variance that goes when the unit mismatch is switched off on
@@ -140,12 +144,19 @@ the same seeds, and it is near zero.
 
 | Corner | Mean | Sigma | Worst | Outside ±1 % | Outside ±3 % | Quantisation | Offset | Replica | Resistor | Sigma of the transistor samples |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V | 0.072 % | 0.412 % | 1.40 % | 1.2 % | 0 | 0.42 | 0.02 | 0.56 | 0.02 | 0.41 % (10) |
-| slow, 1.08 V | 0.191 % | 0.466 % | 1.70 % | 4.35 % | 0 | 0.48 | 0.02 | 0.50 | 0.01 | 0.51 % (10) |
-| fast, 1.32 V | −0.042 % | 0.361 % | −1.13 % | 0.65 % | 0 | 0.36 | 0.03 | 0.61 | −0.04 | 0.50 % (10) |
+| tt, 1.2 V | 0.072 % | 0.412 % | 1.40 % | 1.2 % | 0 | 0.42 | 0.02 | 0.56 | 0.02 | no runs at 1.2 V |
+| tt, 1.08 V | 0.084 % | 0.414 % | −1.53 % | 1.7 % | 0 | 0.43 | 0.02 | 0.55 | −0.01 | 0.41 % (5) |
+| tt, 1.32 V | 0.067 % | 0.408 % | 1.52 % | 0.9 % | 0 | 0.41 | 0.02 | 0.57 | 0.00 | 0.45 % (5) |
+| slow, 1.08 V | 0.191 % | 0.466 % | 1.70 % | 4.35 % | 0 | 0.48 | 0.02 | 0.50 | 0.01 | 0.66 % (5) |
+| slow, 1.32 V | 0.194 % | 0.461 % | 1.50 % | 4.85 % | 0 | 0.49 | 0.01 | 0.50 | −0.01 | 0.39 % (5) |
+| fast, 1.08 V | −0.039 % | 0.365 % | −1.29 % | 0.7 % | 0 | 0.36 | 0.04 | 0.61 | 0.01 | 0.50 % (5) |
+| fast, 1.32 V | −0.042 % | 0.361 % | −1.13 % | 0.65 % | 0 | 0.36 | 0.03 | 0.61 | −0.04 | 0.57 % (5) |
 
-The model's sigma lies within the scatter that ten samples allow at tt and
-slow, and below the transistors' at fast. The model leaves out the pin's
+The transistor column is the sigma of the master row's five mismatch runs
+at that corner and supply in the sign-off run. The model's sigma lies within
+the 90 % range that five samples allow (0.42 to 1.54 times the true sigma)
+everywhere but at fast, 1.32 V, where the transistors' 0.57 % is 1.58 times
+the model's. The model leaves out the pin's
 residual at the strobe (0.19 % at fast in the powerup runs) and the
 comparator's decision memory, which the transistor runs contain. The
 comparator bench's own mismatch samples give an offset sigma of 0.29 to

@@ -325,3 +325,9 @@ rshunt of 1 TOhm, which moves the branch current by 3e-5 of its value.
 128 separate operating points took 111 s for one sweep. The sweep is now a
 DC sweep of one code source decoded into the seven bits, each code starting
 from the last one's solution, in about 5 s with the same currents to 1e-7.
+
+### 8.4 Spread at one supply
+The first model repeated the search over its seeds only at the corner's own
+supply, while the master row runs both ends. It now repeats it on the same
+seeds at each supply that the bench sweeps at the corner's temperature, and
+prints each supply's spread, bands and shares.
