@@ -315,9 +315,9 @@ in the table below. Only `make test` gates anything.
 
 .ci/run installs what is missing, runs `make test` and prints
 signoff/pending. On a clean clone with an empty HOME on an 8-core machine,
-with nothing else running, it took 2693 s at this commit, of which the
-main configuration's specification check took 1900 s and its two planted
-faults 376 s. The four configurations ended as in
+with nothing else running, it took 2216 s at this commit, of which the
+main configuration's specification check took 1544 s and its two planted
+faults 308 s. The four configurations ended as in
 section 5, and every figure of the main configuration, the model bench's
 included, equalled the run of section 3.1.
 
