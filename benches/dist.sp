@@ -1,4 +1,4 @@
-burnish dist bench: replica and branches against the master, settling, power-down
+burnish dist bench: replica and branches against the master, pin residual, power-down
 *------------------------------------------------------------------------------
 * dist.sp  Distribution mirrors on the core at a fixed code
 *------------------------------------------------------------------------------
@@ -8,8 +8,9 @@ burnish dist bench: replica and branches against the master, settling, power-dow
 *------------------------------------------------------------------------------
 * 0 to 40 us    out0..3 at 0.3 V, out4..7 at vdd-0.4 V
 * 40 to 80 us   outputs swapped
-* 80 us         trim code steps from 64 to 65
-* 140 us        en falls
+* 80 us         hold rises, the branch gates keep their charge
+* 82 us         trim code steps from 64 to 96, the search's largest step
+* 140 us        en and hold fall, as at the end of the search
 
 *------------------------------------------------------------------------------
 * Supply, core and trim array
@@ -19,20 +20,21 @@ Xcore   vdd    0      vbn  vbp  vcn  rtop  burnish_core
 Xstart  vdd    0      vbn  vbp  ok         burnish_startup
 Xtrim   vdd    0      rtop t0 t1 t2 t3 t4 t5 t6  burnish_trim
 Vlo     lo     0      0
-Vstep   a0     0      pwl(0 0 80u 0 80.005u {vdd})
-Xb0     t0     a0     vdd  0  sg13g2_buf_2
+Vstep   a5     0      pwl(0 0 82u 0 82.005u {vdd})
+Xb0     t0     lo     vdd  0  sg13g2_buf_2
 Xb1     t1     lo     vdd  0  sg13g2_buf_2
 Xb2     t2     lo     vdd  0  sg13g2_buf_2
 Xb3     t3     lo     vdd  0  sg13g2_buf_2
 Xb4     t4     lo     vdd  0  sg13g2_buf_2
-Xb5     t5     lo     vdd  0  sg13g2_buf_2
+Xb5     t5     a5     vdd  0  sg13g2_buf_2
 Xb6     t6     vdd    vdd  0  sg13g2_buf_2
 
 *------------------------------------------------------------------------------
 * Device under test and its loads
 *------------------------------------------------------------------------------
-Xdut    vdd 0 vbn vcn en pin vpg vcp out0 out1 out2 out3 out4 out5 out6 out7
-+       burnish_dist
+Xdut    vdd 0 vbn vcn en hold pin vpg vcp mret out0 out1 out2 out3 out4 out5 out6
++       out7 burnish_dist
+Vmret   mret   0      0
 
 * The comparator's tail hangs on vpg and vcp and powers down with the replica.
 Xcomp   vdd 0 vpg pin vref clk en cmp  burnish_comp
@@ -49,9 +51,12 @@ Xwpg    vpg    0      cparasitic c=60f
 Xwcp    vcp    0      cparasitic c=60f
 Xwpin   pin    0      cparasitic c=50f
 
-* enable through a gate's output impedance
+* enable and hold through a gate's output impedance
 Ven     enr    0      pwl(0 {vdd} 140u {vdd} 140.1u 0)
 Ren     enr    en     1k
+Vhold   holdr  0      pwl(0 0 80u 0 80.1u {vdd} 140u {vdd} 140.1u 0)
+Rhold   holdr  hold   1k
+Xwhold  hold   0      cparasitic c=30f
 
 * resistor pin
 Vsense  pin    pinr   0
@@ -79,13 +84,15 @@ Xwo7    out7   0      cparasitic c=0.5p
 *------------------------------------------------------------------------------
 * Measurements
 *------------------------------------------------------------------------------
+.csparam p_vref = {vref}
+
 .control
 set num_threads=1
 save v(pin) i(vsense) i(vdd) i(vo0) i(vo1) i(vo2) i(vo3) i(vo4) i(vo5)
-+ i(vo6) i(vo7) @n.xdut.xmm.nsg13_lv_pmos[ids]
++ i(vo6) i(vo7) i(vmret)
 tran 10n 180u 0 10n
 
-let imaster = abs(@n.xdut.xmm.nsg13_lv_pmos[ids])
+let imaster = i(vmret)
 
 * replica and branches, both output levels
 meas tran ima find imaster at=38u
@@ -96,8 +103,9 @@ foreach k 0 1 2 3 4 5 6 7
   meas tran ibb$k find i(vo$k) at=78u
 end
 
-* pin settling after one LSB
-meas tran vpre avg v(pin) from=70u to=80u
+* pin after the step, at the strobe 15 us later and settled
+meas tran vpre avg v(pin) from=72u to=82u
+meas tran vstrobe find v(pin) at=97u
 meas tran vfin avg v(pin) from=130u to=140u
 
 * power-down
@@ -126,18 +134,17 @@ let delivered = ibo0 + ibo1 + ibo2 + ibo3 + ibo4 + ibo5 + ibo6 + ibo7
 let iq_off_ua = (-idd - delivered) * 1e6
 let pin_off_na = ioff * 1e9
 
-* settling: last sample outside 0.15 % of the step, and outside 0.1 % after en falls
+* settling: the step still to come at the strobe, in % of vref, and the last
+* sample outside 0.1 % after en falls
 let step = vfin - vpre
-let band = 0.0015 * abs(step)
-let outside = (time gt 80.01u) * (time lt 140u) * (abs(v(pin) - vfin) gt band)
-let settle_us = (vecmax(outside * time) - 80.01u) * 1e6
+let pin_residual_pct = (vstrobe - vfin) / $&p_vref * 100
+let step_pct = step / $&p_vref * 100
 let after = (time gt 140u) * (abs(i(vo0) / iend0 - 1) gt 1e-3)
 let powerdown_settle_us = (vecmax(after * time) - 140u) * 1e6
 let kick_pct = (1 - ilow0 / iend0) * 100
 let master_ua = ima * 1e6
 let branch_err_pct = worst
-let step_lsb_mv = step * 1e3
-print master_ua replica_err_pct branch0_err_pct branch_err_pct step_lsb_mv settle_us
+print master_ua replica_err_pct branch0_err_pct branch_err_pct step_pct pin_residual_pct
 print kick_pct powerdown_settle_us iq_off_ua pin_off_na
 .endc
 .end

@@ -1,17 +1,18 @@
 *------------------------------------------------------------------------------
 * burnish_dist.spice  Cascoded PMOS distribution mirrors
 *------------------------------------------------------------------------------
-.subckt burnish_dist vdd vss vbn vcn en pin vpg vcp out0 out1 out2 out3 out4 out5
-+ out6 out7
+.subckt burnish_dist vdd vss vbn vcn en hold pin vpg vcp mret out0 out1 out2 out3
++ out4 out5 out6 out7
 
 * master leg
 * The copy's cascodes take the core's own vcn, so with equal current density
 * they put the copy's drain where Mc1 puts M1's. XMnd shields XMnc from vpg,
-* which follows the supply.
-XMn    xn     vbn  vss    vss  sg13_lv_nmos w=20u l=8u  ng=2  $ exactly the core's M1 unit, 1:1
+* which follows the supply. The copy's source is the port mret, so the level
+* above reads the master leg's current through a 0 V source.
+XMn    xn     vbn  mret   vss  sg13_lv_nmos w=20u l=8u  ng=2  $ exactly the core's M1 unit, 1:1
 XMnc   zn     vcn  xn     vss  sg13_lv_nmos w=10u l=2u  ng=1  $ the core's Mc1
 XMnd   vpg    vcn  zn     vss  sg13_lv_nmos w=40u l=0.5u ng=4 $ W/L 80, XMnc's VDS near 0.1 V
-XMm    mm     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ W/L 3, IC about 2, gm/Id 18 /V at 0 C, 300 um2
+XMm    mm     vpg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3  $ W/L 3, IC about 2, 588 um2 for 0.25 % replica sigma
 XMmc   vpg    vcp  mm     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ weak inversion, VDS,sat near 0.1 V
 
 * cascode bias
@@ -20,27 +21,30 @@ XMbnc  vcp    vcn  xb     vss  sg13_lv_nmos w=5u  l=2u  ng=1  $ half of Mc1, kee
 XMbp   vcp    vcp  vdd    vdd  sg13_lv_pmos w=2u  l=10u ng=1  $ W/L 0.2 sets the mirror VSD near 0.23 V
 
 * branches
-XMb0   mb0    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3  $ same geometry as XMm, L steps cost 1 %
+* Their gates sit on vbg, which the switch below parts from vpg during the
+* search, so each trial code settles only the master, the replica and the
+* comparator's tail.
+XMb0   mb0    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3  $ the master's own unit, so the ratio holds at every corner
 XMc0   out0   vcp  mb0    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMb1   mb1    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMb1   mb1    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc1   out1   vcp  mb1    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMb2   mb2    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMb2   mb2    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc2   out2   vcp  mb2    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMb3   mb3    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMb3   mb3    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc3   out3   vcp  mb3    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMb4   mb4    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMb4   mb4    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc4   out4   vcp  mb4    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMb5   mb5    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMb5   mb5    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc5   out5   vcp  mb5    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMb6   mb6    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMb6   mb6    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc6   out6   vcp  mb6    vdd  sg13_lv_pmos w=20u l=1u  ng=2
-XMb7   mb7    vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
+XMb7   mb7    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc7   out7   vcp  mb7    vdd  sg13_lv_pmos w=20u l=1u  ng=2
 
 * replica into the resistor pin
 * Half an LSB (0.36 % at code 64) wider than the master, so the search leaves
 * the master within half an LSB of Vref/Rext instead of up to one LSB above.
-XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=30.105u l=10u ng=3
+XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=42.15u l=14u ng=3
 XMrc   pin    rcg  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2
 
 * replica enable
@@ -54,5 +58,14 @@ XMpu   rcg    en   rpu    vdd  sg13_lv_pmos w=0.15u l=100u ng=1  $ about 30 nA, 
 XMpv   rpu    en   vdd    vdd  sg13_lv_pmos w=0.15u l=100u ng=1
 XMin   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMip   enb    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+
+* branch gate hold
+* The branch gates hold their charge while hold is high and are joined to vpg
+* again with the search's last decision. Their own gate leakage moves vbg by
+* a few mV over the search, which the join settles before done.
+XMjn   vbg    holdb vpg   vss  sg13_lv_nmos w=2u  l=0.13u ng=1  $ 30 to 300 kOhm at mid rail, about 35 pF of branch gates
+XMjp   vbg    hold  vpg   vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
+XMhn   holdb  hold  vss   vss  sg13_lv_nmos w=1u  l=0.13u ng=1
+XMhp   holdb  hold  vdd   vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
 
 .ends burnish_dist
