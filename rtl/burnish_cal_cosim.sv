@@ -3,10 +3,10 @@
 //------------------------------------------------------------------------------
 // vlnggen reorders scalar ports, so the analog side sees one vector each way.
 // d_cosim lists a vector MSB first: [cmp ok rst_n clk] and
-// [done strobe en t6 t5 t4 t3 t2 t1 t0].
+// [err hold done strobe en t6 t5 t4 t3 t2 t1 t0].
 module burnish_cal_cosim (
-    input  logic [3:0] pins_in,
-    output logic [9:0] pins_out
+    input  logic [3:0]  pins_in,
+    output logic [11:0] pins_out
 );
 
     burnish_cal cal (
@@ -17,7 +17,9 @@ module burnish_cal_cosim (
         .trim   (pins_out[6:0]),
         .en     (pins_out[7]),
         .strobe (pins_out[8]),
-        .done   (pins_out[9])
+        .done   (pins_out[9]),
+        .hold   (pins_out[10]),
+        .err    (pins_out[11])
     );
 
 endmodule

@@ -16,8 +16,10 @@ module burnish_cal_reset_tb;
     logic       cmp;
     logic [6:0] trim;
     logic       en;
+    logic       hold;
     logic       strobe;
     logic       done;
+    logic       err;
 
     logic       running  = 1'b0;
     int         unknown  = 0;
@@ -30,8 +32,10 @@ module burnish_cal_reset_tb;
         .cmp    (cmp),
         .trim   (trim),
         .en     (en),
+        .hold   (hold),
         .strobe (strobe),
-        .done   (done)
+        .done   (done),
+        .err    (err)
     );
 
     // clk stays unknown until the clock is started
@@ -49,15 +53,16 @@ module burnish_cal_reset_tb;
 
     // Every output bit that is x or z counts once per check.
     task automatic count_unknown(input string where);
-        logic [9:0] outputs;
-        int         found;
-        outputs = {done, strobe, en, trim};
+        logic [11:0] outputs;
+        int          found;
+        outputs = {err, hold, done, strobe, en, trim};
         found   = 0;
-        for (int position = 0; position < 10; position++)
+        for (int position = 0; position < 12; position++)
             if (outputs[position] !== 1'b0 && outputs[position] !== 1'b1)
                 found++;
         if (found > 0)
-            $display("UNKNOWN %s: done %b strobe %b en %b trim %b", where, done, strobe, en, trim);
+            $display("UNKNOWN %s: err %b hold %b done %b strobe %b en %b trim %b",
+                     where, err, hold, done, strobe, en, trim);
         unknown += found;
     endtask
 

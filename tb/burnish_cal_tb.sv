@@ -14,12 +14,14 @@ module burnish_cal_tb;
     localparam int         BIT_CYCLES    = 16;
     localparam int         BITS          = 7;
     localparam int         SEARCH_CYCLES = BITS * BIT_CYCLES;
-    localparam int         DONE_CYCLES   = 16;
+    localparam int         DONE_CYCLES   = 32;
     localparam int         RUN_CYCLES    = SYNC_CYCLES + SETTLE_CYCLES + SEARCH_CYCLES + DONE_CYCLES;
     localparam int         HOLD_CYCLES   = 24;
     localparam int         LATE_CYCLES   = 1000;
     localparam int         MAX_CYCLES    = 100000;
     localparam int         SHOWN         = 100;
+    localparam int         LOST_CYCLES   = 5;
+    localparam logic [6:0] WAIT_CODE     = 7'd0;
     localparam logic [6:0] MID_CODE      = 7'd64;
 
     localparam real        REXT          = 400e3;      // Ohm
@@ -33,8 +35,10 @@ module burnish_cal_tb;
     logic       cmp;
     logic [6:0] trim;
     logic       en;
+    logic       hold;
     logic       strobe;
     logic       done;
+    logic       err;
 
     int failures = 0;
     int cycles   = 0;
@@ -46,8 +50,10 @@ module burnish_cal_tb;
         .cmp    (cmp),
         .trim   (trim),
         .en     (en),
+        .hold   (hold),
         .strobe (strobe),
-        .done   (done)
+        .done   (done),
+        .err    (err)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -111,16 +117,23 @@ module burnish_cal_tb;
     // Outputs are read at each rising edge, before the FSM updates them, so
     // they belong to the cycle that this edge ends. age counts the edges since
     // the first edge that sampled ok high after reset, or is -1 before it.
-    int         age  = -1;
-    logic [6:0] last = MID_CODE;
+    // The monitor keeps its own copy of the FSM's ok synchroniser: the FSM
+    // leaves the wait when the second stage is high, and starts again when
+    // the second and third stages are both low after the wait.
+    int         age     = -1;
+    logic       waiting = 1'b1;
+    logic [2:0] ok_seen = 3'b000;
+    int         restarts = 0;
+    logic [6:0] last    = WAIT_CODE;
     logic       decision;
 
     task automatic expect_outputs(input logic [6:0] code, input logic enable,
                                   input logic strobed, input logic finished,
                                   input string where);
-        if (trim !== code || en !== enable || strobe !== strobed || done !== finished)
-            fail($sformatf("%s: trim %0d en %b strobe %b done %b, expected %0d %b %b %b",
-                           where, trim, en, strobe, done, code, enable, strobed, finished));
+        if (trim !== code || en !== enable || strobe !== strobed || done !== finished
+                || hold !== 1'b0 || err !== 1'b0)
+            fail($sformatf("%s: trim %0d en %b strobe %b done %b hold %b err %b, expected %0d %b %b %b 0 0",
+                           where, trim, en, strobe, done, hold, err, code, enable, strobed, finished));
     endtask
 
     always @(posedge clk) begin
@@ -131,20 +144,22 @@ module burnish_cal_tb;
         logic [6:0] below;
 
         if (rst_n !== 1'b1) begin
-            age = -1;
-            expect_outputs(MID_CODE, 1'b1, 1'b0, 1'b0, "in reset");
+            age     = -1;
+            waiting = 1'b1;
+            ok_seen = 3'b000;
+            expect_outputs(WAIT_CODE, 1'b1, 1'b0, 1'b0, "in reset");
         end else begin
             if (age >= 0)
                 age++;
-            else if (ok === 1'b1)
-                age = 0;
 
             cycle = age - 1;
             trial = cycle - SYNC_CYCLES - SETTLE_CYCLES;
 
-            // waiting for ok and settling at code 64
-            if (age < 0 || trial < 0)
-                expect_outputs(MID_CODE, 1'b1, 1'b0, 1'b0, "before the search");
+            // waiting for ok at code 0, then settling at code 64
+            if (age < 0 || cycle < SYNC_CYCLES)
+                expect_outputs(WAIT_CODE, 1'b1, 1'b0, 1'b0, "waiting for ok");
+            else if (trial < 0)
+                expect_outputs(MID_CODE, 1'b1, 1'b0, 1'b0, "settling");
 
             // one bit every 16 cycles, strobed on the 16th
             else if (trial < SEARCH_CYCLES) begin
@@ -152,8 +167,9 @@ module burnish_cal_tb;
                 position = trial % BIT_CYCLES;
                 below    = (7'd1 << index) - 7'd1;
 
-                if (en !== 1'b1 || done !== 1'b0)
-                    fail($sformatf("bit %0d: en %b done %b during the search", index, en, done));
+                if (en !== 1'b1 || done !== 1'b0 || hold !== 1'b1 || err !== 1'b0)
+                    fail($sformatf("bit %0d: en %b done %b hold %b err %b during the search",
+                                   index, en, done, hold, err));
                 if (strobe !== (position == BIT_CYCLES - 1))
                     fail($sformatf("bit %0d cycle %0d: strobe %b", index, position + 1, strobe));
                 if (trim[index] !== 1'b1 || (trim & below) !== 7'd0)
@@ -177,7 +193,7 @@ module burnish_cal_tb;
                     decision = cmp;
             end
 
-            // en drops after t0, done rises 16 cycles later
+            // en and hold drop after t0, done rises 32 cycles later, err with it
             else begin
                 if (trial == SEARCH_CYCLES) begin
                     if (trim[0] !== decision)
@@ -187,11 +203,26 @@ module burnish_cal_tb;
                 end else if (trim !== last)
                     fail($sformatf("after the search: trim moved from %b to %b", last, trim));
 
-                if (en !== 1'b0 || strobe !== 1'b0)
-                    fail($sformatf("after the search: en %b strobe %b", en, strobe));
+                if (en !== 1'b0 || strobe !== 1'b0 || hold !== 1'b0)
+                    fail($sformatf("after the search: en %b strobe %b hold %b", en, strobe, hold));
                 if (done !== (trial >= SEARCH_CYCLES + DONE_CYCLES))
                     fail($sformatf("%0d cycles after en fell: done %b", trial - SEARCH_CYCLES, done));
+                if (err !== (done && (trim == WAIT_CODE || trim == 7'd127)))
+                    fail($sformatf("after the search: err %b with done %b on code %0d", err, done, trim));
             end
+
+            // the FSM's own step at this edge
+            if (waiting) begin
+                if (ok_seen[1] === 1'b1) begin
+                    waiting = 1'b0;
+                    age     = SYNC_CYCLES;
+                end
+            end else if (ok_seen[1] === 1'b0 && ok_seen[2] === 1'b0) begin
+                waiting = 1'b1;
+                age     = -1;
+                restarts++;
+            end
+            ok_seen = {ok_seen[1:0], ok};
         end
 
         last = trim;
@@ -218,7 +249,7 @@ module burnish_cal_tb;
     task automatic reset_pulse;
         rst_n = 1'b0;
         #1;
-        expect_outputs(MID_CODE, 1'b1, 1'b0, 1'b0, "right after rst_n fell");
+        expect_outputs(WAIT_CODE, 1'b1, 1'b0, 1'b0, "right after rst_n fell");
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
     endtask
@@ -235,12 +266,15 @@ module burnish_cal_tb;
         repeat (HOLD_CYCLES) @(negedge clk);
     endtask
 
+    // err marks a search that ended on either end of the range
     task automatic check_code(input real threshold, input string label);
         int expected;
         expected = ideal_code(threshold);
         if (trim !== expected[6:0])
             fail($sformatf("%s: code %0d, expected %0d (threshold %.5f V)",
                            label, trim, expected, threshold));
+        if (err !== (expected == 0 || expected == 127))
+            fail($sformatf("%s: err %b on code %0d", label, err, expected));
     endtask
 
     task automatic calibrate(input real threshold, input real comparator_offset,
@@ -309,8 +343,9 @@ module burnish_cal_tb;
         wait_done("unsampled ok pulse");
         check_code(vref, "unsampled ok pulse");
 
-        // ok low for one cycle while settling, and again in bit 3
+        // ok low for one cycle while settling, and again in bit 3: no restart
         vref = threshold_for(90);
+        code = restarts;
         power_up(3);
         repeat (SYNC_CYCLES + 8) @(negedge clk);
         ok = 1'b0;
@@ -320,6 +355,33 @@ module burnish_cal_tb;
         @(negedge clk) ok = 1'b1;
         wait_done("ok dips");
         check_code(vref, "ok dips");
+        if (restarts != code)
+            fail("ok dips: a one-cycle dip restarted the search");
+
+        // core lost for several cycles in the middle of bit 3, in a strobe
+        // cycle of bit 1, and after done: each starts a new search
+        for (int step = 0; step < 3; step++) begin
+            vref = threshold_for(30 + 35 * step);
+            code = restarts;
+            power_up(3);
+            case (step)
+                0: repeat (SYNC_CYCLES + SETTLE_CYCLES + 3 * BIT_CYCLES + 7)  @(negedge clk);
+                1: repeat (SYNC_CYCLES + SETTLE_CYCLES + 6 * BIT_CYCLES - 2)  @(negedge clk);
+                2: repeat (RUN_CYCLES + 4)                                    @(negedge clk);
+            endcase
+            if (step == 2 && done !== 1'b1)
+                fail("core lost after done: done is not high when ok falls");
+            ok = 1'b0;
+            repeat (LOST_CYCLES) @(negedge clk);
+            if (done !== 1'b0 || en !== 1'b1 || trim !== WAIT_CODE)
+                fail($sformatf("core lost %0d: done %b en %b trim %0d while ok is low",
+                               step, done, en, trim));
+            ok = 1'b1;
+            wait_done($sformatf("core lost %0d", step));
+            check_code(vref, $sformatf("core lost %0d", step));
+            if (restarts != code + 1)
+                fail($sformatf("core lost %0d: %0d restarts, expected one", step, restarts - code));
+        end
 
         // reset inside a bit, in a strobe cycle and while done waits
         for (int step = 0; step < 3; step++) begin
