@@ -1,6 +1,9 @@
 #------------------------------------------------------------------------------
 # core.py  Placement and wiring of burnish_core
 #------------------------------------------------------------------------------
+import itertools
+
+import klayout.db as db
 
 #------------------------------------------------------------------------------
 # Sizes (um)
@@ -10,8 +13,10 @@ DUMMY     = {"w": "10u", "l": "8u", "ng": 1}     # one unit finger
 MC1       = {"w": "10u", "l": "2u", "ng": 1}
 MC2       = {"w": "40u", "l": "2u", "ng": 4}
 MC3       = {"w": "80u", "l": "0.5u", "ng": 8}
-MP        = {"w": "8u", "l": "4u", "ng": 1}
-MQ        = {"w": "64u", "l": "1u", "ng": 8}
+MP        = {"w": "24u", "l": "4u", "ng": 6}     # Mp1 and Mp2 as ABBA between two dummy fingers, 4 um each
+MQ_DUMMY  = {"w": "8u", "l": "1u", "ng": 1}      # one cascode finger
+MQ_PAIR   = 16.0     # W of a pair of 8 um cascode fingers
+MQ_ORDER  = "ABBAABBA"                           # pairs of Mq1 (A) and Mq2 (B) fingers along the row
 
 GAP       = 1.0      # activ to activ inside a row
 ROW_PITCH = 15.5     # NMOS rows, 10 um of activ and a 5.5 um channel
@@ -24,6 +29,7 @@ TIE_BELOW = 3.4      # ptap1 strip under an NMOS row
 TIE_ABOVE = 2.1      # ptap1 strip over the top row
 BLOCK_X   = 2.03     # M1/M2 block's lower left corner, which puts the tie ring
 BLOCK_Y   = 3.43     # and so the cell's outline on the origin
+WELL_GAP  = 2.5      # n-well tie column to the PMOS rows
 
 
 #------------------------------------------------------------------------------
@@ -39,10 +45,17 @@ class Device:
     def __init__(self, drawing, pcell, params, x, y):
         self.drawing = drawing
         self.instance = drawing.device(pcell, params, x, y)
-        activ = max(unique(drawing.shapes_of(self.instance, "Activ")), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        self.read()
+
+    def read(self):
+        activ = max(unique(self.drawing.shapes_of(self.instance, "Activ")), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         self.left, self.bottom, self.right, self.top = activ
-        self.strips = unique(drawing.shapes_of(self.instance, "Metal1"))
-        self.fingers = unique(drawing.shapes_of(self.instance, "GatPoly"))
+        self.strips = unique(self.drawing.shapes_of(self.instance, "Metal1"))
+        self.fingers = unique(self.drawing.shapes_of(self.instance, "GatPoly"))
+
+    def move(self, dx):
+        self.instance.transform(db.DTrans(dx, 0.0))
+        self.read()
 
     def strip_to(self, index, y, via=True):
         """Extend one source/drain strip on Metal1 to y, with a Metal1-Metal2 via there."""
@@ -55,10 +68,12 @@ class Device:
             self.drawing.via((x1 + x2) / 2, y)
         return (x1 + x2) / 2
 
-    def gates_to(self, y, top="Metal2"):
-        """Run every finger's poly to y and contact it there."""
+    def gates_to(self, y, top="Metal2", indices=None):
+        """Run the fingers' poly (all, or those indexed) to y and contact it there."""
         centres = []
-        for x1, bottom, x2, finger_top in self.fingers:
+        for index, (x1, bottom, x2, finger_top) in enumerate(self.fingers):
+            if indices is not None and index not in indices:
+                continue
             if y > finger_top:
                 self.drawing.rect("GatPoly", x1, finger_top, x2, y + PAD)
             else:
@@ -81,6 +96,11 @@ def trunk(drawing, x, ys):
     drawing.rect("Metal3", x - LINE / 2, min(ys) - LINE / 2, x + LINE / 2, max(ys) + LINE / 2)
     for y in ys:
         drawing.via(x, y, bottom="Metal2", top="Metal3")
+
+
+def bar(drawing, boxes, y):
+    """A horizontal Metal1 bar at y across the boxes."""
+    drawing.rect("Metal1", min(box[0] for box in boxes), y - 0.15, max(box[2] for box in boxes), y + 0.15)
 
 
 def ptap(drawing, x1, y1, x2, y2):
@@ -180,39 +200,83 @@ def draw(drawing):
     # PMOS cascodes and mirror over the left half, one n-well
     well_left = block_left
     q_y = strip_ys[-1] + TAP + 5.0
-    mq1 = Device(drawing, "pmos", MQ, well_left + 2.5, q_y)
-    mq2 = Device(drawing, "pmos", MQ, mq1.right + 2.0, q_y)
-    p_y = mq1.top + 2.0
-    offset = ((mq1.right - mq1.left) - 4.68) / 2
-    mp1 = Device(drawing, "pmos", MP, mq1.left + offset, p_y)
-    mp2 = Device(drawing, "pmos", MP, mq2.left + offset, p_y)
-    well_right = mq2.right + 2.5
 
-    # yp1 and yp2 on Metal1 between the rows
-    yp_y = mq1.top + TRACK
-    for mq, mp in ((mq1, mp1), (mq2, mp2)):
-        xs = [mq.strip_to(index, yp_y, via=False) for index in (0, 2, 4, 6, 8)]
-        xs.append(mp.strip_to(1, yp_y, via=False))
-        drawing.rect("Metal1", min(xs) - 0.08, yp_y - 0.2, max(xs) + 0.08, yp_y + 0.2)
+    # cascode row: dummy, Mq1 and Mq2 in runs of finger pairs, dummy
+    placements = [("dummy", MQ_DUMMY)]
+    for kind, run in itertools.groupby(MQ_ORDER):
+        pairs = len(list(run))
+        placements.append((kind, {"w": f"{MQ_PAIR * pairs:g}u", "l": "1u", "ng": 2 * pairs}))
+    placements.append(("dummy", MQ_DUMMY))
+    x = well_left + WELL_GAP
+    row = []
+    for kind, params in placements:
+        device = Device(drawing, "pmos", params, x, q_y)
+        device.kind = kind
+        row.append(device)
+        x = device.right + GAP
+    dummies, cascodes = (row[0], row[-1]), row[1:-1]
+    well_right = row[-1].right + WELL_GAP
+
+    # Mp1 and Mp2 share one activ, centred over the cascodes
+    row_top = row[0].top
+    mp = Device(drawing, "pmos", MP, row[0].left, row_top + 3 * TRACK)
+    mp.move((row[0].left + row[-1].right) / 2 - (mp.left + mp.right) / 2)
+
+    # yp1 and yp2 on Metal2 between the rows
+    yp1_y, yp2_y = row_top + TRACK, row_top + 2 * TRACK
+    yp1_xs, yp2_xs = [], []
+    for device in cascodes:
+        sources = range(0, len(device.strips), 2)
+        if device.kind == "A":
+            yp1_xs += [device.strip_to(index, yp1_y) for index in sources]
+        else:
+            yp2_xs += [device.strip_to(index, yp2_y) for index in sources]
+
+    # Strips of the mirror row: yp1, vdd, yp2, vdd, yp1 under fingers A B B A,
+    # and so yp1 at both ends, where the end dummies have drain, gate and
+    # source on yp1 and LVS drops them.
+    bar_y = mp.bottom - 0.45
+    yp1_xs += [mp.strip_to(index, yp1_y) for index in (1, 5)]
+    yp2_xs.append(mp.strip_to(3, yp2_y))
+    for finger, (outer, inner) in ((0, (0, 1)), (5, (6, 5))):
+        mp.strip_to(outer, bar_y, via=False)
+        mp.gates_to(bar_y, top="Metal1", indices=(finger,))
+        bar(drawing, [mp.strips[outer], mp.strips[inner]], bar_y)
+    line(drawing, "Metal2", min(yp1_xs), max(yp1_xs), yp1_y)
+    line(drawing, "Metal2", min(yp2_xs), max(yp2_xs), yp2_y)
 
     # cascode gates and drains under the PMOS rows
-    vbp_q, vcn_q = mq1.bottom - TRACK, mq1.bottom - 2 * TRACK
-    q_vbp_xs = mq1.gates_to(vbp_q) + mq2.gates_to(vbp_q)
-    q_vbp_xs += [mq2.strip_to(index, vbp_q) for index in (1, 3, 5, 7)]
-    q_vcn_xs = [mq1.strip_to(index, vcn_q) for index in (1, 3, 5, 7)]
+    vbp_q, vcn_q = q_y - TRACK, q_y - 2 * TRACK
+    q_vbp_xs, q_vcn_xs = [], []
+    for device in cascodes:
+        q_vbp_xs += device.gates_to(vbp_q)
+        drains = range(1, len(device.strips), 2)
+        if device.kind == "A":
+            q_vcn_xs += [device.strip_to(index, vcn_q) for index in drains]
+        else:
+            q_vbp_xs += [device.strip_to(index, vbp_q) for index in drains]
 
     # mirror gates and sources over the PMOS rows
-    vbp_p = mp1.top + TRACK
-    p_vbp_xs = mp1.gates_to(vbp_p) + mp2.gates_to(vbp_p)
-    ntap_y = mp1.top + 2.0
+    vbp_p = mp.top + TRACK
+    p_vbp_xs = mp.gates_to(vbp_p, indices=(1, 2, 3, 4))
+    ntap_y = mp.top + 2.0
     vdd_metal = ntap(drawing, well_left, ntap_y, well_right, ntap_y + 1.0)
-    for mp in (mp1, mp2):
-        mp.strip_to(0, (vdd_metal[1] + vdd_metal[3]) / 2, via=False)
+    for index in (2, 4):
+        mp.strip_to(index, (vdd_metal[1] + vdd_metal[3]) / 2, via=False)
+    columns = []
     for x in (well_left, well_right - 1.0):
         # nBuLay of the ntap1 PCells must keep 1.5 um apart (NBL.b)
-        column = ntap(drawing, x, q_y, x + 1.0, ntap_y - 2.2)
-        drawing.rect("Metal1", column[0], column[3] - 0.5, column[2], vdd_metal[3])
+        columns.append(ntap(drawing, x, q_y, x + 1.0, ntap_y - 2.2))
+        drawing.rect("Metal1", columns[-1][0], columns[-1][3] - 0.5, columns[-1][2], vdd_metal[3])
     drawing.rect("NWell", well_left - 0.5, q_y - 0.8, well_right + 0.5, ntap_y + 1.5)
+
+    # cascode row dummies on vdd through the tie columns
+    tie_y = row_top + 0.5
+    for dummy, column in zip(dummies, columns):
+        for index in range(len(dummy.strips)):
+            dummy.strip_to(index, tie_y, via=False)
+        dummy.gates_to(tie_y, top="Metal1")
+        bar(drawing, dummy.strips + [column], tie_y)
 
     # trunks: vbp and vcn between the PMOS and the NMOS cascodes, vbn, mid and rtop on the right
     vbp_x, vcn_x = well_right + 3.0, well_right + 4.0
