@@ -45,9 +45,12 @@ def circuit(env, header, supply, code=None, enable=True, noise_branch=False):
     lines = core(env, header, supply, code, ac=noise_branch)
     lines += [
         "",
-        "* distribution and comparator, strobe held low",
-        "Xdist  vdd 0 vbn vcn en pin vpg vcp out0 out1 out2 out3 out4 out5 out6 out7",
-        "+      burnish_dist",
+        "* distribution and comparator, strobe held low, branch gates joined",
+        "Xdist  vdd 0 vbn vcn en hold pin vpg vcp mret out0 out1 out2 out3 out4 out5 out6",
+        "+      out7 burnish_dist",
+        "Vmaster mret  0      0",
+        "Vhold  holds  0      0",
+        f"Rhold  holds  hold   {SOURCE_R}",
         "Xcomp  vdd    0      vpg  pin  vref  clk  en  cmp  burnish_comp",
         f"Ven    ens    0      {supply if enable else 0}",
         f"Ren    ens    en     {SOURCE_R}",

@@ -26,7 +26,8 @@ FLAT_V     = 10e-6       # V, pin changes below this are taken as settled
 BAND       = 1e-3        # branch settling band, share of the final current
 AVERAGE    = 100e-9      # s, window of the branch currents' running average
 
-COLUMNS = (["time", "v(vdd)", "v(xdut.ok)", "v(xdut.en)", "v(done)", "v(xdut.strobe)", "v(pin)", "imaster"]
+COLUMNS = (["time", "v(vdd)", "v(xdut.ok)", "v(xdut.en)", "v(done)", "v(err)", "v(xdut.strobe)", "v(pin)",
+            "imaster"]
            + [f"v(xdut.t{bit})" for bit in range(BITS)]
            + [f"i(vout{out})" for out in range(OUTPUTS)]
            + ["i(vsupply)"])
@@ -81,19 +82,23 @@ def read_waves(path):
 
 
 def read_bench(path):
-    """Return (vdd, vref, rext, tramp) from the deck's one-line parameter file."""
+    """Return (vdd, vref, rext, tramp, tdelay) from the deck's one-line
+    parameter file. tdelay moves every reading later, for a deck whose
+    calibration runs twice."""
     try:
         fields = Path(path).read_text().split()
     except OSError as error:
         raise PowerupError(f"cannot read {path}: {error.strerror}") from error
-    if len(fields) != 4:
-        raise PowerupError(f"{path}: expected 'vdd vref rext tramp'")
+    if len(fields) != 5:
+        raise PowerupError(f"{path}: expected 'vdd vref rext tramp tdelay'")
     try:
         values = [float(field) for field in fields]
     except ValueError as error:
         raise PowerupError(f"{path}: {error}") from error
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise PowerupError(f"{path}: values must be positive")
+    if not all(math.isfinite(value) for value in values):
+        raise PowerupError(f"{path}: values must be finite")
+    if not all(value > 0 for value in values[:4]) or values[4] < 0:
+        raise PowerupError(f"{path}: values must be positive, tdelay not negative")
     return tuple(values)
 
 
@@ -101,11 +106,14 @@ def read_bench(path):
 # Waveform arithmetic
 #------------------------------------------------------------------------------
 def rising(time, values, level, count=1, falling=False):
-    """Times of the first `count` rising (or falling) crossings of `level`, interpolated."""
+    """Times of the first `count` rising (or falling) crossings of `level`,
+    interpolated, or of every one with count None."""
     if falling:
         edges = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
     else:
         edges = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    if count is None:
+        count = len(edges)
     if len(edges) < count:
         sense = "falling" if falling else "rising"
         raise PowerupError(f"{len(edges)} {sense} crossings of {level:g}, expected {count}")
@@ -115,6 +123,22 @@ def rising(time, values, level, count=1, falling=False):
         v0, v1 = values[index], values[index + 1]
         found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
     return found
+
+
+def last_edge(time, values, level, before, falling=False):
+    """Time of the last rising (or falling) crossing of `level` before `before`."""
+    window = time <= before
+    if falling:
+        edges = np.nonzero((values[:-1] > level) & (values[1:] <= level) & window[1:])[0]
+    else:
+        edges = np.nonzero((values[:-1] < level) & (values[1:] >= level) & window[1:])[0]
+    if not len(edges):
+        sense = "falling" if falling else "rising"
+        raise PowerupError(f"no {sense} crossing of {level:g} before {before:g} s")
+    index = edges[-1]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def value_at(time, values, when):
@@ -206,9 +230,9 @@ def branch_error_pct(masters, branches):
 #------------------------------------------------------------------------------
 # Figures
 #------------------------------------------------------------------------------
-def figures(waves, vdd, vref, rext, tramp=RAMP):
+def figures(waves, vdd, vref, rext, tramp=RAMP, tdelay=0.0):
     time = waves["time"]
-    offset = tramp - RAMP
+    offset = tramp - RAMP + tdelay
     t_low, t_high = T_LOW + offset, T_HIGH + offset
     if time[-1] < t_high:
         raise PowerupError(f"transient ends at {time[-1]:g} s, before {t_high:g} s")
@@ -219,9 +243,18 @@ def figures(waves, vdd, vref, rext, tramp=RAMP):
     result["start_us"] = rising(time, waves["imaster"], target / 2)[0] * 1e6
     result["ok_us"] = rising(time, waves["v(xdut.ok)"], half)[0] * 1e6
 
-    strobes = rising(time, waves["v(xdut.strobe)"], half, STROBES)
-    result["pin_settle_mv"] = settle_mv(time, waves["v(pin)"], strobes)
-    result["pin_residual_pct"] = strobe_residual_pct(time, waves["v(pin)"], strobes, vref)
+    # A search that ends on code 0 or 127 has met no pin crossing, so the pin
+    # figures of its strobes mean nothing and are left out.
+    bits = [waves[f"v(xdut.t{bit})"] for bit in range(BITS)]
+    result["code"] = code_at(time, bits, vdd, t_low)
+    result["err"] = int(value_at(time, waves["v(err)"], t_low) > half)
+    if not result["err"]:
+        strobes = [when for when in rising(time, waves["v(xdut.strobe)"], half, None) if when < t_low]
+        if len(strobes) < STROBES:
+            raise PowerupError(f"{len(strobes)} strobes before the reading, expected {STROBES}")
+        strobes = strobes[-STROBES:]
+        result["pin_settle_mv"] = settle_mv(time, waves["v(pin)"], strobes)
+        result["pin_residual_pct"] = strobe_residual_pct(time, waves["v(pin)"], strobes, vref)
 
     # done means ready: the later of the flag and the branches' settling
     # The branches are judged through a 100 ns average, as a bias input sees
@@ -229,8 +262,8 @@ def figures(waves, vdd, vref, rext, tramp=RAMP):
     # which only the peak figure keeps.
     raw = [waves[f"i(vout{out})"] for out in range(OUTPUTS)]
     outputs = [averaged(time, current) for current in raw]
-    power_down = rising(time, waves["v(xdut.en)"], half, falling=True)[0]
-    flag = rising(time, waves["v(done)"], half)[0]
+    power_down = last_edge(time, waves["v(xdut.en)"], half, t_low, falling=True)
+    flag = last_edge(time, waves["v(done)"], half, t_low)
     settled = settle_time(time, outputs, t_low)
     done = max(flag, settled)
     result["done_edge_us"] = flag * 1e6
@@ -246,9 +279,6 @@ def figures(waves, vdd, vref, rext, tramp=RAMP):
     result["master_err_pct"] = (masters[0] / target - 1) * 100
     result["master_ua"] = masters[0] * 1e6
 
-    bits = [waves[f"v(xdut.t{bit})"] for bit in range(BITS)]
-    result["code"] = code_at(time, bits, vdd, t_low)
-
     branches = [[value_at(time, wave, when) for wave in raw] for when in (t_low, t_high)]
     for out, current in enumerate(branches[0]):
         result[f"i_branch{out}"] = current * 1e6
@@ -262,8 +292,8 @@ def figures(waves, vdd, vref, rext, tramp=RAMP):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd, vref, rext, tramp = read_bench(folder / BENCH)
-        result = figures(read_waves(folder / WAVES), vdd, vref, rext, tramp)
+        vdd, vref, rext, tramp, tdelay = read_bench(folder / BENCH)
+        result = figures(read_waves(folder / WAVES), vdd, vref, rext, tramp, tdelay)
     except PowerupError as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1

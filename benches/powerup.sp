@@ -2,78 +2,16 @@ burnish powerup bench
 *------------------------------------------------------------------------------
 * powerup.sp  Power-up and calibration of the whole circuit
 *------------------------------------------------------------------------------
-.include spice/burnish.spice
 
-*------------------------------------------------------------------------------
-* Sources
-*------------------------------------------------------------------------------
 * supply ramp
 vsupply  vsrc  0     pwl(0 0 {tramp} {vdd})
 rsupply  vsrc  vdd   1
-
-* chip power-on reset, released 5 us after the ramp
-vrst     rst_src  0  pwl(0 0 {tramp+5u} 0 {tramp+5.1u} {vdd})
-rrst     rst_src  rst_n  1k
-
-* clock and reference
-vclk     clk_src  0  pulse(0 {vdd} {0.5/fclk} 5n 5n {0.5/fclk-5n} {1/fclk})
-rclk     clk_src  clk  1k
-vvref    vref_src 0  {vref}
-rvref    vref_src vref 1k
 
 * external resistor pin
 rext     pin   0  {rext}
 cext     pin   0  {cpin}
 
-* branch outputs
-* Each output rises with the supply to 0.3 V or vdd - 0.4 V, so no drain
-* junction is forward biased, holds that level through the calibration and
-* the first reading, and is swapped after done.
-vout0    out0  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
-vout1    out1  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
-vout2    out2  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
-vout3    out3  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
-vout4    out4  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
-vout5    out5  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
-vout6    out6  0  pwl(0 0 {tramp} 0.3        {tswap} 0.3        {tswap+1u} {vdd-0.4})
-vout7    out7  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
-.param tswap = {tramp+195u}
-.param tstop = {tramp+220u}
-
-* maximum time step
-.param tmax = 10n
-
-*------------------------------------------------------------------------------
-* Device under test
-*------------------------------------------------------------------------------
-xdut  vdd 0 clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done  burnish
-
-* bench values for the control section
-.csparam p_vdd  = {vdd}
-.csparam p_vref = {vref}
-.csparam p_rext = {rext}
-.csparam p_tramp = {tramp}
-.csparam p_tstop = {tstop}
-.csparam p_tmax = {tmax}
-
-.control
-set num_threads=1
-save v(done) v(pin) v(vdd) v(xdut.strobe) v(xdut.ok) v(xdut.en) i(vsupply)
-+    v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
-+    i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
-+    @n.xdut.xdist.xmm.nsg13_lv_pmos[ids]
-tran 10n $&p_tstop 0 $&p_tmax
-
-*------------------------------------------------------------------------------
-* Waveforms for benches/powerup.py
-*------------------------------------------------------------------------------
-let imaster = abs(@n.xdut.xdist.xmm.nsg13_lv_pmos[ids])
-set wr_singlescale
-set wr_vecnames
-wrdata powerup_wave.txt v(vdd) v(xdut.ok) v(xdut.en) v(done) v(xdut.strobe) v(pin) imaster
-+    v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
-+    i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
-+    i(vsupply)
-echo $&p_vdd $&p_vref $&p_rext $&p_tramp > powerup_bench.txt
-.endc
+.param tdelay = 0
+.param tmax   = 10n
+.include benches/powerup_rig.sp
 .end

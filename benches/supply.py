@@ -39,7 +39,7 @@ let v_supply   = v(vdd)
 let v_pin      = v(pin)
 let v_ok       = v(ok)
 let i_core     = i(vrtop)
-let ids_master = @n.xdist.xmm.nsg13_lv_pmos[ids]
+let ids_master = i(vmaster)
 print v_supply v_pin v_ok i_core ids_master
 .endc
 .end

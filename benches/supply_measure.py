@@ -16,8 +16,8 @@ def check_supply(measured, wanted, tolerance=SUPPLY_TOLERANCE_V):
 
 
 def master_current(ids):
-    """The kit's PMOS reports ids as a positive magnitude, so a negative or
-    zero value means the master is off or the wrong device was read."""
+    """The master leg's return flows into its 0 V probe, so a negative or
+    zero value means the master is off or the wrong source was read."""
     ids = finite("master ids", ids)
     if ids <= 0:
         raise MeasureError(f"master ids is not a forward current: {ids} A")

@@ -19,6 +19,13 @@ Vrtopm  rtopm  rtrimm 0
 Xtrimm  vdd    0      rtrimm vdd vdd vdd vdd vdd vdd vdd  burnish_trim
 Xwokm   okm    0      cparasitic c=20f
 
+* the core as the FSM holds it while it waits for ok, code 0
+Xcorew  vdd    0      vbnw vbpw vcnw rtopw  burnish_core
+Xstartw vdd    0      vbnw vbpw okw         burnish_startup
+Vrtopw  rtopw  rtrimw 0
+Xtrimw  vdd    0      rtrimw 0 0 0 0 0 0 0  burnish_trim
+Xwokw   okw    0      cparasitic c=20f
+
 .csparam p_half = {vdd/2}
 
 .control
@@ -28,7 +35,9 @@ set num_threads=1
 op
 let lowest_ua = i(vrtopm) * 1e6
 let ok_lowest = v(okm) gt $&p_half
-print lowest_ua ok_lowest
+let waiting_ua = i(vrtopw) * 1e6
+print lowest_ua ok_lowest waiting_ua
+set waiting = $&waiting_ua
 
 * ok rising, core current swept up
 dc Icore 0 1.2u 2n
@@ -42,7 +51,8 @@ meas dc ifall when v(ok)=$&p_half fall=1
 
 let fall_ua = ifall * 1e6
 let hysteresis = $rise / fall_ua
+let wait_margin = $waiting / $rise
 echo rise_ua = $rise
-print fall_ua hysteresis
+print fall_ua hysteresis wait_margin
 .endc
 .end

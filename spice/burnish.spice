@@ -2,6 +2,7 @@
 * burnish.spice  Top level of the self-calibrating bias generator
 *------------------------------------------------------------------------------
 .subckt burnish vdd vss clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done
++ err
 
 *------------------------------------------------------------------------------
 * Analog blocks
@@ -9,9 +10,12 @@
 xcore   vdd vss vbn vbp vcn rtop                              burnish_core
 xstart  vdd vss vbn vbp ok                                    burnish_startup
 xtrim   vdd vss rtop t0 t1 t2 t3 t4 t5 t6                     burnish_trim
-xdist   vdd vss vbn vcn en pin vpg vcp
+xdist   vdd vss vbn vcn en hold pin vpg vcp mret
 +       out0 out1 out2 out3 out4 out5 out6 out7               burnish_dist
 xcomp   vdd vss vpg pin vref strobe en cmp                    burnish_comp
+
+* master current probe, read by the benches as i(v.xdut.vmaster)
+vmaster mret vss 0
 
 *------------------------------------------------------------------------------
 * Calibration logic
@@ -19,9 +23,9 @@ xcomp   vdd vss vpg pin vref strobe en cmp                    burnish_comp
 * The FSM is a d_cosim of its Verilator model, built by make before any bench.
 acal_in   [cmp ok rst_n clk]  [cmp_d ok_d rst_d clk_d]          cal_adc
 acal      [cmp_d ok_d rst_d clk_d]
-+         [done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]  cal_cosim
-acal_out  [done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+         [done_a strobe_a en_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a]  cal_dac
++         [err_d hold_d done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]  cal_cosim
+acal_out  [err_d hold_d done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++         [err_a hold_a done_a strobe_a en_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a]  cal_dac
 
 .model cal_adc   adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
 .model cal_dac   dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
@@ -37,8 +41,10 @@ xbuf_t4      t4      t4_a      vdd vss  sg13g2_buf_2
 xbuf_t5      t5      t5_a      vdd vss  sg13g2_buf_2
 xbuf_t6      t6      t6_a      vdd vss  sg13g2_buf_2
 xbuf_en      en      en_a      vdd vss  sg13g2_buf_2
+xbuf_hold    hold    hold_a    vdd vss  sg13g2_buf_2
 xbuf_strobe  strobe  strobe_a  vdd vss  sg13g2_buf_2
 xbuf_done    done    done_a    vdd vss  sg13g2_buf_2
+xbuf_err     err     err_a     vdd vss  sg13g2_buf_2
 
 *------------------------------------------------------------------------------
 * Estimated wire loads
@@ -69,8 +75,10 @@ xw_t4      t4      vss  cparasitic c=20f
 xw_t5      t5      vss  cparasitic c=20f
 xw_t6      t6      vss  cparasitic c=20f
 xw_en      en      vss  cparasitic c=30f
+xw_hold    hold    vss  cparasitic c=30f
 xw_strobe  strobe  vss  cparasitic c=20f
 xw_done    done    vss  cparasitic c=20f
+xw_err     err     vss  cparasitic c=20f
 
 * branch routes to the channels
 xw_out0    out0    vss  cparasitic c=0.5p

@@ -31,11 +31,14 @@ def edge(time, at, low=0.0, high=VDD):
 
 
 def record(master=MASTER, branch_low=None, branch_high=None, done_at=161e-6, end=230e-6,
-           strobes=7, iq=4e-6, dip=0.0, recover=5e-6, shift=0.0, pin=None):
+           strobes=7, iq=4e-6, dip=0.0, recover=5e-6, shift=0.0, pin=None, code=CODE, err=False,
+           aborted=0):
     """A made-up power-up record with known figures.
 
     en falls 16 us before done_at, and every branch then drops by the share
-    `dip` and climbs back linearly over `recover`.
+    `dip` and climbs back linearly over `recover`. `aborted` strobes of a
+    search that the FSM gave up come before the record's own, which `shift`
+    moves later.
     """
     time = np.arange(0, end + shift + STEP / 2, STEP)
     branch_low = branch_low if branch_low is not None else [master] * 8
@@ -45,6 +48,9 @@ def record(master=MASTER, branch_low=None, branch_high=None, done_at=161e-6, end
     imaster = np.clip((time - 12e-6 - shift) / 2e-6, 0, 1) * master
     strobe = np.zeros_like(time)
     trace = np.full_like(time, VREF)
+    for k in range(aborted):
+        start = 48.5e-6 + 16e-6 * k
+        strobe[(time >= start) & (time < start + 0.5e-6)] = VDD
     for k in range(strobes):
         start = 48.5e-6 + 16e-6 * k + shift
         strobe[(time >= start) & (time < start + 0.5e-6)] = VDD
@@ -61,12 +67,13 @@ def record(master=MASTER, branch_low=None, branch_high=None, done_at=161e-6, end
         "v(xdut.ok)": edge(time, 9e-6 + shift),
         "v(xdut.en)": edge(time, en_falls + shift, VDD, 0.0),
         "v(done)": edge(time, done_at + shift),
+        "v(err)": edge(time, done_at + shift) if err else np.zeros_like(time),
         "v(xdut.strobe)": strobe,
         "v(pin)": trace if pin is None else pin(time),
         "imaster": imaster,
     }
     for bit in range(7):
-        waves[f"v(xdut.t{bit})"] = np.full_like(time, VDD if CODE >> bit & 1 else 0.0)
+        waves[f"v(xdut.t{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
     for out in range(8):
         waves[f"i(vout{out})"] = np.where(time < 212e-6 + shift, branch_low[out], branch_high[out]) * shape
     waves["i(vsupply)"] = -(sum(waves[f"i(vout{out})"] for out in range(8)) + iq)
@@ -78,7 +85,7 @@ def left_at_strobe():
     return KICK * np.exp(-TRIAL / TAU) / VREF * 100
 
 
-def write(folder, waves, bench=f"{VDD} {VREF} {REXT} {TRAMP}"):
+def write(folder, waves, bench=f"{VDD} {VREF} {REXT} {TRAMP} 0"):
     names = list(waves)
     rows = np.column_stack([waves[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
@@ -99,6 +106,7 @@ def test_known_record():
     assert result["master_err_pct"] == pytest.approx(1.0, abs=1e-6)
     assert result["master_ua"] == pytest.approx(1.01, abs=1e-9)
     assert result["code"] == CODE
+    assert result["err"] == 0
     settle = KICK * (np.exp(-13e-6 / TAU) - np.exp(-15e-6 / TAU)) * 1e3
     assert result["pin_settle_mv"] == pytest.approx(settle, rel=0.02)
     assert result["pin_residual_pct"] == pytest.approx(left_at_strobe(), rel=0.02)
@@ -208,6 +216,38 @@ def test_pin_that_does_not_decay_fails():
         powerup.strobe_residual_pct(time, VREF + 1e3 * time, [15e-6], VREF)
 
 
+@pytest.mark.parametrize("code", [0, 127])
+def test_end_code_sets_err_and_drops_pin_figures(code):
+    # the pin never meets vref, so it climbs linearly through every strobe
+    waves = record(code=code, err=True, pin=lambda time: 0.5 * time / 230e-6)
+    result = powerup.figures(waves, VDD, VREF, REXT)
+    assert result["err"] == 1
+    assert result["code"] == code
+    assert "pin_residual_pct" not in result
+    assert result["master_err_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert result["done_us"] == pytest.approx(161, abs=0.06)
+
+
+def test_err_is_read_at_the_reading_time():
+    waves = record()
+    waves["v(err)"] = edge(waves["time"], 201e-6)
+    assert powerup.figures(waves, VDD, VREF, REXT)["err"] == 0
+
+
+def test_search_again_after_an_abort():
+    # three strobes of an abandoned search, then the whole record 100 us later
+    waves = record(shift=100e-6, aborted=3)
+    result = powerup.figures(waves, VDD, VREF, REXT, tdelay=100e-6)
+    assert result["done_us"] == pytest.approx(261, abs=0.06)
+    assert result["master_err_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert result["pin_residual_pct"] == pytest.approx(left_at_strobe(), rel=0.02)
+
+
+def test_search_again_read_too_early_fails():
+    with pytest.raises(powerup.PowerupError, match="crossing"):
+        powerup.figures(record(shift=100e-6, aborted=3), VDD, VREF, REXT)
+
+
 def test_master_below_target_is_negative():
     result = powerup.figures(record(master=0.99e-6), VDD, VREF, REXT)
     assert result["master_err_pct"] == pytest.approx(-1.0, abs=1e-6)
@@ -266,7 +306,7 @@ def test_done_too_late():
 def test_missing_power_down():
     waves = record()
     waves["v(xdut.en)"] = np.full_like(waves["time"], VDD)
-    with pytest.raises(powerup.PowerupError, match="falling crossings"):
+    with pytest.raises(powerup.PowerupError, match="falling crossing"):
         powerup.figures(waves, VDD, VREF, REXT)
 
 
@@ -276,7 +316,7 @@ def test_short_transient():
 
 
 def test_missing_strobes():
-    with pytest.raises(powerup.PowerupError, match="rising crossings"):
+    with pytest.raises(powerup.PowerupError, match="6 strobes"):
         powerup.figures(record(strobes=6), VDD, VREF, REXT)
 
 
@@ -312,7 +352,8 @@ def test_short_line(tmp_path):
         powerup.read_waves(path)
 
 
-@pytest.mark.parametrize("text", ["", "1.2 0.4 400e3", "1.2 0.4 abc 1e-5", "1.2 -0.4 400e3 1e-5"])
+@pytest.mark.parametrize("text", ["", "1.2 0.4 400e3 1e-5", "1.2 0.4 abc 1e-5 0", "1.2 -0.4 400e3 1e-5 0",
+                                  "1.2 0.4 400e3 1e-5 -1e-6", "1.2 0.4 400e3 1e-5 nan"])
 def test_bad_bench_file(tmp_path, text):
     path = tmp_path / powerup.BENCH
     path.write_text(text)
