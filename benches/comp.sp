@@ -93,9 +93,8 @@ Xwouto  outo   0      cparasitic c=20f
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-save @n.xdut.xmip.nsg13_lv_pmos[ids] @n.xdut.xmin.nsg13_lv_pmos[ids] v(xdut.tail) v(xdut.pa) v(xdut.pb) v(inn) v(vdd) v(inp) v(clk) v(out) v(src) i(vddc)
-+    v(outo) v(inpo) v(inno) @n.xdut.xmt0.nsg13_lv_pmos[vds] @n.xdut.xmt0.nsg13_lv_pmos[vdss]
-+    @n.xdut.xmts.nsg13_lv_pmos[vds] @n.xdut.xmts.nsg13_lv_pmos[vdss]
+save v(xdut.ts) v(xdut.tail) v(xdut.pa) v(xdut.pb) v(inn) v(vdd) v(vddc) v(inp) v(clk) v(out) v(src) i(vddc)
++    v(outo) v(inpo) v(inno)
 tran 1n 192u 0 20n
 
 * measure times follow the deck's timeline for fclk = 1 MHz
@@ -174,17 +173,18 @@ if offset_mv > 1e98
   let nfail = nfail + 1
 end
 
-* tail devices, saturation margin while the preamplifier runs
+* tail devices and switch, source to drain while the preamplifier runs
 let tmargin = 2 * ts
-let vdst = 1e99
-meas tran vdst find @n.xdut.xmt0.nsg13_lv_pmos[vds] at=$&tmargin > /dev/null
-let vdsst = 1e99
-meas tran vdsst find @n.xdut.xmt0.nsg13_lv_pmos[vdss] at=$&tmargin > /dev/null
-let vdss = 1e99
-meas tran vdss find @n.xdut.xmts.nsg13_lv_pmos[vds] at=$&tmargin > /dev/null
-let tail_margin_mv = (vdst - vdsst) * 1e3
+let sdt = v(vddc) - v(xdut.ts)
+let sds = v(xdut.ts) - v(xdut.tail)
+let vsdt = 1e99
+meas tran vsdt find sdt at=$&tmargin > /dev/null
+let vsds = 1e99
+meas tran vsds find sds at=$&tmargin > /dev/null
+let tail_vsd_mv = vsdt * 1e3
+let switch_vsd_mv = vsds * 1e3
 
-foreach m vdst vdsst vdss vdiff1 vdiff2 vin1 vin2 vsup vout1 vout2 vout3 vout4 vbefore1 vbefore2 vbefore3 vbefore4 vhi1 vhi2 vhi3 vhi4 vlo1 vlo2 vlo3 vlo4 vback1 vback2 vback3 vback4 vsrc1 vsrc2 vsrc3 vsrc4 tclk1 tclk2 tclk3 tclk4 voutoff iddoff
+foreach m vsdt vsds vdiff1 vdiff2 vin1 vin2 vsup vout1 vout2 vout3 vout4 vbefore1 vbefore2 vbefore3 vbefore4 vhi1 vhi2 vhi3 vhi4 vlo1 vlo2 vlo3 vlo4 vback1 vback2 vback3 vback4 vsrc1 vsrc2 vsrc3 vsrc4 tclk1 tclk2 tclk3 tclk4 voutoff iddoff
   if abs($m) > 1e98
     let nfail = nfail + 1
   end
@@ -252,7 +252,8 @@ if nfail = 0
   end
   echo "preamp_gain = $&gain"
   echo "offset_mv = $&offset_mv"
-  echo "tail_margin_mv = $&tail_margin_mv"
+  echo "tail_vsd_mv = $&tail_vsd_mv"
+  echo "switch_vsd_mv = $&switch_vsd_mv"
   echo "kick_mv = $&kick_mv"
   echo "kick_left_pct = $&back_pct"
   echo "iq_off_na = $&iq_off_na"

@@ -95,6 +95,7 @@ def sweep_codes(env, supply, temp):
 def comparator_bias(env, code):
     """Preamplifier gain, the latch pair's current at its balance point, the
     input pair's current and the master's gm/Id."""
+    comp = (ROOT / "spice" / "burnish_comp.spice").read_text()
     lines = circuit(env, env["header"], env["vdd"], code)
     lines += [
         "",
@@ -111,14 +112,28 @@ def comparator_bias(env, code):
         f"Rinr   vrefs  inr    {SOURCE_R}",
         "Xlatch vdd    0      vpg  inl  inr  strb  en  outl  burnish_comp",
     ]
+
+    # An extracted comparator renumbers its devices and splits their fingers,
+    # so each device is read as one schematic copy on its nets' voltages.
+    replays = {"latch1": ("XMl1", "xlatch.da", "xlatch.pa", "xlatch.lt", "vdd"),
+               "latch2": ("XMl2", "xlatch.db", "xlatch.pb", "xlatch.lt", "vdd"),
+               "input":  ("XMip", "xgain.pa",  "ing",       "xgain.tail", "xgain.tail")}
+    for name, (instance, drain, gate, source, bulk) in replays.items():
+        model, parameters = device_line(comp, instance)
+        lines += ["", f"* {instance} again on its nets",
+                  f"Bd{name} d{name} 0 v = v({drain})",
+                  f"Bg{name} g{name} 0 v = v({gate})",
+                  f"Bs{name} s{name} 0 v = v({source})",
+                  f"Vi{name} s{name} r{name} 0",
+                  f"X{name} d{name} g{name} r{name} {'vdd' if bulk == 'vdd' else 's' + name} {model} {parameters}"]
     control = [
         f"alter vin dc = {env['vref'] + INPUT_STEP}",
         "op",
         "let d_high   = v(xgain.pb) - v(xgain.pa)",
         "let in_high  = v(ing) - v(inng)",
-        "let i_latch1 = @n.xlatch.xml1.nsg13_lv_pmos[ids]",
-        "let i_latch2 = @n.xlatch.xml2.nsg13_lv_pmos[ids]",
-        "let i_input  = @n.xgain.xmip.nsg13_lv_pmos[ids]",
+        "let i_latch1 = i(vilatch1)",
+        "let i_latch2 = i(vilatch2)",
+        "let i_input  = i(viinput)",
         "let i_master = abs(@n.xdist.xmm.nsg13_lv_pmos[ids])",
         "let gm_master = @n.xdist.xmm.nsg13_lv_pmos[gm]",
         "let i_rtop   = i(vrtop)",

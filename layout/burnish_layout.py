@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# burnish_layout.py  Drawing of the core, start-up and trim array
+# burnish_layout.py  Drawing of the core, start-up, trim array and comparator
 #------------------------------------------------------------------------------
 import os
 import sys
@@ -135,10 +135,12 @@ class Drawing:
 #------------------------------------------------------------------------------
 def cells():
     sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import comp
     import core
     import startup
     import trim
-    return {"burnish_core": core.draw, "burnish_startup": startup.draw, "burnish_trim": trim.draw}
+    return {"burnish_core": core.draw, "burnish_startup": startup.draw, "burnish_trim": trim.draw,
+            "burnish_comp": comp.draw}
 
 
 def main(argv):
