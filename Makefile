@@ -44,7 +44,9 @@ layout: $(GDS)
 # Runs
 #------------------------------------------------------------------------------
 calibrate: all
-	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 --out build/calibrate
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt --samples 0 --out build/calibrate > build/calibrate.log \
+	    || (cat build/calibrate.log; exit 1)
+	$(PYTHON) benches/powerup.py --table build/calibrate/spec/powerup/tt
 
 build/.deps: requirements.txt
 	mkdir -p build

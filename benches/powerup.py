@@ -289,18 +289,33 @@ def figures(waves, vdd, vref, rext, tramp=RAMP, tdelay=0.0):
     return result
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def table(result):
+    """The calibration's result as a short table, for make calibrate."""
+    rows = [("code", f"{result['code']}"),
+            ("master error", f"{result['master_err_pct']:+.3f} %"),
+            ("err", f"{result['err']}"),
+            ("done", f"{result['done_us']:.1f} us")]
+    rows += [(f"branch {out}", f"{result[f'i_branch{out}']:.4f} uA") for out in range(OUTPUTS)]
+    width = max(len(name) for name, _ in rows)
+    return "\n".join(f"{name:<{width}}  {value}" for name, value in rows)
+
+
+def main(argv=()):
+    folder = Path(argv[argv.index("--table") + 1]) if "--table" in argv[:-1] else \
+        Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd, vref, rext, tramp, tdelay = read_bench(folder / BENCH)
         result = figures(read_waves(folder / WAVES), vdd, vref, rext, tramp, tdelay)
     except PowerupError as error:
         print(f"powerup: {error}", file=sys.stderr)
         return 1
+    if "--table" in argv:
+        print(table(result))
+        return 0
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -2,6 +2,7 @@
 # test_powerup.py  Tests of the power-up figures
 #------------------------------------------------------------------------------
 import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -376,3 +377,18 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 def test_main_fails_without_record(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert powerup.main() == 1
+
+
+def test_main_prints_a_table(tmp_path, capsys):
+    write(tmp_path, record())
+    assert powerup.main(["--table", str(tmp_path)]) == 0
+    rows = dict(re.split(r"\s{2,}", line) for line in capsys.readouterr().out.splitlines())
+    assert rows["code"] == str(CODE)
+    assert rows["master error"] == "+1.000 %"
+    assert rows["err"] == "0"
+    assert rows["done"] == "161.0 us"
+    assert rows["branch 7"] == "1.0100 uA"
+
+
+def test_table_without_record_fails(tmp_path):
+    assert powerup.main(["--table", str(tmp_path)]) == 1
