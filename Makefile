@@ -7,7 +7,7 @@ CONFIG  := signoff/burnish.toml
 BLOCKS  := signoff/burnish_core.toml signoff/burnish_startup.toml signoff/burnish_trim.toml
 COSIM   := build/cosim/burnish_cal.so
 RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv
-DRAWN   := burnish_core burnish_startup burnish_trim
+DRAWN   := burnish_core burnish_startup burnish_trim burnish_dist
 GDS     := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 

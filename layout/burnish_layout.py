@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# burnish_layout.py  Drawing of the core, start-up and trim array
+# burnish_layout.py  Drawing of the analog blocks
 #------------------------------------------------------------------------------
 import os
 import sys
@@ -136,9 +136,11 @@ class Drawing:
 def cells():
     sys.path.insert(0, str(Path(__file__).resolve().parent))
     import core
+    import dist
     import startup
     import trim
-    return {"burnish_core": core.draw, "burnish_startup": startup.draw, "burnish_trim": trim.draw}
+    return {"burnish_core": core.draw, "burnish_startup": startup.draw, "burnish_trim": trim.draw,
+            "burnish_dist": dist.draw}
 
 
 def main(argv):

@@ -1,0 +1,327 @@
+#------------------------------------------------------------------------------
+# dist.py  Placement and wiring of burnish_dist
+#------------------------------------------------------------------------------
+from core import GAP, LINE, PAD, TRACK, Device, line, ntap, ptap, trunk
+
+#------------------------------------------------------------------------------
+# Sizes (um)
+#------------------------------------------------------------------------------
+MIRROR        = {"w": "42u", "l": "14u", "ng": 3}
+REPLICA       = {"w": "42.15u", "l": "14u", "ng": 3}
+MIRROR_DUMMY  = {"w": "14u", "l": "14u", "ng": 1}       # one mirror finger
+CASCODE       = {"w": "20u", "l": "1u", "ng": 2}
+CASCODE_DUMMY = {"w": "10u", "l": "1u", "ng": 1}       # one cascode finger
+
+MIRROR_WIDTH        = 43.44     # activ of the PCells above
+MIRROR_DUMMY_WIDTH  = 14.68
+CASCODE_WIDTH       = 3.06
+CASCODE_DUMMY_WIDTH = 1.68
+
+STUB       = 0.5      # widest poly stub to a gate contact
+RAIL       = 1.0      # ntap rail height
+EDGE       = 1.5      # left edge of the devices
+TRUNK_GAP  = 3.0      # well edge to the first trunk, last trunk to the NMOS ties
+PAD_HEIGHT = 0.6      # Metal1 pad of an output label
+
+#------------------------------------------------------------------------------
+# Mirror array
+#------------------------------------------------------------------------------
+# Point-symmetric about the array's centre: master under replica, and every
+# branch opposite its partner (B0 and B7, B1 and B6, B2 and B5, B3 and B4).
+ARRAY = [
+    ["B4", "B5", "M", "B6", "B7"],      # lower row
+    ["B0", "B1", "R", "B2", "B3"],      # upper row
+]
+
+
+def mirror(name):
+    """Size, gate, drain, cascode gate and cascode drain of one mirror device."""
+    if name == "M":
+        return MIRROR, "vpg", "mm", "vcp", "vpg"
+    if name == "R":
+        return REPLICA, "vpg", "mr", "rcg", "pin"
+    branch = name[1:]
+    return MIRROR, "vbg", f"mb{branch}", "vcp", f"out{branch}"
+
+
+#------------------------------------------------------------------------------
+# Bias and switch rows
+#------------------------------------------------------------------------------
+# name, size, nets of the source/drain strips from the left, gate
+PMOS_ROW = [
+    ("XMpu",  {"w": "0.15u", "l": "100u", "ng": 1}, ["rcg", "rpu"],                 "en"),
+    ("XMpv",  {"w": "0.15u", "l": "100u", "ng": 1}, ["rpu", "vdd"],                 "en"),
+    ("XMbp",  {"w": "2u", "l": "10u", "ng": 1},     ["vcp", "vdd"],                 "vcp"),
+    ("XMsp",  {"w": "1u", "l": "0.5u", "ng": 1},    ["rcg", "vcp"],                 "enb"),
+    ("XMip",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vdd"],                 "en"),
+    ("XMhp",  {"w": "1u", "l": "0.13u", "ng": 1},   ["holdb", "vdd"],               "hold"),
+    ("XMjp",  {"w": "2u", "l": "0.13u", "ng": 1},   ["vbg", "vpg"],                 "hold"),
+]
+NMOS_ROW = [
+    ("XMn",   {"w": "20u", "l": "8u", "ng": 2},     ["mret", "xn", "mret"],         "vbn"),
+    ("XMnc",  {"w": "10u", "l": "2u", "ng": 1},     ["xn", "zn"],                   "vcn"),
+    ("XMnd",  {"w": "40u", "l": "0.5u", "ng": 4},   ["zn", "vpg", "zn", "vpg", "zn"], "vcn"),
+    ("XMbn",  {"w": "10u", "l": "8u", "ng": 1},     ["xb", "vss"],                  "vbn"),
+    ("XMbnc", {"w": "5u", "l": "2u", "ng": 1},      ["vcp", "xb"],                  "vcn"),
+    ("XMsn",  {"w": "1u", "l": "0.5u", "ng": 1},    ["rcg", "vcp"],                 "en"),
+    ("XMin",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vss"],                 "en"),
+    ("XMhn",  {"w": "1u", "l": "0.13u", "ng": 1},   ["holdb", "vss"],               "hold"),
+    ("XMjn",  {"w": "2u", "l": "0.13u", "ng": 1},   ["vbg", "vpg"],                 "holdb"),
+]
+
+PMOS_STRIP_NETS = ["rcg", "rpu", "vcp", "enb", "vbg", "vpg", "holdb"]
+PMOS_GATE_NETS  = ["en", "vcp", "enb", "hold"]
+NMOS_STRIP_NETS = ["mret", "xn", "zn", "vpg", "xb", "vcp", "rcg", "enb", "vbg", "holdb"]
+NMOS_GATE_NETS  = ["vbn", "vcn", "en", "holdb", "hold"]
+TRUNK_NETS      = ["vdd", "vpg", "vbg", "vcp", "rcg", "en", "enb", "hold", "holdb"]
+
+
+#------------------------------------------------------------------------------
+# Channels
+#------------------------------------------------------------------------------
+class Channel:
+    """Metal2 tracks, one a net, from y upwards; supplies end on Metal1 rails."""
+
+    def __init__(self, drawing, y, nets, rails=None):
+        self.drawing = drawing
+        self.y = {net: y + index * TRACK for index, net in enumerate(nets)}
+        self.xs = {net: [] for net in nets}
+        self.rails = rails or {}
+
+    def strip(self, device, index, net):
+        if net in self.rails:
+            device.strip_to(index, self.rails[net], via=False)
+        else:
+            self.xs[net].append(device.strip_to(index, self.y[net]))
+
+    def gates(self, device, net):
+        """Contact every finger of a small device on the net's track through a narrow stub."""
+        y = self.y[net]
+        for x1, bottom, x2, top in device.fingers:
+            centre, half = (x1 + x2) / 2, min(x2 - x1, STUB) / 2
+            if y > top:
+                self.drawing.rect("GatPoly", centre - half, top, centre + half, y + PAD)
+            else:
+                self.drawing.rect("GatPoly", centre - half, y - PAD, centre + half, bottom)
+            self.drawing.via(centre, y, bottom="GatPoly", top="Metal2")
+            self.drawing.rect("Metal1", centre - 0.145, y - 0.17, centre + 0.145, y + 0.17)
+            self.xs[net].append(centre)
+
+    def wide_gates(self, device, net):
+        """Contact every finger over its whole length, as the mirrors are."""
+        self.xs[net] += device.gates_to(self.y[net])
+
+    def draw(self, trunks):
+        """Draw the tracks, those of trunk nets out to their trunk; returns net to y of the trunk nets."""
+        joined = {}
+        for net, xs in self.xs.items():
+            if net in trunks:
+                xs = xs + [trunks[net]]
+                joined[net] = self.y[net]
+            if len(xs) > 1:
+                line(self.drawing, "Metal2", min(xs), max(xs), self.y[net])
+        return joined
+
+
+def row(drawing, pcell, entries, x, y, below, above):
+    """Small devices side by side from x, strips down to below, gates up to above."""
+    for _, params, nets, gate in entries:
+        device = Device(drawing, pcell, params, x, y)
+        for index, net in enumerate(nets):
+            below.strip(device, index, net)
+        above.gates(device, gate)
+        x = device.right + GAP
+    return x - GAP
+
+
+def stack_via(drawing, x, y):
+    """Metal1 to Metal3 with the middle pad grown to the Metal2 minimum area."""
+    drawing.via(x, y, bottom="Metal1", top="Metal3")
+    drawing.rect("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def output_pad(drawing, net, x, y):
+    drawing.rect("Metal1", x - 0.15, y - PAD_HEIGHT / 2, x + 0.15, y + PAD_HEIGHT / 2)
+    drawing.label(net, "Metal1", x, y, size=0.3)
+
+
+#------------------------------------------------------------------------------
+# Drawing
+#------------------------------------------------------------------------------
+def draw(drawing):
+    trunk_ys = {net: [] for net in TRUNK_NETS}
+    array_left = EDGE
+    array_right = array_left + 2 * MIRROR_DUMMY_WIDTH + 5 * MIRROR_WIDTH + 6 * GAP
+    centre = (array_left + array_right) / 2
+    well_right = array_right + 1.0
+    trunks = {net: well_right + TRUNK_GAP + index * TRACK for index, net in enumerate(TRUNK_NETS)}
+
+    #--------------------------------------------------------------------------
+    # Vertical plan, bottom up
+    #--------------------------------------------------------------------------
+    rail_bottom = 0.0
+    pmos_strips = rail_bottom + RAIL + 1.0
+    pmos_y = pmos_strips + len(PMOS_STRIP_NETS) * TRACK + 0.5
+    pmos_gates = pmos_y + 3.0
+    rail_low = pmos_gates + len(PMOS_GATE_NETS) * TRACK
+    gates_low = rail_low + RAIL + 1.0                      # lower row's gates
+    lower_y = gates_low + 2 * TRACK + 0.5
+    drains_low = lower_y + 15.0                            # lower row's drains
+    gates_high = drains_low + TRACK
+    upper_y = gates_high + 2 * TRACK + 0.5
+    drains_high = upper_y + 15.2
+    rail_middle = drains_high + 1.0
+    cascode_tracks = rail_middle + RAIL + 1.0
+    cascode_y = cascode_tracks + 10 * TRACK
+    cascode_gates = cascode_y + 11.0
+    outputs_y = cascode_gates + 3 * TRACK
+    rail_top = outputs_y + 1.0
+    rails = [rail_bottom, rail_low, rail_middle, rail_top]
+
+    #--------------------------------------------------------------------------
+    # Well and its ties
+    #--------------------------------------------------------------------------
+    for y in rails:
+        metal = ntap(drawing, array_left - 0.7, y, array_right + 0.5, y + RAIL)
+        middle = (metal[1] + metal[3]) / 2
+        drawing.rect("Metal1", metal[2] - 0.5, metal[1], trunks["vdd"] + 0.3, metal[3])
+        stack_via(drawing, trunks["vdd"], middle)
+        trunk_ys["vdd"].append(middle)
+    vdd_low, vdd_middle, vdd_top = (y + RAIL / 2 for y in rails[1:])
+    drawing.rect("NWell", 0.0, rail_bottom - 0.5, well_right, rail_top + RAIL + 0.5)
+
+    #--------------------------------------------------------------------------
+    # Mirror array
+    #--------------------------------------------------------------------------
+    lower_gates = Channel(drawing, gates_low, ["vpg", "vbg"])
+    upper_gates = Channel(drawing, gates_high, ["vpg", "vbg"])
+    risers = {}
+    for level, (members, y) in enumerate(zip(ARRAY, (lower_y, upper_y))):
+        gates = (lower_gates, upper_gates)[level]
+        source_y = vdd_low if level == 0 else vdd_middle
+        drain_y = drains_low if level == 0 else drains_high
+        x = array_left
+        for slot in range(7):
+            if slot in (0, 6):
+                dummy = Device(drawing, "pmos", MIRROR_DUMMY, x, y)
+                contact_y = gates_low if level == 0 else drains_high
+                for index in range(len(dummy.strips)):
+                    dummy.strip_to(index, source_y, via=False)
+                for finger in dummy.gates_to(contact_y, top="Metal1"):
+                    drawing.rect("Metal1", finger - 0.13, contact_y, finger + 0.13, source_y)
+                x = dummy.right + GAP
+                continue
+
+            name = members[slot - 1]
+            size, gate, drain, _, _ = mirror(name)
+            device = Device(drawing, "pmos", size, x, y)
+            for index in (0, 2):
+                device.strip_to(index, source_y, via=False)
+            xs = [device.strip_to(index, drain_y) for index in (1, 3)]
+            line(drawing, "Metal2", xs[0], xs[1], drain_y)
+            riser_x = xs[0] if level == 0 else xs[1]
+            stack_via(drawing, riser_x, drain_y)
+            risers[drain] = (riser_x, drain_y)
+            gates.wide_gates(device, gate)
+            x = device.right + GAP
+
+    for channel in (lower_gates, upper_gates):
+        for net, y in channel.draw(trunks).items():
+            trunk_ys[net].append(y)
+
+    #--------------------------------------------------------------------------
+    # Cascode row
+    #--------------------------------------------------------------------------
+    # Cascodes in the order of their mirrors' risers, so that master and
+    # replica sit side by side at the centre.
+    order = sorted(risers, key=lambda drain: risers[drain][0])
+    names = {mirror(name)[2]: name for members in ARRAY for name in members}
+    outer_first = sorted(order, key=lambda drain: -abs(risers[drain][0] - centre))
+    tracks = Channel(drawing, cascode_tracks, outer_first)
+    cascode_top = Channel(drawing, cascode_gates, ["vcp", "rcg", "vpg"])
+    row_width = 2 * CASCODE_DUMMY_WIDTH + 10 * CASCODE_WIDTH + 11 * GAP
+    x = centre - row_width / 2
+    for slot in range(12):
+        if slot in (0, 11):
+            dummy = Device(drawing, "pmos", CASCODE_DUMMY, x, cascode_y)
+            for index in range(len(dummy.strips)):
+                dummy.strip_to(index, vdd_middle, via=False)
+            for finger in dummy.gates_to(rail_middle + RAIL + 0.5, top="Metal1"):
+                drawing.rect("Metal1", finger - 0.13, rail_middle + RAIL + 0.5, finger + 0.13, vdd_middle)
+            x = dummy.right + GAP
+            continue
+
+        drain = order[slot - 1]
+        _, _, _, gate, output = mirror(names[drain])
+        device = Device(drawing, "pmos", CASCODE, x, cascode_y)
+        for index in (0, 2):
+            tracks.strip(device, index, drain)
+        cascode_top.wide_gates(device, gate)
+        if output == "vpg":
+            cascode_top.strip(device, 1, "vpg")
+        else:
+            output_pad(drawing, output, device.strip_to(1, outputs_y, via=False), outputs_y)
+        x = device.right + GAP
+
+    for drain, (riser_x, y) in risers.items():
+        top = tracks.y[drain]
+        drawing.rect("Metal3", riser_x - LINE / 2, y - LINE / 2, riser_x + LINE / 2, top + LINE / 2)
+        drawing.via(riser_x, top, bottom="Metal2", top="Metal3")
+        tracks.xs[drain].append(riser_x)
+    tracks.draw({})
+    for net, y in cascode_top.draw(trunks).items():
+        trunk_ys[net].append(y)
+
+    #--------------------------------------------------------------------------
+    # Cascode bias load, replica enable and branch gate hold, PMOS
+    #--------------------------------------------------------------------------
+    below = Channel(drawing, pmos_strips, PMOS_STRIP_NETS, rails={"vdd": rail_bottom + RAIL / 2})
+    above = Channel(drawing, pmos_gates, PMOS_GATE_NETS)
+    row(drawing, "pmos", PMOS_ROW, array_left, pmos_y, below, above)
+    for channel in (below, above):
+        for net, y in channel.draw(trunks).items():
+            trunk_ys[net].append(y)
+
+    #--------------------------------------------------------------------------
+    # NMOS copy, cascode bias leg and switches, beside the trunks
+    #--------------------------------------------------------------------------
+    nmos_left = trunks[TRUNK_NETS[-1]] + TRUNK_GAP
+    tie_low = gates_high + 2 * TRACK + 0.5
+    nmos_strips = tie_low + 2.0
+    nmos_y = nmos_strips + len(NMOS_STRIP_NETS) * TRACK + 0.5
+    nmos_gates = nmos_y + 11.0
+    tie_high = nmos_gates + len(NMOS_GATE_NETS) * TRACK
+    vss_low = tie_low + 0.39
+    below = Channel(drawing, nmos_strips, NMOS_STRIP_NETS, rails={"vss": vss_low})
+    above = Channel(drawing, nmos_gates, NMOS_GATE_NETS)
+    nmos_right = row(drawing, "nmos", NMOS_ROW, nmos_left + 1.0, nmos_y, below, above)
+    for channel in (below, above):
+        for net, y in channel.draw(trunks).items():
+            trunk_ys[net].append(y)
+
+    # substrate ties: rails under and over the row, a column at its right end
+    column_x = nmos_right + 2.0
+    low = ptap(drawing, nmos_left, tie_low, column_x - 0.5, tie_low + 0.78)
+    high = ptap(drawing, nmos_left, tie_high, column_x - 0.5, tie_high + 0.78)
+    column = ptap(drawing, column_x, tie_low, column_x + 0.78, tie_high + 0.78)
+    for metal in (low, high):
+        drawing.rect("Metal1", metal[2] - 0.5, metal[1], column[2], metal[3])
+
+    #--------------------------------------------------------------------------
+    # Trunks
+    #--------------------------------------------------------------------------
+    for net in TRUNK_NETS:
+        if net != "vdd":
+            trunk(drawing, trunks[net], trunk_ys[net])
+    ys = trunk_ys["vdd"]
+    drawing.rect("Metal3", trunks["vdd"] - LINE / 2, min(ys) - LINE / 2, trunks["vdd"] + LINE / 2, max(ys) + LINE / 2)
+
+    #--------------------------------------------------------------------------
+    # Ports
+    #--------------------------------------------------------------------------
+    drawing.label("vdd", "Metal1", centre, vdd_top)
+    drawing.label("vss", "Metal1", (nmos_left + column_x) / 2, vss_low, size=0.4)
+    for net in ("vpg", "vcp", "en", "hold"):
+        drawing.label(net, "Metal3", trunks[net], max(trunk_ys[net]), size=LINE)
+    for channel, net in ((above, "vbn"), (above, "vcn"), (below, "mret")):
+        drawing.label(net, "Metal2", min(channel.xs[net]), channel.y[net], size=LINE)
