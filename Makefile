@@ -4,10 +4,11 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/burnish.toml
-BLOCKS  := signoff/burnish_core.toml signoff/burnish_startup.toml signoff/burnish_trim.toml
+BLOCKS  := signoff/burnish_core.toml signoff/burnish_startup.toml signoff/burnish_trim.toml \
+           signoff/burnish_dist.toml signoff/burnish_comp.toml
 COSIM   := build/cosim/burnish_cal.so
 RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv
-DRAWN   := burnish_core burnish_startup burnish_trim burnish_comp
+DRAWN   := burnish_core burnish_startup burnish_trim burnish_dist burnish_comp
 GDS     := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #------------------------------------------------------------------------------
-# burnish_layout.py  Drawing of the core, start-up, trim array and comparator
+# burnish_layout.py  Drawing of the analog blocks
 #------------------------------------------------------------------------------
 import os
 import sys
@@ -137,10 +137,11 @@ def cells():
     sys.path.insert(0, str(Path(__file__).resolve().parent))
     import comp
     import core
+    import dist
     import startup
     import trim
     return {"burnish_core": core.draw, "burnish_startup": startup.draw, "burnish_trim": trim.draw,
-            "burnish_comp": comp.draw}
+            "burnish_dist": dist.draw, "burnish_comp": comp.draw}
 
 
 def main(argv):
