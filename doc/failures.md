@@ -212,6 +212,43 @@ preset, and every powerup run at fast (main sign-off run, crossings) ran to
 its end with it. The cause is not found yet, so `make blocks` prints the two
 runs as failed and its fast comparator figures hold six samples.
 
+### 4.13 Replica term and pin residual, three attempts
+The replica pair's sigma (0.31 to 0.40 % against 0.3 %) and the step left
+on the pin at the strobe (0.17 to 0.28 % against 0.1 %) were taken
+together, because larger mirror devices slow the master gate. Each attempt
+below was run on the schematic distribution with a step of the trim code
+from 64 to 96 (the search's largest step) and read 15 us later, against the
+settled pin, in % of Vref. The step test bench first showed that the master
+device itself settles to 0.004 % in that time, while the pin is left at
+0.22 % at tt, so the pin's own pole (the 5 pF and about 2 pF of comparator
+input on 400 kOhm) and the master gate together set the residual.
+
+1. Every mirror device at 42/14 um (588 um², twice the area): the pin was
+   left at 0.61 % at tt, because the master gate's time constant grew from
+   1.7 to 3.0 us with the doubled branch gates on vpg.
+2. Master and replica at 42/14 um, branches left at 30/10 um: the branches
+   ran 0.79 to 0.91 % above the master at every corner, because W/L alone
+   does not carry the current ratio across two gate lengths.
+3. Every mirror device at 42/14 um, with the branch gates parted from vpg
+   by a switch while the search runs (hold): the pin was left at 0.15 %
+   (tt), 0.03 % (slow) and 0.11 % (fast). The join at the end of the search
+   settles the branches to 0.065 to 0.14 % in 16 us and to 0.001 % in
+   32 us, so done now waits 32 cycles.
+4. The third circuit with the comparator's input pair halved to 160 um²:
+   0.072 % (tt), 0.026 % (slow) and 0.063 % (fast), inside the budget.
+
+The third circuit and the halved input pair are built. The figures of the
+drawn blocks are in the README (section 3.4).
+
+### 4.14 Gate leakage in the master read at its port
+Read at the NMOS copy's source, the master current holds the gate leakage
+of every device on vpg as well as the master device's own drain current.
+With the 588 um² unit this is 0.21 % of the master at tt and 0.46 % at
+fast (schematic operating points against the device's own drain current),
+so the branches read 0.1 to 0.5 % below the master at the port while they
+copy the master device to 0.003 %. The port is the architecture's master
+current, so the rows read it there, and the offset is written down here.
+
 ## 5 Powerup bench
 
 ### 5.1 Parameters in the control section
@@ -256,6 +293,13 @@ leave about 0.04 % after a step of that size, so the master gate must get
 faster, which costs the mirror area that the matching budget needs. This is
 not fixed. The master row holds with the term, at −0.83 to 1.15 %.
 
+### 5.5 Readings after a second search
+The supply dip bench makes the FSM search twice. powerup.py read the first
+seven strobes and the first edges of en and done, which belong to the
+abandoned search. It now takes the last seven strobes and the last edges
+before the reading, and the deck tells it how much later the reading comes
+(tdelay in powerup_bench.txt).
+
 ## 6 Layout
 
 ### 6.1 Metal1 pad under the minimum area
@@ -286,6 +330,33 @@ Two planted layout faults built at the same time stopped one drawing with a
 missing `/tmp/bondpad_code_pre.py`. The kit's PCell library writes and
 removes fixed file names in the temporary folder while it loads. The drawing
 script now loads the library with a temporary folder of its own.
+
+### 6.6 Metal1 sliver at an end dummy of the core mirror
+The first interdigitated drawing of the core's PMOS mirror failed M1.a
+(Metal1 narrower than 0.16 um) at the right-hand dummy finger. The bar that
+tied the dummy's gate to its two yp1 strips ran from the inner strip's right
+edge to the outer strip's left edge, so it met the outer strip only along
+an edge and left a sliver. The bar tying the right cascode dummy to its tie
+column stopped at the column's edge in the same way. Each bar now spans the
+outer edges of every shape that it joins.
+
+### 6.7 Comparator drawing against LU.a and M3.d
+The first drawing of burnish_comp left input-pair devices more than 20 um
+from a well tie (LU.a) and a Metal3 trunk with a single connection under the
+minimum area (M3.d). An n-tap row under the pair and trunks of at least
+0.5 um fixed both.
+
+### 6.8 A port label moved by a reused name
+In the first drawing of burnish_dist, the loop over the dummies' gate
+fingers reused the name of the array's centre, which then placed the vdd
+label off its rail. LVS reported vdd open and DRC found the stray shapes.
+The loop variable was renamed.
+
+### 6.9 Distribution row held by an undrawn comparator
+signoff judges a row of an analog configuration on the schematic whenever
+any cell of its bench is a schematic. The dist bench loads vpg and the pin
+with burnish_comp, so the branch row of signoff/burnish_dist.toml stayed
+open until the comparator was drawn as well.
 
 ## 7 Calibration logic flow
 
