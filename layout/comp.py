@@ -10,7 +10,7 @@ from core import Device, ntap, ptap
 #------------------------------------------------------------------------------
 TAIL      = {"w": "30u", "l": "10u", "ng": 3}
 SWITCH    = {"w": "4u", "l": "0.5u", "ng": 1}
-INPUT     = {"w": "20u", "l": "4u", "ng": 2}       # a quarter of XMip or XMin
+INPUT     = {"w": "10u", "l": "4u", "ng": 1}       # a quarter of XMip or XMin
 DUMMY     = {"w": "10u", "l": "4u", "ng": 1}       # one input finger
 LOAD      = {"w": "0.5u", "l": "93u", "b": 4}      # half of XRa or XRb, in series
 PLATE     = {"w": "26u", "l": "26u"}
@@ -18,10 +18,12 @@ PRESET    = {"w": "4u", "l": "4u"}
 
 GAP       = 1.0      # device to device in a row
 LOGIC_GAP = 3.0      # latch block to the logic beside it
+LINK_GAP  = 2.5      # latch rows apart, room for the q and qb links
 TRACK     = 0.8      # Metal2 tracks in a channel
 CLEAR     = 1.0      # device edge to its first track
 LINE      = 0.3      # Metal2, Metal3 and Metal4 lines
 TRUNK     = 1.0      # Metal3 trunk pitch
+RISER     = 0.8      # Metal3 riser pitch inside the latch
 TAP       = 0.78     # ptap1 strip height
 NTAP      = 1.0      # ntap1 strip height, NBL.a
 ROW_GAP   = 1.5      # channel to the next row's tie
@@ -63,7 +65,7 @@ LATCH_P = [
     ("XMq7", "pmos", {"w": "1u", "l": "0.13u", "ng": 1},   "op",   ("qb1", "vdd")),
     ("XMl3", "pmos", {"w": "2u", "l": "0.13u", "ng": 1},   "on",   ("op", "da")),
     ("XMl1", "pmos", {"w": "8u", "l": "0.5u", "ng": 2},    "pa",   ("lt", "da", "lt")),
-    ("XMlt", "pmos", {"w": "4u", "l": "0.3u", "ng": 1},    "clkb", ("vdd", "lt")),
+    ("XMlt", "pmos", {"w": "4u", "l": "0.3u", "ng": 2},    "clkb", ("lt", "vdd", "lt")),
     ("XMl2", "pmos", {"w": "8u", "l": "0.5u", "ng": 2},    "pb",   ("lt", "db", "lt")),
     ("XMl4", "pmos", {"w": "2u", "l": "0.13u", "ng": 1},   "op",   ("db", "on")),
     ("XMq3", "pmos", {"w": "1u", "l": "0.13u", "ng": 1},   "on",   ("vdd", "q1")),
@@ -83,13 +85,66 @@ TAIL_ROW = [
 ]
 
 
+#------------------------------------------------------------------------------
+# Latch wiring
+#------------------------------------------------------------------------------
+# Each net of a mirrored pair has its own side, and where it reaches a gate on
+# the other side it does so through a second riser there, joined to its own
+# by a Metal4 link. The pair then shares every Metal2 level, one on each
+# half, and the two sides see the same wires.
+TWINS = {"op": "on", "da": "db", "qb": "q", "qb1": "q1", "pa": "pb"}
+TWINS.update({right: left for left, right in list(TWINS.items())})
+LEFT_NETS = {"op", "da", "qb", "qb1", "pa"}
+SHARED    = {"vss", "vdd", "clkb", "lt"}       # nets that span both halves
+
+# Metal3 riser of each left route, from the axis; the right routes mirror them
+RISERS = {"q/x": -8.4, "qb": -7.6, "op": -5.2, "da": -4.4, "on/x": -2.8, "pa": -2.0}
+
+# Metal4 links between a net's own riser and its riser on the other side:
+# op and on over the PMOS row, where every device it crosses is 2 um tall,
+# q and qb in the gap between the latch rows.
+PMOS_LINKS = {"op": 0.5, "on": 1.3}          # above the PMOS Activ bottom
+GAP_LINKS  = {"q": 0.8, "qb": 1.6}           # above the last NMOS gate level
+
+
+def route_of(net, side):
+    """Route of a net on one half: its own, or its riser on the other side."""
+    if net not in TWINS or side is None:
+        return net
+    own = "L" if net in LEFT_NETS else "R"
+    return net if side == own else net + "/x"
+
+
+def twin_route(route):
+    net, _, part = route.partition("/")
+    if net in SHARED:
+        return route
+    if net not in TWINS or part not in ("", "x"):
+        return None
+    return TWINS[net] + ("/x" if part else "")
+
+
+def riser_x(route, axis):
+    if route in RISERS:
+        return axis + RISERS[route]
+    twin = twin_route(route)
+    return axis - RISERS[twin] if twin in RISERS else None
+
+
+def sides(block):
+    """L, R or None (on the axis) for each device of a mirrored block."""
+    half = len(block) // 2
+    return ["L" if index < half else "R" if index >= len(block) - half else None for index in range(len(block))]
+
+
 def input_row(order):
     """One row of the cross-coupled pair, a dummy at each end."""
     units = {"A": ("XMip", "inp", "pa"), "B": ("XMin", "inn", "pb")}
     row = [("dummy", "pmos", DUMMY, "tail", ("tail", "tail"))]
-    for letter in order:
+    for index, letter in enumerate(order):
         name, gate, drain = units[letter]
-        row.append((name, "pmos", INPUT, gate, ("tail", drain, "tail")))
+        strips = ("tail", drain) if index < len(order) / 2 else (drain, "tail")
+        row.append((name, "pmos", INPUT, gate, strips))
     row.append(("dummy", "pmos", DUMMY, "tail", ("tail", "tail")))
     return row
 
@@ -108,37 +163,57 @@ def row_width(devices):
 # Routing
 #------------------------------------------------------------------------------
 class Router:
-    """Metal2 tracks in the channel of each row side, Metal3 trunks beside."""
+    """Metal2 tracks in the channel of each row side, Metal3 trunks beside,
+    Metal3 risers at fixed places inside the latch."""
 
     def __init__(self, drawing):
         self.drawing = drawing
-        self.ends = {}           # net -> [(y, layer)] where a trunk must reach
-        self.tracks = {}         # (net, y) -> [xs]
+        self.ends = {}           # route -> [(y, layer)] where a trunk or riser must reach
+        self.tracks = {}         # (route, y) -> [xs]
+        self.risers = {}         # route -> x
 
-    def track(self, net, y, x):
-        self.tracks.setdefault((net, y), []).append(x)
+    def track(self, route, y, x):
+        self.tracks.setdefault((route, y), []).append(x)
 
-    def reach(self, net, y, layer):
-        self.ends.setdefault(net, []).append((y, layer))
+    def reach(self, route, y, layer):
+        self.ends.setdefault(route, []).append((y, layer))
+
+    def balance(self, axis, left, right, levels):
+        """Mirror the latch's Metal2 about the axis: a route takes its twin's
+        places, mirrored, and a shared net spans the whole latch."""
+        before = {key: list(xs) for key, xs in self.tracks.items() if key[1] in levels}
+        for (route, y), xs in before.items():
+            twin = twin_route(route)
+            if twin is None:
+                continue
+            if route.partition("/")[0] in SHARED and route != "lt":
+                self.tracks[(route, y)] += [left, right]
+                continue
+            mirrored = [min(max(2 * axis - x, left), right) for x in before.get((twin, y), [])]
+            self.tracks[(route, y)] += mirrored
 
     def finish(self, trunk_left, ports):
         """Draw every track, give a trunk to each net that needs one."""
         count = {}
-        for net, _ in self.tracks:
-            count[net] = count.get(net, 0) + 1
-        trunked = [net for net in sorted(set(count) | set(self.ends))
-                   if count.get(net, 0) + len(self.ends.get(net, [])) > 1 or net in ports]
-        trunk_x = {net: trunk_left + index * TRUNK for index, net in enumerate(trunked)}
-        for (net, y), xs in self.tracks.items():
-            if net in trunk_x:
-                xs = xs + [trunk_x[net]]
-                self.reach(net, y, "Metal2")
-            self.drawing.rect("Metal2", min(xs) - 0.145, y - LINE / 2, max(xs) + 0.145, y + LINE / 2)
-        for net, x in trunk_x.items():
-            ys = [y for y, _ in self.ends[net]]
+        for route, _ in self.tracks:
+            count[route] = count.get(route, 0) + 1
+        trunked = [route for route in sorted(set(count) | set(self.ends))
+                   if route not in self.risers
+                   and (count.get(route, 0) + len(self.ends.get(route, [])) > 1 or route in ports)]
+        trunk_x = {route: trunk_left + index * TRUNK for index, route in enumerate(trunked)}
+        trunk_x.update(self.risers)
+        for (route, y), xs in self.tracks.items():
+            if route in trunk_x:
+                xs = xs + [trunk_x[route]]
+                self.reach(route, y, "Metal2")
+            left, right = min(xs) - 0.145, max(xs) + 0.145
+            stretch = max(0.0, 0.5 - (right - left)) / 2                                # M2.d
+            self.drawing.rect("Metal2", left - stretch, y - LINE / 2, right + stretch, y + LINE / 2)
+        for route, x in trunk_x.items():
+            ys = [y for y, _ in self.ends[route]]
             low, high = min(ys) - LINE / 2, max(max(ys) + LINE / 2, min(ys) + 0.5)     # M3.d
             self.drawing.rect("Metal3", x - LINE / 2, low, x + LINE / 2, high)
-            for y, layer in self.ends[net]:
+            for y, layer in self.ends[route]:
                 if layer == "Metal2":
                     self.drawing.via(x, y, bottom="Metal2", top="Metal3")
                 elif layer == "Metal1":
@@ -162,23 +237,42 @@ def place_row(drawing, devices, x, y):
     return placed
 
 
-def wire_row(router, placed, strip_ys, gate_ys):
-    for device in placed:
-        for index, net in enumerate(device.nets):
-            router.track(net, strip_ys[net], device.strip_to(index, strip_ys[net]))
-        for centre in device.gates_to(gate_ys[device.gate]):
-            router.track(device.gate, gate_ys[device.gate], centre)
+def routes_of(block, logic, mirrored):
+    """Strip and gate routes of each device: the net, or on a mirrored block
+    the net's route on the device's half. The logic reads q on its own trunk."""
+    routes = []
+    for (_, _, _, gate, nets), side in zip(block, sides(block) if mirrored else [None] * len(block)):
+        routes.append(([route_of(net, side) for net in nets], route_of(gate, side)))
+    for _, _, _, gate, nets in logic:
+        routes.append((list(nets), "q/out" if gate == "q" else gate))
+    return routes
 
 
-def nets_of(devices):
+def level(route, mirrored=True):
+    """Metal2 level of a route, on a mirrored block shared with its twin."""
+    twin = twin_route(route) if mirrored else None
+    return min(route, twin) if twin else route
+
+
+def levels_of(routes, mirrored):
     strips, gates = [], []
-    for _, _, _, gate, nets in devices:
-        for net in nets:
-            if net not in strips:
-                strips.append(net)
-        if gate not in gates:
-            gates.append(gate)
+    for strip_routes, gate in routes:
+        for route in strip_routes:
+            if level(route, mirrored) not in strips:
+                strips.append(level(route, mirrored))
+        if level(gate, mirrored) not in gates:
+            gates.append(level(gate, mirrored))
     return strips, gates
+
+
+def wire_row(router, placed, routes, strip_ys, gate_ys, mirrored):
+    for device, (strip_routes, gate) in zip(placed, routes):
+        for index, route in enumerate(strip_routes):
+            y = strip_ys[level(route, mirrored)]
+            router.track(route, y, device.strip_to(index, y))
+        y = gate_ys[level(gate, mirrored)]
+        for centre in device.gates_to(y):
+            router.track(gate, y, centre)
 
 
 #------------------------------------------------------------------------------
@@ -196,6 +290,11 @@ def draw(drawing):
     ]
     widest = max(row_width(block) for _, block, _, _, _ in rows)
     axis = widest / 2
+    latch_half = max(row_width(LATCH_N), row_width(LATCH_P)) / 2 + 0.5
+    latch_left, latch_right = axis - latch_half, axis + latch_half
+    for route in RISERS:
+        router.risers[route] = riser_x(route, axis)
+        router.risers[twin_route(route)] = riser_x(twin_route(route), axis)
 
     #--------------------------------------------------------------------------
     # Loads: four halves stacked A B B A, each a five-segment meander on its side
@@ -229,10 +328,12 @@ def draw(drawing):
     #--------------------------------------------------------------------------
     y = loads_top + ROW_GAP
     ties, wells, extent = [], [], []
+    latch_levels, link_ys = set(), {}
     well_bottom = None
-    for _, block, logic, below, well in rows:
-        devices = block + logic
-        strip_nets, gate_nets = nets_of(devices)
+    for name, block, logic, below, well in rows:
+        mirrored = name.startswith("latch")
+        routes = routes_of(block, logic, mirrored)
+        strip_levels, gate_levels = levels_of(routes, mirrored)
 
         # the input pair's well needs a tie below as well, for LU.a
         if below == "vss":
@@ -245,16 +346,30 @@ def draw(drawing):
             well_bottom = y - 0.5
             y += NTAP + ROW_GAP
 
-        strip_ys = {net: y + (len(strip_nets) - 1 - index) * TRACK for index, net in enumerate(strip_nets)}
-        bottom = y + (len(strip_nets) - 1) * TRACK + CLEAR
+        strip_ys = {key: y + (len(strip_levels) - 1 - index) * TRACK for index, key in enumerate(strip_levels)}
+        bottom = y + (len(strip_levels) - 1) * TRACK + CLEAR
         placed = place_row(drawing, block, axis - row_width(block) / 2, bottom)
         if logic:
-            placed += place_row(drawing, logic, placed[-1].right + LOGIC_GAP, bottom)
+            placed += place_row(drawing, logic, latch_right + LOGIC_GAP, bottom)
         top = max(device.top for device in placed)
-        gate_ys = {net: top + CLEAR + index * TRACK for index, net in enumerate(gate_nets)}
-        wire_row(router, placed, strip_ys, gate_ys)
+        gate_ys = {key: top + CLEAR + index * TRACK for index, key in enumerate(gate_levels)}
+        wire_row(router, placed, routes, strip_ys, gate_ys, mirrored)
         extent += [device.right for device in placed]
-        y = top + CLEAR + (len(gate_nets) - 1) * TRACK + ROW_GAP
+        y = top + CLEAR + (len(gate_levels) - 1) * TRACK
+
+        # q leaves the latch for the logic on its strip level, qb runs as far the other way
+        if mirrored:
+            latch_levels |= set(strip_ys.values()) | set(gate_ys.values())
+            for route, height in PMOS_LINKS.items():
+                if name == "latch_p":
+                    link_ys[route] = bottom + height
+            if name == "latch_n":
+                router.track("q", strip_ys[level("q")], latch_right)
+                router.track("q/out", strip_ys[level("q")], latch_right)
+                for route, height in GAP_LINKS.items():
+                    link_ys[route] = y + height
+                y += LINK_GAP - ROW_GAP
+        y += ROW_GAP
 
         # n-well with its tie row over the gate channel
         if well:
@@ -269,16 +384,19 @@ def draw(drawing):
     rows_top = y
 
     #--------------------------------------------------------------------------
-    # MIM plates side by side: preset, load, load, preset
+    # MIM plates: the two loads about the axis, the preset beyond them
     #--------------------------------------------------------------------------
-    plates = [(PRESET, "q", "vss"), (PLATE, "pa", "vss"), (PLATE, "pb", "vss"), (PRESET, "qb", "vdd")]
-    sizes = [float(params["w"].rstrip("u")) for params, _, _ in plates]
-    x = axis - (sum(sizes) + PLATE_GAP * (len(plates) - 1)) / 2
+    # (sizes, top plate, bottom plate, left edge, top link level)
+    load_size, preset_size = float(PLATE["w"].rstrip("u")), float(PRESET["w"].rstrip("u"))
+    plates = [(PLATE,  "pa",    "vss", axis - PLATE_GAP / 2 - load_size, 0),
+              (PLATE,  "pb",    "vss", axis + PLATE_GAP / 2,             0),
+              (PRESET, "q/out", "vss", axis + PLATE_GAP * 1.5 + load_size, 1)]
     band_bottom = rows_top + len(plates) * 1.5 + 2.0
-    band_top = band_bottom + max(sizes)
+    band_top = band_bottom + load_size
     links = []
-    for index, ((params, top_net, bottom_net), size) in enumerate(zip(plates, sizes)):
-        y0 = band_bottom + (max(sizes) - size) / 2
+    for index, (params, top_net, bottom_net, x, top_level) in enumerate(plates):
+        size = float(params["w"].rstrip("u"))
+        y0 = band_bottom + (load_size - size) / 2
         drawing.device("cmim", params, x, y0)
         centre = x + size / 2
 
@@ -288,13 +406,12 @@ def draw(drawing):
         drawing.via(centre, y_bottom, bottom="Metal4", top="Metal5")
 
         # top plate: TopMetal1 tab up, its via stack clear of the bottom plate
-        y_top = band_top + 3.0 + index * 2.5
+        y_top = band_top + 3.0 + top_level * 2.5
         drawing.rect("TopMetal1", centre - TAB / 2, y0 + size / 2, centre + TAB / 2, y_top + 0.82)
         drawing.via(centre, y_top, bottom="Metal4", top="TopMetal1", rows=2, columns=2)
 
         links += [(bottom_net, centre, y_bottom), (top_net, centre, y_top)]
         extent.append(x + size)
-        x += size + PLATE_GAP
 
     #--------------------------------------------------------------------------
     # Trunks beside everything
@@ -304,12 +421,21 @@ def draw(drawing):
         router.reach(net, (metal[1] + metal[3]) / 2, "Metal1")
     for net, _, y_link in links:
         router.reach(net, y_link, "Metal4")
+    for route, y_link in link_ys.items():
+        router.reach(route, y_link, "Metal4")
+        router.reach(route + "/x", y_link, "Metal4")
+    router.balance(axis, latch_left, latch_right, latch_levels)
     trunk_x = router.finish(trunk_left, PORTS)
 
     for net, metal in ties:
         drawing.rect("Metal1", metal[2] - 0.5, metal[1], trunk_x[net] + 0.3, metal[3])
     for net, x_link, y_link in links:
-        drawing.rect("Metal4", x_link - LINE / 2, y_link - LINE / 2, trunk_x[net] + LINE / 2, y_link + LINE / 2)
+        drawing.rect("Metal4", min(x_link, trunk_x[net]) - LINE / 2, y_link - LINE / 2,
+                     max(x_link, trunk_x[net]) + LINE / 2, y_link + LINE / 2)
+    for route, y_link in link_ys.items():
+        x_own, x_other = trunk_x[route], trunk_x[route + "/x"]
+        drawing.rect("Metal4", min(x_own, x_other) - LINE / 2, y_link - LINE / 2,
+                     max(x_own, x_other) + LINE / 2, y_link + LINE / 2)
 
     #--------------------------------------------------------------------------
     # Ports

@@ -15,8 +15,10 @@ XMt1   ts     vpg  vdd    vdd  sg13_lv_pmos w=30u l=10u ng=3
 XMts   tail   enb  ts     vdd  sg13_lv_pmos w=4u  l=0.5u ng=1  $ tail switch
 
 * input pair, bulk on the tail to lower VSG for the 0.4 V common mode
-XMip   pa     inp  tail   tail sg13_lv_pmos w=80u l=4u  ng=8  $ deep weak inversion, 320 um2 for 0.2 mV sigma
-XMin   pb     inn  tail   tail sg13_lv_pmos w=80u l=4u  ng=8
+* Its gate capacitance loads the resistor pin, so the area is held to what
+* the offset needs: a larger pair leaves the pin short of its settling.
+XMip   pa     inp  tail   tail sg13_lv_pmos w=40u l=4u  ng=4  $ deep weak inversion, 160 um2 for 0.28 mV of the 0.5 mV sigma
+XMin   pb     inn  tail   tail sg13_lv_pmos w=40u l=4u  ng=4
 
 * loads, 0.48 V drop at 1 uA, a larger drop squeezes the input pair when hot
 XRa    pa     vss  vss    rppd w=0.5u l=93u b=9
@@ -40,7 +42,7 @@ XMkn   clkb   clk  vss    vss  sg13_lv_nmos w=1u  l=0.13u ng=1
 XMkp   clkb   clk  vdd    vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
 
 * PMOS-input strongARM, reset low while clk is low
-XMlt   lt     clkb vdd    vdd  sg13_lv_pmos w=4u  l=0.3u  ng=1  $ longer than minimum for leakage, it feeds the on input pair
+XMlt   lt     clkb vdd    vdd  sg13_lv_pmos w=4u  l=0.3u  ng=2  $ longer than minimum for leakage, two fingers to sit on the axis
 XMl1   da     pa   lt     vdd  sg13_lv_pmos w=8u  l=0.5u  ng=2  $ 2 mV sigma, divided by the preamp gain
 XMl2   db     pb   lt     vdd  sg13_lv_pmos w=8u  l=0.5u  ng=2
 XMl3   op     on   da     vdd  sg13_lv_pmos w=2u  l=0.13u ng=1
@@ -66,11 +68,12 @@ XMq8   qb     q    qb1    vdd  sg13_lv_pmos w=1u  l=0.13u ng=1
 * While the strobe holds the latch in reset, neither input sets it, so it
 * rises with the supply at its balance point and splits in about 100 ns once
 * its loop gain passes one (0.57 V at slow). A 20 ns transient step across
-* that split failed to converge. The two plates pull qb up with the supply
-* and hold q at ground, so the latch powers up with out low and never
-* crosses the balance point. They add 0.7 ns to the resolve time.
+* that split failed to converge. The plate holds q at ground while qb rises
+* through its pull-up, so the latch powers up with out low and never
+* crosses the balance point. No plate goes on qb: a second one from qb to
+* vdd stopped the comparator bench at fast with too small a timestep, where
+* an ideal capacitor in its place ran.
 XCq    q      vss    cap_cmim w=4u l=4u
-XCqb   qb     vdd    cap_cmim w=4u l=4u
 
 *------------------------------------------------------------------------------
 * Output
