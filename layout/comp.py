@@ -96,6 +96,7 @@ TWINS = {"op": "on", "da": "db", "qb": "q", "qb1": "q1", "pa": "pb"}
 TWINS.update({right: left for left, right in list(TWINS.items())})
 LEFT_NETS = {"op", "da", "qb", "qb1", "pa"}
 SHARED    = {"vss", "vdd", "clkb", "lt"}       # nets that span both halves
+# The logic reads q through a route of its own ("q/out"), with a trunk beside.
 
 # Metal3 riser of each left route, from the axis; the right routes mirror them
 RISERS = {"q/x": -8.4, "qb": -7.6, "op": -5.2, "da": -4.4, "on/x": -2.8, "pa": -2.0}
@@ -357,18 +358,17 @@ def draw(drawing):
         extent += [device.right for device in placed]
         y = top + CLEAR + (len(gate_levels) - 1) * TRACK
 
-        # q leaves the latch for the logic on its strip level, qb runs as far the other way
         if mirrored:
             latch_levels |= set(strip_ys.values()) | set(gate_ys.values())
-            for route, height in PMOS_LINKS.items():
-                if name == "latch_p":
-                    link_ys[route] = bottom + height
-            if name == "latch_n":
-                router.track("q", strip_ys[level("q")], latch_right)
-                router.track("q/out", strip_ys[level("q")], latch_right)
-                for route, height in GAP_LINKS.items():
-                    link_ys[route] = y + height
-                y += LINK_GAP - ROW_GAP
+
+        # q leaves for the logic on its strip level, and balance() runs qb as far the other way
+        if name == "latch_n":
+            router.track("q", strip_ys[level("q")], latch_right)
+            router.track("q/out", strip_ys[level("q")], latch_right)
+            link_ys.update({route: y + height for route, height in GAP_LINKS.items()})
+            y += LINK_GAP - ROW_GAP
+        if name == "latch_p":
+            link_ys.update({route: bottom + height for route, height in PMOS_LINKS.items()})
         y += ROW_GAP
 
         # n-well with its tie row over the gate channel
