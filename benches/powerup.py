@@ -23,6 +23,7 @@ DONE_BY    = 195e-6      # s, figures after calibration need done before T_LOW
 SETTLE_GAP = 2e-6        # s, pin change over this time before each strobe
 DECAY_GAP  = 1e-6        # s, spacing of the three pin samples that fit the decay
 FLAT_V     = 10e-6       # V, pin changes below this are taken as settled
+STROBE_LEAD = 50e-9      # s, pin read this long before each strobe, ahead of its kickback
 BAND       = 1e-3        # branch settling band, share of the final current
 AVERAGE    = 100e-9      # s, window of the branch currents' running average
 
@@ -252,7 +253,10 @@ def figures(waves, vdd, vref, rext, tramp=RAMP, tdelay=0.0):
         strobes = [when for when in rising(time, waves["v(xdut.strobe)"], half, None) if when < t_low]
         if len(strobes) < STROBES:
             raise PowerupError(f"{len(strobes)} strobes before the reading, expected {STROBES}")
-        strobes = strobes[-STROBES:]
+        # The latch's kickback reaches the pin within a few ns of the strobe
+        # edge, inside the last time step before the crossing, so the pin is
+        # read just ahead of it.
+        strobes = [when - STROBE_LEAD for when in strobes[-STROBES:]]
         result["pin_settle_mv"] = settle_mv(time, waves["v(pin)"], strobes)
         result["pin_residual_pct"] = strobe_residual_pct(time, waves["v(pin)"], strobes, vref)
 

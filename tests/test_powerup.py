@@ -83,7 +83,7 @@ def record(master=MASTER, branch_low=None, branch_high=None, done_at=161e-6, end
 
 def left_at_strobe():
     """Pin step still to come at a strobe of the made-up record, in %."""
-    return KICK * np.exp(-TRIAL / TAU) / VREF * 100
+    return KICK * np.exp(-(TRIAL - powerup.STROBE_LEAD) / TAU) / VREF * 100
 
 
 def write(folder, waves, bench=f"{VDD} {VREF} {REXT} {TRAMP} 0"):
@@ -108,7 +108,8 @@ def test_known_record():
     assert result["master_ua"] == pytest.approx(1.01, abs=1e-9)
     assert result["code"] == CODE
     assert result["err"] == 0
-    settle = KICK * (np.exp(-13e-6 / TAU) - np.exp(-15e-6 / TAU)) * 1e3
+    lead = powerup.STROBE_LEAD
+    settle = KICK * (np.exp(-(13e-6 - lead) / TAU) - np.exp(-(15e-6 - lead) / TAU)) * 1e3
     assert result["pin_settle_mv"] == pytest.approx(settle, rel=0.02)
     assert result["pin_residual_pct"] == pytest.approx(left_at_strobe(), rel=0.02)
     assert result["branch_err_pct"] == pytest.approx(0, abs=1e-9)
@@ -233,6 +234,17 @@ def test_err_is_read_at_the_reading_time():
     waves = record()
     waves["v(err)"] = edge(waves["time"], 201e-6)
     assert powerup.figures(waves, VDD, VREF, REXT)["err"] == 0
+
+
+def test_kickback_at_the_strobe_is_not_read():
+    # the pin jumps by 1 mV at each strobe edge, which the estimate must not see
+    waves = record()
+    jump = np.zeros_like(waves["time"])
+    for start in powerup.rising(waves["time"], waves["v(xdut.strobe)"], VDD / 2, None):
+        jump[(waves["time"] >= start - 10e-9) & (waves["time"] < start + 0.3e-6)] = 1e-3
+    waves["v(pin)"] = waves["v(pin)"] + jump
+    result = powerup.figures(waves, VDD, VREF, REXT)
+    assert result["pin_residual_pct"] == pytest.approx(left_at_strobe(), rel=0.02)
 
 
 def test_search_again_after_an_abort():
