@@ -300,6 +300,14 @@ abandoned search. It now takes the last seven strobes and the last edges
 before the reading, and the deck tells it how much later the reading comes
 (tdelay in powerup_bench.txt).
 
+### 5.6 Kickback read as pin movement
+With the drawn comparator, powerup at tt stopped with "pin at the strobe at
+112.51 us does not decay" (0.0263 mV, then 0.0270 mV). The latch's kickback
+reaches the pin within a few ns of the strobe edge, inside the last time
+step before the strobe's crossing, so the third sample of the decay fit
+held part of the kick. The pin is now read 50 ns ahead of each strobe,
+which leaves the fitted residual about 2 % larger than at the edge itself.
+
 ## 6 Layout
 
 ### 6.1 Metal1 pad under the minimum area
