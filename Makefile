@@ -57,9 +57,21 @@ build/.deps: requirements.txt
 unit: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks are signed off alone first, then the whole circuit on them.
+# The whole circuit runs on five eighths of the cores while the drawn blocks
+# are signed off alone, one after another, on the rest. Every configuration
+# runs, and any failure fails the target.
+CORES      := $(shell nproc)
+MAIN_CORES := $(shell echo $$(( $(CORES) * 5 / 8 > 1 ? $(CORES) * 5 / 8 : 1 )))
+REST_CORES := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 1 ? $(CORES) - $(MAIN_CORES) : 1 )))
+
 signoff: all flow
-	set -e; for config in $(BLOCKS) $(CONFIG); do $(SIGNOFF) run $$config; done
+	mkdir -p build
+	$(SIGNOFF) run -j $(MAIN_CORES) $(CONFIG) > build/signoff_main.log 2>&1 & main=$$!; \
+	status=0; \
+	for config in $(BLOCKS); do $(SIGNOFF) run -j $(REST_CORES) $$config || status=1; done; \
+	wait $$main || status=1; \
+	cat build/signoff_main.log; \
+	exit $$status
 
 test: all unit rules signoff
 
