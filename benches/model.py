@@ -6,6 +6,7 @@ import json
 import os
 import subprocess
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -17,11 +18,11 @@ sys.path.insert(0, str(ROOT / "spice"))
 import burnish_trim
 from analog_chain import OUTPUT_V, SOURCE_R, circuit, core
 from bench_run import environment, simulate
-from burnish_model import ModelError, nominal
+from burnish_model import ModelError, sar
 from gmr_measure import MeasureError, parse_values
 from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
-                           offset_sigma, pair_sigma, read_raw, relative_sigma,
-                           section_header, sheet_spread, sigma)
+                           offset_sigma, pair_sigma, read_raw, relative_sigma, residual_fraction,
+                           section_header, seed_comparison, sheet_spread, sigma, staircase_offset)
 from powerup import PowerupError, figures, read_bench, read_table, read_waves
 
 SUPPLIES      = (1.08, 1.32)
@@ -37,7 +38,15 @@ MODEL_SEED    = 1
 BANDS_PCT     = (3, 1)
 SHEET         = ("res_typ", "res_bcs", "res_wcs")
 STDCELLS      = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
+STROBE_CYCLES = 15          # clock cycles from a code step to its strobe
+SLOT_CYCLES   = 16          # clock cycles a trial
+STEP_CODES    = (64, 96, 32)  # search-sized steps to a low and a high current
+OFFSET_COPIES = 16          # comparators in the clocked offset deck
+OFFSET_RANGE  = 2e-3        # V, staircase each side of vref
+OFFSET_STEP   = 0.1e-3      # V, staircase step
+SEED_COUNT    = 20          # whole-circuit mismatch seeds; the rows' sigma-ratio range is for this count
+SEED_FIRST    = 1001        # first of them, above the samples that sign-off rows draw
+PARALLEL      = 2           # ngspice runs at once
 
 
 def deck(title, lines, control):
@@ -63,15 +72,15 @@ def sweep_codes(env, supply, temp):
     codes = (1 << burnish_trim.BITS) - 1
     control = [
         f"set temp={temp}",
-        "save v(code) v(rtopc) i(vrtop) i(vsense) v(ok) v(pin) @n.xdist.xmm.nsg13_lv_pmos[ids]",
+        "save v(code) v(rtopc) i(vrtop) i(vsense) v(ok) v(pin) i(vmaster)",
         "set wr_singlescale",
         "set wr_vecnames",
         f"dc vcode 0 {codes} 1",
-        "let imaster = abs(@n.xdist.xmm.nsg13_lv_pmos[ids])",
+        "let imaster = i(vmaster)",
         f"wrdata {name}_search.txt {' '.join(SEARCH_COLUMNS)}",
         "alter ven dc = 0",
         f"dc vcode 0 {codes} 1",
-        "let imaster = abs(@n.xdist.xmm.nsg13_lv_pmos[ids])",
+        "let imaster = i(vmaster)",
         f"wrdata {name}_done.txt {' '.join(DONE_COLUMNS)}",
     ]
     text = deck(f"model I(code) at {supply} V, {temp} C", circuit(env, env["header"], supply), control)
@@ -134,18 +143,16 @@ def comparator_bias(env, code):
         "let i_latch1 = i(vilatch1)",
         "let i_latch2 = i(vilatch2)",
         "let i_input  = i(viinput)",
-        "let i_master = abs(@n.xdist.xmm.nsg13_lv_pmos[ids])",
-        "let gm_master = @n.xdist.xmm.nsg13_lv_pmos[gm]",
+        "let i_master = i(vmaster)",
         "let i_rtop   = i(vrtop)",
-        "print d_high in_high i_latch1 i_latch2 i_input i_master gm_master i_rtop",
+        "print d_high in_high i_latch1 i_latch2 i_input i_master i_rtop",
         f"alter vin dc = {env['vref'] - INPUT_STEP}",
         "op",
         "let d_low  = v(xgain.pb) - v(xgain.pa)",
         "let in_low = v(ing) - v(inng)",
         "print d_low in_low",
     ]
-    names = ("d_high", "in_high", "i_latch1", "i_latch2", "i_input", "i_master", "gm_master", "i_rtop",
-             "d_low", "in_low")
+    names = ("d_high", "in_high", "i_latch1", "i_latch2", "i_input", "i_master", "i_rtop", "d_low", "in_low")
     folder = Path(env["dir"]) / "blocks"
     values = simulate(folder, "comparator_bias", deck("model comparator bias", lines, control), names,
                       env["temp"])
@@ -158,8 +165,33 @@ def comparator_bias(env, code):
     if balance > 1e-3:
         raise MeasureError(f"the released latch left its balance point ({balance:.2%} between sides)")
     return {"gain": gain, "i_latch": abs(values["i_latch1"]), "i_input": abs(values["i_input"]),
-            "i_master": values["i_master"], "gm_id_master": abs(values["gm_master"]) / values["i_master"],
-            "i_rtop": values["i_rtop"]}
+            "i_master": values["i_master"], "i_rtop": values["i_rtop"]}
+
+
+def master_bias(env, code):
+    """gm/Id of the master device, from a schematic copy on the master's own
+    nets, and the master leg's current at its port."""
+    dist = (ROOT / "spice" / "burnish_dist.spice").read_text()
+    model, parameters = device_line(dist, "XMm")
+    lines = circuit(env, env["header"], env["vdd"], code)
+    lines += ["", "* XMm again on its nets",
+              "Bdcopy dcopy  0      v = v(xdist.mm)",
+              "Bgcopy gcopy  0      v = v(vpg)",
+              "Vicopy vdd    scopy  0",
+              f"Xcopy  dcopy  gcopy  scopy  vdd  {model} {parameters}"]
+    control = ["op", "let i_master = i(vmaster)", "let i_copy = i(vicopy)",
+               "let gm_copy = @n.xcopy.nsg13_lv_pmos[gm]", "print i_master i_copy gm_copy"]
+    folder = Path(env["dir"]) / "blocks"
+    values = simulate(folder, "master_bias", deck("model master gm/Id", lines, control),
+                      ("i_master", "i_copy", "gm_copy"), env["temp"])
+    check_converged((folder / "master_bias.log").read_text())
+    if not values["i_master"] > 0:
+        raise MeasureError(f"master current {values['i_master']:g} A is not positive")
+    # XMm carries the leg's current at mret plus the gate leakage of every
+    # device on vpg, 0.2 % at tt, so the copy is held to 1 %.
+    if abs(values["i_copy"] / values["i_master"] - 1) > 1e-2:
+        raise MeasureError(f"the master's copy carries {values['i_copy']:.4g} A against {values['i_master']:.4g} A")
+    return {"i_master": values["i_master"], "gm_id": abs(values["gm_copy"]) / values["i_copy"]}
 
 
 #------------------------------------------------------------------------------
@@ -173,13 +205,13 @@ def replica_copies(env, header, code):
               f"Vout   vout   0      {OUTPUT_V}"]
     names = []
     for copy in range(COPIES):
-        lines += [f"Xd{copy} vdd 0 vbn vcn en pin{copy} vpg{copy} vcp{copy} vout vout vout vout vout vout"
-                  " vout vout burnish_dist",
+        lines += [f"Xd{copy} vdd 0 vbn vcn en 0 pin{copy} vpg{copy} vcp{copy} mret{copy} vout vout vout vout"
+                  " vout vout vout vout burnish_dist",
+                  f"Vm{copy} mret{copy} 0 0",
                   f"Vs{copy} pin{copy} pinr{copy} 0", f"Rx{copy} pinr{copy} 0 {{rext}}"]
     control = ["op"]
     for copy in range(COPIES):
-        control += [f"let ratio_{copy} = i(vs{copy}) / abs(@n.xd{copy}.xmm.nsg13_lv_pmos[ids])",
-                    f"print ratio_{copy}"]
+        control += [f"let ratio_{copy} = i(vs{copy}) / i(vm{copy})", f"print ratio_{copy}"]
         names.append(f"ratio_{copy}")
     folder = Path(env["dir"]) / "mismatch"
     values = simulate(folder, "replica", deck("model replica copies", lines, control), names, env["temp"])
@@ -270,6 +302,116 @@ def sheet_units(env, current):
 
 
 #------------------------------------------------------------------------------
+# Strobe
+#------------------------------------------------------------------------------
+STEP_HOLD     = 5e-6        # s, hold rises, the branch gates keep their charge
+STEP_TIMES    = (20e-6, 60e-6)  # s, code steps
+STEP_END      = 100e-6      # s
+WINDOW        = 4e-6        # s, settled pin averaged over this before each step
+PIN_LOADS     = {"pin": "50f", "vpg": "60f", "vcp": "60f", "vbn": "40f", "vcn": "40f"}
+
+
+def replace_line(lines, start, new):
+    """lines with the one line that begins with `start` replaced."""
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [start]]
+    if len(found) != 1:
+        raise MeasureError(f"the deck has {len(found)} lines starting with {start}, expected 1")
+    return lines[:found[0]] + [new] + lines[found[0] + 1:]
+
+
+def pin_steps(env):
+    """Share of a pin step still to come at its strobe, the replica into Rext
+    and Cpin, after a code step up to a low current and one down to a high
+    current, with the branch gates held as in the search."""
+    vdd = env["vdd"]
+    tc = 1 / env["fclk"]
+    lines = circuit(env, env["header"], vdd, STEP_CODES[0])
+    for bit in range(burnish_trim.BITS):
+        levels = [(code >> bit) & 1 for code in STEP_CODES]
+        if len(set(levels)) == 1:
+            continue
+        points = [f"0 {levels[0] * vdd}"]
+        for when, before, after in zip(STEP_TIMES, levels[:-1], levels[1:]):
+            points.append(f"{when:.9g} {before * vdd} {when + 1e-9:.9g} {after * vdd}")
+        lines = replace_line(lines, f"Vt{bit}", f"Vt{bit}    t{bit}s    0      pwl({' '.join(points)})")
+    lines = replace_line(lines, "Vhold", f"Vhold  holds  0      pwl(0 0 {STEP_HOLD:.9g} 0 "
+                         f"{STEP_HOLD + 1e-7:.9g} {vdd})")
+    lines += ["", "* pin capacitor and the top level's wire loads", "Cpin   pin    0      {cpin}"]
+    lines += [f"Xw{net:<5} {net:<6} 0      cparasitic c={load}" for net, load in PIN_LOADS.items()]
+    control = ["save v(pin)", f"tran 10n {STEP_END:.9g} 0 20n", "set wr_singlescale", "set wr_vecnames",
+               "wrdata pin_steps.txt v(pin)"]
+    folder = Path(env["dir"]) / "blocks"
+    simulate(folder, "pin_steps", deck("model pin steps", lines, control), (), env["temp"])
+    try:
+        waves = read_table(folder / "pin_steps.txt", ("time", "v(pin)"))
+    except PowerupError as error:
+        raise MeasureError(f"pin steps: {error}") from error
+
+    time, pin = waves["time"], waves["v(pin)"]
+    ends = list(STEP_TIMES[1:]) + [STEP_END]
+    shares, currents = [], []
+    for when, end in zip(STEP_TIMES, ends):
+        before = float(np.mean(pin[(time >= when - WINDOW) & (time <= when)]))
+        final = float(np.mean(pin[(time >= end - WINDOW) & (time <= end)]))
+        at_strobe = float(np.interp(when + STROBE_CYCLES * tc, time, pin))
+        shares.append(residual_fraction(before, at_strobe, final))
+        currents.append(final / env["rext"])
+    return {"currents": currents, "shares": shares}
+
+
+def clocked_offset(env, header, code):
+    """Offsets of several comparators with mismatch, each fed through Rext and
+    Cpin with a staircase that rises one step a trial and strobed 15 cycles
+    into each, as in the search."""
+    vdd, vref = env["vdd"], env["vref"]
+    tc = 1 / env["fclk"]
+    slot = SLOT_CYCLES * tc
+    start = 2 * slot
+    steps = int(round(2 * OFFSET_RANGE / OFFSET_STEP)) + 1
+    levels = [vref - OFFSET_RANGE + step * OFFSET_STEP for step in range(steps)]
+    stop = start + steps * slot
+    points = [f"0 {levels[0]:.9g}"]
+    for step in range(1, steps):
+        when = start + step * slot
+        points.append(f"{when:.9g} {levels[step - 1]:.9g} {when + 1e-9:.9g} {levels[step]:.9g}")
+
+    lines = circuit(env, header, vdd, code)
+    lines += ["", "* comparator copies",
+              "* Their tails sit on a buffered copy of vpg: sixteen more tails on vpg",
+              "* itself would slow the master gate far beyond the chip's.",
+              "Evpg   vpgc   0      vpg  0  1",
+              "Vstair stair  0      pwl(" + " ".join(points) + ")",
+              f"Vstrb  strbs  0      pulse(0 {vdd} {start + STROBE_CYCLES * tc:.9g} 1n 1n {tc - 1e-9:.9g} {slot:.9g})",
+              "Rstrb  strbs  strb   1k"]
+    saved = []
+    for copy in range(OFFSET_COPIES):
+        lines += [f"Rp{copy} stair inp{copy} {{rext}}", f"Cp{copy} inp{copy} 0 {{cpin}}",
+                  f"Rn{copy} vrefs inn{copy} 1k",
+                  f"Xo{copy} vdd 0 vpgc inp{copy} inn{copy} strb en dec{copy} burnish_comp"]
+        saved += [f"v(inp{copy})", f"v(inn{copy})", f"v(dec{copy})"]
+    control = ["save " + " ".join(saved), f"tran 50n {stop:.9g} 0 50n", "linearize",
+               "set wr_singlescale", "set wr_vecnames", "wrdata offset_wave.txt " + " ".join(saved)]
+    folder = Path(env["dir"]) / "mismatch"
+    simulate(folder, "offset", deck("model clocked comparator offsets", lines, control), (), env["temp"])
+    try:
+        waves = read_table(folder / "offset_wave.txt", ["time", *saved])
+    except PowerupError as error:
+        raise MeasureError(f"clocked offset: {error}") from error
+
+    strobes = [start + step * slot + STROBE_CYCLES * tc for step in range(steps)]
+    offsets = []
+    for copy in range(OFFSET_COPIES):
+        difference = waves[f"v(inp{copy})"] - waves[f"v(inn{copy})"]
+        inputs = [np.interp(when - 100e-9, waves["time"], difference) for when in strobes]
+        outputs = [np.interp(when + 0.9 * tc, waves["time"], waves[f"v(dec{copy})"]) for when in strobes]
+        try:
+            offsets.append(staircase_offset(inputs, outputs, vdd / 2))
+        except MeasureError as error:
+            raise MeasureError(f"comparator copy {copy}: {error}") from error
+    return {"mean": float(np.mean(offsets)), "sigma": sigma(offsets)}
+
+
+#------------------------------------------------------------------------------
 # Noise
 #------------------------------------------------------------------------------
 def branch_noise(env, code):
@@ -327,28 +469,91 @@ def branch_noise(env, code):
 #------------------------------------------------------------------------------
 # Transistors
 #------------------------------------------------------------------------------
-def powerup_run(env):
-    """The powerup deck with this corner's header and cells, and its figures."""
-    folder = Path(env["dir"]) / "powerup"
+def include_once(lines, target, path):
+    """lines with the one `.include target` pointed at `path`."""
+    found = [index for index, line in enumerate(lines) if line.split() == [".include", target]]
+    if len(found) != 1:
+        raise MeasureError(f"{target} is included {len(found)} times, expected once")
+    return lines[:found[0]] + [f'.include "{path}"'] + lines[found[0] + 1:]
+
+
+def powerup_deck(env, header, folder):
+    """The powerup deck with this header and the corner's cells, its rig and
+    top level copied into `folder` with absolute paths."""
     folder.mkdir(parents=True, exist_ok=True)
     top = (ROOT / "spice" / "burnish.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "burnish.spice").write_text(top)
+    rig = (ROOT / "benches" / "powerup_rig.sp").read_text().splitlines()
+    rig = include_once(rig, "spice/burnish.spice", folder / "burnish.spice")
+    (folder / "powerup_rig.sp").write_text("\n".join(rig) + "\n")
 
     source = (ROOT / "benches" / "powerup.sp").read_text().splitlines()
-    body = [line for line in source[1:] if line.strip().lower() != ".include spice/burnish.spice"]
-    if len(body) != len(source) - 2:
-        raise MeasureError("benches/powerup.sp does not include spice/burnish.spice once")
+    body = include_once(source[1:], "benches/powerup_rig.sp", folder / "powerup_rig.sp")
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
     if not cells.is_file():
         raise MeasureError(f"no standard-cell netlist at {cells}")
-    text = "\n".join([source[0], f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
-                      f'.include "{cells}"', f'.include "{folder / "burnish.spice"}"', *body, ""])
-    simulate(folder, "run", text, (), env["temp"])
+    return "\n".join([source[0], f'.include "{header}"', f'.include "{env["netlist"]}"', f'.include "{cells}"',
+                      *body, ""])
+
+
+def powerup_run(env, header, folder):
+    """One power-up transient of the whole circuit, and its figures."""
+    simulate(folder, "run", powerup_deck(env, header, folder), (), env["temp"])
     try:
-        vdd, vref, rext, tramp = read_bench(folder / "powerup_bench.txt")
-        return figures(read_waves(folder / "powerup_wave.txt"), vdd, vref, rext, tramp)
+        vdd, vref, rext, tramp, tdelay = read_bench(folder / "powerup_bench.txt")
+        return figures(read_waves(folder / "powerup_wave.txt"), vdd, vref, rext, tramp, tdelay)
     except PowerupError as error:
-        raise MeasureError(f"powerup: {error}") from error
+        raise MeasureError(f"powerup in {folder}: {error}") from error
+
+
+def seed_headers(env):
+    """A mismatch header for each whole-circuit seed, each in its own folder."""
+    text = Path(env["header"]).read_text()
+    headers = {}
+    for seed in range(SEED_FIRST, SEED_FIRST + SEED_COUNT):
+        folder = Path(env["dir"]) / "seeds" / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "header.spice"
+        path.write_text(mismatch_header(text, seed))
+        headers[seed] = (path, folder)
+    return headers
+
+
+#------------------------------------------------------------------------------
+# Blocks
+#------------------------------------------------------------------------------
+def block_terms(env):
+    """Every block simulation of the model: I(code) sweeps, mismatch copies,
+    the strobe's residual and offset, the sheet and the noise."""
+    # I(code) at the corner, both supply ends and every drift temperature
+    points = [(env["vdd"], env["temp"])]
+    points += [(supply, env["temp"]) for supply in SUPPLIES]
+    points += [(env["vdd"], temp) for temp in DRIFT_TEMPS]
+    sweeps, seen = [], set()
+    for supply, temp in points:
+        if (supply, temp) not in seen:
+            seen.add((supply, temp))
+            sweeps.append(sweep_codes(env, supply, temp))
+
+    # nominal code of the corner, settled, for the block decks
+    code = int(sar(np.array(sweeps[0]["i_replica"]), env["rext"], env["vref"], 0.0, burnish_trim.BITS)[0])
+
+    # mismatch terms
+    bias = comparator_bias(env, code)
+    master = master_bias(env, code)
+    folder = Path(env["dir"]) / "mismatch"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header_mismatch.spice"
+    header.write_text(mismatch_header(Path(env["header"]).read_text(), MISMATCH_SEED))
+    replica_sigma, replica_mean = replica_copies(env, header, code)
+    preamp = preamp_copies(env, header, code) / bias["gain"]
+    devices = device_copies(env, header, bias)
+    clocked = clocked_offset(env, header, code)
+    units = sheet_units(env, bias["i_rtop"])
+    return {"sweeps": sweeps, "code": code, "bias": bias, "master": master,
+            "replica_sigma": replica_sigma, "replica_mean": replica_mean, "preamp": preamp,
+            "devices": devices, "clocked": clocked, "strobe": pin_steps(env), "units": units,
+            "noise": branch_noise(env, code)}
 
 
 #------------------------------------------------------------------------------
@@ -366,44 +571,42 @@ def run_model(env, params):
     return parse_values(run.stdout, names), names
 
 
+def gather(futures):
+    """Results of every run; the first failure cancels the runs not started."""
+    done, pending = wait(futures.values(), return_when=FIRST_EXCEPTION)
+    for future in done:
+        if future.exception() is not None:
+            for waiting in pending:
+                waiting.cancel()
+            raise future.exception()
+    return {key: future.result() for key, future in futures.items()}
+
+
 def main():
     try:
         env = environment({"vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "vref": "SIGNOFF_VREF",
-                           "rext": "SIGNOFF_REXT"})
+                           "rext": "SIGNOFF_REXT", "fclk": "SIGNOFF_FCLK"})
 
-        # I(code) at the corner, both supply ends and every drift temperature
-        points = [(env["vdd"], env["temp"])]
-        points += [(supply, env["temp"]) for supply in SUPPLIES]
-        points += [(env["vdd"], temp) for temp in DRIFT_TEMPS]
-        sweeps, seen = [], set()
-        for supply, temp in points:
-            if (supply, temp) not in seen:
-                seen.add((supply, temp))
-                sweeps.append(sweep_codes(env, supply, temp))
+        # The block chain runs in one worker while the power-up transients
+        # take the others, so that no more than PARALLEL ngspice runs at once.
+        headers = seed_headers(env)
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            futures = {"blocks": pool.submit(block_terms, env),
+                       "nominal": pool.submit(powerup_run, env, env["header"], Path(env["dir"]) / "powerup")}
+            for seed, (header, folder) in headers.items():
+                futures[seed] = pool.submit(powerup_run, env, header, folder)
+            runs = gather(futures)
+        blocks, transistors = runs["blocks"], runs["nominal"]
+        seeds = {seed: runs[seed] for seed in headers}
 
-        # nominal code of the corner, for the block decks
-        code, _ = nominal({"rext": env["rext"], "vref": env["vref"], "bits": burnish_trim.BITS},
-                          {key: np.array(sweeps[0][key]) for key in ("i_master", "i_replica")})
-
-        # mismatch terms
-        bias = comparator_bias(env, code)
-        folder = Path(env["dir"]) / "mismatch"
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header_mismatch.spice"
-        header.write_text(mismatch_header(Path(env["header"]).read_text(), MISMATCH_SEED))
-        replica_sigma, replica_mean = replica_copies(env, header, code)
-        preamp = preamp_copies(env, header, code) / bias["gain"]
-        devices = device_copies(env, header, bias)
+        bias, devices, units = blocks["bias"], blocks["devices"], blocks["units"]
         input_pair = pair_sigma(devices["input"])
         latch_pair = pair_sigma(devices["latch"])
-        offset = offset_sigma(preamp, latch_pair, bias["gain"])
+        offset = offset_sigma(blocks["preamp"], latch_pair, bias["gain"])
         offset_pairs = offset_sigma(input_pair, latch_pair, bias["gain"])
-        replica_area = bias["gm_id_master"] * pair_sigma(devices["mirror"])
-        units = sheet_units(env, bias["i_rtop"])
+        replica_area = blocks["master"]["gm_id"] * pair_sigma(devices["mirror"])
         sheet = sheet_spread(units["res_typ"], units["res_wcs"])
-
-        noise = branch_noise(env, code)
-        transistors = powerup_run(env)
+        strobe = blocks["strobe"]
 
         params = {
             "corner": os.environ.get("SIGNOFF_CORNER", ""),
@@ -411,16 +614,27 @@ def main():
             "vdd": env["vdd"], "temp": env["temp"], "hold_temp": HOLD_TEMP,
             "vref": env["vref"], "rext": env["rext"],
             "seeds": SEEDS, "seed": MODEL_SEED, "bands_pct": list(BANDS_PCT),
-            "sigma": {"replica": replica_sigma, "offset_v": offset, "unit": devices["unit"], "sheet": sheet},
-            "sweeps": sweeps,
+            "sigma": {"replica": blocks["replica_sigma"], "offset_v": blocks["clocked"]["sigma"],
+                      "unit": devices["unit"], "sheet": sheet},
+            "offset_mean_v": blocks["clocked"]["mean"],
+            "strobe": strobe,
+            "sweeps": blocks["sweeps"],
         }
         model, names = run_model(env, params)
+
+        # transistors' seeds against the model's spread at the same supply
+        errors = [seeds[seed]["master_err_pct"] for seed in sorted(seeds)]
+        codes = [seeds[seed]["code"] for seed in sorted(seeds)]
+        (Path(env["dir"]) / "seeds.txt").write_text("".join(
+            f"{seed} {seeds[seed]['code']:.0f} {seeds[seed]['master_err_pct']:.6g} {seeds[seed]['err']:.0f}\n"
+            for seed in sorted(seeds)))
+        comparison = seed_comparison(errors, model["spread_mean_pct"], model["spread_sigma_pct"])
     except (MeasureError, ModelError, subprocess.SubprocessError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
+    code, corner, noise = blocks["code"], blocks["sweeps"][0], blocks["noise"]
     agree = abs(model["model_err_pct"] - transistors["master_err_pct"])
-    corner = sweeps[0]
     figures_out = [
         ("agree_pp", agree),
         ("noise_pct", noise["total"] / noise["i_branch"] * 100),
@@ -431,16 +645,33 @@ def main():
     ]
     figures_out += [(name, model[name]) for name in names]
     figures_out += [
-        ("replica_sigma_pct", replica_sigma * 100),
-        ("replica_mean_pct", replica_mean * 100),
+        ("transistor_seeds", comparison["count"]),
+        ("transistor_mean_pct", comparison["mean"]),
+        ("transistor_sigma_pct", comparison["sigma"]),
+        ("transistor_code_min", int(min(codes))),
+        ("transistor_code_max", int(max(codes))),
+        ("model_mean_pct", model["spread_mean_pct"]),
+        ("model_sigma_pct", model["spread_sigma_pct"]),
+        ("mean_diff_se", comparison["mean_diff_se"]),
+        ("sigma_ratio", comparison["sigma_ratio"]),
+        ("sigma_ratio_low", comparison["sigma_ratio_low"]),
+        ("sigma_ratio_high", comparison["sigma_ratio_high"]),
+        ("pin_left_up_pct", strobe["shares"][0] * 100),
+        ("pin_left_down_pct", strobe["shares"][1] * 100),
+        ("pin_step_up_ua", strobe["currents"][0] * 1e6),
+        ("pin_step_down_ua", strobe["currents"][1] * 1e6),
+        ("replica_sigma_pct", blocks["replica_sigma"] * 100),
+        ("replica_mean_pct", blocks["replica_mean"] * 100),
         ("replica_sigma_area_pct", replica_area * 100),
-        ("gm_id_master", bias["gm_id_master"]),
+        ("gm_id_master", blocks["master"]["gm_id"]),
         ("comp_gain", bias["gain"]),
-        ("comp_preamp_sigma_mv", preamp * 1e3),
+        ("comp_preamp_sigma_mv", blocks["preamp"] * 1e3),
         ("comp_input_pair_sigma_mv", input_pair * 1e3),
         ("comp_latch_pair_sigma_mv", latch_pair * 1e3),
         ("comp_offset_sigma_mv", offset * 1e3),
         ("comp_offset_pairs_sigma_mv", offset_pairs * 1e3),
+        ("comp_clocked_sigma_mv", blocks["clocked"]["sigma"] * 1e3),
+        ("comp_clocked_mean_mv", blocks["clocked"]["mean"] * 1e3),
         ("unit_sigma_pct", devices["unit"] * 100),
         ("unit_typ_ohm", units["res_typ"]),
         ("unit_bcs_ohm", units["res_bcs"]),

@@ -211,3 +211,102 @@ def integrated_rms(frequency, density):
         else:
             total += p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
     return math.sqrt(total)
+
+
+#------------------------------------------------------------------------------
+# Block transients
+#------------------------------------------------------------------------------
+def residual_fraction(before, at_strobe, final):
+    """Share of a pin step still to come at the strobe, signed:
+    (V_strobe - V_final) / (V_before - V_final)."""
+    before, at_strobe, final = (finite(name, value) for name, value in
+                                (("pin before", before), ("pin at the strobe", at_strobe), ("pin final", final)))
+    step = before - final
+    if abs(step) < 1e-3:
+        raise MeasureError(f"the pin step is only {step * 1e3:.3g} mV")
+    fraction = (at_strobe - final) / step
+    if not -0.5 < fraction < 0.5:
+        raise MeasureError(f"{fraction:.3g} of the pin step is left at the strobe")
+    return fraction
+
+
+def staircase_offset(inputs, outputs, high):
+    """Clocked offset of one comparator from a rising input staircase, one
+    strobe a step: the midpoint between the last input that read low and the
+    first that read high. Decisions must go from low to high once."""
+    inputs = np.asarray([finite("input", value) for value in inputs])
+    reads = np.asarray([finite("output", value) for value in outputs]) > high
+    if len(inputs) != len(reads) or len(inputs) < 2:
+        raise MeasureError("the staircase needs as many decisions as inputs, two or more")
+    if np.any(np.diff(inputs) <= 0):
+        raise MeasureError("the staircase does not rise")
+    if reads[0] or not reads[-1]:
+        raise MeasureError("the offset lies outside the staircase")
+    first = int(np.argmax(reads))
+    if not np.all(reads[first:]):
+        raise MeasureError(f"the decisions flip back to low after step {first}")
+    return (inputs[first - 1] + inputs[first]) / 2
+
+
+#------------------------------------------------------------------------------
+# Transistors against the model
+#------------------------------------------------------------------------------
+def gamma_lower(a, x):
+    """Regularised lower incomplete gamma function P(a, x), by its series."""
+    if a <= 0:
+        raise MeasureError(f"gamma order must be positive: {a}")
+    if x <= 0:
+        return 0.0
+    term = total = 1.0 / a
+    for n in range(1, 100000):
+        term *= x / (a + n)
+        total += term
+        if term < 1e-16 * total:
+            break
+    else:
+        raise MeasureError(f"gamma series did not converge at a={a}, x={x}")
+    return min(1.0, total * math.exp(a * math.log(x) - x - math.lgamma(a)))
+
+
+def chi2_quantile(p, dof):
+    """x with P(chi-square of dof degrees <= x) = p, by bisection."""
+    if not 0 < p < 1 or dof < 1:
+        raise MeasureError(f"no chi-square quantile for p={p}, {dof} degrees")
+    low, high = 0.0, dof + 40 * math.sqrt(2 * dof) + 100
+    for _ in range(200):
+        middle = (low + high) / 2
+        if gamma_lower(dof / 2, middle / 2) < p:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sigma_ratio_range(count, level=0.90):
+    """Range of s/sigma that `count` normal samples give with probability
+    `level`: sqrt(chi2((1 -+ level)/2, count - 1) / (count - 1))."""
+    if not isinstance(count, int) or count < 2:
+        raise MeasureError(f"a sigma ratio needs two or more samples: {count!r}")
+    dof = count - 1
+    tail = (1 - level) / 2
+    return (math.sqrt(chi2_quantile(tail, dof) / dof), math.sqrt(chi2_quantile(1 - tail, dof) / dof))
+
+
+def seed_comparison(errors, model_mean, model_sigma, level=0.90):
+    """The transistors' seeds against the model's spread: their mean and
+    sigma, the difference of the means in standard errors of theirs, and the
+    sigma ratio with its chi-square range."""
+    errors = np.asarray([finite("seed error", value) for value in errors])
+    model_mean, model_sigma = finite("model mean", model_mean), finite("model sigma", model_sigma)
+    if len(errors) < 2:
+        raise MeasureError("a comparison needs two or more seeds")
+    if model_sigma <= 0:
+        raise MeasureError(f"the model's sigma is not positive: {model_sigma}")
+    mean = float(np.mean(errors))
+    spread = float(np.std(errors, ddof=1))
+    if spread <= 0:
+        raise MeasureError("the seeds have no spread")
+    low, high = sigma_ratio_range(len(errors), level)
+    return {"count": len(errors), "mean": mean, "sigma": spread,
+            "mean_diff_se": (mean - model_mean) / (spread / math.sqrt(len(errors))),
+            "sigma_ratio": spread / model_sigma, "sigma_ratio_low": low, "sigma_ratio_high": high}

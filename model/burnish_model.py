@@ -64,7 +64,14 @@ def load(path):
             "seed": int(number("seed", raw["seed"])),
             "bands_pct": [number("bands_pct", band, positive=True) for band in raw["bands_pct"]],
             "sigma": {key: number(f"sigma.{key}", raw["sigma"][key]) for key in SIGMA_KEYS},
+            "offset_mean_v": number("offset_mean_v", raw["offset_mean_v"]),
+            "strobe": {"currents": list(series("strobe.currents", raw["strobe"]["currents"], 2)),
+                       "shares": list(series("strobe.shares", raw["strobe"]["shares"], 2, positive=False))},
         }
+        if abs(params["strobe"]["currents"][0] - params["strobe"]["currents"][1]) < 1e-12:
+            raise ModelError("the strobe's two steps end at the same current")
+        if any(abs(share) >= 0.5 for share in params["strobe"]["shares"]):
+            raise ModelError("a step leaves half of itself or more at the strobe")
         if any(value < 0 for value in params["sigma"].values()):
             raise ModelError("a sigma is negative")
         sweeps = []
@@ -125,11 +132,37 @@ def array_factor(params, sheet, fixed_error, segment_errors):
     return sheet[:, None] * (1 + moved / in_use)
 
 
-def sar(replica, rext, vref, offset, bits):
+def strobe_share(current, strobe):
+    """rho(I), the share of a pin step still to come at the strobe.
+
+    It is simulated for two steps, one ending at a low current and one at a
+    high one, and taken between them linearly in 1/I, since the master gate's
+    pole goes as 1/gm and gm as I; beyond them it is held.
+    """
+    inverse = 1 / np.asarray(strobe["currents"], dtype=float)
+    order = np.argsort(inverse)
+    return np.interp(1 / current, inverse[order], np.asarray(strobe["shares"], dtype=float)[order])
+
+
+def strobed_current(now, before, strobe):
+    """I_s = I_r(trial) + rho(I_r(trial)) * (I_r(previous) - I_r(trial)), so V_pin = I_s * Rext.
+
+    A step up in code leaves the pin high at the strobe and a step down
+    leaves it low.
+    """
+    if strobe is None:
+        return now
+    return now + strobe_share(now, strobe) * (before - now)
+
+
+def sar(replica, rext, vref, offset, bits, strobe=None):
     """Successive approximation from t6 down to t0, one row a seed.
 
-    A bit on trial is kept when I_r(code) * Rext > VREF + offset, because a set
-    bit adds resistance and takes the current down.
+    A bit on trial is kept when V_pin > VREF + offset, because a set bit adds
+    resistance and takes the current down. The first trial follows the code
+    held before the search and makes no step; every later one steps from the
+    trial before it, and with `strobe` the pin is read before that step has
+    settled.
     """
     replica = np.atleast_2d(replica)
     offset = np.atleast_1d(np.asarray(offset, dtype=float))
@@ -138,10 +171,12 @@ def sar(replica, rext, vref, offset, bits):
     offset = np.broadcast_to(offset, (count,))
     rows = np.arange(count)
     code = np.zeros(count, dtype=int)
+    previous = np.full(count, 1 << (bits - 1))
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        above = replica[rows, trial] * rext > vref + offset
-        code = np.where(above, trial, code)
+        pin = strobed_current(replica[rows, trial], replica[rows, previous], strobe) * rext
+        code = np.where(pin > vref + offset, trial, code)
+        previous = trial
     return code
 
 
@@ -153,9 +188,11 @@ def master_error(master, rext, vref):
 #------------------------------------------------------------------------------
 # Nominal prediction
 #------------------------------------------------------------------------------
-def nominal(params, sweep):
-    """Code and master error with no random term."""
-    code = int(sar(sweep["i_replica"], params["rext"], params["vref"], 0.0, params["bits"])[0])
+def nominal(params, sweep, residual=True):
+    """Code and master error with no random term: the comparator at its mean
+    offset, the pin read as it stands at each strobe (or settled)."""
+    code = int(sar(sweep["i_replica"], params["rext"], params["vref"], params["offset_mean_v"], params["bits"],
+                   params["strobe"] if residual else None)[0])
     return code, float(master_error(sweep["i_master"][code], params["rext"], params["vref"]))
 
 
@@ -185,7 +222,7 @@ def draw(params, count, seed):
     bits = params["bits"]
     rng = np.random.default_rng(seed)
     return {
-        "offset": rng.normal(0.0, sigma["offset_v"], count),
+        "offset": rng.normal(params["offset_mean_v"], sigma["offset_v"], count),
         "replica": rng.normal(0.0, sigma["replica"], count),
         "sheet": 1 + rng.normal(0.0, sigma["sheet"], count),
         "fixed": rng.normal(0.0, sigma["unit"] / math.sqrt(params["fixed_units"]), count),
@@ -193,7 +230,7 @@ def draw(params, count, seed):
     }
 
 
-def calibrate(params, sweep, terms, units=True):
+def calibrate(params, sweep, terms, units=True, residual=True):
     """Final code, master error and its parts for every seed.
 
     The core keeps I(code)*R(code) from simulation, so I'(code) = I(code) * R / R'.
@@ -212,7 +249,7 @@ def calibrate(params, sweep, terms, units=True):
     replica = sweep["i_replica"][None, :] * (1 + terms["replica"][:, None]) / factor
 
     rext, vref = params["rext"], params["vref"]
-    code = sar(replica, rext, vref, terms["offset"], params["bits"])
+    code = sar(replica, rext, vref, terms["offset"], params["bits"], params["strobe"] if residual else None)
     rows = np.arange(count)
     error = master_error(master[rows, code], rext, vref)
 
@@ -285,6 +322,10 @@ def spread_report(params, sweep, terms):
     _, equal_units, _ = calibrate(params, sweep, terms, units=False)
     lines.append(("share_resistor", 1 - float(np.var(equal_units)) / float(np.var(errors))))
     lines.append(("spread_sigma_equal_units_pct", float(np.std(equal_units, ddof=1)) * 100))
+
+    # the pin's residual at the strobes, seen as the mean it moves
+    _, settled, _ = calibrate(params, sweep, terms, residual=False)
+    lines.append(("residual_mean_pp", (float(np.mean(errors)) - float(np.mean(settled))) * 100))
     return lines
 
 
@@ -294,6 +335,8 @@ def report(params):
     sweep = find_sweep(params, params["vdd"], params["temp"])
     code, error = nominal(params, sweep)
     lines += [("model_code", code), ("model_err_pct", error * 100)]
+    settled_code, settled_error = nominal(params, sweep, residual=False)
+    lines += [("model_code_settled", settled_code), ("model_err_settled_pct", settled_error * 100)]
     r = resistance(sweep)
     step = min(code, len(r) - 2)
     lines.append(("lsb_pct", (r[step + 1] / r[step] - 1) * 100))

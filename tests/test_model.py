@@ -14,9 +14,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import burnish_model as model
 from gmr_measure import MeasureError
-from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
-                           offset_sigma, read_raw, relative_sigma, section_header,
-                           sheet_spread)
+from model_measure import (check_converged, check_sweep, chi2_quantile, device_line, integrated_rms,
+                           mismatch_header, offset_sigma, read_raw, relative_sigma, residual_fraction,
+                           section_header, seed_comparison, sheet_spread, sigma_ratio_range,
+                           staircase_offset)
 from powerup import read_table
 
 BITS = 7
@@ -43,6 +44,7 @@ def parameters(sweeps=None, **sigma):
         "corner": "tt", "bits": BITS, "fixed_units": 76, "vdd": 1.2, "temp": 27, "hold_temp": 27,
         "vref": VREF, "rext": REXT, "seeds": 400, "seed": 1, "bands_pct": [3, 1],
         "sigma": {"replica": 0.0, "offset_v": 0.0, "unit": 0.0, "sheet": 0.0, **sigma},
+        "offset_mean_v": 0.0, "strobe": {"currents": [0.7e-6, 1.2e-6], "shares": [0.0, 0.0]},
         "sweeps": sweeps or [linear_sweep()],
     }
 
@@ -441,3 +443,153 @@ def test_short_raw_file_fails(tmp_path):
         read_raw(path)
     with pytest.raises(MeasureError):
         read_raw(tmp_path / "none.raw")
+
+
+#------------------------------------------------------------------------------
+# Strobe residual and clocked offset
+#------------------------------------------------------------------------------
+STROBE = {"currents": [0.7e-6, 1.2e-6], "shares": [0.008, 0.002]}
+
+
+def test_strobe_share_goes_linearly_in_inverse_current():
+    assert model.strobe_share(0.7e-6, STROBE) == pytest.approx(0.008)
+    assert model.strobe_share(1.2e-6, STROBE) == pytest.approx(0.002)
+    # halfway in 1/I between 1/0.7 and 1/1.2 uA is 1/0.8842 uA
+    middle = 2 / (1 / 0.7e-6 + 1 / 1.2e-6)
+    assert model.strobe_share(middle, STROBE) == pytest.approx(0.005)
+    # held beyond the two steps
+    assert model.strobe_share(0.5e-6, STROBE) == pytest.approx(0.008)
+    assert model.strobe_share(2e-6, STROBE) == pytest.approx(0.002)
+    swapped = {"currents": [1.2e-6, 0.7e-6], "shares": [0.002, 0.008]}
+    assert model.strobe_share(middle, swapped) == pytest.approx(0.005)
+
+
+def test_strobed_current_keeps_the_sign_of_the_step():
+    strobe = {"currents": [0.7e-6, 1.2e-6], "shares": [0.01, 0.01]}
+    # a step up in code takes the current down, and the pin still reads high
+    assert model.strobed_current(0.8e-6, 1.0e-6, strobe) == pytest.approx(0.802e-6)
+    assert model.strobed_current(1.0e-6, 0.8e-6, strobe) == pytest.approx(0.998e-6)
+    assert model.strobed_current(1.0e-6, 0.8e-6, None) == 1.0e-6
+
+
+def test_residual_decides_a_trial_just_below_the_threshold():
+    # Flat replica at 1.001 uA except code 64 at 1.1 uA: the trial of t5 (code
+    # 96 or 32) follows a step from code 64, and 1 % of a 0.1 uA step left at
+    # the strobe is 1 nA, so a replica 0.5 nA below target reads above it.
+    replica = np.full(CODES, 0.9995e-6)
+    replica[64] = 1.1e-6
+    strobe = {"currents": [0.5e-6, 2e-6], "shares": [0.01, 0.01]}
+    settled = model.sar(replica, REXT, VREF, 0.0, BITS)[0]
+    strobed = model.sar(replica, REXT, VREF, 0.0, BITS, strobe)[0]
+    assert settled == 64
+    assert strobed == 64 + 32
+    # the same step the other way leaves the pin low and drops t5
+    replica = np.full(CODES, 1.0005e-6)
+    replica[64] = 0.9e-6
+    assert model.sar(replica, REXT, VREF, 0.0, BITS)[0] == 63
+    assert model.sar(replica, REXT, VREF, 0.0, BITS, strobe)[0] == 63 - 32
+
+
+def test_offset_mean_moves_every_seed(params_file):
+    params = model.load(params_file({**parameters(), "offset_mean_v": 5e-3}))
+    terms = model.draw(params, 10, 1)
+    assert terms["offset"] == pytest.approx(np.full(10, 5e-3))
+    assert model.nominal(params, params["sweeps"][0])[0] < 50
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("strobe"),
+    lambda p: p.pop("offset_mean_v"),
+    lambda p: p["strobe"].__setitem__("shares", [0.01]),
+    lambda p: p["strobe"].__setitem__("shares", [0.01, 0.6]),
+    lambda p: p["strobe"].__setitem__("currents", [1e-6, 1e-6]),
+    lambda p: p["strobe"].__setitem__("currents", [1e-6, -1e-6]),
+])
+def test_bad_strobe_or_offset_fails(params_file, change):
+    params = parameters()
+    change(params)
+    with pytest.raises(model.ModelError):
+        model.load(params_file(params))
+
+
+def test_residual_fraction_of_known_steps():
+    assert residual_fraction(0.35, 0.2806, 0.28) == pytest.approx(0.6e-3 / 0.07)
+    assert residual_fraction(0.28, 0.3496, 0.35) == pytest.approx(0.4e-3 / 0.07)
+    # an overshoot gives a negative share
+    assert residual_fraction(0.35, 0.2795, 0.28) < 0
+    with pytest.raises(MeasureError):
+        residual_fraction(0.28, 0.28, 0.2805)
+    with pytest.raises(MeasureError):
+        residual_fraction(0.35, 0.35, 0.28)
+    with pytest.raises(MeasureError):
+        residual_fraction(0.35, float("nan"), 0.28)
+
+
+def test_staircase_offset_is_the_midpoint_of_the_flip():
+    inputs = [-0.3e-3, -0.2e-3, -0.1e-3, 0.0, 0.1e-3]
+    assert staircase_offset(inputs, [0, 0, 1.2, 1.2, 1.2], 0.6) == pytest.approx(-0.15e-3)
+    assert staircase_offset(inputs, [0, 0, 0, 0, 1.2], 0.6) == pytest.approx(0.05e-3)
+
+
+@pytest.mark.parametrize("outputs", [
+    [1.2, 1.2, 1.2, 1.2, 1.2],
+    [0, 0, 0, 0, 0],
+    [0, 1.2, 0, 1.2, 1.2],
+    [0, 0, 1.2, 1.2],
+    [0, 0, float("nan"), 1.2, 1.2],
+])
+def test_staircase_offset_rejects_bad_decisions(outputs):
+    with pytest.raises(MeasureError):
+        staircase_offset([-0.3e-3, -0.2e-3, -0.1e-3, 0.0, 0.1e-3], outputs, 0.6)
+
+
+def test_staircase_must_rise():
+    with pytest.raises(MeasureError):
+        staircase_offset([0.0, -0.1e-3, 0.1e-3], [0, 0, 1.2], 0.6)
+
+
+#------------------------------------------------------------------------------
+# Transistors against the model
+#------------------------------------------------------------------------------
+def test_chi_square_quantiles_of_the_tables():
+    assert chi2_quantile(0.05, 19) == pytest.approx(10.117, abs=1e-3)
+    assert chi2_quantile(0.95, 19) == pytest.approx(30.144, abs=1e-3)
+    assert chi2_quantile(0.95, 1) == pytest.approx(3.8415, abs=1e-4)
+    assert chi2_quantile(0.5, 2) == pytest.approx(2 * math.log(2), rel=1e-6)
+
+
+def test_sigma_ratio_range_for_twenty_seeds():
+    low, high = sigma_ratio_range(20)
+    assert low == pytest.approx(0.7297, abs=1e-4)
+    assert high == pytest.approx(1.2596, abs=1e-4)
+    assert sigma_ratio_range(21)[0] > low
+    with pytest.raises(MeasureError):
+        sigma_ratio_range(1)
+    with pytest.raises(MeasureError):
+        chi2_quantile(1.0, 5)
+
+
+def test_seed_comparison_of_known_errors():
+    errors = [0.1, 0.5, 0.3, -0.1]
+    result = seed_comparison(errors, 0.1, 0.5)
+    sigma_t = np.std(errors, ddof=1)
+    assert result["count"] == 4
+    assert result["mean"] == pytest.approx(0.2)
+    assert result["sigma"] == pytest.approx(sigma_t)
+    assert result["mean_diff_se"] == pytest.approx(0.1 / (sigma_t / 2))
+    assert result["sigma_ratio"] == pytest.approx(sigma_t / 0.5)
+    # a model above the transistors gives a negative difference
+    assert seed_comparison(errors, 0.3, 0.5)["mean_diff_se"] == pytest.approx(-0.1 / (sigma_t / 2))
+    assert result["sigma_ratio_low"] < 1 < result["sigma_ratio_high"]
+
+
+@pytest.mark.parametrize("errors, mean, sigma", [
+    ([0.1], 0.0, 0.5),
+    ([0.1, float("nan")], 0.0, 0.5),
+    ([0.1, 0.2], 0.0, 0.0),
+    ([0.2, 0.2], 0.0, 0.5),
+    ([0.1, None], 0.0, 0.5),
+])
+def test_seed_comparison_rejects_bad_input(errors, mean, sigma):
+    with pytest.raises(MeasureError):
+        seed_comparison(errors, mean, sigma)
