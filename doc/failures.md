@@ -207,10 +207,14 @@ reads it only while every decision before it was right.
 ### 4.12 Comparator bench stopped at fast
 After the latch preset of section 5.2, fast samples 3 and 6 of the comp
 bench stopped at 69.5 us with "Timestep too small", trouble with node
-xcore.mid, during the offset staircase. The same samples ran before the
-preset, and every powerup run at fast (main sign-off run, crossings) ran to
-its end with it. The cause is not found yet, so `make blocks` prints the two
-runs as failed and its fast comparator figures hold six samples.
+xcore.mid, during the offset staircase. Sample 3 ran through with the MIM
+plate from qb to vdd removed, or with an ideal capacitor in its place, and
+still stopped with the offset copy on a supply of its own, so that plate was
+the cause (the mechanism inside the kit's cap_cmim was not found). The plate
+is removed, and the plate from q to vss alone presets the latch while qb
+rises through its pull-up. All 8 fast samples now run, and the slow
+power-up at a 20 ns step (nominal and samples 1 and 2 at each supply) runs
+to its end.
 
 ### 4.13 Replica term and pin residual, three attempts
 The replica pair's sigma (0.31 to 0.40 % against 0.3 %) and the step left
@@ -248,6 +252,24 @@ fast (schematic operating points against the device's own drain current),
 so the branches read 0.1 to 0.5 % below the master at the port while they
 copy the master device to 0.003 %. The port is the architecture's master
 current, so the rows read it there, and the offset is written down here.
+
+### 4.15 Drawn comparator decided the wrong way
+The first drawing of burnish_comp decided +1 mV low at tt: the preamplifier
+gave +11 mV, yet the latch drove on high. Every latch net ran out to its own
+trunk at the cell's edge, so op carried 56.7 fF against 51.0 fF on on, and q
+coupled 12.1 fF into op against 4.8 fF into on. The latch is now routed as
+mirror pairs, each twin net on its own half with a riser at the mirrored
+place and Metal4 links for the cross-coupling. op and on now carry 12.64
+and 12.63 fF, and every decision at tt is right.
+
+### 4.16 Gain of the halved input pair
+With the input pair halved (section 4.13) the preamplifier's gain is 9.9 to
+10.1 at tt and slow and 9.5 at fast, against the gain of 10 that the plan
+asks for, because the smaller pair runs at a higher current density. The
+offset sigma over the comparator row's 24 samples is 0.45 mV (0.55 mV at
+fast alone), inside the comparator's 0.5 mV share, and every sample lies
+inside ±1.5 mV. The three corners draw the same mismatch seeds, so the 24
+samples are eight independent draws. The gain is written down here.
 
 ## 5 Powerup bench
 
