@@ -186,19 +186,91 @@ changed.
      - The pin still moved 0.78 mV in the 2 us before a strobe at slow,
        about 0.2 % left against the 0.1 % budget.
      - low
-     - powerup estimates the residual at each strobe from the pin's decay.
-       It is 0.087 % at tt, 0.167 % at slow and 0.192 % at fast, above the
-       budget at slow and fast and not yet fixed (doc/failures.md, 5.4).
-     - powerup (``pin_residual_pct``), with tests of the estimate.
+     - Taken with R18. The branch gates are parted from vpg during the
+       search (hold), and the comparator's input pair, which put about
+       2 pF on the pin, is halved. The step left at the strobe after the
+       search's largest step is inside the budget at every corner
+       (doc/failures.md, 4.13).
+     - powerup (``pin_residual_pct``, with tests of the estimate) and the
+       dist bench (``pin_residual_pct``, a step from code 64 to 96).
    * - R18
      - A 21-sample run at slow gave the master a sigma of 0.58 % against
        0.42 % from the budget.
      - medium
-     - Each term is measured at block level at every corner with 8
-       samples. The comparator offset sigma is 0.29 to 0.37 mV, inside
-       its 0.5 mV. The replica pair sigma is 0.31 to 0.40 %, above its
-       0.3 %, and is written down, not fixed (doc/failures.md, 4.10).
-     - ``make blocks`` (dist ``replica_err_pct``, comp ``offset_mv``). The
-       model gives each term's share of the variance at every corner: the
-       replica 0.50 to 0.61, quantisation 0.36 to 0.48, the comparator
-       offset 0.02 to 0.03 (doc/datasheet.md, section 6).
+     - Master, replica and branches are 588 um² each (twice the area),
+       which brings the replica pair's sigma to 0.15 to 0.20 % against its
+       0.3 %. The comparator offset sigma is 0.45 mV over 24 samples,
+       inside its 0.5 mV.
+     - dist bench with 8 samples at every corner (``replica_err_pct``),
+       row ``offset`` of signoff/burnish_comp.toml, and the model's spread
+       against 20 whole-circuit samples (R21).
+
+3 Review of the whole circuit as built
+======================================
+
+The circuit that first met every row of the specification, with the core,
+the start-up and the trim array drawn, was read as netlists, RTL and
+benches, and run in cases that its benches did not hold. Four findings
+were mended before the distribution and the comparator were drawn. No
+limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The FSM read ok only while it waited. A core lost in the middle of
+       the search (a supply dip that the chip's reset misses) took a wrong
+       decision that the search never revisited: one wrong bit 5 at tt
+       ends 16.8 % high, with done raised.
+     - medium
+     - ok low on two consecutive clock samples after the wait sends the
+       FSM back to the wait with code 0, en high, hold, done and err low,
+       and it searches again. A one-cycle glitch is ignored.
+     - FSM bench (ok low for five cycles inside bit 3, in a strobe cycle of
+       bit 1 and after done, each expecting one restart and the right
+       code; one-cycle dips expecting none), and row ``dip_master`` of
+       signoff/burnish.toml (supply to 0.3 V for 10 us inside bit 3, reset
+       held high, at tt, slow and fast).
+   * - R20
+     - A missing or shorted resistor ended on code 127 or 0 (−42 % and
+       +79 % at tt) with done high and nothing to tell, and powerup.py
+       failed on the shorted record instead of reporting it.
+     - medium
+     - err rises with done when the search ends on code 0 or 127, and
+       leaves the top level as a port. powerup.py reports err and the code
+       for every record, and leaves the pin figures out of a record with
+       err high.
+     - FSM bench (both ends of the range and every threshold), rows
+       ``pin_open_err`` and ``pin_short_err`` (whole circuit at tt, err 1
+       with done) and ``err_clear`` (err 0 in every run of the master
+       row).
+   * - R21
+     - The model agreement was near zero by construction, and the model's
+       spread had not been held against the transistors'. At slow, 1.08 V
+       its mean differed from 21 transistor samples by 2.4 standard
+       errors.
+     - low
+     - The model gains the pin's residual at each strobe and the
+       comparator's offset from a clocked transient. The model bench runs
+       20 whole-circuit mismatch samples at its corner and compares their
+       mean and sigma with the model's.
+     - rows ``model_mean`` (difference of the means within 2 standard
+       errors) and ``model_sigma`` (sigma ratio inside its 90 %
+       chi-square range for 20 samples) at tt; the same comparison at
+       slow, 1.08 V, in doc/datasheet.md, section 6.
+   * - R22
+     - ok rose at slow MOS, 1.32 V, 0 C only through the injector's
+       overshoot: the rising threshold reached 0.753 uA while the waiting
+       core carried 0.711 to 0.729 uA at code 64.
+     - low
+     - The FSM holds code 0 while it waits and loads code 64 on the way to
+       the settling wait.
+     - row ``wait_margin`` (threshold bench, the waiting core's current
+       over the rising threshold, at least 1.2 at every corner, both
+       supply ends and 8 samples).
