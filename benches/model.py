@@ -46,7 +46,7 @@ OFFSET_RANGE  = 2e-3        # V, staircase each side of vref
 OFFSET_STEP   = 0.1e-3      # V, staircase step
 SEED_COUNT    = 20          # whole-circuit mismatch seeds; the rows' sigma-ratio range is for this count
 SEED_FIRST    = 1001        # first of them, above the samples that sign-off rows draw
-PARALLEL      = 2           # ngspice runs at once
+PARALLEL      = 4           # ngspice runs at once
 
 
 def deck(title, lines, control):
@@ -582,14 +582,17 @@ def gather(futures):
     return {key: future.result() for key, future in futures.items()}
 
 
-def main():
+def main(argv=()):
+    # The model bench runs without the whole-circuit seeds, the spread bench
+    # with them, so that a fault on the model's agreement reruns the short one.
+    with_seeds = "--seeds" in argv
     try:
         env = environment({"vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "vref": "SIGNOFF_VREF",
                            "rext": "SIGNOFF_REXT", "fclk": "SIGNOFF_FCLK"})
 
         # The block chain runs in one worker while the power-up transients
         # take the others, so that no more than PARALLEL ngspice runs at once.
-        headers = seed_headers(env)
+        headers = seed_headers(env) if with_seeds else {}
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             futures = {"blocks": pool.submit(block_terms, env),
                        "nominal": pool.submit(powerup_run, env, env["header"], Path(env["dir"]) / "powerup")}
@@ -623,12 +626,13 @@ def main():
         model, names = run_model(env, params)
 
         # transistors' seeds against the model's spread at the same supply
-        errors = [seeds[seed]["master_err_pct"] for seed in sorted(seeds)]
-        codes = [seeds[seed]["code"] for seed in sorted(seeds)]
-        (Path(env["dir"]) / "seeds.txt").write_text("".join(
-            f"{seed} {seeds[seed]['code']:.0f} {seeds[seed]['master_err_pct']:.6g} {seeds[seed]['err']:.0f}\n"
-            for seed in sorted(seeds)))
-        comparison = seed_comparison(errors, model["spread_mean_pct"], model["spread_sigma_pct"])
+        if with_seeds:
+            errors = [seeds[seed]["master_err_pct"] for seed in sorted(seeds)]
+            codes = [seeds[seed]["code"] for seed in sorted(seeds)]
+            (Path(env["dir"]) / "seeds.txt").write_text("".join(
+                f"{seed} {seeds[seed]['code']:.0f} {seeds[seed]['master_err_pct']:.6g} {seeds[seed]['err']:.0f}\n"
+                for seed in sorted(seeds)))
+            comparison = seed_comparison(errors, model["spread_mean_pct"], model["spread_sigma_pct"])
     except (MeasureError, ModelError, subprocess.SubprocessError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -645,17 +649,6 @@ def main():
     ]
     figures_out += [(name, model[name]) for name in names]
     figures_out += [
-        ("transistor_seeds", comparison["count"]),
-        ("transistor_mean_pct", comparison["mean"]),
-        ("transistor_sigma_pct", comparison["sigma"]),
-        ("transistor_code_min", int(min(codes))),
-        ("transistor_code_max", int(max(codes))),
-        ("model_mean_pct", model["spread_mean_pct"]),
-        ("model_sigma_pct", model["spread_sigma_pct"]),
-        ("mean_diff_se", comparison["mean_diff_se"]),
-        ("sigma_ratio", comparison["sigma_ratio"]),
-        ("sigma_ratio_low", comparison["sigma_ratio_low"]),
-        ("sigma_ratio_high", comparison["sigma_ratio_high"]),
         ("pin_left_up_pct", strobe["shares"][0] * 100),
         ("pin_left_down_pct", strobe["shares"][1] * 100),
         ("pin_step_up_ua", strobe["currents"][0] * 1e6),
@@ -685,10 +678,24 @@ def main():
         ("trim_noise_na", noise["trim"] * 1e9),
         ("rppd_elements", noise["rppd_count"]),
     ]
+    if with_seeds:
+        figures_out += [
+            ("transistor_seeds", comparison["count"]),
+            ("transistor_mean_pct", comparison["mean"]),
+            ("transistor_sigma_pct", comparison["sigma"]),
+            ("transistor_code_min", int(min(codes))),
+            ("transistor_code_max", int(max(codes))),
+            ("model_mean_pct", model["spread_mean_pct"]),
+            ("model_sigma_pct", model["spread_sigma_pct"]),
+            ("mean_diff_se", comparison["mean_diff_se"]),
+            ("sigma_ratio", comparison["sigma_ratio"]),
+            ("sigma_ratio_low", comparison["sigma_ratio_low"]),
+            ("sigma_ratio_high", comparison["sigma_ratio_high"]),
+        ]
     for name, value in figures_out:
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

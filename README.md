@@ -270,45 +270,49 @@ below.
 
 ## 4 Layout
 
-layout/burnish_layout.py draws the core, the start-up and the trim array
-with KLayout's Python module, placing the kit's PCells one at a time and
-drawing its own wires (layout/core.py, startup.py and trim.py). `make layout`
-writes build/gds/burnish_core.gds, burnish_startup.gds and burnish_trim.gds.
-The trim array takes its segment-to-unit assignment from
+layout/burnish_layout.py draws every analog block with KLayout's Python
+module, placing the kit's PCells one at a time and drawing its own wires,
+with one placement file a cell (layout/core.py, startup.py, trim.py,
+dist.py and comp.py). `make layout` writes build/gds/CELL.gds for the five
+cells. The trim array takes its segment-to-unit assignment from
 spice/burnish_trim.py, so the netlist and the drawing share one source. The
-cells and their matching are listed in the table below. The core's PMOS
-mirror is drawn side by side rather than interdigitated. Its mismatch and any
-gradient across it move the core current, which the calibration trims out,
-so it costs trim range and not accuracy.
+cells and their matching are listed in the table below, with the area that
+LVS reports in the clean-clone CI run of section 6.
 
 | Cell | Area | Matching |
 |---|---|---|
-| burnish_core | 5884.1 um² | M1 at the centre of the eight M2 units, dummies at both row ends; the PMOS mirror pair and its cascodes side by side in one n-well, not interdigitated |
+| burnish_core | 5645.0 um² | M1 at the centre of the eight M2 units, dummies at both row ends; the PMOS mirror pair common-centroid (ABBA) on one activ between dummy fingers, its self-cascodes interleaved ABBA ABBA in finger pairs between dummies, in one n-well |
 | burnish_startup | 1076.3 um² | the long reference devices stacked, the three with their gates on vss merged into one gate |
 | burnish_trim | 15591 um² | rppd units common-centroid, one orientation, dummies at the row ends |
+| burnish_dist | 27085 um² | the ten mirror devices in two rows, master under replica at the centre, each branch opposite its partner (0 and 7, 1 and 6, 2 and 5, 3 and 4), dummies at the row ends, one gate orientation; the ten cascodes in a matched row above, master's and replica's at the centre; the NMOS copy, the bias leg and the switches in a row beside |
+| burnish_comp | 18017 um² | the input pair cross-coupled (ABBA over BAAB) with dummies, in its own n-well tied to the tail; the two rppd loads interleaved ABBA and their 1 pF plates side by side about the axis; the latch routed as mirror pairs about its axis |
 
-The pictures doc/layout_burnish_core.png, doc/layout_burnish_startup.png and
-doc/layout_burnish_trim.png are made by `make plots` (layout/plot.py).
+The pictures doc/layout_CELL.png are made by `make plots` (layout/plot.py).
 layout/rules.py checks two kit rules that the sign-off DRC deck leaves out,
 on the same GDS: LU.b (every part of an N+ area outside a well within 20 um
 of a substrate tie) and the wide-metal spacing rules. It prints each
-violation with its place and fails on any. `make rules` runs it on the three
-cells, and all three are clean at this commit.
+violation with its place and fails on any. `make rules` runs it on the five
+cells, and all five are clean at this commit.
+
+The drawn blocks carry their extracted capacitance. The estimated wire
+loads of spice/burnish.spice stay only on the nets between blocks and on
+the logic's nets, since no net of the top level lies inside a drawn block.
 
 ## 5 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is listed in signoff/pending, which
-is empty at this commit. Four configurations are run, as listed
-in the table below.
+OPEN means that everything that failed is listed in signoff/pending. Six
+configurations are run, as listed in the table below.
 
-| Configuration | Judges | Verdict at this commit |
+| Configuration | Judges | Verdict in the CI run of section 6 |
 |---|---|---|
-| signoff/burnish_core.toml | DRC, LVS, extraction and the gmr row of the drawn core | SIGNOFF PASS |
-| signoff/burnish_startup.toml | DRC, LVS, extraction and the startup row of the drawn start-up, on the core bench from a 10 us ramp | SIGNOFF PASS |
-| signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | SIGNOFF PASS |
-| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | SIGNOFF PASS |
+| signoff/burnish_core.toml | DRC, LVS, extraction and the gmr row of the drawn core | VERDICT_core |
+| signoff/burnish_startup.toml | DRC, LVS, extraction and the startup row of the drawn start-up, on the core bench from a 10 us ramp | VERDICT_startup |
+| signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | VERDICT_trim |
+| signoff/burnish_dist.toml | DRC, LVS, extraction and the branch row (slow, 8 samples) of the drawn distribution from the dist bench, and one planted fault | VERDICT_dist |
+| signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the comparator bench | VERDICT_comp |
+| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | VERDICT_main |
 
 The planted faults are patches in tests/faults/, applied by signoff to a
 copy, and each must fail its check. They are listed in the table below.
@@ -318,6 +322,7 @@ copy, and each must fail its check. They are listed in the table below.
 | circuit_short_segment | burnish_trim | spice/burnish_trim.py generates the bit-5 segment two units short, so code 32 gives less resistance than code 31 | trim_dnl on the extracted array |
 | layout_swapped_segments | burnish_trim | the drawing exchanges the stubs of two units of different segments | LVS |
 | logic_early_strobe | burnish | the FSM strobes the comparator on the 15th cycle of a bit | fsm_bench |
+| layout_dist_branch_gate | burnish_dist | the drawing contacts branch 5's gate fingers on vpg instead of vbg | LVS |
 | circuit_pin_load | burnish | the top level's estimated wire load on the pin is 50 pF instead of 50 fF, so the pin lags the search, which ends on code 31 (+19.3 %) while the model stays on code 49 | model_agreement |
 
 ## 6 Use
