@@ -29,6 +29,7 @@ SUPPLIES      = (1.08, 1.32)
 DRIFT_TEMPS   = (0, 10, 20, 27, 30, 40, 50, 60, 70)
 HOLD_TEMP     = 27          # C, calibrated once here for the held-code drift
 COPIES        = 64          # mismatch copies of a block or device
+REPLICA_GROUPS = 4          # decks the distribution copies are split into
 MISMATCH_SEED = 1
 INPUT_STEP    = 0.5e-3      # V, each side of vref for the preamplifier gain
 NOISE_BAND    = (0.5, 100)  # Hz
@@ -197,26 +198,38 @@ def master_bias(env, code):
 #------------------------------------------------------------------------------
 # Mismatch
 #------------------------------------------------------------------------------
-def replica_copies(env, header, code):
-    """Replica over master in each of many copies of burnish_dist on one core."""
-    lines = core(env, header, env["vdd"], code)
-    lines += ["", "* copies of the distribution, each with its own pin",
-              f"Ven    ens    0      {env['vdd']}", f"Ren    ens    en     {SOURCE_R}",
-              f"Vout   vout   0      {OUTPUT_V}"]
-    names = []
-    for copy in range(COPIES):
-        lines += [f"Xd{copy} vdd 0 vbn vcn en 0 pin{copy} vpg{copy} vcp{copy} mret{copy} vout vout vout vout"
-                  " vout vout vout vout burnish_dist",
-                  f"Vm{copy} mret{copy} 0 0",
-                  f"Vs{copy} pin{copy} pinr{copy} 0", f"Rx{copy} pinr{copy} 0 {{rext}}"]
-    control = ["op"]
-    for copy in range(COPIES):
-        control += [f"let ratio_{copy} = i(vs{copy}) / i(vm{copy})", f"print ratio_{copy}"]
-        names.append(f"ratio_{copy}")
+def replica_copies(env, code):
+    """Replica over master in each of many copies of burnish_dist on one core.
+
+    The copies run in groups, each on a core of its own and with its own
+    mismatch seed, because the operating point of 32 or more extracted
+    copies on one core did not converge."""
     folder = Path(env["dir"]) / "mismatch"
-    values = simulate(folder, "replica", deck("model replica copies", lines, control), names, env["temp"])
-    check_converged((folder / "replica.log").read_text())
-    ratios = [values[name] for name in names]
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(env["header"]).read_text()
+    ratios = []
+    for group in range(REPLICA_GROUPS):
+        header = folder / f"header_replica_{group}.spice"
+        header.write_text(mismatch_header(text, MISMATCH_SEED + group))
+        lines = core(env, header, env["vdd"], code)
+        lines += ["", "* copies of the distribution, each with its own pin",
+                  f"Ven    ens    0      {env['vdd']}", f"Ren    ens    en     {SOURCE_R}",
+                  f"Vout   vout   0      {OUTPUT_V}"]
+        names = []
+        for copy in range(COPIES // REPLICA_GROUPS):
+            lines += [f"Xd{copy} vdd 0 vbn vcn en 0 pin{copy} vpg{copy} vcp{copy} mret{copy} vout vout vout vout"
+                      " vout vout vout vout burnish_dist",
+                      f"Vm{copy} mret{copy} 0 0",
+                      f"Vs{copy} pin{copy} pinr{copy} 0", f"Rx{copy} pinr{copy} 0 {{rext}}"]
+            names.append(f"ratio_{copy}")
+        control = ["op"]
+        for name in names:
+            copy = name.split("_")[1]
+            control += [f"let {name} = i(vs{copy}) / i(vm{copy})", f"print {name}"]
+        values = simulate(folder, f"replica_{group}", deck("model replica copies", lines, control), names,
+                          env["temp"])
+        check_converged((folder / f"replica_{group}.log").read_text())
+        ratios += [values[name] for name in names]
     return relative_sigma(ratios), sum(ratios) / len(ratios) - 1
 
 
@@ -545,7 +558,7 @@ def block_terms(env):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header_mismatch.spice"
     header.write_text(mismatch_header(Path(env["header"]).read_text(), MISMATCH_SEED))
-    replica_sigma, replica_mean = replica_copies(env, header, code)
+    replica_sigma, replica_mean = replica_copies(env, code)
     preamp = preamp_copies(env, header, code) / bias["gain"]
     devices = device_copies(env, header, bias)
     clocked = clocked_offset(env, header, code)
