@@ -432,3 +432,18 @@ The first model repeated the search over its seeds only at the corner's own
 supply, while the master row runs both ends. It now repeats it on the same
 seeds at each supply that the bench sweeps at the corner's temperature, and
 prints each supply's spread, bands and shares.
+
+### 8.5 Distribution copies that did not converge
+The model's replica term comes from 64 copies of burnish_dist on one core.
+With the extracted distribution, the operating point of 32 or more copies
+failed through gmin and source stepping, and the transient operating point
+that ngspice then took left the replica at 0.12 to 0.30 of the master in
+every copy. 16 copies converge, so the copies now run in four decks of 16,
+each on a core of its own and with its own mismatch seed.
+
+### 8.6 Whole-circuit seeds in the fault rerun
+The 20 whole-circuit mismatch seeds first ran inside the model bench, whose
+planted fault (circuit_pin_load) reruns it, so CI would have simulated them
+twice, about 40 minutes each. They now run in a spread bench of their own,
+which holds the rows of the comparison, while the model bench keeps the
+agreement and the noise.
