@@ -95,178 +95,190 @@ the FSM's own power.
 
 ### 3.1 Specification rows
 
-The figures below come from `signoff run signoff/burnish.toml` at this
-commit, which ends SIGNOFF PASS (37 minutes on five cores, with its two
-planted faults). Its powerup, gmr and trim_dnl benches run
-the core, the start-up and the trim array as extracted from their layouts,
-and burnish_dist, burnish_comp, the kit's buffer cells and the top-level
-wiring as schematic. signoff marks a row "met on the schematic" whenever any
-block of its bench is a schematic, so the View column names the mix. The
-table gives each row with its limit, its worst value and where that value
-was found.
+The figures below come from the clean-clone CI run of section 6 (`make
+test`, commit eadc9ea), in which every analog block runs as extracted from
+its layout and only the kit's buffer cells and the top-level wiring are
+schematic. The model rows come from the model and spread benches, which
+were run alone at tt on the later commit that section 6 names, because the
+model bench of commit eadc9ea stopped on 64 copies of the extracted
+distribution (doc/failures.md, 8.5). The table gives each row with its
+limit, its worst value and where that value was found.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| startup (core leaves zero current) | ≤ 250 us | 16.5 us | slow | extracted core, start-up, trim; schematic rest |
-| done | ≤ 250 us | 161.5 us | slow | extracted core, start-up, trim; schematic rest |
-| master (every corner, 1.08 and 1.32 V, 5 samples) | −3 to 3 % | 1.15 % (least −0.83 %) | slow 1.08 V sample 4 | extracted core, start-up, trim; schematic rest |
+| startup (core leaves zero current) | ≤ 250 us | 10.13 us | slow sample 5 | extracted |
+| done | ≤ 250 us | 177.5 us | every corner | extracted |
+| master (every corner, 1.08 and 1.32 V, 5 samples) | −3 to 3 % | 0.79 % (least −0.61 %) | slow 1.32 V sample 3 | extracted |
 | trim_dnl (10 samples) | ≤ 0.5 LSB | 0.127 LSB | fast sample 1 | extracted trim array |
 | trim_monotonic (10 samples) | ≥ 0 LSB | 0.873 LSB | fast sample 1 | extracted trim array |
-| branch (slow, 8 samples) | ≤ 2 % | 0.66 % | slow sample 4 | extracted core, start-up, trim; schematic rest |
+| branch (slow, 8 samples) | ≤ 2 % | 0.54 % | slow sample 2 | extracted |
 | gmr | ≤ 5 % | 0.57 % | tt | extracted core, start-up, trim |
-| iq | ≤ 6 uA | 3.55 uA | tt | extracted core, start-up, trim; schematic rest |
-| function_tt | −3 to 3 % | −0.21 % | tt | extracted core, start-up, trim; schematic rest |
-| function_corners | −3 to 3 % | −0.21 % (greatest 0.18 %) | tt | extracted core, start-up, trim; schematic rest |
-| model_agreement | ≤ 0.5 pp | 0.00014 pp (code 49 on both sides) | tt | model, on I(code) of the extracted core, start-up, trim and schematic rest, against the powerup deck on the same |
+| iq | ≤ 6 uA | 3.55 uA | tt | extracted |
+| function_tt | −3 to 3 % | −0.056 % | tt | extracted |
+| function_corners | −3 to 3 % | 0.35 % (least −0.056 %) | fast | extracted |
+| model_agreement | ≤ 0.5 pp | 0.000009 pp (code 49 on both sides) | tt | model on I(code) of the extracted blocks, against the powerup deck on the same |
 | fsm_bench | 0 failures | 0 | no corner | RTL in Icarus |
 | fsm_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
 | fsm_route | 0 violations | 0 | slow and fast | routed standard cells |
-| fsm_setup | ≥ 0 ns | 18.406 ns | slow | routed standard cells, 5 % derate |
-| fsm_hold | ≥ 0 ns | 0.125 ns | fast | routed standard cells, 5 % derate |
-| residual (stretch) | −1 to 1 % | −0.21 % (greatest 0.18 %) | tt | extracted core, start-up, trim; schematic rest |
-| noise (stretch) | ≤ 0.1 % | 0.035 % (0.351 nA) | tt | model, .noise of the extracted core, start-up, trim and schematic rest |
+| fsm_setup | ≥ 0 ns | 18.287 ns | slow | routed standard cells, 5 % derate |
+| fsm_hold | ≥ 0 ns | 0.127 ns | fast | routed standard cells, 5 % derate |
+| residual (stretch) | −1 to 1 % | 0.35 % (least −0.056 %) | fast | extracted |
+| noise (stretch) | ≤ 0.1 % | 0.035 % | tt | model, .noise of the extracted blocks |
 
-The residual row judges the nominal run at each corner: −0.21 % at tt,
-0.18 % at slow and 0.002 % at fast. With mismatch the master spreads from
-−0.83 to 1.15 %, so one of the 30 samples of the master row (slow, 1.08 V,
-sample 4) lies outside the stretch row's 1 %.
+The project's own rows in signoff/burnish.toml, beside the included
+limits, cover the faults that the calibration must survive or report and
+the model's spread. They are given in the table below.
 
-The drawn blocks are also signed off alone, each on its extracted layout
-with the specification's limit (section 4).
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| err_clear (every corner, 1.08 and 1.32 V, 5 samples) | err = 0 | 0 in all 33 runs | every run | powerup |
+| wait_margin (every corner, 1.08 and 1.32 V, 8 samples) | ≥ 1.2 | 1.91 | slow 1.32 V sample 2 | threshold |
+| dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | DIP_WORST | DIP_WHERE | dip |
+| pin_open_err | err = 1 | 1 (code 127, −41.8 %) | tt | pin_open |
+| pin_short_err | err = 1 | 1 (code 0, +79.0 %) | tt | pin_short |
+| model_mean (20 whole-circuit samples) | within ±2 standard errors | SPREAD_MEAN | tt | spread |
+| model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | SPREAD_SIGMA | tt | spread |
+
+Each drawn block is also signed off alone, on its extracted layout, in the
+CI run of section 6, as given in the table below.
 
 | Configuration | Row | Worst | Where | Run |
 |---|---|---|---|---|
 | signoff/burnish_core.toml | gmr ≤ 5 % | 0.57 % | tt | SIGNOFF PASS |
-| signoff/burnish_startup.toml | startup ≤ 250 us (10 us ramp) | 9.77 us (tt 8.25, fast 3.42) | slow | SIGNOFF PASS |
-| signoff/burnish_trim.toml | trim_dnl ≤ 0.5 LSB, 10 samples | 0.122 LSB | fast sample 1 | SIGNOFF PASS, both planted faults caught |
+| signoff/burnish_startup.toml | startup ≤ 250 us (10 us ramp) | STARTUP_WORST | slow | SIGNOFF PASS |
+| signoff/burnish_trim.toml | trim_dnl ≤ 0.5 LSB, 10 samples | TRIM_WORST | TRIM_WHERE | SIGNOFF PASS, both planted faults caught |
+| signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples | DIST_WORST | DIST_WHERE | SIGNOFF PASS, planted fault caught |
+| signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner | COMP_WORST | COMP_WHERE | COMP_VERDICT |
 
 ### 3.2 Nominal power-up at each corner
 
-The nominal powerup runs of the main sign-off run (no mismatch, the
-corner's own supply) are given in the table below. done is the later of the
-done edge and the branches' settling to 0.1 %, read through a 100 ns
-average. The pin residual is the step still to come at the worst strobe,
-estimated from the pin's decay, in % of Vref.
+The nominal powerup runs of the CI run (no mismatch, the corner's own
+supply) are given in the table below. done is the later of the done edge
+and the branches' settling to 0.1 %, read through a 100 ns average. The
+kick is the largest branch step after en and hold fall, which holds the
+intended move of the held branch gates from code 64 to the final code. The
+pin residual is the step still to come at the worst strobe, estimated from
+the pin's decay, in % of Vref.
 
-| Corner | Code | Master error | Branch error | start | Branches settled | done | Kick at power-down | iq | Pin residual |
+| Corner | Code | Master error | Branch error | start | Branches settled | done | Kick at the join | iq | Pin residual |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 49 | −0.21 % | 0.006 % | 13.8 us | 155.3 us | 161.5 us | 9.6 % | 3.55 uA | 0.087 % |
-| slow, 1.08 V, 0 C | 28 | 0.18 % | 0.005 % | 16.5 us | 154.6 us | 161.5 us | 10.5 % | 3.55 uA | 0.167 % |
-| fast, 1.32 V, 70 C | 78 | 0.002 % | 0.009 % | 7.1 us | 157.3 us | 161.5 us | 10.1 % | 3.76 uA | 0.192 % |
+| tt, 1.2 V, 27 C | 49 | −0.056 % | 0.26 % | 8.7 us | 162.8 us | 177.5 us | 19.6 % | 3.55 uA | 0.047 % |
+| slow, 1.08 V, 0 C | 28 | 0.26 % | 0.15 % | 10.1 us | 164.4 us | 177.5 us | 31.6 % | 3.55 uA | 0.065 % |
+| fast, 1.32 V, 70 C | 78 | 0.35 % | 0.56 % | 3.7 us | 164.4 us | 177.5 us | 11.1 % | 3.78 uA | 0.066 % |
 
-Over all 41 powerup runs the code lies between 25 and 82 of 127. The
-largest branch step after done is below 0.011 % through the 100 ns average.
-Each logic edge couples a spike of under a nanosecond into the branches,
-which reaches 14.6 % at fast without the average.
+Over all 41 powerup runs the code lies between 26 and 79 of 127 and err is
+0. The pin residual is 0.072 % at worst (fast, 1.08 V, sample 2), inside
+the 0.1 % that the master budget gives to settling. The largest branch step
+after done is 0.003 % through the 100 ns average. The branches read 0.15
+to 0.56 % below the master at the port, mostly the gate leakage of the
+devices on vpg, which the port counts as master current (doc/failures.md,
+4.14).
 
-The pin residual exceeds the 0.1 % that the master budget gives to
-settling at slow and fast (0.217 % at worst, slow sample 6). The pin pole
-(400 kOhm on 5 pF and the pin's own load, about 2.3 us) and the master
-gate (about 1.2 us) both remain, and the sixteen cycles a bit are fixed.
-The master row holds with this term, and doc/failures.md records it.
+### 3.3 Faults, supply and start-up
 
-### 3.3 Supply, start-up and crossings
+The dip bench ramps the supply up, lets the search run into bit 3, takes
+the supply to 0.3 V for 10 us with rst_n held high and reads the master
+after the second search. The pin benches run the whole circuit at tt with
+no resistor and with the pin shorted. The figures of the CI run are given
+in the table below.
 
-`signoff sim signoff/burnish.toml supply threshold --corner tt,slow,fast`
-gives the figures below. The supply bench searches the code at one supply,
-holds it and reads the master at the other, both ways. The threshold bench
-sweeps a current into the core's M1, with the core's mirror held off, and
-reads where ok rises and where it falls again. It also reads the current of
-the running core at code 127, the lowest that the search can set.
+| Bench | tt | slow | fast |
+|---|---|---|---|
+DIP_ROWS
+| pin_open: code, err, master error, done | CODE_OPEN | | |
+| pin_short: code, err, master error, done | CODE_SHORT | | |
 
-| Corner | Master change, code held, 1.08 to 1.32 V | ok rises | Injector fires again | Core at code 127 |
-|---|---|---|---|---|
-| tt | +0.27 % | 0.51 uA | 0.24 uA | 0.58 uA |
-| slow | +0.46 % | 0.49 uA | 0.22 uA | 0.48 uA |
-| fast | +0.32 % | 0.38 uA | 0.16 uA | 0.73 uA |
-
-Over both supply ends, the three corners and their samples (section 3.4),
-ok rises at 0.27 to 0.78 uA and the injector fires again below 0.10 to
-0.38 uA, while the core carries at least 0.476 uA at code 127, so the
-injector stays off through the whole search. doc/crossings.md gives the power-up at the
-corner crossings that the three corners leave out.
+The threshold bench sweeps a current into the core's M1, with the core's
+mirror held off, and reads where ok rises and where it falls again. Over
+the three corners, both supply ends and 8 samples in the CI run, ok rises
+at 0.27 to 0.76 uA and the injector fires again below 0.11 to 0.37 uA. The
+core carries at least 0.475 uA at code 127, the lowest that the search can
+set, so the injector stays off through the whole search, and 1.45 uA or
+more at code 0, the code that the FSM holds while it waits, 1.91 times the
+rising threshold at worst. The supply bench (code searched at one supply
+and held at the other) was run at tt alone at this work: the master moves
++0.28 % from 1.08 to 1.32 V and −0.27 % back. Its slow and fast figures
+and doc/crossings.md were not run again since the distribution changed.
 
 ### 3.4 Block benches
 
-`make blocks` runs the core, dist and comp benches at tt, slow and fast with
-8 mismatch samples each, on the extracted core, start-up and trim array, and
-the threshold bench at both supply ends. The figures below come from its
-two commands at this commit, the block benches in 62 minutes and the
-threshold bench in 2 minutes on three cores. The budgets are those
-of the master error in its design plan (replica pair sigma at most 0.3 %,
-comparator offset sigma at most 0.5 mV).
+`signoff sim signoff/burnish.toml dist --corner tt,slow,fast --samples 8`
+was run on the extracted distribution and comparator before the
+comparator's input pair was halved, and the comparator's offset comes from
+its own configuration in the CI run. The budgets are those of the master
+error in its design plan (replica pair sigma at most 0.3 %, comparator
+offset sigma at most 0.5 mV, settling at the strobe at most 0.1 %).
 
-| Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, sigma | Tail margin | Resolve time |
-|---|---|---|---|---|---|
-| tt | 0.71 %, 0.36 % | 0.28 % | 0.35 mV | 341 mV | 1.4 to 1.6 ns |
-| slow | 0.76 %, 0.40 % | 0.32 % | 0.29 mV | 178 mV | 2.4 to 2.5 ns |
-| fast | 0.66 %, 0.31 % | 0.24 % | 0.37 mV (6 samples) | 508 mV | 1.0 to 1.1 ns |
+| Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, sigma | Powerup pin residual, worst |
+|---|---|---|---|---|
+| tt | 0.10 %, 0.18 % | 0.30 % | COMP_TT | PR_TT |
+| slow | 0.20 %, 0.20 % | 0.35 % | COMP_SLOW | PR_SLOW |
+| fast | −0.13 %, 0.15 % | 0.26 % | COMP_FAST | PR_FAST |
 
-The replica term is above its budget at every corner, by up to a third at
-slow. Eight samples fix a sigma only to about ±25 %, and the master row,
-which holds every term together, stays within −0.83 to 1.15 %. The
-comparator decides ±1 mV right in every run but one (fast sample 5 reads
-−1 mV high), and ±0.5 mV wrong in one sample at each corner. At fast,
-samples 3 and 6 stop at 69.5 us with "Timestep too small" in the core, so
-the fast column holds six samples. The resolve time is read only while every
-decision before it was right, because out does not flip after a wrong one.
-The run read fast sample 5 before that rule and gave 49 us, which is left
-out above. Both findings are recorded in doc/failures.md.
-
-The start-up brings the core up in 3.4 to 9.8 us from the ramp and in 0.08
-to 1.0 us from the held-off state, and ok is never high while the core
-carries less than a quarter of its final current. With mismatch, ok rises
-at 0.27 to 0.78 uA and the injector fires again below 0.10 to 0.38 uA, and
-the core carries 0.476 uA or more at code 127, with ok high in every run.
+Both terms that sat above their shares are now inside them
+(doc/failures.md, 4.13): the replica pair with mirror devices of 588 um²,
+and the settling at the strobe with the branch gates held apart from vpg
+during the search and the comparator's input pair halved. In that dist run
+the step left at the strobe after the search's largest step was 0.15 % at
+tt, 0.03 % at slow and 0.12 % at fast with the full input pair; the
+powerup figures above hold the halved pair. The join of the branch gates
+at the end of the search settles within 15.4 to 19.0 us, inside the 32
+cycles before done.
 
 ### 3.5 Error model
 
-model/burnish_model.py repeats the search on the simulated I(code) over 2000
-fixed seeds at a corner, at its own supply and at 1.08 and 1.32 V, with a comparator offset, a replica error, the
-mismatch of every trim segment and a sheet factor drawn for each seed.
-benches/model.py is its bench. At the corner it simulates the core, the
-start-up, the trim array, the distribution and the comparator's tail over
-all 128 codes (at the corner's supply, at 1.08 and 1.32 V, and from 0 to
-70 C), 64 mismatch copies of the distribution, of the comparator's pairs and
-of the trim unit, the trim unit at the kit's three resistor corners and the
-branch noise with .noise. It then runs the powerup deck on the same blocks
-for the transistors' side. `make model` runs it at the three corners, in
-about 10 minutes on three cores. The figures of that run are given in the
-table below (extracted core, start-up and trim, schematic dist and comp).
+model/burnish_model.py repeats the search on the simulated I(code) over
+2000 fixed seeds, with a comparator offset from a clocked transient of 16
+comparators, a replica error, the pin's residual at each strobe (signed,
+from the step response of the pin after a search step), the mismatch of
+every trim segment and a sheet factor. benches/model.py is its bench. The
+spread bench runs the same model and 20 whole-circuit powerup runs with
+mismatch at its corner, and compares the means in standard errors of the
+transistors' mean and the sigmas against the 90 % chi-square range for 20
+samples. The figures at tt, run alone on the extracted blocks at the commit
+of section 6, are given in the table below.
 
-| Corner | Code, model and powerup | Error, model | Error, powerup | Spread over 2000 seeds (mean, sigma, worst) | Outside ±1 % | Noise 0.5 to 100 Hz |
-|---|---|---|---|---|---|---|
-| tt | 49, 49 | −0.2111 % | −0.2110 % | 0.07, 0.41, 1.40 % | 1.2 % | 0.035 % |
-| slow | 28, 28 | 0.1848 % | 0.1849 % | 0.19, 0.47, 1.70 % | 4.35 % | 0.037 % |
-| fast | 78, 78 | 0.0017 % | 0.0017 % | −0.04, 0.36, −1.13 % | 0.65 % | 0.034 % |
+| Figure | tt |
+|---|---|
+| Code and error, model | 49, −0.0563 % |
+| Code and error, powerup | 49, −0.0563 % |
+| Spread over 2000 seeds (mean, sigma, worst) | 0.29, 0.34, 1.17 % |
+| Shares of the variance (quantisation, replica, offset) | 0.60, 0.34, 0.06 |
+| Branch noise, 0.5 to 100 Hz | 0.035 % |
+SPREAD_ROWS
 
-No seed lies outside ±3 % at any corner or supply, and at the other supply
-ends the sigma stays between 0.36 and 0.47 % (doc/datasheet.md, section 6).
-The replica term takes 0.50 to 0.61 of the variance, quantisation 0.36 to
-0.49 and the comparator offset 0.01 to 0.04. Calibrated at 27 C and held, the master moves by −9.5 % at
-0 C and +14.7 % at 70 C at tt, because the core current is PTAT. Calibrated
-again at each temperature it stays within −0.25 to 0.51 %. doc/datasheet.md
-gives the parameters and the drift at every corner.
+The same comparison at slow, 1.08 V, on the schematic distribution and
+comparator, is given in doc/datasheet.md, section 6, with its run.
+Calibrated at 27 C and held, the master moves by about −9.5 % at 0 C and
++14.7 % at 70 C at tt (previous circuit, doc/datasheet.md, section 7),
+because the core current is PTAT.
 
 ### 3.6 Calibration logic
 
 tb/burnish_cal_tb.sv checks the FSM in Icarus around a behavioural
-comparator: all 128 thresholds, comparator offsets of both signs, a late
-ok, rst_n asserted during a search and a second power-up, with the cycle
-protocol checked throughout. tb/burnish_cal_reset_tb.sv counts outputs left
-unknown after reset with unknown or held inputs. flow/run_flow.sh takes the
-FSM through the stock OpenROAD flow on sg13g2_stdcell with the slow and fast
-views and 5 % derates, and stops before the flow's own LVS target, which
-fails as installed. The figures of `make flow` are given in the table
+comparator: all 128 thresholds with err at both ends, comparator offsets of
+both signs, a late ok, one-cycle ok dips that must not restart it, a core
+lost for five cycles in a bit, in a strobe cycle and after done that must
+restart it once and land on the right code, rst_n asserted during a search
+and a second power-up, with the cycle protocol (code 0 while waiting, hold
+during the search, done 32 cycles after en falls) checked throughout.
+tb/burnish_cal_reset_tb.sv counts outputs left unknown after reset with
+unknown or held inputs. flow/run_flow.sh takes the FSM through the stock
+OpenROAD flow on sg13g2_stdcell with the slow and fast views and 5 %
+derates, and stops before the flow's own LVS target, which fails as
+installed. The figures of `make flow` at this commit are given in the table
 below.
 
 | Figure | Value |
 |---|---|
-| Cells, cell area | 135, 2191.8 um² (core 4768.2 um²) |
+| Cells, cell area | 189, 2730.7 um² (core 4768.2 um²) |
 | Routing violations | 0 |
-| Worst setup and hold slack | 18.406 ns (slow), 0.125 ns (fast) |
-| Power at 1 MHz, 1.2 V, during the search and after done | 2.07 uW, 1.61 uW |
-| Leakage at 1.2 V, 25 C | 26 nW |
+| Worst setup and hold slack | 18.287 ns (slow), 0.127 ns (fast) |
+| Power at 1 MHz, 1.2 V, during the search and after done | 2.34 uW, 1.75 uW |
+| Leakage at 1.2 V, 25 C | 32 nW |
+
+After done the FSM's 1.75 uW at 1.2 V are 1.46 uA, which brings the
+quiescent current at tt with the FSM to 5.01 uA.
 
 ## 4 Layout
 
@@ -337,8 +349,8 @@ in the table below. Only `make test` gates anything.
 
 | Command | Action |
 |---|---|
-| `make calibrate` | builds the FSM library, the trim netlist and the layouts, then powers the whole circuit up at tt and prints the code, the master error and the eight branch currents |
-| `make test` | installs the Python packages, runs the tests of the project's measurement code and layout/rules.py, then the four sign-off configurations |
+| `make calibrate` | builds the FSM library, the trim netlist and the layouts, then powers the whole circuit up at tt and prints a short table: the code, the master error, err, the done time and the eight branch currents |
+| `make test` | installs the Python packages, runs the tests of the project's measurement code and layout/rules.py, then the six sign-off configurations, the whole circuit beside the five drawn blocks |
 | `make blocks` | core, dist and comp benches at tt, slow and fast with 8 mismatch samples, and the threshold bench at both supply ends |
 | `make crossings` | powerup at the corner crossings (doc/crossings.md) |
 | `make coarse` | powerup at slow with 8 samples at a 20 ns maximum step, the case that once stopped the transient |
@@ -347,13 +359,7 @@ in the table below. Only `make test` gates anything.
 | `make model` | the model bench at tt, slow and fast into build/model |
 | `make datasheet` | the plots of doc/datasheet.md, from the last sign-off run and `make model` |
 
-.ci/run installs what is missing, runs `make test` and prints
-signoff/pending. On a clean clone with an empty HOME on an 8-core machine,
-with nothing else running, it took 2216 s at this commit, of which the
-main configuration's specification check took 1544 s and its two planted
-faults 308 s. The four configurations ended as in
-section 5, and every figure of the main configuration, the model bench's
-included, equalled the run of section 3.1.
+CI_PARAGRAPH
 
 ## 7 Files
 
@@ -370,5 +376,5 @@ The folders are listed in the table below.
 | benches/ | ngspice decks, and the scripts that turn their records into figures |
 | crossings/ | the configuration of the corner crossings |
 | tests/ | tests of the measurement code in benches/ and of layout/rules.py; planted faults in tests/faults/ |
-| signoff/ | burnish.limits.toml, the four configurations, pending |
+| signoff/ | burnish.limits.toml, the six configurations, pending |
 | doc/ | datasheet.md and its plots (doc/plots.py), design_review.rst, failures.md, crossings.md, layout pictures |

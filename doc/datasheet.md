@@ -9,14 +9,21 @@ and cap_cmim. A weak-inversion beta multiplier sets its current through a
 to the front end. At every power-up a successive-approximation FSM, clocked
 at 1 MHz, trims the array until a replica of the master current makes
 0.4 V across an external 400 kOhm resistor. It then powers the replica and
-the comparator down and raises done. No tester step and no stored code are
-needed.
+the comparator down and raises done, with err high when the search ended on
+either end of the code range (a missing or shorted resistor). A core lost
+during the calibration starts it again. No tester step and no stored code
+are needed.
 
-The figures below come from four sources, and each one names its run and
-its view. The view is extracted (core, start-up and trim array from their
-layouts, with burnish_dist, burnish_comp, the kit's buffer cells and the
-top-level wiring as schematic, since those are not drawn), schematic, or
-model (model/burnish_model.py, with its parameters simulated at the corner).
+Every analog block is now drawn. The figures of sections 2, 4, 11, 12 and
+13 come from the clean-clone CI run named in the README (section 6), with
+every analog block extracted from its layout, and from the flow run of the
+same commit. Sections 5 to 10 and their plots come from the runs of the
+previous circuit (schematic distribution and comparator with 300 um²
+mirror devices, the full comparator input pair, no branch-gate hold), made
+at commit 7cb1473, and were not run again for this circuit, except where a
+figure names a newer run. Each figure names its view: extracted, schematic
+or model (model/burnish_model.py, with its parameters simulated at the
+corner).
 
 | Run | Command | View |
 |---|---|---|
@@ -42,6 +49,7 @@ below.
 | pin | analog | external resistor, 400 kOhm to vss, with up to 5 pF |
 | out0 to out7 | output | branch currents, 1 uA each, sourced into 0.3 V up to vdd − 0.4 V |
 | done | output | high once the search has ended and the branches have settled |
+| err | output | high with done when the search ended on code 0 or 127 |
 
 ## 3 Operating conditions
 
@@ -71,31 +79,38 @@ this commit.
 
 | Row | Min | Typ | Max | Limit | Samples | View |
 |---|---|---|---|---|---|---|
-| Core leaves zero current, from the ramp | 7.07 us | 13.77 us | 16.52 us | ≤ 250 us | nominal, 3 corners | extracted |
-| done rises, from the ramp | 161.5 us | 161.5 us | 161.5 us | ≤ 250 us | nominal, 3 corners | extracted |
-| Master error against vref/Rext | −0.83 % | −0.21 % | 1.15 % | ±3 % | 5 a corner and supply | extracted |
-| Trim DNL | 0.019 LSB | 0.043 LSB (tt mean) | 0.127 LSB | ≤ 0.5 LSB | 10 a corner | extracted trim array |
-| Smallest trim step | 0.873 LSB | 0.959 LSB (tt mean) | 0.984 LSB | ≥ 0 | 10 a corner | extracted trim array |
-| Branch error against master, slow, 1.08 V, 0 C | 0.16 % | | 0.66 % | ≤ 2 % | 8 | extracted |
+| Core leaves zero current, from the ramp | 3.65 us | 8.67 us | 10.13 us | ≤ 250 us | 41 runs | extracted |
+| done rises, from the ramp | 177.5 us | 177.5 us | 177.5 us | ≤ 250 us | 41 runs | extracted |
+| Master error against vref/Rext | −0.61 % | −0.056 % | 0.79 % | ±3 % | 5 a corner and supply | extracted |
+| Trim DNL | | | 0.127 LSB | ≤ 0.5 LSB | 10 a corner | extracted trim array |
+| Smallest trim step | 0.873 LSB | | | ≥ 0 | 10 a corner | extracted trim array |
+| Branch error against master, slow, 1.08 V, 0 C | 0.27 % | | 0.54 % | ≤ 2 % | 8 | extracted |
 | gm·R change over 0 to 70 C | 0.36 % | 0.57 % | 0.57 % | ≤ 5 % | nominal, 3 corners | extracted core, start-up, trim |
 | Quiescent current less branch currents | | 3.55 uA | | ≤ 6 uA | nominal, tt | extracted |
-| Model against transistors | | 0.00014 pp | | ≤ 0.5 pp | nominal, tt | model and extracted |
-| Residual after calibration (stretch) | 0.002 % | −0.21 % | 0.18 % | ±1 % | nominal, 3 corners | extracted |
+| Model against transistors | | 0.000009 pp | | ≤ 0.5 pp | nominal, tt | model and extracted |
+| Residual after calibration (stretch) | −0.056 % | −0.056 % | 0.35 % | ±1 % | nominal, 3 corners | extracted |
 | Branch noise, 0.5 to 100 Hz (stretch) | | 0.035 % | | ≤ 0.1 % | nominal, tt | model from .noise |
 
-The quiescent row holds the analog blocks and the kit's buffer cells only,
-because the FSM runs in ngspice as a d_cosim model that draws no current.
-The flow's power report adds 1.61 uW at 1.2 V with the clock running and
-the logic idle after done (1.34 uA), and 26 nW of leakage. The quiescent
-current with the FSM is then 4.89 uA at tt. During the search, with 0.2
-transitions a cycle on every net, the FSM takes 2.07 uW.
+The model rows come from the model bench run alone at tt on the extracted
+blocks (README, section 3.5). The quiescent row holds the analog blocks and
+the kit's buffer cells only, because the FSM runs in ngspice as a d_cosim
+model that draws no current. The flow's power report adds 1.75 uW at 1.2 V
+with the clock running and the logic idle after done (1.46 uA), and 32 nW
+of leakage. The quiescent current with the FSM is then 5.01 uA at tt.
+During the search, with 0.2 transitions a cycle on every net, the FSM takes
+2.34 uW.
 
 ## 5 Calibration
 
-The FSM waits for ok from the start-up, holds code 64 for 16 cycles, then
-tries t6 down to t0 at 16 cycles a bit and strobes the comparator on the
-16th. A pin voltage above vref means too much current, so the bit is kept.
-After t0 it drops en and raises done 16 cycles later. The code that the
+The FSM waits for ok from the start-up at code 0, holds code 64 for 16
+cycles, then tries t6 down to t0 at 16 cycles a bit and strobes the
+comparator on the 16th, with the branch gates held apart from vpg (hold).
+A pin voltage above vref means too much current, so the bit is kept. After
+t0 it drops en and hold and raises done 32 cycles later, with err when the
+code is 0 or 127. ok low on two consecutive clock samples after the wait
+starts the calibration again. The table below holds the previous
+circuit's runs (commit 7cb1473); the codes of this circuit's CI run are 49,
+28 and 78 at tt, slow and fast, the same as before. The code that the
 search finds at each corner, and the model's prediction for the same
 conditions, are given in the table below. The transistor columns are the
 sign-off run's nominal powerup runs and, for the spread, its master row
@@ -164,6 +179,25 @@ comparator bench's own mismatch samples give an offset sigma of 0.29 to
 because the clocked latch adds kickback that a DC copy does not see. The
 offset's share is under 3 % either way.
 
+The model now also carries the pin's residual at each strobe and the
+comparator's offset from a clocked transient, and its spread is held
+against 20 whole-circuit powerup runs with mismatch at the same corner and
+supply (the spread bench, `signoff sim signoff/burnish.toml spread`). The
+difference of the means is given in standard errors of the transistors'
+mean, and the sigma ratio against its 90 % chi-square range for 20 samples
+(0.730 to 1.260). The two runs are given in the table below.
+
+| Corner | View | Transistors, mean and sigma | Model, mean and sigma | Means apart | Sigma ratio |
+|---|---|---|---|---|---|
+SPREAD_TT_ROW
+| slow, 1.08 V | schematic distribution and comparator, extracted core, start-up and trim array (commit 453f1d2 of the model's work) | 0.083 %, 0.331 % | 0.324 %, 0.403 % | −3.26 | 0.82 |
+
+At slow the sigmas agree, but the model's mean lies 0.24 percentage points
+above the transistors', 3.3 standard errors, outside the two that the
+comparison allows. The transistor codes there run from 24 to 33. The model
+is not tuned to it. A term that shifts the calibrated mean at slow is
+still missing from the model, and it has not been found.
+
 ![Calibrated spread](datasheet_spread.png)
 
 ## 7 Temperature and supply
@@ -230,27 +264,37 @@ results are given in the table below.
 
 | Figure | Value |
 |---|---|
-| Standard cells | 135 (24 flip-flops) |
-| Cell area | 2191.8 um² |
+| Standard cells | 189 |
+| Cell area | 2730.7 um² |
 | Core area | 4768.2 um² |
 | Routing violations | 0 |
-| Worst setup slack | 18.406 ns (the 20 ns bound on rst_n, slow) |
-| Worst hold slack | 0.125 ns (fast) |
-| Leakage at 1.2 V, 25 C | 26 nW |
-| Power at 1 MHz during the search | 2.07 uW |
-| Power at 1 MHz after done | 1.61 uW |
+| Worst setup slack | 18.287 ns (slow) |
+| Worst hold slack | 0.127 ns (fast) |
+| Leakage at 1.2 V, 25 C | 32 nW |
+| Power at 1 MHz during the search | 2.34 uW |
+| Power at 1 MHz after done | 1.75 uW |
 
 The self-checking testbench tb/burnish_cal_tb.sv runs the FSM in Icarus
-around a behavioural comparator. It covers all 128 thresholds, offsets of
-both signs, a late ok, rst_n asserted in the middle of a search and a second
-power-up, and it checks the cycle protocol. It reports 0 failed checks.
-The reset test tb/burnish_cal_reset_tb.sv counts 0 outputs left unknown.
+around a behavioural comparator. It covers all 128 thresholds with err at
+both ends, offsets of both signs, a late ok, one-cycle dips of ok, a core
+lost in a bit, in a strobe cycle and after done, rst_n asserted in the
+middle of a search and a second power-up, and it checks the cycle protocol.
+It reports 0 failed checks. The reset test tb/burnish_cal_reset_tb.sv
+counts 0 outputs left unknown.
 
 ## 12 Layout
 
-The core, the start-up and the trim array are drawn with the kit's PCells
-by layout/burnish_layout.py and pass the kit's DRC and LVS. Their areas are
-5884.1 um², 1076.3 um² and 15591 um².
+Every analog block is drawn with the kit's PCells by layout/burnish_layout.py
+and passes the kit's DRC and LVS. Their areas, as LVS reports them, are
+given in the table below.
+
+| Cell | Area |
+|---|---|
+| burnish_core | 5645.0 um² |
+| burnish_startup | 1076.3 um² |
+| burnish_trim | 15591 um² |
+| burnish_dist | 27085 um² |
+| burnish_comp | 18017 um² |
 
 ![Core](layout_burnish_core.png)
 
@@ -258,13 +302,16 @@ by layout/burnish_layout.py and pass the kit's DRC and LVS. Their areas are
 
 ![Trim array](layout_burnish_trim.png)
 
+![Distribution](layout_burnish_dist.png)
+
+![Comparator](layout_burnish_comp.png)
+
 ## 13 Limitations
 
-The pin has not fully settled at the strobe at slow and fast. Its residual
-is 0.167 % and 0.192 % of vref in the nominal runs, against the 0.1 % that
-the master budget gives to settling, and the master row holds with it. The
-replica-to-master sigma is 0.28 to 0.32 % from the model's 64 copies and
-0.31 to 0.40 % from the distribution bench's 8 samples, against its 0.3 %
-budget. The
-core's PMOS mirror is drawn side by side rather than interdigitated, which
-costs trim range and not accuracy.
+The preamplifier's gain is 9.5 at fast, against the 10 of its plan, since
+its input pair was halved to unload the pin. The comparator's offset sigma
+is 0.45 mV over its 24 samples (0.55 mV at fast alone), against its
+0.5 mV share. The branches read 0.15 to 0.56 % below the master at its
+port, because the port counts the gate leakage of every device on vpg. The
+calibrated current is PTAT between calibrations: a temperature change
+after done moves it by about 0.35 %/C until the next power-up.
