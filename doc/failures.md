@@ -447,3 +447,14 @@ planted fault (circuit_pin_load) reruns it, so CI would have simulated them
 twice, about 40 minutes each. They now run in a spread bench of their own,
 which holds the rows of the comparison, while the model bench keeps the
 agreement and the noise.
+
+### 8.7 Model mean at slow, 1.08 V
+The same comparison at slow, 1.08 V, on the schematic distribution and
+comparator (one run, not in CI), put the model's mean 3.26 standard errors
+of the transistors' mean above it (0.324 % against 0.083 %, 20 seeds),
+while the sigmas agree (ratio 0.82, range 0.730 to 1.260). The model is not
+tuned to it, and the missing term has not been found. At slow the replica
+copies' operating point also failed for some seeds on a core with its own
+mismatch; the model's own work held the copies' vbn and vcn at the core's
+nominal voltages instead, while the tt bench in CI runs the copies on four
+cores of their own seeds (section 8.5).
