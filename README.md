@@ -133,7 +133,7 @@ the model's spread. They are given in the table below.
 |---|---|---|---|---|
 | err_clear (every corner, 1.08 and 1.32 V, 5 samples) | err = 0 | 0 in all 33 runs | every run | powerup |
 | wait_margin (every corner, 1.08 and 1.32 V, 8 samples) | ≥ 1.2 | 1.91 | slow 1.32 V sample 2 | threshold |
-| dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | DIP_WORST | DIP_WHERE | dip |
+| dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | 0.35 % (least −0.056 %) | fast | dip |
 | pin_open_err | err = 1 | 1 (code 127, −41.8 %) | tt | pin_open |
 | pin_short_err | err = 1 | 1 (code 0, +79.0 %) | tt | pin_short |
 | model_mean (20 whole-circuit samples) | within ±2 standard errors | SPREAD_MEAN | tt | spread |
@@ -145,9 +145,9 @@ CI run of section 6, as given in the table below.
 | Configuration | Row | Worst | Where | Run |
 |---|---|---|---|---|
 | signoff/burnish_core.toml | gmr ≤ 5 % | 0.57 % | tt | SIGNOFF PASS |
-| signoff/burnish_startup.toml | startup ≤ 250 us (10 us ramp) | STARTUP_WORST | slow | SIGNOFF PASS |
-| signoff/burnish_trim.toml | trim_dnl ≤ 0.5 LSB, 10 samples | TRIM_WORST | TRIM_WHERE | SIGNOFF PASS, both planted faults caught |
-| signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples | DIST_WORST | DIST_WHERE | SIGNOFF PASS, planted fault caught |
+| signoff/burnish_startup.toml | startup ≤ 250 us (10 us ramp) | 9.73 us (fast 3.36 us) | slow | SIGNOFF PASS |
+| signoff/burnish_trim.toml | trim_dnl ≤ 0.5 LSB, 10 samples | 0.122 LSB | fast sample 1 | SIGNOFF PASS, both planted faults caught |
+| signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples | 0.537 % | slow sample 8 | SIGNOFF PASS, planted fault caught |
 | signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner | COMP_WORST | COMP_WHERE | COMP_VERDICT |
 
 ### 3.2 Nominal power-up at each corner
@@ -184,9 +184,9 @@ in the table below.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-DIP_ROWS
-| pin_open: code, err, master error, done | CODE_OPEN | | |
-| pin_short: code, err, master error, done | CODE_SHORT | | |
+| dip: code, err, master error, done | 49, 0, −0.056 %, 265.5 us | 28, 0, 0.26 %, 265.5 us | 78, 0, 0.35 %, 265.5 us |
+| pin_open: code, err, master error, done | 127, 1, −41.8 %, 177.5 us | | |
+| pin_short: code, err, master error, done | 0, 1, +79.0 %, 177.5 us | | |
 
 The threshold bench sweeps a current into the core's M1, with the core's
 mirror held off, and reads where ok rises and where it falls again. Over
@@ -211,9 +211,9 @@ offset sigma at most 0.5 mV, settling at the strobe at most 0.1 %).
 
 | Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, sigma | Powerup pin residual, worst |
 |---|---|---|---|---|
-| tt | 0.10 %, 0.18 % | 0.30 % | COMP_TT | PR_TT |
-| slow | 0.20 %, 0.20 % | 0.35 % | COMP_SLOW | PR_SLOW |
-| fast | −0.13 %, 0.15 % | 0.26 % | COMP_FAST | PR_FAST |
+| tt | 0.10 %, 0.18 % | 0.30 % | COMP_TT | 0.049 % |
+| slow | 0.20 %, 0.20 % | 0.35 % | COMP_SLOW | 0.066 % |
+| fast | −0.13 %, 0.15 % | 0.26 % | COMP_FAST | 0.072 % |
 
 Both terms that sat above their shares are now inside them
 (doc/failures.md, 4.13): the replica pair with mirror devices of 588 um²,
