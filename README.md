@@ -136,8 +136,8 @@ the model's spread. They are given in the table below.
 | dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | 0.35 % (least −0.056 %) | fast | dip |
 | pin_open_err | err = 1 | 1 (code 127, −41.8 %) | tt | pin_open |
 | pin_short_err | err = 1 | 1 (code 0, +79.0 %) | tt | pin_short |
-| model_mean (20 whole-circuit samples) | within ±2 standard errors | SPREAD_MEAN | tt | spread |
-| model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | SPREAD_SIGMA | tt | spread |
+| model_mean (20 whole-circuit samples) | within ±2 standard errors | −2.21, missed (in signoff/pending) | tt | spread |
+| model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | 0.97 | tt | spread |
 
 Each drawn block is also signed off alone, on its extracted layout, in the
 CI run of section 6, as given in the table below.
@@ -148,7 +148,7 @@ CI run of section 6, as given in the table below.
 | signoff/burnish_startup.toml | startup ≤ 250 us (10 us ramp) | 9.73 us (fast 3.36 us) | slow | SIGNOFF PASS |
 | signoff/burnish_trim.toml | trim_dnl ≤ 0.5 LSB, 10 samples | 0.122 LSB | fast sample 1 | SIGNOFF PASS, both planted faults caught |
 | signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples | 0.537 % | slow sample 8 | SIGNOFF PASS, planted fault caught |
-| signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner | COMP_WORST | COMP_WHERE | COMP_VERDICT |
+| signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner | −1.15 mV (sigma 0.45 mV over 24) | fast sample 3 | SIGNOFF PASS |
 
 ### 3.2 Nominal power-up at each corner
 
@@ -211,9 +211,9 @@ offset sigma at most 0.5 mV, settling at the strobe at most 0.1 %).
 
 | Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, sigma | Powerup pin residual, worst |
 |---|---|---|---|---|
-| tt | 0.10 %, 0.18 % | 0.30 % | COMP_TT | 0.049 % |
-| slow | 0.20 %, 0.20 % | 0.35 % | COMP_SLOW | 0.066 % |
-| fast | −0.13 %, 0.15 % | 0.26 % | COMP_FAST | 0.072 % |
+| tt | 0.10 %, 0.18 % | 0.30 % | 0.45 mV | 0.049 % |
+| slow | 0.20 %, 0.20 % | 0.35 % | 0.44 mV | 0.066 % |
+| fast | −0.13 %, 0.15 % | 0.26 % | 0.50 mV | 0.072 % |
 
 Both terms that sat above their shares are now inside them
 (doc/failures.md, 4.13): the replica pair with mirror devices of 588 um²,
@@ -245,7 +245,10 @@ of section 6, are given in the table below.
 | Spread over 2000 seeds (mean, sigma, worst) | 0.29, 0.34, 1.17 % |
 | Shares of the variance (quantisation, replica, offset) | 0.60, 0.34, 0.06 |
 | Branch noise, 0.5 to 100 Hz | 0.035 % |
-SPREAD_ROWS
+| Transistors over 20 seeds (mean, sigma, codes) | 0.123 %, 0.333 %, 45 to 54 |
+| Model at the same supply (mean, sigma) | 0.288 %, 0.344 % |
+| Means apart, in standard errors of the transistors' mean | −2.21 (limit ±2, missed) |
+| Sigma ratio, transistors over model | 0.97 (0.730 to 1.260) |
 
 The same comparison at slow, 1.08 V, on the schematic distribution and
 comparator, is given in doc/datasheet.md, section 6, with its run.
@@ -319,12 +322,12 @@ configurations are run, as listed in the table below.
 
 | Configuration | Judges | Verdict in the CI run of section 6 |
 |---|---|---|
-| signoff/burnish_core.toml | DRC, LVS, extraction and the gmr row of the drawn core | VERDICT_core |
-| signoff/burnish_startup.toml | DRC, LVS, extraction and the startup row of the drawn start-up, on the core bench from a 10 us ramp | VERDICT_startup |
-| signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | VERDICT_trim |
-| signoff/burnish_dist.toml | DRC, LVS, extraction and the branch row (slow, 8 samples) of the drawn distribution from the dist bench, and one planted fault | VERDICT_dist |
-| signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the comparator bench | VERDICT_comp |
-| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | VERDICT_main |
+| signoff/burnish_core.toml | DRC, LVS, extraction and the gmr row of the drawn core | SIGNOFF PASS |
+| signoff/burnish_startup.toml | DRC, LVS, extraction and the startup row of the drawn start-up, on the core bench from a 10 us ramp | SIGNOFF PASS |
+| signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | SIGNOFF PASS |
+| signoff/burnish_dist.toml | DRC, LVS, extraction and the branch row (slow, 8 samples) of the drawn distribution from the dist bench, and one planted fault | SIGNOFF PASS |
+| signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the comparator bench | SIGNOFF PASS |
+| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | SIGNOFF FAIL at commit eadc9ea on the model bench alone (doc/failures.md, 8.5); at this commit the model bench meets its rows and the spread bench misses model_mean, which signoff/pending lists, so the expected verdict is SIGNOFF OPEN |
 
 The planted faults are patches in tests/faults/, applied by signoff to a
 copy, and each must fail its check. They are listed in the table below.
@@ -359,7 +362,18 @@ in the table below. Only `make test` gates anything.
 | `make model` | the model bench at tt, slow and fast into build/model |
 | `make datasheet` | the plots of doc/datasheet.md, from the last sign-off run and `make model` |
 
-CI_PARAGRAPH
+.ci/run installs what is missing, runs `make test` and prints
+signoff/pending. On a clean clone of commit eadc9ea with an empty HOME on
+an 8-core machine it took 84 minutes, with a model run and two helper
+simulations beside it. The five drawn blocks ended SIGNOFF PASS, and every
+row of the main configuration was met but the model's, whose bench stopped
+on 64 copies of the extracted distribution (doc/failures.md, 8.5). The
+mend and the spread bench came after that run: both were run alone at tt
+on the later commit (`signoff sim signoff/burnish.toml model spread
+--corner tt`), and no clean-clone run of the final commit was made. The
+main configuration runs its whole-circuit seeds in the spread bench, so
+its planted fault on the model's agreement reruns the short model bench
+only.
 
 ## 7 Files
 

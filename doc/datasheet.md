@@ -189,12 +189,13 @@ mean, and the sigma ratio against its 90 % chi-square range for 20 samples
 
 | Corner | View | Transistors, mean and sigma | Model, mean and sigma | Means apart | Sigma ratio |
 |---|---|---|---|---|---|
-SPREAD_TT_ROW
+| tt, 1.2 V | extracted (spread bench run alone at tt, README section 3.5) | 0.123 %, 0.333 % | 0.288 %, 0.344 % | −2.21 | 0.97 |
 | slow, 1.08 V | schematic distribution and comparator, extracted core, start-up and trim array (commit 453f1d2 of the model's work) | 0.083 %, 0.331 % | 0.324 %, 0.403 % | −3.26 | 0.82 |
 
-At slow the sigmas agree, but the model's mean lies 0.24 percentage points
-above the transistors', 3.3 standard errors, outside the two that the
-comparison allows. The transistor codes there run from 24 to 33. The model
+At both corners the sigmas agree, but the model's mean lies above the
+transistors': 0.17 percentage points (2.2 standard errors) at tt and 0.24
+(3.3) at slow, outside the two that the comparison allows. The tt row is
+listed in signoff/pending. The transistor codes there run from 24 to 33. The model
 is not tuned to it. A term that shifts the calibrated mean at slow is
 still missing from the model, and it has not been found.
 
