@@ -453,7 +453,14 @@ The same comparison at slow, 1.08 V, on the schematic distribution and
 comparator (one run, not in CI), put the model's mean 3.26 standard errors
 of the transistors' mean above it (0.324 % against 0.083 %, 20 seeds),
 while the sigmas agree (ratio 0.82, range 0.730 to 1.260). The model is not
-tuned to it, and the missing term has not been found. At slow the replica
+tuned to it, and the missing term has not been found. The two new terms do
+not explain it: the pin residual moves the model's mean by under 0.01 pp and
+the clocked offset's mean by 0.01 to 0.02 pp, and any sheet spread from 0.5
+to 3.2 % leaves the model's mean at 0.31 to 0.34 %. Two terms are untested:
+the offset of the comparator as it sits in the circuit (the clocked copies
+take their tails from a buffered vpg, and a mean offset near +0.8 mV would
+close the gap), and the kit's rppd mismatch draw, which shifts every
+resistor by about +1 sigma and which the model leaves out. At slow the replica
 copies' operating point also failed for some seeds on a core with its own
 mismatch; the model's own work held the copies' vbn and vcn at the core's
 nominal voltages instead, while the tt bench in CI runs the copies on four
