@@ -16,13 +16,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "spice"))
 import burnish_trim
-from analog_chain import OUTPUT_V, SOURCE_R, circuit, core
+from analog_chain import OUTPUT_V, SOURCE_R, circuit
 from bench_run import environment, simulate
 from burnish_model import ModelError, sar
 from gmr_measure import MeasureError, parse_values
 from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
                            offset_sigma, pair_sigma, read_raw, relative_sigma, residual_fraction,
-                           section_header, seed_comparison, sheet_spread, sigma, staircase_offset)
+                           section_header, seed_comparison, settled_ratio, sheet_spread, sigma, staircase_offset)
 from powerup import PowerupError, figures, read_bench, read_table, read_waves
 
 SUPPLIES      = (1.08, 1.32)
@@ -34,6 +34,7 @@ MISMATCH_SEED = 1
 INPUT_STEP    = 0.5e-3      # V, each side of vref for the preamplifier gain
 NOISE_BAND    = (0.5, 100)  # Hz
 NOISE_POINTS  = 20          # a decade
+NOISE_AGREE   = 1e-3        # branch current of the noise deck against the project's solver
 SEEDS         = 2000        # model seeds
 MODEL_SEED    = 1
 BANDS_PCT     = (3, 1)
@@ -181,10 +182,11 @@ def master_bias(env, code):
               "Vicopy vdd    scopy  0",
               f"Xcopy  dcopy  gcopy  scopy  vdd  {model} {parameters}"]
     control = ["op", "let i_master = i(vmaster)", "let i_copy = i(vicopy)",
-               "let gm_copy = @n.xcopy.nsg13_lv_pmos[gm]", "print i_master i_copy gm_copy"]
+               "let gm_copy = @n.xcopy.nsg13_lv_pmos[gm]", "let v_bn = v(vbn)", "let v_cn = v(vcn)",
+               "print i_master i_copy gm_copy v_bn v_cn"]
     folder = Path(env["dir"]) / "blocks"
     values = simulate(folder, "master_bias", deck("model master gm/Id", lines, control),
-                      ("i_master", "i_copy", "gm_copy"), env["temp"])
+                      ("i_master", "i_copy", "gm_copy", "v_bn", "v_cn"), env["temp"])
     check_converged((folder / "master_bias.log").read_text())
     if not values["i_master"] > 0:
         raise MeasureError(f"master current {values['i_master']:g} A is not positive")
@@ -192,18 +194,21 @@ def master_bias(env, code):
     # device on vpg, 0.2 % at tt, so the copy is held to 1 %.
     if abs(values["i_copy"] / values["i_master"] - 1) > 1e-2:
         raise MeasureError(f"the master's copy carries {values['i_copy']:.4g} A against {values['i_master']:.4g} A")
-    return {"i_master": values["i_master"], "gm_id": abs(values["gm_copy"]) / values["i_copy"]}
+    return {"i_master": values["i_master"], "gm_id": abs(values["gm_copy"]) / values["i_copy"],
+            "vbn": values["v_bn"], "vcn": values["v_cn"]}
 
 
 #------------------------------------------------------------------------------
 # Mismatch
 #------------------------------------------------------------------------------
-def replica_copies(env, code):
-    """Replica over master in each of many copies of burnish_dist on one core.
+def replica_copies(env, bias):
+    """Replica over master in each of many copies of burnish_dist.
 
-    The copies run in groups, each on a core of its own and with its own
-    mismatch seed, because the operating point of 32 or more extracted
-    copies on one core did not converge."""
+    The copies take vbn and vcn from sources at the nominal core's voltages.
+    On the core itself their operating point failed at slow through gmin and
+    source stepping, with the trim array's rppd driven past its vmax, and 32
+    or more of them failed at every corner. They run in groups, each with its
+    own mismatch seed."""
     folder = Path(env["dir"]) / "mismatch"
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(env["header"]).read_text()
@@ -211,7 +216,11 @@ def replica_copies(env, code):
     for group in range(REPLICA_GROUPS):
         header = folder / f"header_replica_{group}.spice"
         header.write_text(mismatch_header(text, MISMATCH_SEED + group))
-        lines = core(env, header, env["vdd"], code)
+        lines = [f'.include "{header}"', f'.include "{env["netlist"]}"', "",
+                 "* supply and the core's nominal bias",
+                 f"Vdd    vdd    0      {env['vdd']}",
+                 f"Vbn    vbn    0      {bias['vbn']:.9g}",
+                 f"Vcn    vcn    0      {bias['vcn']:.9g}"]
         lines += ["", "* copies of the distribution, each with its own pin",
                   f"Ven    ens    0      {env['vdd']}", f"Ren    ens    en     {SOURCE_R}",
                   f"Vout   vout   0      {OUTPUT_V}"]
@@ -335,7 +344,12 @@ def replace_line(lines, start, new):
 def pin_steps(env):
     """Share of a pin step still to come at its strobe, the replica into Rext
     and Cpin, after a code step up to a low current and one down to a high
-    current, with the branch gates held as in the search."""
+    current, with the branch gates held as in the search.
+
+    The deck also gives the replica's current with hold high over its current
+    with hold low, at code 64 before the first step. The I(code) sweeps are DC
+    with the branch gates on vpg, so their gate leakage flows through XMm
+    there and not in the search."""
     vdd = env["vdd"]
     tc = 1 / env["fclk"]
     lines = circuit(env, env["header"], vdd, STEP_CODES[0])
@@ -361,6 +375,10 @@ def pin_steps(env):
         raise MeasureError(f"pin steps: {error}") from error
 
     time, pin = waves["time"], waves["v(pin)"]
+    try:
+        hold_factor = settled_ratio(time, pin, STEP_HOLD, STEP_TIMES[0], WINDOW)
+    except MeasureError as error:
+        raise MeasureError(f"pin steps, replica with hold: {error}") from error
     ends = list(STEP_TIMES[1:]) + [STEP_END]
     shares, currents = [], []
     for when, end in zip(STEP_TIMES, ends):
@@ -369,7 +387,7 @@ def pin_steps(env):
         at_strobe = float(np.interp(when + STROBE_CYCLES * tc, time, pin))
         shares.append(residual_fraction(before, at_strobe, final))
         currents.append(final / env["rext"])
-    return {"currents": currents, "shares": shares}
+    return {"currents": currents, "shares": shares, "hold_factor": hold_factor}
 
 
 def clocked_offset(env, header, code):
@@ -427,6 +445,9 @@ def clocked_offset(env, header, code):
 #------------------------------------------------------------------------------
 # Noise
 #------------------------------------------------------------------------------
+NOISE_NODES = ("vbn", "vbp", "vcn", "rtopc", "vpg", "vcp", "ok")
+
+
 def branch_noise(env, code):
     """Branch 0's current noise from .noise, read through a current-controlled
     source, with the replica and comparator powered down as after done."""
@@ -435,11 +456,27 @@ def branch_noise(env, code):
         "",
         "* branch current as a noiseless voltage, 1 V per A",
         "Hmeas  imeas  0      Vo0  1",
+    ]
+    folder = Path(env["dir"]) / "noise"
+
+    # bias nets on the project's solver, to start the sparse one from
+    names = [f"v_{node}" for node in NOISE_NODES]
+    control = ["op", "let i_branch = i(vo0)", "print i_branch"]
+    control += [f"let v_{node} = v({node})" for node in NOISE_NODES] + ["print " + " ".join(names)]
+    start = simulate(folder, "noise_op", deck("model branch noise, operating point", lines, control),
+                     ("i_branch", *names), env["temp"])
+    check_converged((folder / "noise_op.log").read_text())
+
+    lines += [
         "",
         "* KLU breaks .noise, so this deck uses the sparse solver. Its operating",
         "* point failed on the extracted array's nets that have no DC path, which",
-        "* 1 TOhm to ground cures while moving the branch current by 3e-5.",
+        "* 1 TOhm to ground cures while moving the branch current by 3e-5. At slow",
+        "* it failed on the bias loops too, and took the core to a third of its",
+        "* current through the transient fallback, so it starts from the bias",
+        "* nets of the project's own solver.",
         ".option sparse rshunt=1e12",
+        ".nodeset " + " ".join(f"v({node})={start[f'v_{node}']:.10g}" for node in NOISE_NODES),
     ]
     low, high = NOISE_BAND
     control = [
@@ -454,13 +491,15 @@ def branch_noise(env, code):
         "set filetype=ascii",
         "write noise.raw",
     ]
-    folder = Path(env["dir"]) / "noise"
     values = simulate(folder, "noise", deck("model branch noise", lines, control),
                       ("i_branch", "noise_total"), env["temp"])
     log = (folder / "noise.log").read_text()
     check_converged(log)
     if "SPARSE" not in log:
         raise MeasureError("the noise deck did not run on the sparse solver")
+    if abs(values["i_branch"] / start["i_branch"] - 1) > NOISE_AGREE:
+        raise MeasureError(f"the noise deck's branch carries {values['i_branch']:.6g} A against "
+                           f"{start['i_branch']:.6g} A on the project's solver")
 
     vectors = read_raw(folder / "noise.raw")
     if "frequency" not in vectors or "onoise_spectrum" not in vectors:
@@ -558,7 +597,7 @@ def block_terms(env):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header_mismatch.spice"
     header.write_text(mismatch_header(Path(env["header"]).read_text(), MISMATCH_SEED))
-    replica_sigma, replica_mean = replica_copies(env, code)
+    replica_sigma, replica_mean = replica_copies(env, master)
     preamp = preamp_copies(env, header, code) / bias["gain"]
     devices = device_copies(env, header, bias)
     clocked = clocked_offset(env, header, code)
@@ -633,7 +672,8 @@ def main(argv=()):
             "sigma": {"replica": blocks["replica_sigma"], "offset_v": blocks["clocked"]["sigma"],
                       "unit": devices["unit"], "sheet": sheet},
             "offset_mean_v": blocks["clocked"]["mean"],
-            "strobe": strobe,
+            "replica_hold": strobe["hold_factor"],
+            "strobe": {"currents": strobe["currents"], "shares": strobe["shares"]},
             "sweeps": blocks["sweeps"],
         }
         model, names = run_model(env, params)
@@ -668,6 +708,8 @@ def main(argv=()):
         ("pin_step_down_ua", strobe["currents"][1] * 1e6),
         ("replica_sigma_pct", blocks["replica_sigma"] * 100),
         ("replica_mean_pct", blocks["replica_mean"] * 100),
+        ("replica_hold_pct", (strobe["hold_factor"] - 1) * 100),
+        ("replica_mean_held_pct", ((1 + blocks["replica_mean"]) * strobe["hold_factor"] - 1) * 100),
         ("replica_sigma_area_pct", replica_area * 100),
         ("gm_id_master", blocks["master"]["gm_id"]),
         ("comp_gain", bias["gain"]),

@@ -230,6 +230,29 @@ def residual_fraction(before, at_strobe, final):
     return fraction
 
 
+def window_mean(time, values, end, window):
+    """Mean of `values` over the `window` that ends at `end`."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    inside = (time >= end - window) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError(f"fewer than two points in the {window:g} s before {end:g} s")
+    mean = float(np.mean(values[inside]))
+    if not math.isfinite(mean):
+        raise MeasureError(f"no finite mean in the {window:g} s before {end:g} s")
+    return mean
+
+
+def settled_ratio(time, values, before, after, window):
+    """The settled level ahead of `after` over the settled level ahead of
+    `before`, each a mean over `window`."""
+    if not before < after:
+        raise MeasureError(f"the second reading ({after:g} s) does not follow the first ({before:g} s)")
+    first = window_mean(time, values, before, window)
+    if not first > 0:
+        raise MeasureError(f"the first level is {first:g}, not positive")
+    return window_mean(time, values, after, window) / first
+
+
 def staircase_offset(inputs, outputs, high):
     """Clocked offset of one comparator from a rising input staircase, one
     strobe a step: the midpoint between the last input that read low and the

@@ -65,6 +65,7 @@ def load(path):
             "bands_pct": [number("bands_pct", band, positive=True) for band in raw["bands_pct"]],
             "sigma": {key: number(f"sigma.{key}", raw["sigma"][key]) for key in SIGMA_KEYS},
             "offset_mean_v": number("offset_mean_v", raw["offset_mean_v"]),
+            "replica_hold": number("replica_hold", raw["replica_hold"], positive=True),
             "strobe": {"currents": list(series("strobe.currents", raw["strobe"]["currents"], 2)),
                        "shares": list(series("strobe.shares", raw["strobe"]["shares"], 2, positive=False))},
         }
@@ -74,12 +75,15 @@ def load(path):
             raise ModelError("a step leaves half of itself or more at the strobe")
         if any(value < 0 for value in params["sigma"].values()):
             raise ModelError("a sigma is negative")
+        if abs(params["replica_hold"] - 1) > 0.05:
+            raise ModelError(f"replica_hold {params['replica_hold']:g} is more than 5 % from 1")
         sweeps = []
         for index, sweep in enumerate(raw["sweeps"]):
             entry = {"vdd": number(f"sweeps[{index}].vdd", sweep["vdd"], positive=True),
                      "temp": number(f"sweeps[{index}].temp", sweep["temp"])}
             for key in SWEEP_KEYS[2:]:
                 entry[key] = series(f"sweeps[{index}].{key}", sweep[key], codes)
+            entry["i_replica"] = searched_replica(entry["i_replica"], params["replica_hold"])
             sweeps.append(entry)
     except KeyError as error:
         raise ModelError(f"{path}: missing {error}") from error
@@ -90,6 +94,17 @@ def load(path):
     params["sweeps"] = sweeps
     find_sweep(params, params["vdd"], params["temp"])
     return params
+
+
+def searched_replica(swept, hold):
+    """I_r = k_hold * I_r,DC.
+
+    The sweep is DC with the branch gates on vpg, so their gate leakage runs
+    through the master device. In the search hold parts them from vpg, and
+    the replica carries k_hold times its swept current. k_hold is simulated
+    at the corner's own supply and temperature and taken for every sweep.
+    """
+    return swept * hold
 
 
 def find_sweep(params, vdd, temp):

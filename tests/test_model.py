@@ -16,8 +16,8 @@ import burnish_model as model
 from gmr_measure import MeasureError
 from model_measure import (check_converged, check_sweep, chi2_quantile, device_line, integrated_rms,
                            mismatch_header, offset_sigma, read_raw, relative_sigma, residual_fraction,
-                           section_header, seed_comparison, sheet_spread, sigma_ratio_range,
-                           staircase_offset)
+                           section_header, seed_comparison, settled_ratio, sheet_spread,
+                           sigma_ratio_range, staircase_offset)
 from powerup import read_table
 
 BITS = 7
@@ -44,7 +44,7 @@ def parameters(sweeps=None, **sigma):
         "corner": "tt", "bits": BITS, "fixed_units": 76, "vdd": 1.2, "temp": 27, "hold_temp": 27,
         "vref": VREF, "rext": REXT, "seeds": 400, "seed": 1, "bands_pct": [3, 1],
         "sigma": {"replica": 0.0, "offset_v": 0.0, "unit": 0.0, "sheet": 0.0, **sigma},
-        "offset_mean_v": 0.0, "strobe": {"currents": [0.7e-6, 1.2e-6], "shares": [0.0, 0.0]},
+        "offset_mean_v": 0.0, "replica_hold": 1.0, "strobe": {"currents": [0.7e-6, 1.2e-6], "shares": [0.0, 0.0]},
         "sweeps": sweeps or [linear_sweep()],
     }
 
@@ -107,6 +107,20 @@ def test_wider_replica_lowers_the_master(params_file):
     code, error = model.nominal(wide, wide["sweeps"][0])
     assert code == 51
     assert error < 0
+
+
+def test_held_replica_searches_as_a_wider_replica(params_file):
+    held = model.load(params_file({**parameters(), "replica_hold": 1.004}))
+    wide = model.load(params_file(parameters(sweeps=[linear_sweep(ratio=1.004)])))
+    assert model.nominal(held, held["sweeps"][0]) == model.nominal(wide, wide["sweeps"][0])
+    assert model.nominal(held, held["sweeps"][0])[0] == 51
+
+
+def test_hold_factor_of_each_side_moves_the_code_its_own_way(params_file):
+    up = model.load(params_file({**parameters(), "replica_hold": 1.004}))
+    down = model.load(params_file({**parameters(), "replica_hold": 0.996}))
+    assert model.nominal(up, up["sweeps"][0])[1] < 0 < model.nominal(down, down["sweeps"][0])[1]
+    assert up["sweeps"][0]["i_master"] == pytest.approx(down["sweeps"][0]["i_master"])
 
 
 #------------------------------------------------------------------------------
@@ -504,12 +518,37 @@ def test_offset_mean_moves_every_seed(params_file):
     lambda p: p["strobe"].__setitem__("shares", [0.01, 0.6]),
     lambda p: p["strobe"].__setitem__("currents", [1e-6, 1e-6]),
     lambda p: p["strobe"].__setitem__("currents", [1e-6, -1e-6]),
+    lambda p: p.pop("replica_hold"),
+    lambda p: p.__setitem__("replica_hold", 0.0),
+    lambda p: p.__setitem__("replica_hold", 2.0),
+    lambda p: p.__setitem__("replica_hold", "1.002"),
 ])
 def test_bad_strobe_or_offset_fails(params_file, change):
     params = parameters()
     change(params)
     with pytest.raises(model.ModelError):
         model.load(params_file(params))
+
+
+def test_settled_ratio_of_a_known_step():
+    time = np.linspace(0, 20e-6, 2001)
+    level = np.where(time < 10e-6, 1.0, 1.002)
+    assert settled_ratio(time, level, 5e-6, 20e-6, 4e-6) == pytest.approx(1.002, abs=1e-9)
+    falling = settled_ratio(time, 2.002 - level, 5e-6, 20e-6, 4e-6)
+    assert falling == pytest.approx(1.0 / 1.002, abs=1e-9)
+
+
+@pytest.mark.parametrize("before, after, window, level", [
+    (20e-6, 5e-6, 4e-6, 1.0),
+    (5e-6, 20e-6, 1e-9, 1.0),
+    (5e-6, 30e-6, 4e-6, 1.0),
+    (5e-6, 20e-6, 4e-6, 0.0),
+    (5e-6, 20e-6, 4e-6, float("nan")),
+])
+def test_settled_ratio_rejects_bad_readings(before, after, window, level):
+    time = np.linspace(0, 20e-6, 2001)
+    with pytest.raises(MeasureError):
+        settled_ratio(time, np.full(time.size, level), before, after, window)
 
 
 def test_residual_fraction_of_known_steps():
