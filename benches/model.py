@@ -472,10 +472,10 @@ def branch_noise(env, code):
         "* KLU breaks .noise, so this deck uses the sparse solver. Its operating",
         "* point failed on the extracted array's nets that have no DC path, which",
         "* 1 TOhm to ground cures while moving the branch current by 3e-5. At slow",
-        "* it failed on the bias loops too, and took the core to a third of its",
-        "* current through the transient fallback, so it starts from the bias",
-        "* nets of the project's own solver.",
-        ".option sparse rshunt=1e12",
+        "* it still failed within the default 100 iterations, and the transient",
+        "* fallback took the core to a third of its current, so it starts from the",
+        "* bias nets of the project's own solver with 1000 iterations allowed.",
+        ".option sparse rshunt=1e12 itl1=1000",
         ".nodeset " + " ".join(f"v({node})={start[f'v_{node}']:.10g}" for node in NOISE_NODES),
     ]
     low, high = NOISE_BAND
