@@ -157,6 +157,10 @@ model: all
 #------------------------------------------------------------------------------
 .PHONY: datasheet
 
-# reads the last sign-off run of signoff/burnish.toml and `make model`
+# reads the last sign-off run of signoff/burnish.toml and `make model`, each
+# named on the plots by SIGNOFF_RUN and MODEL_RUN
+SIGNOFF_RUN ?= sign-off run at commit $(shell git rev-parse --short HEAD)
+MODEL_RUN   ?= model run at commit $(shell git rev-parse --short HEAD)
+
 datasheet: build/.deps
-	$(PYTHON) doc/plots.py build/signoff/burnish/spec build/model doc
+	$(PYTHON) doc/plots.py build/signoff/burnish/spec "$(SIGNOFF_RUN)" build/model "$(MODEL_RUN)" doc

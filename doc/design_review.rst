@@ -274,3 +274,62 @@ limit was changed.
      - row ``wait_margin`` (threshold bench, the waiting core's current
        over the rising threshold, at least 1.2 at every corner, both
        supply ends and 8 samples).
+
+4 Review of the drawn analog path
+=================================
+
+The circuit with all five analog blocks drawn and extracted was read as
+netlists, RTL, benches and model, and run in cases that its benches do not
+hold. Six findings came out of it. R23, R24 and R28 are mended below, and
+the model's mean now meets its row. R25, R26 and R27 are open: the
+comparator's offset row is still driven through 1 kOhm with a strobe every
+period, the distribution's branch row still reads the branches at code 64,
+and the model's pin-step deck still keeps its own copy of the top level's
+wire loads. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The model searched on I(code) from a DC sweep with the branch gates
+       joined to vpg, while the chip searches with them held. The branch
+       devices' gate leakage then ran through the master device in the
+       model and not in the search, so the model's mean sat 2.21 standard
+       errors of the transistors' mean above it at tt.
+     - medium
+     - The model bench reads the replica's settled current with hold high
+       over its current with hold low at code 64, in the pin-step
+       transient, and the model scales the swept replica by that factor.
+       The bench prints it (``replica_hold_pct``), and the replica copies'
+       mean with it (``replica_mean_held_pct``).
+     - rows ``model_mean`` and ``model_sigma`` (spread bench at tt), and
+       the same comparison at slow, 1.08 V, in doc/datasheet.md,
+       section 6.
+   * - R24
+     - The datasheet's calibration and spread sections held figures of the
+       previous circuit, and its slow comparison cited a run that the
+       history does not hold.
+     - medium
+     - Sections 5 to 10 and their plots are made again from runs of the
+       drawn circuit at a commit that the datasheet names.
+     - doc/datasheet.md, sections 5 to 10.
+   * - R28
+     - The model bench stopped at slow: its replica copies, 16 extracted
+       distributions on one core, failed their operating point through
+       gmin and source stepping, and after that the noise deck's sparse
+       solver reached a state with a third of the branch current through
+       the transient fallback.
+     - medium
+     - The copies take vbn and vcn from sources at the nominal core's
+       voltages. The noise deck starts from the bias nets of a KLU
+       operating point of the same circuit with 1000 iterations allowed,
+       and fails when its branch current differs from that point's by more
+       than 0.1 %.
+     - the model bench at tt, slow and fast, each ending with figures
+       (doc/datasheet.md, section 6).

@@ -2,9 +2,10 @@
 #------------------------------------------------------------------------------
 # plots.py  Generates the datasheet plots in doc/
 #------------------------------------------------------------------------------
-# Usage: plots.py SIGNOFF_SPEC MODEL_RUN DOC_DIR
+# Usage: plots.py SIGNOFF_SPEC SIGNOFF_LABEL MODEL_RUN MODEL_LABEL DOC_DIR
 #   SIGNOFF_SPEC  build/signoff/burnish/spec of `signoff run signoff/burnish.toml`
 #   MODEL_RUN     the folder of `make model` (build/model)
+#   the labels name each run on its plots
 import csv
 import sys
 from pathlib import Path
@@ -38,7 +39,7 @@ def save(figure, path):
 #------------------------------------------------------------------------------
 # Power-up at tt
 #------------------------------------------------------------------------------
-def powerup(spec, doc):
+def powerup(spec, label, doc):
     wave = read_waves(spec / "powerup" / "tt" / "powerup_wave.txt")
     time = wave["time"] * 1e6
     vdd = wave["v(vdd)"]
@@ -59,15 +60,14 @@ def powerup(spec, doc):
     axes[3].axhline(0.4, color="grey", lw=0.8)
     axes[3].set_ylabel("PIN (V)")
     axes[3].set_xlabel("time (us)")
-    axes[0].set_title("Power-up at tt, 1.2 V, 27 C (schematic dist and comp, extracted core, start-up, trim)",
-                      fontsize=8)
+    axes[0].set_title(f"Power-up at tt, 1.2 V, 27 C, extracted analog blocks ({label})", fontsize=8)
     save(figure, doc / "datasheet_powerup.png")
 
 
 #------------------------------------------------------------------------------
 # Trim transfer and DNL
 #------------------------------------------------------------------------------
-def trim(spec, doc):
+def trim(spec, label, doc):
     figure, (transfer, dnl) = plt.subplots(1, 2, figsize=SIZE)
     for corner, colour in CORNERS:
         runs = sorted((spec / "trim_dnl").glob(f"{corner}_sample_*/trim_sweep.txt"))
@@ -87,7 +87,7 @@ def trim(spec, doc):
     dnl.set_xlabel("code")
     dnl.set_ylabel("DNL (LSB)")
     dnl.set_ylim(-0.5, 0.5)
-    figure.suptitle("Extracted trim array, 10 mismatch samples a corner", fontsize=9)
+    figure.suptitle(f"Extracted trim array, 10 mismatch samples a corner ({label})", fontsize=9)
     save(figure, doc / "datasheet_trim.png")
 
 
@@ -106,7 +106,7 @@ def master_samples(spec):
     return samples
 
 
-def spread(spec, model, doc):
+def spread(spec, spec_label, model, model_label, doc):
     transistors = master_samples(spec)
     figure, axes = plt.subplots(1, 3, sharey=True, figsize=(7.2, 3.0))
     bins = np.linspace(-2, 2, 41)
@@ -125,19 +125,20 @@ def spread(spec, model, doc):
         axis.set_xlabel("master error (%)")
     axes[0].set_ylabel("density")
     axes[0].legend(fontsize=6, loc="upper left")
+    figure.suptitle(f"Model ({model_label}) and master row samples ({spec_label})", fontsize=8)
     save(figure, doc / "datasheet_spread.png")
 
 
 #------------------------------------------------------------------------------
 # Branch noise at tt
 #------------------------------------------------------------------------------
-def noise(model, doc):
+def noise(model, label, doc):
     raw = read_raw(model / "spec" / "model" / "tt" / "noise" / "noise.raw")
     figure, axis = plt.subplots(figsize=SIZE)
     axis.loglog(raw["frequency"], raw["onoise_spectrum"] * 1e12)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("branch noise (pA/rtHz)")
-    axis.set_title("Branch 0 output current noise at tt, 1.2 V, 27 C (.noise)", fontsize=9)
+    axis.set_title(f"Branch 0 output current noise at tt, 1.2 V, 27 C (.noise, {label})", fontsize=9)
     axis.grid(True, which="both", lw=0.3)
     save(figure, doc / "datasheet_noise.png")
 
@@ -146,14 +147,15 @@ def noise(model, doc):
 # Main
 #------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 4:
-        print("usage: plots.py SIGNOFF_SPEC MODEL_RUN DOC_DIR", file=sys.stderr)
+    if len(argv) != 6 or not argv[2].strip() or not argv[4].strip():
+        print("usage: plots.py SIGNOFF_SPEC SIGNOFF_LABEL MODEL_RUN MODEL_LABEL DOC_DIR", file=sys.stderr)
         return 2
-    spec, model, doc = (Path(arg) for arg in argv[1:])
-    powerup(spec, doc)
-    trim(spec, doc)
-    spread(spec, model, doc)
-    noise(model, doc)
+    spec, model, doc = Path(argv[1]), Path(argv[3]), Path(argv[5])
+    spec_label, model_label = argv[2], argv[4]
+    powerup(spec, spec_label, doc)
+    trim(spec, spec_label, doc)
+    spread(spec, spec_label, model, model_label, doc)
+    noise(model, model_label, doc)
     return 0
 
 

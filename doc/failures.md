@@ -462,6 +462,37 @@ take their tails from a buffered vpg, and a mean offset near +0.8 mV would
 close the gap), and the kit's rppd mismatch draw, which shifts every
 resistor by about +1 sigma and which the model leaves out. At slow the replica
 copies' operating point also failed for some seeds on a core with its own
-mismatch; the model's own work held the copies' vbn and vcn at the core's
-nominal voltages instead, while the tt bench in CI runs the copies on four
-cores of their own seeds (section 8.5).
+mismatch (section 8.9). Neither untested term was the cause: section 8.8
+gives it.
+
+### 8.8 Model mean above the transistors' by the branch gates' leakage
+The model's mean stayed 2.21 standard errors of the transistors' mean above
+it at tt (0.288 % against 0.123 %) after the pin residual and the clocked
+offset were added (section 8.7, the first attempt). The model searched on
+I(code) from a DC sweep with hold low, where the gate leakage of the eight
+branch devices flows through the master device and vpg. In the search hold
+parts the branch gates from vpg, so the master device and the replica carry
+less of that leakage and the replica more current. The model bench now
+reads the replica's settled current with hold high over its current with
+hold low at code 64 from the pin-step transient, and the model scales the
+swept replica by it (+0.158 % at tt). The model's mean at tt fell to
+0.121 %, 0.04 standard errors from the transistors' (spread bench at tt,
+commit 2cfbae1), and the model_mean row is met.
+
+### 8.9 Replica copies that did not converge at slow
+The 16 extracted distributions of each replica deck shared one core, and at
+slow their operating point failed through gmin and source stepping, with
+the trim array's rppd driven past its vmax on the way. The copies now take
+vbn and vcn from sources at the nominal core's voltages, read in the
+master's gm/Id deck, and every group converges at tt, slow and fast. The
+replica sigma at tt is 0.213 % on the new decks.
+
+### 8.10 Noise deck at slow on the transient fallback
+With the copies mended, the model bench at slow stopped on the noise deck,
+whose sparse solver failed gmin and source stepping and reached a state
+with 0.31 uA in the branch through the transient fallback. Nodesets from a
+KLU operating point alone converged for some bias values and not for
+others a microvolt away. The deck now starts from the bias nets of a KLU
+operating point of the same circuit, allows 1000 iterations (itl1), and
+fails when its branch current differs from the KLU one by more than 0.1 %.
+It then converges without stepping at slow.
