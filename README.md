@@ -96,17 +96,15 @@ the FSM's own power.
 ### 3.1 Specification rows
 
 The figures below come from the clean-clone CI run of section 6 (`make
-test`, commit eadc9ea), in which every analog block runs as extracted from
+test`, commit b33a002), in which every analog block runs as extracted from
 its layout and only the kit's buffer cells and the top-level wiring are
-schematic. The model rows come from the model and spread benches, which
-were run alone at tt on the later commit that section 6 names, because the
-model bench of commit eadc9ea stopped on 64 copies of the extracted
-distribution (doc/failures.md, 8.5). The table gives each row with its
-limit, its worst value and where that value was found.
+schematic. signoff's own table marks the whole-circuit rows "met on the
+schematic" for that reason. The table gives each row with its limit, its
+worst value and where that value was found.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| startup (core leaves zero current) | ≤ 250 us | 10.13 us | slow sample 5 | extracted |
+| startup (core leaves zero current) | ≤ 250 us | 10.12 us | slow | extracted |
 | done | ≤ 250 us | 177.5 us | every corner | extracted |
 | master (every corner, 1.08 and 1.32 V, 5 samples) | −3 to 3 % | 0.79 % (least −0.61 %) | slow 1.32 V sample 3 | extracted |
 | trim_dnl (10 samples) | ≤ 0.5 LSB | 0.127 LSB | fast sample 1 | extracted trim array |
@@ -136,8 +134,8 @@ the model's spread. They are given in the table below.
 | dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | 0.35 % (least −0.056 %) | fast | dip |
 | pin_open_err | err = 1 | 1 (code 127, −41.8 %) | tt | pin_open |
 | pin_short_err | err = 1 | 1 (code 0, +79.0 %) | tt | pin_short |
-| model_mean (20 whole-circuit samples) | within ±2 standard errors | −2.21, missed (in signoff/pending) | tt | spread |
-| model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | 0.97 | tt | spread |
+| model_mean (20 whole-circuit samples) | within ±2 standard errors | 0.04 | tt | spread |
+| model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | 0.92 | tt | spread |
 
 Each drawn block is also signed off alone, on its extracted layout, in the
 CI run of section 6, as given in the table below.
@@ -196,9 +194,10 @@ core carries at least 0.475 uA at code 127, the lowest that the search can
 set, so the injector stays off through the whole search, and 1.45 uA or
 more at code 0, the code that the FSM holds while it waits, 1.91 times the
 rising threshold at worst. The supply bench (code searched at one supply
-and held at the other) was run at tt alone at this work: the master moves
-+0.28 % from 1.08 to 1.32 V and −0.27 % back. Its slow and fast figures
-and doc/crossings.md were not run again since the distribution changed.
+end and held at the other, `signoff sim signoff/burnish.toml supply
+--corner tt,slow,fast` at commit 17d24a4) moves the master by +0.28 and
+−0.27 % at tt, +0.46 and −0.46 % at slow and +0.30 and −0.31 % at fast.
+doc/crossings.md was not run again since the distribution changed.
 
 ### 3.4 Block benches
 
@@ -231,30 +230,40 @@ model/burnish_model.py repeats the search on the simulated I(code) over
 2000 fixed seeds, with a comparator offset from a clocked transient of 16
 comparators, a replica error, the pin's residual at each strobe (signed,
 from the step response of the pin after a search step), the mismatch of
-every trim segment and a sheet factor. benches/model.py is its bench. The
-spread bench runs the same model and 20 whole-circuit powerup runs with
-mismatch at its corner, and compares the means in standard errors of the
-transistors' mean and the sigmas against the 90 % chi-square range for 20
-samples. The figures at tt, run alone on the extracted blocks at the commit
-of section 6, are given in the table below.
+every trim segment and a sheet factor. The swept replica current is scaled
+by the replica's current with the branch gates held over its current with
+them joined, which the bench reads in the pin-step transient, because the
+sweep is DC with the gates on vpg while the search holds them.
+benches/model.py is its bench. The spread bench runs the same model and 20
+whole-circuit powerup runs with mismatch at its corner, and compares the
+means in standard errors of the transistors' mean and the sigmas against
+the 90 % chi-square range for 20 samples. The figures at tt, from the CI
+run of section 6, are given in the table below.
 
 | Figure | tt |
 |---|---|
 | Code and error, model | 49, −0.0563 % |
 | Code and error, powerup | 49, −0.0563 % |
-| Spread over 2000 seeds (mean, sigma, worst) | 0.29, 0.34, 1.17 % |
-| Shares of the variance (quantisation, replica, offset) | 0.60, 0.34, 0.06 |
+| Replica with the branch gates held, over joined | +0.158 % |
+| Spread over 2000 seeds (mean, sigma, worst) | 0.121 %, 0.360 %, −1.22 % |
+| Shares of the variance (quantisation, replica, offset, resistor) | 0.56, 0.37, 0.06, 0.02 |
 | Branch noise, 0.5 to 100 Hz | 0.035 % |
 | Transistors over 20 seeds (mean, sigma, codes) | 0.123 %, 0.333 %, 45 to 54 |
-| Model at the same supply (mean, sigma) | 0.288 %, 0.344 % |
-| Means apart, in standard errors of the transistors' mean | −2.21 (limit ±2, missed) |
-| Sigma ratio, transistors over model | 0.97 (0.730 to 1.260) |
+| Model at the same supply (mean, sigma) | 0.121 %, 0.360 % |
+| Means apart, in standard errors of the transistors' mean | 0.04 (limit ±2) |
+| Sigma ratio, transistors over model | 0.92 (0.730 to 1.260) |
 
-The same comparison at slow, 1.08 V, on the schematic distribution and
-comparator, is given in doc/datasheet.md, section 6, with its run.
-Calibrated at 27 C and held, the master moves by about −9.5 % at 0 C and
-+14.7 % at 70 C at tt (previous circuit, doc/datasheet.md, section 7),
-because the core current is PTAT.
+`make model` at the same commit runs the model bench at slow and fast as
+well (doc/datasheet.md, sections 5 to 7): spread sigma 0.398 % at slow and
+0.336 % at fast, replica held over joined +0.083 % and +0.333 %, model
+against transistors 2.9e-5 and 3.1e-6 percentage points.
+
+The same comparison at slow, 1.08 V (`signoff sim signoff/burnish.toml
+spread --corner slow` at commit 17d24a4) puts the transistors' mean at
+0.266 % and the model's at 0.213 %, 0.54 standard errors apart, with a
+sigma ratio of 1.09 (doc/datasheet.md, section 6). Calibrated at 27 C and
+held, the master moves by −9.3 % at 0 C and +14.9 % at 70 C at tt (model
+run, doc/datasheet.md, section 7), because the core current is PTAT.
 
 ### 3.6 Calibration logic
 
@@ -269,8 +278,8 @@ tb/burnish_cal_reset_tb.sv counts outputs left unknown after reset with
 unknown or held inputs. flow/run_flow.sh takes the FSM through the stock
 OpenROAD flow on sg13g2_stdcell with the slow and fast views and 5 %
 derates, and stops before the flow's own LVS target, which fails as
-installed. The figures of `make flow` at this commit are given in the table
-below.
+installed. The figures of its run inside the CI run of section 6 are given
+in the table below.
 
 | Figure | Value |
 |---|---|
@@ -307,7 +316,7 @@ layout/rules.py checks two kit rules that the sign-off DRC deck leaves out,
 on the same GDS: LU.b (every part of an N+ area outside a well within 20 um
 of a substrate tie) and the wide-metal spacing rules. It prints each
 violation with its place and fails on any. `make rules` runs it on the five
-cells, and all five are clean at this commit.
+cells, and all five are clean in the CI run of section 6.
 
 The drawn blocks carry their extracted capacitance. The estimated wire
 loads of spice/burnish.spice stay only on the nets between blocks and on
@@ -327,7 +336,7 @@ configurations are run, as listed in the table below.
 | signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | SIGNOFF PASS |
 | signoff/burnish_dist.toml | DRC, LVS, extraction and the branch row (slow, 8 samples) of the drawn distribution from the dist bench, and one planted fault | SIGNOFF PASS |
 | signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the comparator bench | SIGNOFF PASS |
-| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | SIGNOFF FAIL at commit eadc9ea on the model bench alone (doc/failures.md, 8.5); at this commit the model bench meets its rows and the spread bench misses model_mean, which signoff/pending lists, so the expected verdict is SIGNOFF OPEN |
+| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | SIGNOFF PASS |
 
 The planted faults are patches in tests/faults/, applied by signoff to a
 copy, and each must fail its check. They are listed in the table below.
@@ -363,17 +372,24 @@ in the table below. Only `make test` gates anything.
 | `make datasheet` | the plots of doc/datasheet.md, from the last sign-off run and `make model` |
 
 .ci/run installs what is missing, runs `make test` and prints
-signoff/pending. On a clean clone of commit eadc9ea with an empty HOME on
-an 8-core machine it took 84 minutes, with a model run and two helper
-simulations beside it. The five drawn blocks ended SIGNOFF PASS, and every
-row of the main configuration was met but the model's, whose bench stopped
-on 64 copies of the extracted distribution (doc/failures.md, 8.5). The
-mend and the spread bench came after that run: both were run alone at tt
-on the later commit (`signoff sim signoff/burnish.toml model spread
---corner tt`), and no clean-clone run of the final commit was made. The
-main configuration runs its whole-circuit seeds in the spread bench, so
-its planted fault on the model's agreement reruns the short model bench
-only.
+signoff/pending. On a clean clone of commit b33a002 with an empty HOME, on
+an 8-core machine with nothing else running, it took 4,380 s (73 minutes)
+and was green: all six configurations ended SIGNOFF PASS and
+signoff/pending was empty. The time goes as given in the table below. The
+main configuration runs on 5 cores beside the five block configurations,
+which run one after another on the other 3.
+
+| Part | Time |
+|---|---|
+| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM (55 s of it) | about 80 s |
+| signoff/burnish.toml, rows (41 powerup runs, model, spread with 20 whole-circuit seeds, dip, pin, threshold, gmr, FSM benches) | 3,701 s |
+| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 602 s |
+| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml, burnish_dist.toml | 28 s, 62 s, 345 s, 282 s |
+| signoff/burnish_comp.toml (24 comparator transients) | 2,146 s |
+
+The main configuration is the critical path, and the block configurations
+end after 48 minutes, beside it. 73 minutes lies inside the 120 that a
+landing allows but above the 30 that the specification aims at.
 
 ## 7 Files
 
