@@ -157,10 +157,11 @@ model: all
 #------------------------------------------------------------------------------
 .PHONY: datasheet
 
-# reads the last sign-off run of signoff/burnish.toml and `make model`, each
-# named on the plots by SIGNOFF_RUN and MODEL_RUN
-SIGNOFF_RUN ?= sign-off run at commit $(shell git rev-parse --short HEAD)
-MODEL_RUN   ?= model run at commit $(shell git rev-parse --short HEAD)
-
+# reads the last sign-off run of signoff/burnish.toml and `make model`; each
+# plot names its run by SIGNOFF_RUN and MODEL_RUN, which the caller gives
+# (for example SIGNOFF_RUN="sign-off run, commit abc1234"), since the build
+# folder does not record which commit made it
 datasheet: build/.deps
+	@test -n "$(SIGNOFF_RUN)" -a -n "$(MODEL_RUN)" || \
+	    (echo "make datasheet SIGNOFF_RUN=... MODEL_RUN=...: name both runs"; exit 1)
 	$(PYTHON) doc/plots.py build/signoff/burnish/spec "$(SIGNOFF_RUN)" build/model "$(MODEL_RUN)" doc

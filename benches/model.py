@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "spice"))
 import burnish_trim
 from analog_chain import OUTPUT_V, SOURCE_R, circuit
 from bench_run import environment, simulate
-from burnish_model import ModelError, sar
+from burnish_model import ModelError, sar, searched_replica
 from gmr_measure import MeasureError, parse_values
 from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
                            offset_sigma, pair_sigma, read_raw, relative_sigma, residual_fraction,
@@ -709,7 +709,7 @@ def main(argv=()):
         ("replica_sigma_pct", blocks["replica_sigma"] * 100),
         ("replica_mean_pct", blocks["replica_mean"] * 100),
         ("replica_hold_pct", (strobe["hold_factor"] - 1) * 100),
-        ("replica_mean_held_pct", ((1 + blocks["replica_mean"]) * strobe["hold_factor"] - 1) * 100),
+        ("replica_mean_held_pct", (searched_replica(1 + blocks["replica_mean"], strobe["hold_factor"]) - 1) * 100),
         ("replica_sigma_area_pct", replica_area * 100),
         ("gm_id_master", blocks["master"]["gm_id"]),
         ("comp_gain", bias["gain"]),
