@@ -197,16 +197,20 @@ rising threshold at worst. The supply bench (code searched at one supply
 end and held at the other, `signoff sim signoff/burnish.toml supply
 --corner tt,slow,fast` at commit 17d24a4) moves the master by +0.28 and
 −0.27 % at tt, +0.46 and −0.46 % at slow and +0.30 and −0.31 % at fast.
-doc/crossings.md was not run again since the distribution changed.
+`make crossings` at commit b33a002 (doc/crossings.md) calibrates at the
+four corner crossings and from a 1 ms ramp within −0.06 to +0.34 %, err
+low, with the pin residual at the strobe 0.067 % at worst (fast MOS, 70 C,
+1.08 V).
 
 ### 3.4 Block benches
 
 `signoff sim signoff/burnish.toml dist --corner tt,slow,fast --samples 8`
-was run on the extracted distribution and comparator before the
-comparator's input pair was halved, and the comparator's offset comes from
-its own configuration in the CI run. The budgets are those of the master
-error in its design plan (replica pair sigma at most 0.3 %, comparator
-offset sigma at most 0.5 mV, settling at the strobe at most 0.1 %).
+was run at commit b33a002 on the extracted blocks (the dist run). The
+comparator's offset comes from its own configuration in the CI run, and the
+powerup pin residual from the CI run's powerup runs. The budgets are those
+of the master error in its design plan (replica pair sigma at most 0.3 %,
+comparator offset sigma at most 0.5 mV, settling at the strobe at most
+0.1 %).
 
 | Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, sigma | Powerup pin residual, worst |
 |---|---|---|---|---|
@@ -217,12 +221,12 @@ offset sigma at most 0.5 mV, settling at the strobe at most 0.1 %).
 Both terms that sat above their shares are now inside them
 (doc/failures.md, 4.13): the replica pair with mirror devices of 588 um²,
 and the settling at the strobe with the branch gates held apart from vpg
-during the search and the comparator's input pair halved. In that dist run
-the step left at the strobe after the search's largest step was 0.15 % at
-tt, 0.03 % at slow and 0.12 % at fast with the full input pair; the
-powerup figures above hold the halved pair. The join of the branch gates
-at the end of the search settles within 15.4 to 19.0 us, inside the 32
-cycles before done.
+during the search and the comparator's input pair halved. In the dist run
+the step left at the strobe after the search's largest step (code 64 to
+96) is 0.075 % at tt, 0.028 % at slow and 0.071 % at fast at worst over
+the 8 samples. The join of the branch gates at the end of the search
+settles within 15.4 to 19.0 us, inside the 32 cycles before done. The dist
+bench reads the branches at code 64, not at each corner's calibrated code.
 
 ### 3.5 Error model
 
@@ -326,8 +330,12 @@ the logic's nets, since no net of the top level lies inside a drawn block.
 
 The project needs `signoff`, the sign-off command installed on the machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is listed in signoff/pending. Six
-configurations are run, as listed in the table below.
+OPEN means that everything that failed is listed in signoff/pending. The
+same list also names the parts of the plan that are not built yet (the
+tracking mode's rows and planted fault, the FSM's clock gate and the analog
+top drawn as one macro), each under a key of the project's own, which no
+configuration judges. Six configurations are run, as listed in the table
+below.
 
 | Configuration | Judges | Verdict in the CI run of section 6 |
 |---|---|---|
@@ -369,7 +377,7 @@ in the table below. Only `make test` gates anything.
 | `make plots` | the layout pictures in doc/ |
 | `make flow` | the OpenROAD flow of the FSM into build/flow (also run by `make test`) |
 | `make model` | the model bench at tt, slow and fast into build/model |
-| `make datasheet` | the plots of doc/datasheet.md, from the last sign-off run and `make model` |
+| `make datasheet SIGNOFF_RUN=... MODEL_RUN=...` | the plots of doc/datasheet.md, from the last sign-off run and `make model`, each plot naming its run as given |
 
 .ci/run installs what is missing, runs `make test` and prints
 signoff/pending. On a clean clone of commit b33a002 with an empty HOME, on

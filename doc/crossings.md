@@ -16,26 +16,27 @@ crossings/burnish_crossings.toml and gate nothing.
 
 ## 2 Results
 
-Each figure below comes from one run of `make crossings`, which calls
-`signoff sim crossings/burnish_crossings.toml powerup` at the four
-crossings without mismatch. The core, the start-up and the trim array are
-the extracted layouts; the distribution, the comparator and the top-level
-wiring are the schematic. The run took 17 minutes on two cores.
+Each figure below comes from one run of `make crossings` at commit
+b33a002, which calls `signoff sim crossings/burnish_crossings.toml powerup`
+at the four crossings without mismatch. All five analog blocks are the
+extracted layouts; the kit's buffer cells and the top-level wiring are the
+schematic. The run took 17 minutes on two cores.
 
 | Crossing | Code | Master error | Branch error | start | ok | done | Pin residual at the strobe | iq |
 |---|---|---|---|---|---|---|---|---|
-| slow_bcs | 50 | 0.27 % | 0.005 % | 15.2 us | 10.8 us | 161.5 us | 0.086 % | 3.55 uA |
-| fast_low | 78 | −0.32 % | 0.006 % | 7.6 us | 5.0 us | 161.5 us | 0.193 % | 3.65 uA |
-| fast_wcs | 51 | −0.09 % | 0.009 % | 8.0 us | 5.0 us | 161.5 us | 0.097 % | 3.70 uA |
-| tt_ramp1ms | 49 | −0.21 % | 0.006 % | 392.0 us | 500.0 us | 1151.5 us | 0.087 % | 3.55 uA |
+| slow_bcs | 50 | 0.34 % | 0.15 % | 10.1 us | 10.6 us | 177.5 us | 0.049 % | 3.55 uA |
+| fast_low | 78 | 0.04 % | 0.57 % | 4.2 us | 5.0 us | 177.5 us | 0.067 % | 3.66 uA |
+| fast_wcs | 51 | 0.26 % | 0.56 % | 3.7 us | 5.0 us | 177.5 us | 0.050 % | 3.71 uA |
+| tt_ramp1ms | 49 | −0.06 % | 0.26 % | 374.1 us | 500.0 us | 1167.5 us | 0.047 % | 3.55 uA |
 
 Times count from the start of the supply ramp. From the 1 ms ramp the core
-starts at 392 us, while the supply is near 0.47 V, and done rises 151.5 us
-after the end of the ramp, as it does after the 10 us ramp.
+starts at 374 us, while the supply is near 0.45 V, and done rises 167.5 us
+after the end of the ramp, as it does after the 10 us ramp. The branch
+error is read at the port of the master, which also counts the gate
+leakage of every device on vpg (README, section 3.2).
 
-Every crossing calibrates, and each master error lies within the 1 %
-residual row. One figure misses its budget. At fast_low (fast MOS, 70 C,
-1.08 V) the pin's estimated residual at the strobe is 0.19 %, against the
-0.1 % that the master error budget allows for pin and core settling. The
-master error there is −0.32 %, so the miss stays well inside the
-specification's 3 %. It is recorded in the design failures.
+Every crossing calibrates with err low, each master error lies within the
+1 % residual row, and each pin residual at the strobe lies inside the
+0.1 % that the master error budget allows for settling. fast_low, whose
+residual was 0.19 % with the branch gates joined to vpg during the search,
+now settles to 0.067 %.
