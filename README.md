@@ -380,24 +380,29 @@ in the table below. Only `make test` gates anything.
 | `make datasheet SIGNOFF_RUN=... MODEL_RUN=...` | the plots of doc/datasheet.md, from the last sign-off run and `make model`, each plot naming its run as given |
 
 .ci/run installs what is missing, runs `make test` and prints
-signoff/pending. On a clean clone of commit b33a002 with an empty HOME, on
-an 8-core machine with nothing else running, it took 4,380 s (73 minutes)
-and was green: all six configurations ended SIGNOFF PASS and
-signoff/pending was empty. The time goes as given in the table below. The
-main configuration runs on 5 cores beside the five block configurations,
-which run one after another on the other 3.
+signoff/pending. On a clean clone of commit 22471f4 with an empty HOME, on
+an 8-core machine with nothing else running, it took 4,821 s (80 minutes)
+and was green: all six configurations ended SIGNOFF PASS, and
+signoff/pending held only the parts not built yet (section 5). Every
+figure of its main configuration equals that of the CI run of commit
+b33a002, which took 4,380 s (73 minutes) on the same machine and which the
+figures of section 3 and the datasheet name; the two commits between them
+change only the documents, pending, the model bench's print of one figure
+and the datasheet target. The time of the later run goes as given in the
+table below. The main configuration runs on 5 cores beside the five block
+configurations, which run one after another on the other 3.
 
 | Part | Time |
 |---|---|
-| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM (55 s of it) | about 80 s |
-| signoff/burnish.toml, rows (41 powerup runs, model, spread with 20 whole-circuit seeds, dip, pin, threshold, gmr, FSM benches) | 3,701 s |
-| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 602 s |
-| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml, burnish_dist.toml | 28 s, 62 s, 345 s, 282 s |
-| signoff/burnish_comp.toml (24 comparator transients) | 2,146 s |
+| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM | about 75 s |
+| signoff/burnish.toml, rows (41 powerup runs, model, spread with 20 whole-circuit seeds, dip, pin, threshold, gmr, FSM benches) | 4,110 s |
+| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 635 s |
+| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml, burnish_dist.toml | 30 s, 67 s, 360 s, 369 s |
+| signoff/burnish_comp.toml (24 comparator transients) | 2,464 s |
 
 The main configuration is the critical path, and the block configurations
-end after 48 minutes, beside it. 73 minutes lies inside the 120 that a
-landing allows but above the 30 that the specification aims at.
+end after 55 minutes, beside it. 80 minutes lies inside the 120 that a
+landing allows but well above the 30 that the specification aims at.
 
 ## 7 Files
 
