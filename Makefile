@@ -66,9 +66,15 @@ REST_CORES := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 1 ? $(CORES) - $(MAIN
 
 signoff: all flow
 	mkdir -p build
-	$(SIGNOFF) run -j $(MAIN_CORES) $(CONFIG) > build/signoff_main.log 2>&1 & main=$$!; \
+	start=$$(date +%s); \
+	( $(SIGNOFF) run -j $(MAIN_CORES) $(CONFIG); code=$$?; \
+	  echo "time: $(CONFIG) $$(( $$(date +%s) - start )) s"; exit $$code ) > build/signoff_main.log 2>&1 & main=$$!; \
 	status=0; \
-	for config in $(BLOCKS); do $(SIGNOFF) run -j $(REST_CORES) $$config || status=1; done; \
+	for config in $(BLOCKS); do \
+	    begun=$$(date +%s); \
+	    $(SIGNOFF) run -j $(REST_CORES) $$config || status=1; \
+	    echo "time: $$config $$(( $$(date +%s) - begun )) s"; \
+	done; \
 	wait $$main || status=1; \
 	cat build/signoff_main.log; \
 	exit $$status
@@ -121,15 +127,15 @@ blocks: all
 	    --out build/blocks/threshold
 
 #------------------------------------------------------------------------------
-# Power-up at a 20 ns maximum step (gates nothing)
+# Power-up at a 10 ns maximum step and trtol 1 (gates nothing)
 #------------------------------------------------------------------------------
-.PHONY: coarse
+.PHONY: fine
 
-# Slow sample 7 once stopped at this step while the supply ramped, where the
-# comparator's output latch split from its balance point.
-coarse: all
-	$(SIGNOFF) sim $(CONFIG) powerup --corner slow --samples 8 --at tmax=20n \
-	    -j 2 --out build/coarse
+# The benches run at 200 ns and trtol 7. These were the settings before, and
+# the figures must not move between the two.
+fine: all
+	$(SIGNOFF) sim $(CONFIG) powerup --corner tt,slow,fast --samples 0 --at tmax=10n --at trtol=1 \
+	    -j 3 --out build/fine
 
 #------------------------------------------------------------------------------
 # OpenROAD flow of the FSM (read by the fsm_flow bench)

@@ -16,6 +16,6 @@ rext     pin   0  {rext}
 cext     pin   0  {cpin}
 
 .param tdelay = 100u
-.param tmax   = 10n
+.param tmax   = 200n
 .include benches/powerup_rig.sp
 .end

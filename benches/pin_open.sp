@@ -11,6 +11,6 @@ rsupply  vsrc  vdd   1
 cext     pin   0  {cpin}
 
 .param tdelay = 0
-.param tmax   = 10n
+.param tmax   = 200n
 .include benches/powerup_rig.sp
 .end

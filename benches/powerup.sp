@@ -12,6 +12,6 @@ rext     pin   0  {rext}
 cext     pin   0  {cpin}
 
 .param tdelay = 0
-.param tmax   = 10n
+.param tmax   = 200n
 .include benches/powerup_rig.sp
 .end

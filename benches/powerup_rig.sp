@@ -13,9 +13,12 @@ vrst     rst_src  0  pwl(0 0 {tramp+5u} 0 {tramp+5.1u} {vdd})
 rrst     rst_src  rst_n  1k
 
 * clock and reference
+* The reference rises with the supply. Held at vref from time zero it drives
+* the comparator's input gate while every other node sits at 0 V, and the
+* operating point then converges only through the transient fallback.
 vclk     clk_src  0  pulse(0 {vdd} {0.5/fclk} 5n 5n {0.5/fclk-5n} {1/fclk})
 rclk     clk_src  clk  1k
-vvref    vref_src 0  {vref}
+vvref    vref_src 0  pwl(0 0 {tramp} {vref})
 rvref    vref_src vref 1k
 
 * branch outputs
@@ -46,9 +49,16 @@ xdut  vdd 0 clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done err 
 .csparam p_tdelay = {tdelay}
 .csparam p_tstop  = {tstop}
 .csparam p_tmax   = {tmax}
+.csparam p_trtol  = {trtol}
+.param trtol = 7
 
 .control
 set num_threads=1
+
+* The FSM's bridges make ngspice lower trtol to 1 for the whole circuit,
+* which triples the time points at every clock edge. The default of 7 gives
+* the same figures (make fine runs 1).
+set xtrtol = $&p_trtol
 save v(done) v(err) v(pin) v(vdd) v(xdut.strobe) v(xdut.ok) v(xdut.en) i(vsupply)
 +    v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6)
 +    i(vout0) i(vout1) i(vout2) i(vout3) i(vout4) i(vout5) i(vout6) i(vout7)
