@@ -22,7 +22,8 @@ from burnish_model import ModelError, sar, searched_replica
 from gmr_measure import MeasureError, parse_values
 from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
                            offset_sigma, pair_sigma, read_raw, relative_sigma, residual_fraction,
-                           section_header, seed_comparison, settled_ratio, sheet_spread, sigma, staircase_offset)
+                           section_header, seed_comparison, settled_ratio, sheet_spread, sigma, staircase_offset,
+                           top_loads)
 from powerup import PowerupError, figures, read_bench, read_table, read_waves
 
 SUPPLIES      = (1.08, 1.32)
@@ -46,9 +47,10 @@ STEP_CODES    = (64, 96, 32)  # search-sized steps to a low and a high current
 OFFSET_COPIES = 16          # comparators in the clocked offset deck
 OFFSET_RANGE  = 2e-3        # V, staircase each side of vref
 OFFSET_STEP   = 0.1e-3      # V, staircase step
+OFFSET_TMAX   = 200e-9      # s, largest time step; 50 ns gives the same offsets at 2.5 times the time
 SEED_COUNT    = 20          # whole-circuit mismatch seeds; the rows' sigma-ratio range is for this count
 SEED_FIRST    = 1001        # first of them, above the samples that sign-off rows draw
-PARALLEL      = 4           # ngspice runs at once
+PARALLEL      = 4           # workers of the model bench, one of them the block chain
 
 
 def deck(title, lines, control):
@@ -330,7 +332,7 @@ STEP_HOLD     = 5e-6        # s, hold rises, the branch gates keep their charge
 STEP_TIMES    = (20e-6, 60e-6)  # s, code steps
 STEP_END      = 100e-6      # s
 WINDOW        = 4e-6        # s, settled pin averaged over this before each step
-PIN_LOADS     = {"pin": "50f", "vpg": "60f", "vcp": "60f", "vbn": "40f", "vcn": "40f"}
+LOAD_NETS     = ("pin", "vpg", "vcp", "vbn", "vcn")
 
 
 def replace_line(lines, start, new):
@@ -364,7 +366,8 @@ def pin_steps(env):
     lines = replace_line(lines, "Vhold", f"Vhold  holds  0      pwl(0 0 {STEP_HOLD:.9g} 0 "
                          f"{STEP_HOLD + 1e-7:.9g} {vdd})")
     lines += ["", "* pin capacitor and the top level's wire loads", "Cpin   pin    0      {cpin}"]
-    lines += [f"Xw{net:<5} {net:<6} 0      cparasitic c={load}" for net, load in PIN_LOADS.items()]
+    loads = top_loads((ROOT / "spice" / "burnish.spice").read_text(), LOAD_NETS)
+    lines += [f"Xw{net:<5} {net:<6} 0      cparasitic c={load}" for net, load in loads.items()]
     control = ["save v(pin)", f"tran 10n {STEP_END:.9g} 0 20n", "set wr_singlescale", "set wr_vecnames",
                "wrdata pin_steps.txt v(pin)"]
     folder = Path(env["dir"]) / "blocks"
@@ -420,7 +423,7 @@ def clocked_offset(env, header, code):
                   f"Rn{copy} vrefs inn{copy} 1k",
                   f"Xo{copy} vdd 0 vpgc inp{copy} inn{copy} strb en dec{copy} burnish_comp"]
         saved += [f"v(inp{copy})", f"v(inn{copy})", f"v(dec{copy})"]
-    control = ["save " + " ".join(saved), f"tran 50n {stop:.9g} 0 50n", "linearize",
+    control = ["save " + " ".join(saved), f"tran 50n {stop:.9g} 0 {OFFSET_TMAX:.9g}", "linearize",
                "set wr_singlescale", "set wr_vecnames", "wrdata offset_wave.txt " + " ".join(saved)]
     folder = Path(env["dir"]) / "mismatch"
     simulate(folder, "offset", deck("model clocked comparator offsets", lines, control), (), env["temp"])
@@ -577,35 +580,39 @@ def seed_headers(env):
 def block_terms(env):
     """Every block simulation of the model: I(code) sweeps, mismatch copies,
     the strobe's residual and offset, the sheet and the noise."""
-    # I(code) at the corner, both supply ends and every drift temperature
-    points = [(env["vdd"], env["temp"])]
-    points += [(supply, env["temp"]) for supply in SUPPLIES]
-    points += [(env["vdd"], temp) for temp in DRIFT_TEMPS]
-    sweeps, seen = [], set()
-    for supply, temp in points:
-        if (supply, temp) not in seen:
-            seen.add((supply, temp))
-            sweeps.append(sweep_codes(env, supply, temp))
-
     # nominal code of the corner, settled, for the block decks
+    sweeps = [sweep_codes(env, env["vdd"], env["temp"])]
     code = int(sar(np.array(sweeps[0]["i_replica"]), env["rext"], env["vref"], 0.0, burnish_trim.BITS)[0])
-
-    # mismatch terms
-    bias = comparator_bias(env, code)
-    master = master_bias(env, code)
     folder = Path(env["dir"]) / "mismatch"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header_mismatch.spice"
     header.write_text(mismatch_header(Path(env["header"]).read_text(), MISMATCH_SEED))
-    replica_sigma, replica_mean = replica_copies(env, master)
-    preamp = preamp_copies(env, header, code) / bias["gain"]
-    devices = device_copies(env, header, bias)
-    clocked = clocked_offset(env, header, code)
-    units = sheet_units(env, bias["i_rtop"])
+
+    # The clocked offset deck is the longest, so it runs beside the others.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        clocked_run = side.submit(clocked_offset, env, header, code)
+
+        # I(code) at both supply ends and every drift temperature
+        seen = {(env["vdd"], env["temp"])}
+        points = [(supply, env["temp"]) for supply in SUPPLIES] + [(env["vdd"], temp) for temp in DRIFT_TEMPS]
+        for supply, temp in points:
+            if (supply, temp) not in seen:
+                seen.add((supply, temp))
+                sweeps.append(sweep_codes(env, supply, temp))
+
+        # mismatch terms
+        bias = comparator_bias(env, code)
+        master = master_bias(env, code)
+        replica_sigma, replica_mean = replica_copies(env, master)
+        preamp = preamp_copies(env, header, code) / bias["gain"]
+        devices = device_copies(env, header, bias)
+        units = sheet_units(env, bias["i_rtop"])
+        strobe = pin_steps(env)
+        noise = branch_noise(env, code)
+        clocked = clocked_run.result()
     return {"sweeps": sweeps, "code": code, "bias": bias, "master": master,
             "replica_sigma": replica_sigma, "replica_mean": replica_mean, "preamp": preamp,
-            "devices": devices, "clocked": clocked, "strobe": pin_steps(env), "units": units,
-            "noise": branch_noise(env, code)}
+            "devices": devices, "clocked": clocked, "strobe": strobe, "units": units, "noise": noise}
 
 
 #------------------------------------------------------------------------------
@@ -642,8 +649,8 @@ def main(argv=()):
         env = environment({"vdd": "SIGNOFF_VDD", "temp": "SIGNOFF_TEMP", "vref": "SIGNOFF_VREF",
                            "rext": "SIGNOFF_REXT", "fclk": "SIGNOFF_FCLK"})
 
-        # The block chain runs in one worker while the power-up transients
-        # take the others, so that no more than PARALLEL ngspice runs at once.
+        # The block chain runs in one worker, its clocked offset deck beside
+        # it, while the power-up transients take the others.
         headers = seed_headers(env) if with_seeds else {}
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             futures = {"blocks": pool.submit(block_terms, env),

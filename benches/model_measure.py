@@ -333,3 +333,23 @@ def seed_comparison(errors, model_mean, model_sigma, level=0.90):
     return {"count": len(errors), "mean": mean, "sigma": spread,
             "mean_diff_se": (mean - model_mean) / (spread / math.sqrt(len(errors))),
             "sigma_ratio": spread / model_sigma, "sigma_ratio_low": low, "sigma_ratio_high": high}
+
+
+#------------------------------------------------------------------------------
+# Top level
+#------------------------------------------------------------------------------
+def top_loads(text, nets):
+    """The top level's estimated wire load on each of `nets`, as the value
+    its cparasitic line gives."""
+    loads = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[0].lower().startswith("xw_") and fields[3] == "cparasitic":
+            if fields[1] in nets:
+                if fields[1] in loads or not fields[4].startswith("c="):
+                    raise MeasureError(f"the top level's wire load on {fields[1]} is not one c= line")
+                loads[fields[1]] = fields[4][2:]
+    missing = [net for net in nets if net not in loads]
+    if missing:
+        raise MeasureError(f"the top level has no wire load on {', '.join(missing)}")
+    return {net: loads[net] for net in nets}

@@ -71,8 +71,8 @@ def load(path):
         }
         if abs(params["strobe"]["currents"][0] - params["strobe"]["currents"][1]) < 1e-12:
             raise ModelError("the strobe's two steps end at the same current")
-        if any(abs(share) >= 0.5 for share in params["strobe"]["shares"]):
-            raise ModelError("a step leaves half of itself or more at the strobe")
+        if any(abs(share) >= 1 for share in params["strobe"]["shares"]):
+            raise ModelError("a step leaves all of itself or more at the strobe")
         if any(value < 0 for value in params["sigma"].values()):
             raise ModelError("a sigma is negative")
         if abs(params["replica_hold"] - 1) > 0.05:

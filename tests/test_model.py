@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import burnish_model as model
 from gmr_measure import MeasureError
-from model_measure import (check_converged, check_sweep, chi2_quantile, device_line, integrated_rms,
+from model_measure import (top_loads, check_converged, check_sweep, chi2_quantile, device_line, integrated_rms,
                            mismatch_header, offset_sigma, read_raw, relative_sigma, residual_fraction,
                            section_header, seed_comparison, settled_ratio, sheet_spread,
                            sigma_ratio_range, staircase_offset)
@@ -515,7 +515,8 @@ def test_offset_mean_moves_every_seed(params_file):
     lambda p: p.pop("strobe"),
     lambda p: p.pop("offset_mean_v"),
     lambda p: p["strobe"].__setitem__("shares", [0.01]),
-    lambda p: p["strobe"].__setitem__("shares", [0.01, 0.6]),
+    lambda p: p["strobe"].__setitem__("shares", [0.01, 1.0]),
+    lambda p: p["strobe"].__setitem__("shares", [-1.2, 0.01]),
     lambda p: p["strobe"].__setitem__("currents", [1e-6, 1e-6]),
     lambda p: p["strobe"].__setitem__("currents", [1e-6, -1e-6]),
     lambda p: p.pop("replica_hold"),
@@ -632,3 +633,31 @@ def test_seed_comparison_of_known_errors():
 def test_seed_comparison_rejects_bad_input(errors, mean, sigma):
     with pytest.raises(MeasureError):
         seed_comparison(errors, mean, sigma)
+
+
+#------------------------------------------------------------------------------
+# Wire loads of the top level
+#------------------------------------------------------------------------------
+TOP = (ROOT / "spice" / "burnish.spice").read_text()
+
+
+def test_top_loads_read_from_the_top_level():
+    loads = top_loads(TOP, ("pin", "vpg", "vcn"))
+    assert loads == {"pin": "50f", "vpg": "60f", "vcn": "40f"}
+
+
+def test_top_loads_follow_a_changed_line():
+    changed = TOP.replace("xw_pin     pin     vss  cparasitic c=50f", "xw_pin     pin     vss  cparasitic c=50p")
+    assert changed != TOP
+    assert top_loads(changed, ("pin",)) == {"pin": "50p"}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "xw_pin pin vss cparasitic\n",
+    "xw_pin pin vss cparasitic c=50f\nxw_pin2 pin vss cparasitic c=10f\n",
+    "xw_pin pin vss cparasitic 50f\n",
+])
+def test_top_loads_missing_or_garbled_fails(text):
+    with pytest.raises(MeasureError):
+        top_loads(text, ("pin",))
