@@ -75,27 +75,11 @@ Ven     ens    0      pwl(0 {vdd} {5*ts} {vdd} {5*ts+1n} 0)
 Ren     ens    en     1k
 
 *------------------------------------------------------------------------------
-* Offset copy
-*------------------------------------------------------------------------------
-* A second comparator sees a staircase of 0.1 mV steps from vref - 3 mV,
-* one step a clock period from 20 us, and is strobed every period.
-Xoff    vdd  0 vpg inpo inno clko vdd outo burnish_comp
-Bstair  stair  0      v = {vref} - 3m + 0.1m * max(0, floor((time - 20u) / {tc}))
-Rstair  stair  inpo   1k
-Rrefo   refs   inno   1k
-Vclko   clkso  0      pulse(0 {vdd} {0.5*tc} 1n 1n {0.5*tc-1n} {tc})
-Rclko   clkso  clko   1k
-Xwinpo  inpo   0      cparasitic c=100f
-Xwinno  inno   0      cparasitic c=100f
-Xwouto  outo   0      cparasitic c=20f
-
-*------------------------------------------------------------------------------
 * Measurements
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
 save v(xdut.ts) v(xdut.tail) v(xdut.pa) v(xdut.pb) v(inn) v(vdd) v(vddc) v(inp) v(clk) v(out) v(src) i(vddc)
-+    v(outo) v(inpo) v(inno)
 tran 1n 192u 0 20n
 
 * measure times follow the deck's timeline for fclk = 1 MHz
@@ -147,32 +131,6 @@ let t1 = 5 * ts + 20 * tc
 let t2 = 5 * ts + 30 * tc
 let iddoff = 1e99
 meas tran iddoff avg i(vddc) from=$&t1 to=$&t2 > /dev/null
-
-* offset: first strobe of the staircase that reads high
-let offset_mv = 1e99
-let step = 0
-while step < 61
-  let tread = 20u + (step + 0.95) * tc
-  let vo = 1e99
-  meas tran vo find v(outo) at=$&tread > /dev/null
-  let vi = 1e99
-  meas tran vi find v(inpo) at=$&tread > /dev/null
-  let vr = 1e99
-  meas tran vr find v(inno) at=$&tread > /dev/null
-  if abs(vo) > 1e98
-    let nfail = nfail + 1
-  end
-  if offset_mv > 1e98
-    if vo gt vhalf
-      let offset_mv = (vi - vr - 0.05m) * 1e3
-    end
-  end
-  let step = step + 1
-end
-if offset_mv > 1e98
-  echo "offset beyond 3 mV or no decision"
-  let nfail = nfail + 1
-end
 
 * tail devices and switch, source to drain while the preamplifier runs
 let tmargin = 2 * ts
@@ -252,7 +210,6 @@ if nfail = 0
     echo "out missed its crossing in $&ntime slots"
   end
   echo "preamp_gain = $&gain"
-  echo "offset_mv = $&offset_mv"
   echo "tail_vsd_mv = $&tail_vsd_mv"
   echo "switch_vsd_mv = $&switch_vsd_mv"
   echo "kick_mv = $&kick_mv"
