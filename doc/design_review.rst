@@ -148,7 +148,8 @@ changed.
        supply ramped, rising at its balance point and splitting in about
        100 ns. Two 4 by 4 um MIM plates preset it, so it powers up with out
        low. The maximum step is a deck parameter.
-     - ``make coarse``: powerup at slow, 8 samples, at a 20 ns step.
+     - powerup at slow, 8 samples, at the benches' 200 ns maximum step
+       (every CI run), and ``make fine`` at a 10 ns step.
    * - R13
      - With the code held, the master moved +2.2 % from 1.08 to 1.32 V at
        slow.
@@ -199,8 +200,9 @@ changed.
      - medium
      - Master, replica and branches are 588 um² each (twice the area),
        which brings the replica pair's sigma to 0.15 to 0.20 % against its
-       0.3 %. The comparator offset sigma is 0.45 mV over 24 samples,
-       inside its 0.5 mV.
+       0.3 %. The comparator offset sigma is 0.46 mV over 24 samples on
+       the search-timed bench (R25), inside its 0.5 mV, and 0.58 mV at
+       fast alone.
      - dist bench with 8 samples at every corner (``replica_err_pct``),
        row ``offset`` of signoff/burnish_comp.toml, and the model's spread
        against 20 whole-circuit samples (R21).
@@ -280,12 +282,8 @@ limit was changed.
 
 The circuit with all five analog blocks drawn and extracted was read as
 netlists, RTL, benches and model, and run in cases that its benches do not
-hold. Six findings came out of it. R23, R24 and R28 are mended below, and
-the model's mean now meets its row. R25, R26 and R27 are open: the
-comparator's offset row is still driven through 1 kOhm with a strobe every
-period, the distribution's branch row still reads the branches at code 64,
-and the model's pin-step deck still keeps its own copy of the top level's
-wire loads. No limit was changed.
+hold. Six findings came out of it, and all six are mended below. The
+model's mean meets its row. No limit was changed.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +331,54 @@ wire loads. No limit was changed.
        than 0.1 %.
      - the model bench at tt, slow and fast, each ending with figures
        (doc/datasheet.md, section 6).
+   * - R25
+     - The comparator's offset row read a copy fed through 1 kOhm with a
+       0.1 mV step and a strobe every clock period. Only 65 % of a step
+       had reached the preamplifier's outputs at the strobe, and 12 % of
+       the previous strobe's kick remained.
+     - low
+     - benches/comp_offset.sp drives the comparator through Rext and Cpin
+       with a staircase of 0.1 mV steps, one every 16 cycles, and strobes
+       it 15 cycles after each step, as the search does. A low decision
+       after the first high one fails the bench. Two stretch rows print
+       the samples' mean and sigma at each corner. The offset copy is
+       gone from the comparator bench.
+     - rows ``offset``, ``offset_mean`` and ``offset_sigma`` of
+       signoff/burnish_comp.toml, 8 samples at tt, slow and fast.
+   * - R26
+     - The distribution configuration read the branches at code 64,
+       0.69 to 0.73 uA at slow against the calibrated 1 uA, so the 0.4 V
+       compliance case was easier than in use.
+     - low
+     - The dist bench searches the code on operating points before its
+       transient, from the top bit down, keeping a bit while the pin lies
+       above Vref as the FSM does, and each sample reads its branches at
+       its own code (``code``: 28 at slow, 49 at tt, 78 at fast, those of
+       the whole-circuit power-up). The pin step stays the search's
+       largest, from code 64 to 96, after a return to 64 and hold.
+     - row ``branch`` of signoff/burnish_dist.toml (slow, 8 samples):
+       0.501 % at worst (slow sample 8) against 0.537 % at code 64, on
+       codes 25 to 29.
+   * - R27
+     - The model's pin-step deck kept its own copy of the top level's
+       wire loads, so the planted 50 pF pin load moved the transistors'
+       code and left the model on code 49.
+     - low
+     - The deck takes the loads of pin, vpg, vcp, vbn and vcn from
+       spice/burnish.spice and fails when one is missing or written twice.
+     - planted fault ``circuit_pin_load``, caught by ``model_agreement``.
+       In a model bench run at tt on the patched copy, the model's pin
+       residual after the up and down steps grew from 0.41 and 0.17 % to
+       43 and 44 %, and its code moved from 49 to 48 (+0.87 %), while the
+       transistors ended on code 31 (+19.5 %), 18.6 pp apart.
+
+Two sign-off notes were traced beside these findings. The powerup and
+threshold benches reached some operating points only through ngspice's
+transient fallback. The powerup deck held vref at 0.4 V on an unpowered
+circuit, and now raises it with the supply. The threshold bench read two
+self-biased cores, each with two solutions at DC, from one operating
+point, and now brings them up from a supply ramp (doc/failures.md, 2.10
+and 5.7). Neither bench needs the fallback at any corner, supply or
+sample of CI. The CI time fell with a larger time step, trtol 7 for the
+FSM's bridges, the model's offset deck beside its other decks and the new
+offset bench (README, section 6).

@@ -343,7 +343,7 @@ below.
 | signoff/burnish_startup.toml | DRC, LVS, extraction and the startup row of the drawn start-up, on the core bench from a 10 us ramp | SIGNOFF PASS |
 | signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | SIGNOFF PASS |
 | signoff/burnish_dist.toml | DRC, LVS, extraction and the branch row (slow, 8 samples) of the drawn distribution from the dist bench, and one planted fault | SIGNOFF PASS |
-| signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the comparator bench | SIGNOFF PASS |
+| signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the search-timed offset bench, with the samples' mean and sigma as stretch rows | SIGNOFF PASS |
 | signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | SIGNOFF PASS |
 
 The planted faults are patches in tests/faults/, applied by signoff to a
@@ -355,7 +355,7 @@ copy, and each must fail its check. They are listed in the table below.
 | layout_swapped_segments | burnish_trim | the drawing exchanges the stubs of two units of different segments | LVS |
 | logic_early_strobe | burnish | the FSM strobes the comparator on the 15th cycle of a bit | fsm_bench |
 | layout_dist_branch_gate | burnish_dist | the drawing contacts branch 5's gate fingers on vpg instead of vbg | LVS |
-| circuit_pin_load | burnish | the top level's estimated wire load on the pin is 50 pF instead of 50 fF, so the pin lags the search, which ends on code 31 (+19.3 %) while the model stays on code 49 | model_agreement |
+| circuit_pin_load | burnish | the top level's estimated wire load on the pin is 50 pF instead of 50 fF, so the pin lags the search, which ends on code 31 (+19.5 %). The model takes the same load, and its pin residual grows from 0.4 to 43 %, but it carries only the last step's residual and ends on code 48 (+0.87 %) | model_agreement |
 
 ## 6 Use
 
@@ -373,7 +373,7 @@ in the table below. Only `make test` gates anything.
 | `make test` | installs the Python packages, runs the tests of the project's measurement code and layout/rules.py, then the six sign-off configurations, the whole circuit beside the five drawn blocks |
 | `make blocks` | core, dist and comp benches at tt, slow and fast with 8 mismatch samples, and the threshold bench at both supply ends |
 | `make crossings` | powerup at the corner crossings (doc/crossings.md) |
-| `make coarse` | powerup at slow with 8 samples at a 20 ns maximum step, the case that once stopped the transient |
+| `make fine` | powerup at tt, slow and fast at the earlier 10 ns maximum step and trtol 1, against which the benches' 200 ns and trtol 7 must give the same figures |
 | `make plots` | the layout pictures in doc/ |
 | `make flow` | the OpenROAD flow of the FSM into build/flow (also run by `make test`) |
 | `make model` | the model bench at tt, slow and fast into build/model |

@@ -109,6 +109,20 @@ second path's gates on ok, and its channel then held sense near ok during
 the supply ramp, so ok rose at 7.5 us at tt with 0.09 uA in the core. The
 path now has its switch at the supply end and its lower device's gate on vss.
 
+### 2.10 Threshold bench cores set by an operating point
+The threshold bench read the running core at codes 0 and 127 from one
+operating point, which reached a solution only through the transient
+fallback at slow, 1.32 V, sample 7, and then reported ok low at code 127
+(ok_lowest 0). A self-biased core and a flag with hysteresis each have two
+solutions at DC, and the operating point picks one of them without regard
+to how the chip gets there. The two copies now come up from a supply ramp
+in a transient, the second at code 0 until ok has risen and then at code
+127, as the search would take it. Their supply is a ramp whose DC value is
+0 V, so the DC sweeps of the swept core see them unpowered. Over tt, slow
+and fast at both supply ends with 8 samples no run needed the transient
+fallback, ok held at code 127 in every run, and the worst wait_margin moved
+from 1.909 to 1.920 (slow, 1.32 V, sample 2).
+
 ## 3 Trim array
 
 ### 3.1 Systematic DNL from switch gate current
@@ -269,7 +283,33 @@ asks for, because the smaller pair runs at a higher current density. The
 offset sigma over the comparator row's 24 samples is 0.45 mV (0.55 mV at
 fast alone), inside the comparator's 0.5 mV share, and every sample lies
 inside ±1.5 mV. The three corners draw the same mismatch seeds, so the 24
-samples are eight independent draws. The gain is written down here.
+samples are eight independent draws. The gain is written down here. On the
+search-timed offset bench of section 4.17 the sigma is 0.46 mV over the 24
+samples and 0.58 mV at fast alone, above the share, while every sample
+still lies inside ±1.5 mV. The row offset_sigma prints it at each corner
+and gates nothing.
+
+### 4.17 Comparator offset decided at a long time step
+The offset row now comes from benches/comp_offset.sp, which drives the
+comparator through Rext and Cpin and strobes it 15 cycles after each
+0.1 mV step, as the search does. Its first run at tt, with a 1 us maximum
+step, printed an offset of −1.94 mV and 18 low decisions after the first
+high one. The solver reached the strobe edge from a step of about 600 ns,
+and its first step after that breakpoint covered 0.87 ns of the 1 ns edge,
+so the latch regenerated from a wrong start. A pulse source now marks a
+breakpoint 2 ns ahead of each strobe, and the run gives −0.04183 mV against
+−0.04189 mV at a 20 ns step. A low decision after the first high one now
+fails the bench. The model's own clocked offset deck showed the same fault
+at a 1 us step (section 8.11).
+
+### 4.18 Pin step from the searched code
+With the branch reads moved to the searched code, a first dist bench
+stepped the code up by 32 from there (28 to 60 at slow). That step is 26 %
+of Vref, and 0.105 % of it was left at the strobe, above the 0.1 % budget.
+The search never makes that step, because it loads code 64 after the
+settling wait. The bench now returns to code 64 after the branch reads,
+raises hold 16 us later and steps from 64 to 96 after 16 us more, as the
+FSM does, and the residual at slow is 0.027 % again.
 
 ## 5 Powerup bench
 
@@ -291,7 +331,7 @@ balance point and split in about 100 ns once its loop gain passed one
 4 by 4 um MIM plates now pull qb up with the supply and hold q at ground, so
 the latch powers up with out low and never crosses its balance point. They
 add 0.7 ns to the resolve time. The maximum step is a deck parameter (tmax,
-10 ns), and `make coarse` reruns slow with 8 samples at 20 ns.
+10 ns, now 200 ns, section 5.8).
 
 ### 5.3 Branch spike at the done edge
 With the flag's own settling check in place, powerup at tt still printed a
@@ -329,6 +369,29 @@ reaches the pin within a few ns of the strobe edge, inside the last time
 step before the strobe's crossing, so the third sample of the decay fit
 held part of the kick. The pin is now read 50 ns ahead of each strobe,
 which leaves the fitted residual about 2 % larger than at the edge itself.
+
+### 5.7 Operating point through the transient fallback
+The sign-off run of commit b33a002 noted that powerup reached its operating
+point only through ngspice's transient fallback in six runs at slow
+(samples 2 and 3 at both supply ends and at 1.2 V), after gmin and source
+stepping had failed. The deck held vref at 0.4 V from time zero, while the
+supply and every other node sat at 0 V, so the comparator's input gate was
+the only biased terminal of an unpowered circuit and its tunnelling current
+fed nodes that nothing else held. The reference now rises with the supply
+ramp, as an on-chip reference does, and the operating point of an all-zero
+circuit converges at once. The slow corner with 8 samples at both supply
+ends then needed no stepping at all.
+
+### 5.8 Time points at every clock edge
+A powerup run at tt took about 170 s for 38,000 time points, most of them
+within a few nanoseconds of a clock edge. The FSM's d_cosim bridges make
+ngspice lower trtol from 7 to 1 for the whole circuit, and the 10 ns
+maximum step (section 5.2) added the rest. The rig now sets xtrtol to 7
+and the decks a 200 ns maximum step, which gives 11,900 time points and
+69 s at tt with every figure of the powerup bench equal to four or five
+digits (code 49, master error −0.05631 against −0.05632 %, done at
+177.5 us, iq 3.5501 uA). `make fine` reruns the nominal corners at the old
+settings.
 
 ## 6 Layout
 
@@ -496,3 +559,12 @@ others a microvolt away. The deck now starts from the bias nets of a KLU
 operating point of the same circuit, allows 1000 iterations (itl1), and
 fails when its branch current differs from the KLU one by more than 0.1 %.
 It then converges without stepping at slow.
+
+### 8.11 Clocked offset deck at a long time step
+The model's clocked offset deck (16 comparators, 41 trials) took 8.5
+minutes at a 50 ns maximum step, most of the model bench. At 1 us it read
+low decisions after high ones in two copies, the fault of section 4.17. At
+500 ns and at 200 ns every copy's offset equals, within 0.02 uV, the
+offset from the 50 ns deck of `make model` at commit b33a002 (tt). The deck
+now runs at 200 ns beside the rest of the block chain, and the model bench
+at tt took 4.4 minutes against 10.5, on a machine shared with other runs.
