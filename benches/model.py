@@ -416,7 +416,10 @@ def clocked_offset(env, header, code):
               "Evpg   vpgc   0      vpg  0  1",
               "Vstair stair  0      pwl(" + " ".join(points) + ")",
               f"Vstrb  strbs  0      pulse(0 {vdd} {start + STROBE_CYCLES * tc:.9g} 1n 1n {tc - 1e-9:.9g} {slot:.9g})",
-              "Rstrb  strbs  strb   1k"]
+              "Rstrb  strbs  strb   1k",
+              "* A mark 2 ns ahead of each strobe brings the solver to the edge in short",
+              "* steps. From a long step the slow corner stopped on a strobe edge.",
+              f"Vmark  mark   0      pulse(0 1 {start + STROBE_CYCLES * tc - 2e-9:.9g} 1n 1n 1n {slot:.9g})"]
     saved = []
     for copy in range(OFFSET_COPIES):
         lines += [f"Rp{copy} stair inp{copy} {{rext}}", f"Cp{copy} inp{copy} 0 {{cpin}}",

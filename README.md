@@ -205,28 +205,31 @@ low, with the pin residual at the strobe 0.067 % at worst (fast MOS, 70 C,
 ### 3.4 Block benches
 
 `signoff sim signoff/burnish.toml dist --corner tt,slow,fast --samples 8`
-was run at commit b33a002 on the extracted blocks (the dist run). The
+was run at commit 715bf0e on the extracted blocks (the dist run). Each
+sample searches its own code on operating points and reads its branches
+there (codes 46 to 50 at tt, 26 to 29 at slow and 74 to 79 at fast). The
 comparator's offset comes from its own configuration in the CI run, and the
 powerup pin residual from the CI run's powerup runs. The budgets are those
 of the master error in its design plan (replica pair sigma at most 0.3 %,
 comparator offset sigma at most 0.5 mV, settling at the strobe at most
 0.1 %).
 
-| Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, sigma | Powerup pin residual, worst |
+| Corner | Replica against master, mean and sigma | Branch 0 against master, sigma | Comparator offset, mean and sigma | Powerup pin residual, worst |
 |---|---|---|---|---|
-| tt | 0.10 %, 0.18 % | 0.30 % | 0.45 mV | 0.049 % |
-| slow | 0.20 %, 0.20 % | 0.35 % | 0.44 mV | 0.066 % |
-| fast | −0.13 %, 0.15 % | 0.26 % | 0.50 mV | 0.072 % |
+| tt | 0.10 %, 0.17 % | 0.29 % | 0.08 mV, 0.47 mV | 0.049 % |
+| slow | 0.20 %, 0.18 % | 0.31 % | 0.07 mV, 0.38 mV | 0.066 % |
+| fast | −0.14 %, 0.15 % | 0.26 % | 0.10 mV, 0.57 mV | 0.072 % |
 
-Both terms that sat above their shares are now inside them
+The replica pair and the settling at the strobe are inside their shares
 (doc/failures.md, 4.13): the replica pair with mirror devices of 588 um²,
-and the settling at the strobe with the branch gates held apart from vpg
-during the search and the comparator's input pair halved. In the dist run
-the step left at the strobe after the search's largest step (code 64 to
-96) is 0.075 % at tt, 0.028 % at slow and 0.071 % at fast at worst over
-the 8 samples. The join of the branch gates at the end of the search
-settles within 15.4 to 19.0 us, inside the 32 cycles before done. The dist
-bench reads the branches at code 64, not at each corner's calibrated code.
+and the settling with the branch gates held apart from vpg during the
+search and the comparator's input pair halved. The comparator's offset
+sigma at fast lies above its 0.5 mV share, while every sample meets the
+offset row (doc/failures.md, 4.16). In the dist run the step left at the
+strobe after the search's largest step (code 64 to 96) is 0.075 % at tt,
+0.029 % at slow and 0.071 % at fast at worst over the 8 samples. The join
+of the branch gates at the end of the search settles within 15.5 to
+19.1 us, inside the 32 cycles before done.
 
 ### 3.5 Error model
 

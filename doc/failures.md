@@ -565,6 +565,10 @@ The model's clocked offset deck (16 comparators, 41 trials) took 8.5
 minutes at a 50 ns maximum step, most of the model bench. At 1 us it read
 low decisions after high ones in two copies, the fault of section 4.17. At
 500 ns and at 200 ns every copy's offset equals, within 0.02 uV, the
-offset from the 50 ns deck of `make model` at commit b33a002 (tt). The deck
-now runs at 200 ns beside the rest of the block chain, and the model bench
-at tt took 4.4 minutes against 10.5, on a machine shared with other runs.
+offset from the 50 ns deck of `make model` at commit b33a002 (tt). At
+200 ns the slow corner then stopped with "Timestep too small" at 591 us,
+on a strobe edge. A pulse source now marks a breakpoint 2 ns ahead of each
+strobe, as in the offset bench, and slow runs through with a mean of
+−0.083 mV and a sigma of 0.310 mV, the figures of the 50 ns deck. The
+deck runs beside the rest of the block chain, and the model bench at tt
+took 4.4 minutes against 10.5, on a machine shared with other runs.
