@@ -96,7 +96,7 @@ the FSM's own power.
 ### 3.1 Specification rows
 
 The figures below come from the clean-clone CI run of section 6 (`make
-test`, commit b33a002), in which every analog block runs as extracted from
+test`, commit de6e0ca), in which every analog block runs as extracted from
 its layout and only the kit's buffer cells and the top-level wiring are
 schematic. signoff's own table marks the whole-circuit rows "met on the
 schematic" for that reason. The table gives each row with its limit, its
@@ -104,7 +104,7 @@ worst value and where that value was found.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| startup (core leaves zero current) | ≤ 250 us | 10.12 us | slow | extracted |
+| startup (core leaves zero current) | ≤ 250 us | 10.11 us | slow | extracted |
 | done | ≤ 250 us | 177.5 us | every corner | extracted |
 | master (every corner, 1.08 and 1.32 V, 5 samples) | −3 to 3 % | 0.79 % (least −0.61 %) | slow 1.32 V sample 3 | extracted |
 | trim_dnl (10 samples) | ≤ 0.5 LSB | 0.127 LSB | fast sample 1 | extracted trim array |
@@ -114,7 +114,7 @@ worst value and where that value was found.
 | iq | ≤ 6 uA | 3.55 uA | tt | extracted |
 | function_tt | −3 to 3 % | −0.056 % | tt | extracted |
 | function_corners | −3 to 3 % | 0.35 % (least −0.056 %) | fast | extracted |
-| model_agreement | ≤ 0.5 pp | 0.000009 pp (code 49 on both sides) | tt | model on I(code) of the extracted blocks, against the powerup deck on the same |
+| model_agreement | ≤ 0.5 pp | 0.0000002 pp (code 49 on both sides) | tt | model on I(code) of the extracted blocks, against the powerup deck on the same |
 | fsm_bench | 0 failures | 0 | no corner | RTL in Icarus |
 | fsm_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
 | fsm_route | 0 violations | 0 | slow and fast | routed standard cells |
@@ -130,11 +130,11 @@ the model's spread. They are given in the table below.
 | Row | Limit | Worst | Where | Bench |
 |---|---|---|---|---|
 | err_clear (every corner, 1.08 and 1.32 V, 5 samples) | err = 0 | 0 in all 33 runs | every run | powerup |
-| wait_margin (every corner, 1.08 and 1.32 V, 8 samples) | ≥ 1.2 | 1.91 | slow 1.32 V sample 2 | threshold |
+| wait_margin (every corner, 1.08 and 1.32 V, 8 samples) | ≥ 1.2 | 1.92 | slow 1.32 V sample 2 | threshold |
 | dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | 0.35 % (least −0.056 %) | fast | dip |
 | pin_open_err | err = 1 | 1 (code 127, −41.8 %) | tt | pin_open |
 | pin_short_err | err = 1 | 1 (code 0, +79.0 %) | tt | pin_short |
-| model_mean (20 whole-circuit samples) | within ±2 standard errors | 0.04 | tt | spread |
+| model_mean (20 whole-circuit samples) | within ±2 standard errors | 0.036 | tt | spread |
 | model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | 0.92 | tt | spread |
 
 Each drawn block is also signed off alone, on its extracted layout, in the
@@ -145,8 +145,8 @@ CI run of section 6, as given in the table below.
 | signoff/burnish_core.toml | gmr ≤ 5 % | 0.57 % | tt | SIGNOFF PASS |
 | signoff/burnish_startup.toml | startup ≤ 250 us (10 us ramp) | 9.73 us (fast 3.36 us) | slow | SIGNOFF PASS |
 | signoff/burnish_trim.toml | trim_dnl ≤ 0.5 LSB, 10 samples | 0.122 LSB | fast sample 1 | SIGNOFF PASS, both planted faults caught |
-| signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples | 0.537 % | slow sample 8 | SIGNOFF PASS, planted fault caught |
-| signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner | −1.15 mV (sigma 0.45 mV over 24) | fast sample 3 | SIGNOFF PASS |
+| signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples, each at its searched code | 0.501 % | slow sample 8 | SIGNOFF PASS, planted fault caught |
+| signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner, search-timed | +1.27 mV (mean +0.08 mV, sigma 0.46 mV over 24; sigma 0.57 mV at fast, above the 0.5 mV of the stretch row offset_sigma) | fast sample 8 | SIGNOFF PASS |
 
 ### 3.2 Nominal power-up at each corner
 
@@ -161,13 +161,13 @@ the pin's decay, in % of Vref.
 | Corner | Code | Master error | Branch error | start | Branches settled | done | Kick at the join | iq | Pin residual |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, 1.2 V, 27 C | 49 | −0.056 % | 0.26 % | 8.7 us | 162.8 us | 177.5 us | 19.6 % | 3.55 uA | 0.047 % |
-| slow, 1.08 V, 0 C | 28 | 0.26 % | 0.15 % | 10.1 us | 164.4 us | 177.5 us | 31.6 % | 3.55 uA | 0.065 % |
-| fast, 1.32 V, 70 C | 78 | 0.35 % | 0.56 % | 3.7 us | 164.4 us | 177.5 us | 11.1 % | 3.78 uA | 0.066 % |
+| slow, 1.08 V, 0 C | 28 | 0.26 % | 0.15 % | 10.1 us | 164.5 us | 177.5 us | 31.7 % | 3.55 uA | 0.064 % |
+| fast, 1.32 V, 70 C | 78 | 0.35 % | 0.56 % | 3.6 us | 164.5 us | 177.5 us | 11.1 % | 3.78 uA | 0.066 % |
 
 Over all 41 powerup runs the code lies between 26 and 79 of 127 and err is
-0. The pin residual is 0.072 % at worst (fast, 1.08 V, sample 2), inside
+0. The pin residual is 0.071 % at worst (fast, 1.08 V, sample 2), inside
 the 0.1 % that the master budget gives to settling. The largest branch step
-after done is 0.003 % through the 100 ns average. The branches read 0.15
+after done is 0.002 % through the 100 ns average. The branches read 0.15
 to 0.56 % below the master at the port, mostly the gate leakage of the
 devices on vpg, which the port counts as master current (doc/failures.md,
 4.14).
@@ -176,7 +176,8 @@ devices on vpg, which the port counts as master current (doc/failures.md,
 
 The dip bench ramps the supply up, lets the search run into bit 3, takes
 the supply to 0.3 V for 10 us with rst_n held high and reads the master
-after the second search. The pin benches run the whole circuit at tt with
+after the second search. The reference rises with the supply in every
+whole-circuit deck. The pin benches run the whole circuit at tt with
 no resistor and with the pin shorted. The figures of the CI run are given
 in the table below.
 
@@ -189,11 +190,13 @@ in the table below.
 The threshold bench sweeps a current into the core's M1, with the core's
 mirror held off, and reads where ok rises and where it falls again. Over
 the three corners, both supply ends and 8 samples in the CI run, ok rises
-at 0.27 to 0.76 uA and the injector fires again below 0.11 to 0.37 uA. The
-core carries at least 0.475 uA at code 127, the lowest that the search can
-set, so the injector stays off through the whole search, and 1.45 uA or
-more at code 0, the code that the FSM holds while it waits, 1.91 times the
-rising threshold at worst. The supply bench (code searched at one supply
+at 0.27 to 0.76 uA and the injector fires again below 0.11 to 0.37 uA. Two
+more cores come up from a supply ramp, one held at code 0 and one moved
+from code 0 to 127 once ok has risen. The second carries at least
+0.478 uA at code 127, the lowest that the search can set, with ok still
+high in every run, so the injector stays off through the whole search. The
+first carries 1.44 uA or more at code 0, the code that the FSM holds while
+it waits, 1.92 times the rising threshold at worst. The supply bench (code searched at one supply
 end and held at the other, `signoff sim signoff/burnish.toml supply
 --corner tt,slow,fast` at commit 17d24a4) moves the master by +0.28 and
 −0.27 % at tt, +0.46 and −0.46 % at slow and +0.30 and −0.31 % at fast.
@@ -257,13 +260,13 @@ run of section 6, are given in the table below.
 | Branch noise, 0.5 to 100 Hz | 0.035 % |
 | Transistors over 20 seeds (mean, sigma, codes) | 0.123 %, 0.333 %, 45 to 54 |
 | Model at the same supply (mean, sigma) | 0.121 %, 0.360 % |
-| Means apart, in standard errors of the transistors' mean | 0.04 (limit ±2) |
+| Means apart, in standard errors of the transistors' mean | 0.036 (limit ±2) |
 | Sigma ratio, transistors over model | 0.92 (0.730 to 1.260) |
 
 `make model` at the same commit runs the model bench at slow and fast as
 well (doc/datasheet.md, sections 5 to 7): spread sigma 0.398 % at slow and
 0.336 % at fast, replica held over joined +0.083 % and +0.333 %, model
-against transistors 2.9e-5 and 3.1e-6 percentage points.
+against transistors 2.9e-5 and 2.7e-6 percentage points.
 
 The same comparison at slow, 1.08 V (`signoff sim signoff/burnish.toml
 spread --corner slow` at commit 17d24a4) puts the transistors' mean at
@@ -383,29 +386,68 @@ in the table below. Only `make test` gates anything.
 | `make datasheet SIGNOFF_RUN=... MODEL_RUN=...` | the plots of doc/datasheet.md, from the last sign-off run and `make model`, each plot naming its run as given |
 
 .ci/run installs what is missing, runs `make test` and prints
-signoff/pending. On a clean clone of commit 22471f4 with an empty HOME, on
-an 8-core machine with nothing else running, it took 4,821 s (80 minutes)
+signoff/pending. On a clean clone of commit de6e0ca with an empty HOME, on
+an 8-core machine with nothing else running, it took 2,049 s (34 minutes)
 and was green: all six configurations ended SIGNOFF PASS, and
-signoff/pending held only the parts not built yet (section 5). Every
-figure of its main configuration equals that of the CI run of commit
-b33a002, which took 4,380 s (73 minutes) on the same machine and which the
-figures of section 3 and the datasheet name; the two commits between them
-change only the documents, pending, the model bench's print of one figure
-and the datasheet target. The time of the later run goes as given in the
-table below. The main configuration runs on 5 cores beside the five block
-configurations, which run one after another on the other 3.
+signoff/pending held the parts not built yet and the comparator's offset
+sigma at fast (section 5). The figures of section 3 name this run. The
+main configuration runs on 5 cores beside the five block configurations,
+which run one after another on the other 3, and each configuration's time
+is printed in the log. The time went as given in the table below.
 
 | Part | Time |
 |---|---|
-| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM | about 75 s |
-| signoff/burnish.toml, rows (41 powerup runs, model, spread with 20 whole-circuit seeds, dip, pin, threshold, gmr, FSM benches) | 4,110 s |
-| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 635 s |
-| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml, burnish_dist.toml | 30 s, 67 s, 360 s, 369 s |
-| signoff/burnish_comp.toml (24 comparator transients) | 2,464 s |
+| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM | 78 s |
+| signoff/burnish.toml, rows | 1,710 s |
+| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 261 s |
+| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml | 33 s, 69 s, 375 s |
+| signoff/burnish_dist.toml, burnish_comp.toml | 383 s, 477 s |
 
-The main configuration is the critical path, and the block configurations
-end after 55 minutes, beside it. 80 minutes lies inside the 120 that a
-landing allows but well above the 30 that the specification aims at.
+Inside the main configuration's rows, the benches ran as given in the
+table below (start and end from the run folders' times, counted from the
+first run, and the sum of their runs' own times).
+
+| Bench | Runs | From, to | Sum of runs |
+|---|---|---|---|
+| powerup | 41 | 0 to 811 s | 3,586 s (88 s a run) |
+| trim_dnl | 30 | 535 to 637 s | 279 s |
+| gmr | 3 | 722 to 773 s | 75 s |
+| model (its block decks beside one powerup run, on up to 3 cores) | 1 | 747 to 1,057 s | 310 s |
+| threshold | 48 | 774 to 1,109 s | 1,258 s |
+| dip, pin_open, pin_short | 3, 1, 1 | 1,093 to 1,251 s | 615 s |
+| spread (20 seeds and the nominal run beside the block decks, on 4 cores) | 1 | 1,201 to 1,706 s | 505 s |
+
+The CI runs of commits b33a002 and 22471f4 took 4,380 and 4,821 s (73 and
+80 minutes). In the later one the main configuration's rows took 4,110 s
+and the comparator configuration 2,464 s. Four changes brought CI to 34
+minutes, each with the same figures
+from the same circuit and extraction at the same corners, samples and
+faults.
+
+1. The whole-circuit decks run at a 200 ns maximum step instead of 10 ns,
+   and set xtrtol to 7, the default trtol that ngspice lowers to 1 for a
+   circuit with XSPICE bridges. A powerup run at tt fell from 170 s to
+   69 s with every figure equal to four or five digits, and the slow
+   corner's 16 samples moved by at most 0.001 pp (doc/failures.md, 5.8).
+2. The model's clocked offset deck runs at a 200 ns step beside the other
+   block decks, with the same offsets to 0.02 uV, which brought the model
+   bench from about 10.5 to about 5 minutes (doc/failures.md, 8.11). It
+   runs three times in CI: the model and spread benches and the pin-load
+   fault.
+3. The comparator's offset row comes from the search-timed offset bench
+   (design review, R25), one comparator and 41 trials at up to a 1 us step
+   with a breakpoint ahead of each strobe, so the comparator configuration
+   fell from 2,464 to 477 s.
+4. The spread bench, the longest single run, was the last bench that
+   signoff started, at 1,201 s, and its rows now come first among the
+   project's own rows of signoff/burnish.toml, so that it starts beside the
+   threshold bench. This change follows the run above and was not timed in
+   it.
+
+The operating points of the powerup and threshold benches also converge
+now without ngspice's transient fallback (doc/failures.md, 2.10 and 5.7),
+which the threshold bench pays for with a transient of its own (26 s a
+run in the run above).
 
 ## 7 Files
 

@@ -316,9 +316,11 @@ given in the table below.
 The preamplifier's gain is 9.4 to 9.6 at fast in the comparator bench
 (9.0 in the model bench's DC sweep), against the 10 of its plan, since its
 input pair was halved to unload the pin. The comparator's offset sigma is
-0.45 mV over the 24 samples of its configuration (0.50 mV at fast alone),
-and 0.56 mV at fast in the model bench's 16 comparators fed through Rext
-and Cpin, against its 0.5 mV share. The branches read 0.15 to 0.56 %
+0.46 mV over the 24 samples of its configuration in the CI run of commit
+de6e0ca, each driven through Rext and Cpin and strobed as in the search
+(0.57 mV at fast alone), and
+0.56 mV at fast in the model bench's 16 comparators, against its 0.5 mV
+share. The branches read 0.15 to 0.56 %
 below the master at its port in the nominal runs and up to 0.91 % over the
 mismatch samples, because the port counts the gate leakage of every device
 on vpg. The calibrated current is PTAT between calibrations: a temperature
