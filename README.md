@@ -440,9 +440,13 @@ faults.
    fell from 2,464 to 477 s.
 4. The spread bench, the longest single run, was the last bench that
    signoff started, at 1,201 s, and its rows now come first among the
-   project's own rows of signoff/burnish.toml, so that it starts beside the
-   threshold bench. This change follows the run above and was not timed in
-   it.
+   project's own rows of signoff/burnish.toml. A second clean-clone run, of
+   commit ebd8828, gave every figure of the first and took 2,058 s: the
+   spread bench started at 812 s, but beside the other rows and its own
+   four workers it took 852 s instead of 505 s, and the main
+   configuration's rows ended at 1,684 s against 1,710 s. The eight cores
+   are busy for most of the run, so the order gains almost nothing, and
+   less work, not another order, is what would shorten CI further.
 
 The operating points of the powerup and threshold benches also converge
 now without ngspice's transient fallback (doc/failures.md, 2.10 and 5.7),
