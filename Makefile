@@ -7,7 +7,7 @@ CONFIG  := signoff/burnish.toml
 BLOCKS  := signoff/burnish_core.toml signoff/burnish_startup.toml signoff/burnish_trim.toml \
            signoff/burnish_dist.toml signoff/burnish_comp.toml
 COSIM   := build/cosim/burnish_cal.so
-RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv
+RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv rtl/sim/sg13g2_lgcp_1.sv
 DRAWN   := burnish_core burnish_startup burnish_trim burnish_dist burnish_comp
 GDS     := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -138,13 +138,22 @@ fine: all
 	    -j 3 --out build/fine
 
 #------------------------------------------------------------------------------
+# Branches while the replica and comparator wake (gates nothing)
+#------------------------------------------------------------------------------
+.PHONY: wake
+
+wake: all
+	$(SIGNOFF) sim $(CONFIG) wake --corner tt,slow,fast -j 3 --out build/wake
+
+#------------------------------------------------------------------------------
 # OpenROAD flow of the FSM (read by the fsm_flow bench)
 #------------------------------------------------------------------------------
 .PHONY: flow
 
 FLOW_DIR := build/flow
 
-$(FLOW_DIR)/done: rtl/burnish_cal.sv flow/config.mk flow/constraint.sdc flow/run_flow.sh
+$(FLOW_DIR)/done: rtl/burnish_cal.sv tb/burnish_cal_power_tb.sv flow/config.mk flow/constraint.sdc \
+                  flow/run_flow.sh
 	bash flow/run_flow.sh $(FLOW_DIR)
 	touch $@
 

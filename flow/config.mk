@@ -12,6 +12,10 @@ export VERILOG_FILES      = $(BURNISH_ROOT)/rtl/burnish_cal.sv
 export SDC_FILE           = $(BURNISH_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# At 1 MHz every path has hundreds of nanoseconds to spare, so ABC maps for
+# area.
+export ABC_AREA = 1
+
 #------------------------------------------------------------------------------
 # Corners
 #------------------------------------------------------------------------------
@@ -26,8 +30,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 #------------------------------------------------------------------------------
 # The core starts on the row and site grid counted from the die's origin,
 # which the floorplan would otherwise snap it to.
-export DIE_AREA    = 0 0 110 110
-export CORE_AREA   = 19.68 18.9 89.76 86.94
+export DIE_AREA    = 0 0 140 140
+export CORE_AREA   = 19.68 18.9 120.0 120.96
 export MAKE_TRACKS = $(WORK_HOME)/hooks/make_tracks.tcl
 
 #------------------------------------------------------------------------------

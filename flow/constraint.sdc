@@ -5,7 +5,7 @@ source /opt/signoff/sdc.tcl
 
 set period       1000.0
 set input_ports  [get_ports {cmp}]
-set async_ports  [get_ports {rst_n ok}]
+set async_ports  [get_ports {rst_n ok track}]
 set output_ports [all_outputs]
 
 # clock
@@ -26,8 +26,8 @@ set_timing_derate -late  -net_delay  1.05
 # port budgets
 # The comparator latches on strobe and its output is sampled one cycle later,
 # so half a cycle is left outside for the latch decision. The analog blocks
-# see trim, en, hold, strobe, done and err through their buffers and get half
-# a cycle.
+# see trim, en, hold, strobe, up, down, done and err through their buffers and
+# get half a cycle.
 set outside [at_mean_arrival clk]
 set_input_delay  {*}$outside -max [expr {0.5 * $period}] $input_ports
 set_input_delay  {*}$outside -min 0.0 $input_ports
@@ -35,10 +35,11 @@ set_output_delay {*}$outside -max [expr {0.5 * $period}] $output_ports
 set_output_delay {*}$outside -min 0.0 $output_ports
 
 # asynchronous inputs
-# rst_n and ok come from the start-up block with no relation to clk, and ok
-# enters a three-register synchroniser. Each keeps a 20 ns bound to every
-# register so that all registers see a change within one narrow window. The
-# zero input delay only gives each bound a clocked start.
+# rst_n and ok come from the start-up block and track from outside, with no
+# relation to clk. ok and track each enter a three-register synchroniser.
+# Each input keeps a 20 ns bound to every register so that all registers see
+# a change within one narrow window. The zero input delay only gives each
+# bound a clocked start.
 set_input_delay  {*}$outside 0.0 $async_ports
 set_max_delay 20.0 -ignore_clock_latency -from $async_ports
 set_false_path -hold -from $async_ports

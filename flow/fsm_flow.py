@@ -147,7 +147,11 @@ def metric(metrics, key):
 
 
 def power_totals(text, corner):
-    """(leakage, total) power in W of one corner's report_power."""
+    """(leakage, total) power in W of one section's report_power.
+
+    A section is a corner during the search, or typ_idle (after done, gate
+    closed) or typ_track (one tracking step).
+    """
     sections = re.split(r"^corner (\S+)\s*$", text, flags=re.M)
     found = dict(zip(sections[1::2], sections[2::2]))
     if corner not in found:
@@ -192,6 +196,7 @@ def figures(outdir):
         ("leakage_nw",       power("typ", 0, 1e9)),
         ("power_uw",         power("typ", 1, 1e6)),
         ("power_idle_uw",    power("typ_idle", 1, 1e6)),
+        ("power_track_uw",   power("typ_track", 1, 1e6)),
         ("leakage_slow_nw",  power("slow", 0, 1e9)),
         ("power_slow_uw",    power("slow", 1, 1e6)),
         ("leakage_fast_nw",  power("fast", 0, 1e9)),

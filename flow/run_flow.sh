@@ -9,6 +9,7 @@ if [ $# -ne 1 ]; then
     exit 2
 fi
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD flow scripts}"
+: "${PDK_ROOT:?PDK_ROOT must point at the kit, whose cell models run the routed netlist}"
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1"
@@ -23,7 +24,7 @@ libs="$FLOW_HOME/platforms/$platform/lib"
 # Run folder
 #------------------------------------------------------------------------------
 rm -rf "$out/hooks" "$out/home" "$out/logs" "$out/objects" "$out/reports" "$out/results" \
-       "$out/flow.log" "$out/power.log" "$out/done"
+       "$out/activity" "$out/flow.log" "$out/power.log" "$out/done"
 mkdir -p "$out/hooks" "$out/home/runtime"
 chmod 700 "$out/home/runtime"
 
@@ -90,16 +91,50 @@ echo "flow_seconds = $(( $(date +%s) - started ))" | tee "$out/flow_time.txt"
 
 # A clean route leaves its DRC and antenna reports empty.
 for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" \
-            "$reports/6_finish.rpt" "$reports/6_timing_slow.rpt" "$reports/6_timing_fast.rpt" \
+            "$results/6_final.v" "$reports/6_finish.rpt" "$reports/6_timing_slow.rpt" "$reports/6_timing_fast.rpt" \
             "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
     [ -f "$file" ] || { echo "run_flow: $file is missing" >&2; exit 1; }
+done
+
+# The platform marks the kit's clock gate dont_use, so the routed netlist is
+# checked for its one instance.
+if [ "$(grep -c "^ *sg13g2_lgcp_1 " "$results/6_final.v")" != 1 ]; then
+    echo "run_flow: the routed netlist does not hold exactly one sg13g2_lgcp_1" >&2
+    exit 1
+fi
+
+#------------------------------------------------------------------------------
+# Activity
+#------------------------------------------------------------------------------
+# The routed netlist runs in Icarus on the kit's cell models, and each window
+# of the power testbench leaves its own VCD: the seven bits of the search,
+# 400 cycles after done with the gate closed, and one tracking step.
+cells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+activity="$out/activity"
+mkdir -p "$activity"
+if ! iverilog -g2012 -Wno-timescale -s burnish_cal_power_tb -o "$activity/power_tb.vvp" \
+        "$results/6_final.v" "$root/tb/burnish_cal_power_tb.sv" \
+        -l "$cells/sg13g2_udp.v" -l "$cells/sg13g2_stdcell.v" > "$activity/compile.log" 2>&1; then
+    grep -v "sorry: ifnone" "$activity/compile.log" | tail -n 20 >&2
+    echo "run_flow: the routed netlist does not compile, see $activity/compile.log" >&2
+    exit 1
+fi
+for window in search idle track; do
+    if ! vvp -n "$activity/power_tb.vvp" +window=$window +vcd="$activity/$window.vcd" \
+            > "$activity/$window.log" 2>&1 || [ ! -s "$activity/$window.vcd" ]; then
+        tail -n 20 "$activity/$window.log" >&2
+        echo "run_flow: the $window window of the routed netlist failed" >&2
+        exit 1
+    fi
 done
 
 #------------------------------------------------------------------------------
 # Power
 #------------------------------------------------------------------------------
-# During the search every signal net is given 0.2 transitions a cycle at a
-# 0.5 duty, rst_n none, and the clock its own 1 MHz from the SDC.
+# Each report reads its window's VCD, which annotates every cell pin of the
+# routed netlist, the gated clock tree included. The VCD is read again before
+# each report because OpenROAD otherwise reports zero power at every scene
+# after the first.
 cat > "$out/hooks/power.tcl" <<EOF
 define_corners typ slow fast
 read_liberty -corner typ  $libs/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -111,22 +146,21 @@ set ::clock_tree_built 1
 source $root/flow/constraint.sdc
 read_spef $results/6_final.spef
 
-# The activity is set again before each report: without that, OpenROAD
-# reports zero power at every scene after the first.
-sta::redirect_file_begin $reports/6_power.rpt
-foreach corner {typ slow fast} {
-    set_power_activity -global -activity 0.2 -duty 0.5
-    set_power_activity -input_ports [get_ports rst_n] -activity 0.0 -duty 1.0
-    sta::report_line "corner \$corner"
-    report_power -scene \$corner -digits 6
+proc report_window {section scene window} {
+    read_vcd -scope burnish_cal_power_tb/dut $activity/\$window.vcd
+    report_activity_annotation
+    sta::redirect_file_append_begin $reports/6_power.rpt
+    sta::report_line "corner \$section"
+    report_power -scene \$scene -digits 6
+    sta::redirect_file_end
 }
 
-# after done: the clock keeps running, every other net holds
-set_power_activity -global -activity 0.0 -duty 0.5
-set_power_activity -input_ports [get_ports rst_n] -activity 0.0 -duty 1.0
-sta::report_line "corner typ_idle"
-report_power -scene typ -digits 6
-sta::redirect_file_end
+file delete -force $reports/6_power.rpt
+foreach corner {typ slow fast} {
+    report_window \$corner \$corner search
+}
+report_window typ_idle  typ idle
+report_window typ_track typ track
 EOF
 
 if ! openroad -no_init -no_splash -exit "$out/hooks/power.tcl" > "$out/power.log" 2>&1; then
@@ -134,5 +168,5 @@ if ! openroad -no_init -no_splash -exit "$out/hooks/power.tcl" > "$out/power.log
     echo "run_flow: the power report failed, see $out/power.log" >&2
     exit 1
 fi
-grep -q "^corner fast" "$reports/6_power.rpt" || { echo "run_flow: $reports/6_power.rpt is incomplete" >&2; exit 1; }
+grep -q "^corner typ_track" "$reports/6_power.rpt" || { echo "run_flow: $reports/6_power.rpt is incomplete" >&2; exit 1; }
 echo "run_flow: finished in $out"

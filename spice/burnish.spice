@@ -21,16 +21,20 @@ vmaster mret vss 0
 * Calibration logic
 *------------------------------------------------------------------------------
 * The FSM is a d_cosim of its Verilator model, built by make before any bench.
-acal_in   [cmp ok rst_n clk]  [cmp_d ok_d rst_d clk_d]          cal_adc
-acal      [cmp_d ok_d rst_d clk_d]
-+         [err_d hold_d done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]  cal_cosim
-acal_out  [err_d hold_d done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
-+         [err_a hold_a done_a strobe_a en_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a]  cal_dac
+acal_in   [track cmp ok rst_n clk]  [track_d cmp_d ok_d rst_d clk_d]  cal_adc
+acal      [track_d cmp_d ok_d rst_d clk_d]
++         [down_d up_d err_d hold_d done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]  cal_cosim
+acal_out  [down_d up_d err_d hold_d done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
++         [down_a up_a err_a hold_a done_a strobe_a en_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a]  cal_dac
 
 .model cal_adc   adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-10 fall_delay=1e-10)
 .model cal_dac   dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
 +                           t_rise=2e-10 t_fall=2e-10)
 .model cal_cosim d_cosim(simulation="$ROOT/build/cosim/burnish_cal.so")
+
+* The tracking port comes with the replica fingers. Until then track is held
+* low, and up and down drive only their buffers.
+vtrack  track  vss  0
 
 * output drivers
 xbuf_t0      t0      t0_a      vdd vss  sg13g2_buf_2
@@ -45,6 +49,8 @@ xbuf_hold    hold    hold_a    vdd vss  sg13g2_buf_2
 xbuf_strobe  strobe  strobe_a  vdd vss  sg13g2_buf_2
 xbuf_done    done    done_a    vdd vss  sg13g2_buf_2
 xbuf_err     err     err_a     vdd vss  sg13g2_buf_2
+xbuf_up      up      up_a      vdd vss  sg13g2_buf_2
+xbuf_down    down    down_a    vdd vss  sg13g2_buf_2
 
 *------------------------------------------------------------------------------
 * Estimated wire loads
@@ -79,6 +85,8 @@ xw_hold    hold    vss  cparasitic c=30f
 xw_strobe  strobe  vss  cparasitic c=20f
 xw_done    done    vss  cparasitic c=20f
 xw_err     err     vss  cparasitic c=20f
+xw_up      up      vss  cparasitic c=20f
+xw_down    down    vss  cparasitic c=20f
 
 * branch routes to the channels
 xw_out0    out0    vss  cparasitic c=0.5p

@@ -13,11 +13,14 @@ module burnish_cal_reset_tb;
     logic       clk;
     logic       rst_n;
     logic       ok;
+    logic       track;
     logic       cmp;
     logic [6:0] trim;
     logic       en;
     logic       hold;
     logic       strobe;
+    logic       up;
+    logic       down;
     logic       done;
     logic       err;
 
@@ -29,11 +32,14 @@ module burnish_cal_reset_tb;
         .clk    (clk),
         .rst_n  (rst_n),
         .ok     (ok),
+        .track  (track),
         .cmp    (cmp),
         .trim   (trim),
         .en     (en),
         .hold   (hold),
         .strobe (strobe),
+        .up     (up),
+        .down   (down),
         .done   (done),
         .err    (err)
     );
@@ -53,40 +59,42 @@ module burnish_cal_reset_tb;
 
     // Every output bit that is x or z counts once per check.
     task automatic count_unknown(input string where);
-        logic [11:0] outputs;
+        logic [13:0] outputs;
         int          found;
-        outputs = {err, hold, done, strobe, en, trim};
+        outputs = {down, up, err, hold, done, strobe, en, trim};
         found   = 0;
-        for (int position = 0; position < 12; position++)
+        for (int position = 0; position < 14; position++)
             if (outputs[position] !== 1'b0 && outputs[position] !== 1'b1)
                 found++;
         if (found > 0)
-            $display("UNKNOWN %s: err %b hold %b done %b strobe %b en %b trim %b",
-                     where, err, hold, done, strobe, en, trim);
+            $display("UNKNOWN %s: err %b hold %b done %b strobe %b en %b trim %b up %b down %b",
+                     where, err, hold, done, strobe, en, trim, up, down);
         unknown += found;
     endtask
 
     initial begin
-        // power-on reset with the clock, ok and cmp unknown
+        // power-on reset with the clock, ok, track and cmp unknown
         #(PERIOD * 0.1) rst_n = 1'b0;
         #(PERIOD * 0.1) count_unknown("reset, clk stopped unknown");
 
-        // clock running, ok and cmp unknown
+        // clock running, ok, track and cmp unknown
         running = 1'b1;
         repeat (RESET_CYCLES) @(negedge clk);
-        count_unknown("reset, ok and cmp unknown");
+        count_unknown("reset, ok, track and cmp unknown");
 
-        // ok and cmp held at each level
-        for (int level = 0; level < 4; level++) begin
-            ok  = level[0];
-            cmp = level[1];
+        // ok, track and cmp held at each level
+        for (int level = 0; level < 8; level++) begin
+            ok    = level[0];
+            cmp   = level[1];
+            track = level[2];
             repeat (RESET_CYCLES) @(negedge clk);
-            count_unknown($sformatf("reset, ok %b cmp %b", ok, cmp));
+            count_unknown($sformatf("reset, ok %b cmp %b track %b", ok, cmp, track));
         end
 
-        // release with ok and cmp unknown again
-        ok  = 1'bx;
-        cmp = 1'bx;
+        // release with ok, track and cmp unknown again
+        ok    = 1'bx;
+        cmp   = 1'bx;
+        track = 1'bx;
         @(negedge clk) rst_n = 1'b1;
         for (int cycle = 1; cycle <= AFTER_CYCLES; cycle++) begin
             @(negedge clk);

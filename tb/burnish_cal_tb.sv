@@ -21,6 +21,13 @@ module burnish_cal_tb;
     localparam int         MAX_CYCLES    = 100000;
     localparam int         SHOWN         = 100;
     localparam int         LOST_CYCLES   = 5;
+    localparam int         WAKE_CYCLES   = 32;
+    localparam int         LOWER_CYCLES  = 16;
+    localparam int         REST_CYCLES   = 32;
+    localparam int         STEP_CYCLES   = WAKE_CYCLES + LOWER_CYCLES + REST_CYCLES;
+    localparam int         TRACK_HIGH    = 4;
+    localparam int         STEP_WAIT     = STEP_CYCLES + SYNC_CYCLES + 2;
+    localparam int         QUIET_CYCLES  = 2000;
     localparam logic [6:0] WAIT_CODE     = 7'd0;
     localparam logic [6:0] MID_CODE      = 7'd64;
 
@@ -32,11 +39,14 @@ module burnish_cal_tb;
     logic       clk   = 1'b0;
     logic       rst_n;
     logic       ok    = 1'b0;
+    logic       track = 1'b0;
     logic       cmp;
     logic [6:0] trim;
     logic       en;
     logic       hold;
     logic       strobe;
+    logic       up;
+    logic       down;
     logic       done;
     logic       err;
 
@@ -47,11 +57,14 @@ module burnish_cal_tb;
         .clk    (clk),
         .rst_n  (rst_n),
         .ok     (ok),
+        .track  (track),
         .cmp    (cmp),
         .trim   (trim),
         .en     (en),
         .hold   (hold),
         .strobe (strobe),
+        .up     (up),
+        .down   (down),
         .done   (done),
         .err    (err)
     );
@@ -84,9 +97,11 @@ module burnish_cal_tb;
     logic latch  = 1'b0;
 
     // The latch decides at the rising strobe and holds its decision through
-    // the reset phase. en low forces the output low.
+    // the reset phase. en low forces the output low. up and down switch a
+    // replica finger that moves the replica by one LSB at the present code,
+    // as the code below or above would.
     always @(posedge strobe)
-        latch <= pin_voltage(trim) > vref + offset;
+        latch <= pin_voltage(int'(trim) - int'(up) + int'(down)) > vref + offset;
 
     assign cmp = en & latch;
 
@@ -117,23 +132,34 @@ module burnish_cal_tb;
     // Outputs are read at each rising edge, before the FSM updates them, so
     // they belong to the cycle that this edge ends. age counts the edges since
     // the first edge that sampled ok high after reset, or is -1 before it.
-    // The monitor keeps its own copy of the FSM's ok synchroniser: the FSM
-    // leaves the wait when the second stage is high, and starts again when
-    // the second and third stages are both low after the wait.
-    int         age     = -1;
-    logic       waiting = 1'b1;
-    logic [2:0] ok_seen = 3'b000;
-    int         restarts = 0;
-    logic [6:0] last    = WAIT_CODE;
+    // The monitor keeps its own copy of the FSM's ok and track synchronisers:
+    // the FSM leaves the wait when the second ok stage is high, starts again
+    // when the second and third ok stages are both low after the wait, and
+    // starts a tracking step after done when the second track stage is high
+    // and the third low. step counts the cycles of a tracking step, 0 outside.
+    int         age        = -1;
+    logic       waiting    = 1'b1;
+    logic [2:0] ok_seen    = 3'b000;
+    logic [2:0] track_seen = 3'b000;
+    int         restarts   = 0;
+    int         step       = 0;
+    int         steps      = 0;
+    logic [6:0] last       = WAIT_CODE;
+    logic [6:0] settled    = WAIT_CODE;
     logic       decision;
+    logic       raised;
+    logic       lowered;
+    logic       gate_due   = 1'b0;
+    logic       gate_known = 1'b0;
 
     task automatic expect_outputs(input logic [6:0] code, input logic enable,
                                   input logic strobed, input logic finished,
                                   input string where);
         if (trim !== code || en !== enable || strobe !== strobed || done !== finished
-                || hold !== 1'b0 || err !== 1'b0)
-            fail($sformatf("%s: trim %0d en %b strobe %b done %b hold %b err %b, expected %0d %b %b %b 0 0",
-                           where, trim, en, strobe, done, hold, err, code, enable, strobed, finished));
+                || hold !== 1'b0 || err !== 1'b0 || up !== 1'b0 || down !== 1'b0)
+            fail($sformatf("%s: trim %0d en %b strobe %b done %b hold %b err %b up %b down %b, expected %0d %b %b %b 0 0 0 0",
+                           where, trim, en, strobe, done, hold, err, up, down,
+                           code, enable, strobed, finished));
     endtask
 
     always @(posedge clk) begin
@@ -142,11 +168,18 @@ module burnish_cal_tb;
         int position;
         int index;
         logic [6:0] below;
+        logic idle;
+        logic rise;
+        logic lost;
+        logic ends;
 
         if (rst_n !== 1'b1) begin
-            age     = -1;
-            waiting = 1'b1;
-            ok_seen = 3'b000;
+            age        = -1;
+            waiting    = 1'b1;
+            ok_seen    = 3'b000;
+            track_seen = 3'b000;
+            step       = 0;
+            gate_known = 1'b0;
             expect_outputs(WAIT_CODE, 1'b1, 1'b0, 1'b0, "in reset");
         end else begin
             if (age >= 0)
@@ -167,9 +200,10 @@ module burnish_cal_tb;
                 position = trial % BIT_CYCLES;
                 below    = (7'd1 << index) - 7'd1;
 
-                if (en !== 1'b1 || done !== 1'b0 || hold !== 1'b1 || err !== 1'b0)
-                    fail($sformatf("bit %0d: en %b done %b hold %b err %b during the search",
-                                   index, en, done, hold, err));
+                if (en !== 1'b1 || done !== 1'b0 || hold !== 1'b1 || err !== 1'b0
+                        || up !== 1'b0 || down !== 1'b0)
+                    fail($sformatf("bit %0d: en %b done %b hold %b err %b up %b down %b during the search",
+                                   index, en, done, hold, err, up, down));
                 if (strobe !== (position == BIT_CYCLES - 1))
                     fail($sformatf("bit %0d cycle %0d: strobe %b", index, position + 1, strobe));
                 if (trim[index] !== 1'b1 || (trim & below) !== 7'd0)
@@ -194,39 +228,109 @@ module burnish_cal_tb;
             end
 
             // en and hold drop after t0, done rises 32 cycles later, err with it
-            else begin
+            else if (step == 0) begin
                 if (trial == SEARCH_CYCLES) begin
                     if (trim[0] !== decision)
                         fail($sformatf("bit 0: kept %b, the comparator gave %b", trim[0], decision));
                     if ((trim >> 1) !== (last >> 1))
                         fail($sformatf("after t0: decided bits moved from %b to %b", last, trim));
-                end else if (trim !== last)
-                    fail($sformatf("after the search: trim moved from %b to %b", last, trim));
+                    settled = trim;
+                end else if (trim !== settled)
+                    fail($sformatf("after the search: trim %b, expected %b", trim, settled));
 
-                if (en !== 1'b0 || strobe !== 1'b0 || hold !== 1'b0)
-                    fail($sformatf("after the search: en %b strobe %b hold %b", en, strobe, hold));
+                if (en !== 1'b0 || strobe !== 1'b0 || hold !== 1'b0 || up !== 1'b0 || down !== 1'b0)
+                    fail($sformatf("after the search: en %b strobe %b hold %b up %b down %b",
+                                   en, strobe, hold, up, down));
                 if (done !== (trial >= SEARCH_CYCLES + DONE_CYCLES))
                     fail($sformatf("%0d cycles after en fell: done %b", trial - SEARCH_CYCLES, done));
                 if (err !== (done && (trim == WAIT_CODE || trim == 7'd127)))
                     fail($sformatf("after the search: err %b with done %b on code %0d", err, done, trim));
             end
 
+            // tracking step: replica raised for 32 cycles, lowered for 16,
+            // each strobed on its last cycle, then 32 cycles powered down
+            else begin
+                if (trim !== settled || done !== 1'b1 || hold !== 1'b0
+                        || err !== (settled == WAIT_CODE || settled == 7'd127))
+                    fail($sformatf("step cycle %0d: trim %0d done %b hold %b err %b, expected %0d 1 0 %b",
+                                   step, trim, done, hold, err, settled,
+                                   settled == WAIT_CODE || settled == 7'd127));
+                if (en !== (step <= WAKE_CYCLES + LOWER_CYCLES)
+                        || up !== (step <= WAKE_CYCLES)
+                        || down !== (step > WAKE_CYCLES && step <= WAKE_CYCLES + LOWER_CYCLES)
+                        || strobe !== (step == WAKE_CYCLES || step == WAKE_CYCLES + LOWER_CYCLES))
+                    fail($sformatf("step cycle %0d: en %b up %b down %b strobe %b",
+                                   step, en, up, down, strobe));
+
+                if (step == WAKE_CYCLES)
+                    raised = cmp;
+                if (step == WAKE_CYCLES + LOWER_CYCLES)
+                    lowered = cmp;
+            end
+
+            // The gate must pass this edge exactly when the FSM has work at
+            // it; the falling edge below counts what passed.
+            idle       = !waiting && step == 0 && trial >= SEARCH_CYCLES + DONE_CYCLES;
+            rise       = track_seen[1] === 1'b1 && track_seen[2] === 1'b0;
+            lost       = ok_seen[1] === 1'b0 && ok_seen[2] === 1'b0;
+            gate_due   = !idle || rise || lost;
+            gate_known = 1'b1;
+
             // the FSM's own step at this edge
+            ends = step == STEP_CYCLES;
             if (waiting) begin
                 if (ok_seen[1] === 1'b1) begin
                     waiting = 1'b0;
                     age     = SYNC_CYCLES;
                 end
-            end else if (ok_seen[1] === 1'b0 && ok_seen[2] === 1'b0) begin
+            end else if (lost) begin
                 waiting = 1'b1;
                 age     = -1;
+                step    = 0;
                 restarts++;
-            end
-            ok_seen = {ok_seen[1:0], ok};
+            end else if (ends) begin
+                // A below the band moves the code down, B above it moves it up.
+                step = 0;
+                steps++;
+                if (!raised)
+                    settled = (settled == WAIT_CODE) ? settled : settled - 7'd1;
+                else if (lowered)
+                    settled = (settled == 7'd127) ? settled : settled + 7'd1;
+            end else if (step > 0)
+                step++;
+            else if (idle && rise)
+                step = 1;
+            ok_seen    = {ok_seen[1:0], ok};
+            track_seen = {track_seen[1:0], track};
         end
 
         last = trim;
     end
+
+    //--------------------------------------------------------------------------
+    // Clock gate
+    //--------------------------------------------------------------------------
+    int gated_edges = 0;
+    int gated_mark  = 0;
+    int wakes       = 0;
+    int strobes     = 0;
+
+    always @(posedge dut.gated_clk) gated_edges++;
+    always @(posedge en)            wakes++;
+    always @(posedge strobe)        strobes++;
+
+    always @(negedge clk) begin
+        if (gate_known && rst_n === 1'b1 && gated_edges - gated_mark != int'(gate_due))
+            fail($sformatf("gated clock: %0d edges at the last rising edge, %0d due",
+                           gated_edges - gated_mark, gate_due));
+        gated_mark = gated_edges;
+    end
+
+    // The enable may change only while the clock is low, half a cycle clear
+    // of the rising edge that closes the cell's latch.
+    always @(dut.gate_open)
+        if (clk !== 1'b0)
+            fail($sformatf("clock gate enable went to %b while the clock was high", dut.gate_open));
 
     //--------------------------------------------------------------------------
     // Power-up steps
@@ -287,12 +391,74 @@ module burnish_cal_tb;
     endtask
 
     //--------------------------------------------------------------------------
+    // Tracking steps
+    //--------------------------------------------------------------------------
+    // track rises at a falling edge and falls a few cycles later
+    task automatic pulse_track;
+        @(negedge clk) track = 1'b1;
+        repeat (TRACK_HIGH) @(negedge clk);
+        track = 1'b0;
+    endtask
+
+    // one step against a moved target, with the code it must give
+    task automatic track_step(input real threshold, input int expected, input string label);
+        int wakes_before;
+        int strobes_before;
+        int steps_before;
+        int gated_before;
+
+        vref           = threshold;
+        wakes_before   = wakes;
+        strobes_before = strobes;
+        steps_before   = steps;
+        gated_before   = gated_edges;
+        pulse_track();
+        repeat (STEP_WAIT) @(negedge clk);
+
+        if (steps != steps_before + 1 || wakes != wakes_before + 1)
+            fail($sformatf("%s: %0d steps and %0d wake-ups, expected one each",
+                           label, steps - steps_before, wakes - wakes_before));
+        if (strobes != strobes_before + 2)
+            fail($sformatf("%s: %0d strobes, expected 2", label, strobes - strobes_before));
+        if (gated_edges != gated_before + STEP_CYCLES + 1)
+            fail($sformatf("%s: %0d gated clock edges, expected %0d",
+                           label, gated_edges - gated_before, STEP_CYCLES + 1));
+        if (trim !== expected[6:0])
+            fail($sformatf("%s: code %0d, expected %0d", label, trim, expected));
+        if (err !== (expected == 0 || expected == 127))
+            fail($sformatf("%s: err %b on code %0d", label, err, expected));
+        if (en !== 1'b0 || up !== 1'b0 || down !== 1'b0 || done !== 1'b1)
+            fail($sformatf("%s: en %b up %b down %b done %b after the step", label, en, up, down, done));
+    endtask
+
+    // Two rising edges of track, the second gap cycles after the first.
+    task automatic track_pair(input real threshold, input int gap, input int expected,
+                              input int wakeups, input string label);
+        int wakes_before;
+
+        vref         = threshold;
+        wakes_before = wakes;
+        pulse_track();
+        repeat (gap - TRACK_HIGH - 1) @(negedge clk);
+        pulse_track();
+        repeat (2 * STEP_WAIT) @(negedge clk);
+
+        if (wakes != wakes_before + wakeups)
+            fail($sformatf("%s: %0d wake-ups, expected %0d", label, wakes - wakes_before, wakeups));
+        if (trim !== expected[6:0])
+            fail($sformatf("%s: code %0d, expected %0d", label, trim, expected));
+    endtask
+
+    //--------------------------------------------------------------------------
     // Runs
     //--------------------------------------------------------------------------
     initial begin
         bit   reached [128];
         int   nominal;
         int   code;
+        int   gated;
+        int   rising [4];
+        int   falling [6];
         real  threshold;
 
         // power-on reset, asserted after time zero so that its edge is seen
@@ -411,6 +577,115 @@ module burnish_cal_tb;
         reset_pulse();
         wait_done("second power-up");
         check_code(vref, "second power-up");
+
+        //----------------------------------------------------------------------
+        // Tracking after done
+        //----------------------------------------------------------------------
+        // track held low: no wake-up and no clock behind the gate
+        calibrate(threshold_for(40), 0.0, 3, "before tracking");
+        code  = wakes;
+        gated = gated_edges;
+        repeat (QUIET_CYCLES) @(negedge clk);
+        if (wakes != code || gated_edges != gated || trim !== 7'd40 || done !== 1'b1)
+            fail($sformatf("track held low: %0d wake-ups, %0d gated edges, code %0d, done %b",
+                           wakes - code, gated_edges - gated, trim, done));
+
+        // master inside the band: the code stays
+        track_step(threshold_for(40), 40, "inside the band");
+        track_step(threshold_for(39), 40, "inside the band, target one code below");
+
+        // target three codes up, then five codes down from there
+        rising = '{41, 42, 43, 43};
+        foreach (rising[k])
+            track_step(threshold_for(43), rising[k], $sformatf("target 43, step %0d", k + 1));
+        falling = '{42, 41, 40, 39, 38, 38};
+        foreach (falling[k])
+            track_step(threshold_for(37), falling[k], $sformatf("target 37, step %0d", k + 1));
+
+        // either end holds against a target beyond it, with err
+        calibrate(pin_voltage(0) + 0.01, 0.0, 3, "tracking from code 0");
+        track_step(pin_voltage(0) + 0.01, 0, "target above code 0");
+        track_step(threshold_for(2), 1, "target 2 from code 0");
+        track_step(threshold_for(2), 2, "target 2 from code 1");
+        calibrate(pin_voltage(127) - 0.01, 0.0, 3, "tracking from code 127");
+        track_step(pin_voltage(127) - 0.01, 127, "target below code 127");
+        track_step(threshold_for(124), 126, "target 124 from code 127");
+        track_step(threshold_for(124), 125, "target 124 from code 126");
+        track_step(threshold_for(124), 125, "target 124 at code 125");
+
+        // A second edge inside a step or in its last cycle is dropped, and
+        // one a cycle later starts the next step.
+        calibrate(threshold_for(60), 0.0, 3, "before close edges");
+        track_pair(threshold_for(65), 24,              61, 1, "second edge in the wake-up");
+        track_pair(threshold_for(65), STEP_CYCLES,     62, 1, "second edge in the last cycle");
+        track_pair(threshold_for(65), STEP_CYCLES + 1, 64, 2, "second edge after the step");
+
+        // an edge during the search, and track still high at done, give no step
+        vref = threshold_for(70);
+        power_up(3);
+        repeat (SYNC_CYCLES + SETTLE_CYCLES + 20) @(negedge clk);
+        pulse_track();
+        repeat (20) @(negedge clk);
+        track = 1'b1;
+        wait_done("track during the search");
+        check_code(vref, "track during the search");
+        code = wakes;
+        repeat (STEP_WAIT) @(negedge clk);
+        track = 1'b0;
+        repeat (STEP_WAIT) @(negedge clk);
+        if (wakes != code || trim !== 7'd70)
+            fail($sformatf("track during the search: %0d wake-ups after done, code %0d",
+                           wakes - code, trim));
+        track_step(threshold_for(72), 71, "first edge after done");
+
+        // one-cycle ok dip inside a step: the step goes on
+        calibrate(threshold_for(80), 0.0, 3, "before an ok dip");
+        code = restarts;
+        vref = threshold_for(83);
+        @(negedge clk) track = 1'b1;
+        repeat (SYNC_CYCLES + 30) @(negedge clk);
+        track = 1'b0;
+        ok    = 1'b0;
+        @(negedge clk) ok = 1'b1;
+        repeat (STEP_WAIT) @(negedge clk);
+        if (restarts != code || trim !== 7'd81)
+            fail($sformatf("ok dip in a step: %0d restarts, code %0d, expected 0 and 81",
+                           restarts - code, trim));
+
+        // core lost in step cycle 20, 40 and 60: the search starts again
+        for (int phase = 0; phase < 3; phase++) begin
+            calibrate(threshold_for(80), 0.0, 3, $sformatf("before core lost in a step %0d", phase));
+            code = restarts;
+            vref = threshold_for(84 + phase);
+            @(negedge clk) track = 1'b1;
+            repeat (SYNC_CYCLES + 20 + 20 * phase) @(negedge clk);
+            track = 1'b0;
+            ok    = 1'b0;
+            repeat (LOST_CYCLES) @(negedge clk);
+            if (done !== 1'b0 || en !== 1'b1 || trim !== WAIT_CODE || up !== 1'b0 || down !== 1'b0)
+                fail($sformatf("core lost in a step %0d: done %b en %b trim %0d up %b down %b while ok is low",
+                               phase, done, en, trim, up, down));
+            ok = 1'b1;
+            wait_done($sformatf("core lost in a step %0d", phase));
+            check_code(vref, $sformatf("core lost in a step %0d", phase));
+            if (restarts != code + 1)
+                fail($sformatf("core lost in a step %0d: %0d restarts, expected one",
+                               phase, restarts - code));
+        end
+
+        // reset in the lowered phase of a step, with the clock high
+        calibrate(threshold_for(100), 0.0, 3, "before reset in a step");
+        @(negedge clk) track = 1'b1;
+        repeat (SYNC_CYCLES + 40) @(negedge clk);
+        track = 1'b0;
+        if (down !== 1'b1)
+            fail("reset in a step does not fall in the lowered phase");
+        @(posedge clk);
+        #(PERIOD * 0.3);
+        vref = threshold_for(20);
+        reset_pulse();
+        wait_done("reset in a step");
+        check_code(vref, "reset in a step");
 
         if (failures > SHOWN)
             $display("%0d further failures not shown", failures - SHOWN);

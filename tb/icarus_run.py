@@ -8,8 +8,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL  = [ROOT / "rtl" / "burnish_cal.sv"]
+ROOT  = Path(__file__).resolve().parent.parent
+RTL   = [ROOT / "rtl" / "burnish_cal.sv"]
+CELLS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 
 # The RTL carries no timescale, and none of its statements has a delay.
 COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
@@ -17,6 +18,20 @@ COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
 
 class RunError(Exception):
     pass
+
+
+def cell_models():
+    """Library arguments that bring in the kit's model of the clock gate."""
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise RunError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(kit) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+    arguments = []
+    for name in CELLS:
+        if not (folder / name).is_file():
+            raise RunError(f"{folder / name} is missing")
+        arguments += ["-l", str(folder / name)]
+    return arguments
 
 
 def read_figure(text, name):
@@ -30,21 +45,29 @@ def read_figure(text, name):
     return int(match[1])
 
 
-def run_testbench(testbench, top, name, folder):
-    """Compile the RTL with `testbench` in `folder`, run it and return its figure."""
+def run_testbench(testbench, top, name, folder, cells=None):
+    """Compile the RTL with `testbench` in `folder`, run it and return its figure.
+
+    `cells` are the compile arguments that bring in the clock gate, by default
+    the kit's models.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{top}.vvp"
     sources = [str(path) for path in RTL] + [str(testbench)]
+    cells = cell_models() if cells is None else cells
 
+    # Icarus says "sorry" for each ifnone path in the kit's models and
+    # goes on without the paths, so the compile log is long.
     try:
-        compiled = subprocess.run(COMPILE + ["-s", top, "-o", str(image)] + sources,
+        compiled = subprocess.run(COMPILE + ["-s", top, "-o", str(image)] + sources + cells,
                                   capture_output=True, text=True)
     except OSError as error:
         raise RunError(f"cannot start iverilog: {error}") from error
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
-        raise RunError(f"iverilog failed (exit {compiled.returncode}):\n{compiled.stderr.strip()}")
+        errors = [line for line in compiled.stderr.splitlines() if "sorry: ifnone" not in line]
+        raise RunError(f"iverilog failed (exit {compiled.returncode}):\n" + "\n".join(errors).strip())
 
     try:
         run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)

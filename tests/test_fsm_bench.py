@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
-from icarus_run import RunError, main, read_figure, run_testbench
+from icarus_run import RunError, cell_models, main, read_figure, run_testbench
 
 
 REPORT = """\
@@ -87,3 +87,68 @@ def test_fatal_stop_is_an_error(tmp_path, capsys):
     testbench.write_text('module bound_tb;\n    initial $fatal(1, "cycle bound reached");\nendmodule\n')
     assert main(testbench, "bound_tb", "failures", ["fsm_bench.py", str(tmp_path / "run")]) == 1
     assert capsys.readouterr().out == ""
+
+
+#------------------------------------------------------------------------------
+# Clock gate models
+#------------------------------------------------------------------------------
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "rtl" / "sim" / "sg13g2_lgcp_1.sv"
+
+# Three cycles open give three edges. An enable pulse inside a high phase
+# must not pass, which a plain AND gate would let through as a fourth edge.
+GATE_TB = """\
+`timescale 1ns / 1ps
+module gate_tb;
+    logic clk  = 1'b0;
+    logic gate = 1'b0;
+    wire  gated;
+    int   edges = 0;
+    int   wrong = 0;
+
+    sg13g2_lgcp_1 clock_gate (.GCLK(gated), .CLK(clk), .GATE(gate));
+
+    always #5 clk = ~clk;
+    always @(posedge gated) edges++;
+
+    initial begin
+        @(negedge clk) gate = 1'b1;
+        repeat (3) @(negedge clk);
+        gate = 1'b0;
+        @(posedge clk);
+        #2 gate = 1'b1;
+        #2 gate = 1'b0;
+        if (gated !== 1'b0)
+            wrong++;
+        repeat (3) @(negedge clk);
+        $display("edges %0d", edges);
+        $display("failures = %0d", wrong + (edges != 3));
+        $finish(0);
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("model", ["kit", "simulation"])
+def test_clock_gate_passes_whole_cycles_only(tmp_path, model):
+    testbench = tmp_path / "gate_tb.sv"
+    testbench.write_text(GATE_TB)
+    cells = None if model == "kit" else [str(MODEL)]
+    figure, output = run_testbench(testbench, "gate_tb", "failures", tmp_path / "run", cells)
+    assert "edges 3" in output
+    assert figure == 0
+
+
+def test_fsm_bench_passes_on_the_simulation_model(tmp_path):
+    testbench = ROOT / "tb" / "burnish_cal_tb.sv"
+    figure, _ = run_testbench(testbench, "burnish_cal_tb", "failures", tmp_path, [str(MODEL)])
+    assert figure == 0
+
+
+def test_missing_kit_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RunError, match="PDK_ROOT"):
+        cell_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RunError, match="sg13g2_udp.v is missing"):
+        cell_models()

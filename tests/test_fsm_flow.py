@@ -154,9 +154,42 @@ def test_missing_power_corner_raises():
         power_totals(text, "fast")
 
 
+def test_power_of_each_window():
+    # search, gate closed after done, and one tracking step, from the VCDs
+    text = case("fsm_power_windows.rpt")
+    assert power_totals(text, "typ")[1] == pytest.approx(3.012305e-06, rel=1e-9)
+    assert power_totals(text, "typ_idle")[1] == pytest.approx(8.771875e-07, rel=1e-9)
+    assert power_totals(text, "typ_track")[1] == pytest.approx(3.063900e-06, rel=1e-9)
+    assert power_totals(text, "typ_idle")[0] == pytest.approx(5.402263e-08, rel=1e-9)
+
+
+def test_missing_tracking_window_raises():
+    text = case("fsm_power_windows.rpt").split("corner typ_track")[0]
+    with pytest.raises(ReportError, match="no corner typ_track"):
+        power_totals(text, "typ_track")
+
+
+def test_doubled_tracking_total_is_caught():
+    text = case("fsm_power_windows.rpt").replace("3.063900e-06 100.0%", "6.127800e-06 100.0%")
+    with pytest.raises(ReportError, match="disagrees"):
+        power_totals(text, "typ_track")
+
+
 #------------------------------------------------------------------------------
 # Command
 #------------------------------------------------------------------------------
 def test_empty_run_folder_prints_no_figure(tmp_path, capsys):
     assert main(["fsm_flow.py", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+def test_power_figures_of_a_run_folder(tmp_path, capsys):
+    reports = tmp_path / "reports" / "ihp-sg13g2" / "burnish_cal" / "base"
+    reports.mkdir(parents=True)
+    (reports / "6_power.rpt").write_text(case("fsm_power_windows.rpt"))
+    assert main(["fsm_flow.py", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "power_uw = 3.01231\n" in out
+    assert "power_idle_uw = 0.877188\n" in out
+    assert "power_track_uw = 3.0639\n" in out
+    assert "violations" not in out
