@@ -144,6 +144,37 @@ def noise(model, label, doc):
 
 
 #------------------------------------------------------------------------------
+# Master over temperature at tt
+#------------------------------------------------------------------------------
+WAYS = (("fresh", "C0", "searched at each temperature"),
+        ("held", "C1", "searched at 27 C, held"),
+        ("tracked", "C2", "searched at 27 C, tracked"))
+
+
+def temperature(model, label, doc):
+    params = burnish_model.load(model / "spec" / "model" / "tt" / "model_params.json")
+    terms = burnish_model.draw(params, params["seeds"], params["seed"])
+    rows = burnish_model.drift_seeds(params, terms)
+    temps = [row["temp"] for row in rows]
+
+    figure, (whole, close) = plt.subplots(1, 2, figsize=SIZE)
+    for way, colour, name in WAYS:
+        errors = np.array([row[way] for row in rows]) * 100
+        for axis in (whole, close) if way != "held" else (whole,):
+            axis.plot(temps, errors.mean(axis=1), color=colour, marker=".", label=name)
+            axis.fill_between(temps, errors.min(axis=1), errors.max(axis=1), color=colour, alpha=0.2, lw=0)
+    for axis in (whole, close):
+        axis.set_xlabel("temperature (C)")
+        axis.grid(True, lw=0.3)
+    whole.set_ylabel("master error (%)")
+    whole.legend(fontsize=7, loc="upper left")
+    close.set_ylim(-2.5, 2.5)
+    figure.suptitle(f"Master at tt, {params['vdd']:g} V, model, mean and range of {params['seeds']} seeds, "
+                    f"finger {params['finger'] * 100:.2f} % ({label})", fontsize=8)
+    save(figure, doc / "temperature_tracking.png")
+
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 def main(argv):
@@ -156,6 +187,7 @@ def main(argv):
     trim(spec, spec_label, doc)
     spread(spec, spec_label, model, model_label, doc)
     noise(model, model_label, doc)
+    temperature(model, model_label, doc)
     return 0
 
 

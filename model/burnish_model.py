@@ -19,6 +19,7 @@ class ModelError(ValueError):
 #------------------------------------------------------------------------------
 SWEEP_KEYS = ("vdd", "temp", "i_master", "i_replica", "v_rtop", "i_rtop")
 SIGMA_KEYS = ("replica", "offset_v", "unit", "sheet")
+TRACK_LIMIT = 32          # tracking steps at one temperature before a seed is called stuck
 
 
 def number(name, value, positive=False):
@@ -83,6 +84,7 @@ def load(path):
                      "temp": number(f"sweeps[{index}].temp", sweep["temp"])}
             for key in SWEEP_KEYS[2:]:
                 entry[key] = series(f"sweeps[{index}].{key}", sweep[key], codes)
+            entry["i_replica_dc"] = entry["i_replica"]
             entry["i_replica"] = searched_replica(entry["i_replica"], params["replica_hold"])
             sweeps.append(entry)
     except KeyError as error:
@@ -93,6 +95,14 @@ def load(path):
         raise ModelError(f"{path}: no I(code) sweep")
     params["sweeps"] = sweeps
     find_sweep(params, params["vdd"], params["temp"])
+
+    # tracking finger, one LSB unless the file gives the drawn one
+    if "finger" in raw:
+        params["finger"] = number("finger", raw["finger"])
+        if not 0 <= params["finger"] < 0.5:
+            raise ModelError(f"finger {params['finger']:g} is outside 0 to 0.5 of the replica")
+    else:
+        params["finger"] = lsb_step(params)
     return params
 
 
@@ -105,6 +115,17 @@ def searched_replica(swept, hold):
     at the corner's own supply and temperature and taken for every sweep.
     """
     return swept * hold
+
+
+def lsb_step(params):
+    """f = I_r(c) / I_r(c+1) - 1 at the code c that the search finds at the hold temperature.
+
+    At the top code, which has no c+1, the step below it is taken.
+    """
+    sweep = find_sweep(params, params["vdd"], params["hold_temp"])
+    code, _ = nominal(params, sweep)
+    code = min(code, len(sweep["i_replica_dc"]) - 2)
+    return float(sweep["i_replica_dc"][code] / sweep["i_replica_dc"][code + 1] - 1)
 
 
 def find_sweep(params, vdd, temp):
@@ -198,6 +219,52 @@ def sar(replica, rext, vref, offset, bits, strobe=None):
 def master_error(master, rext, vref):
     """e = I_m * Rext / VREF - 1."""
     return master * rext / vref - 1
+
+
+def band(replica, rext, vref, offset, finger):
+    """d = -1 if I_t * (1 + f) * Rext <= VREF + offset, +1 if I_t * (1 - f) * Rext > VREF + offset, else 0.
+
+    One tracking decision on a settled pin, as the code step it asks for:
+    -1 when the master is more than a finger low (a lower code gives more
+    current), +1 when it is more than a finger high. The comparator reads
+    high only above its threshold, as in the search, so with no finger
+    every decision moves the code.
+    """
+    threshold = vref + np.asarray(offset, dtype=float)
+    replica = np.asarray(replica, dtype=float)
+    low = replica * (1 + finger) * rext <= threshold
+    high = replica * (1 - finger) * rext > threshold
+    return np.where(low, -1, np.where(high, 1, 0))
+
+
+def track(replica, rext, vref, offset, finger, code, limit=TRACK_LIMIT):
+    """c <- clip(c + d(c), 0, 2**N - 1) until d = 0, one row a seed.
+
+    Returns the codes, the steps each seed took and whether it was still
+    moving after `limit` steps. A seed at either end of the array that asks
+    to go beyond it stays there.
+    """
+    replica = np.atleast_2d(replica)
+    code = np.array(code, dtype=int, ndmin=1)
+    count = max(replica.shape[0], code.shape[0])
+    replica = np.broadcast_to(replica, (count, replica.shape[1]))
+    code = np.broadcast_to(code, (count,)).copy()
+    offset = np.broadcast_to(np.asarray(offset, dtype=float), (count,))
+    rows = np.arange(count)
+    top = replica.shape[1] - 1
+    steps = np.zeros(count, dtype=int)
+
+    def stepped(code):
+        return np.clip(code + band(replica[rows, code], rext, vref, offset, finger), 0, top)
+
+    for _ in range(limit):
+        target = stepped(code)
+        moving = target != code
+        if not moving.any():
+            break
+        steps += moving
+        code = target
+    return code, steps, stepped(code) != code
 
 
 #------------------------------------------------------------------------------
@@ -306,6 +373,70 @@ def outside(errors, band):
 
 
 #------------------------------------------------------------------------------
+# Drift over seeds
+#------------------------------------------------------------------------------
+def seed_currents(params, sweep, terms):
+    """I_m' = I_m / k and I_t = I_r,DC * (1 + replica error) / k, k = R'/R of every seed.
+
+    I_t is the replica in a tracking decision. Hold stays low while
+    tracking, so the branch gates stay joined on vpg and the replica carries
+    its DC current; k_hold of the search does not apply.
+    """
+    factor = array_factor(params, terms["sheet"], terms["fixed"], terms["segments"])
+    master = sweep["i_master"][None, :] / factor
+    replica = sweep["i_replica_dc"][None, :] * (1 + terms["replica"][:, None]) / factor
+    return master, replica
+
+
+def drift_seeds(params, terms, limit=TRACK_LIMIT):
+    """Master error of every seed at every drift temperature, three ways.
+
+    fresh:   the search run again at each temperature
+    held:    the code of the search at the hold temperature, kept
+    tracked: from the code of the search at the hold temperature, tracking
+             steps at each temperature until the band says stay
+
+    Tracking starts at the hold temperature and runs from there up to the
+    warmest sweep and, again from the hold temperature, down to the coldest,
+    each temperature taking the code of the one before it. The temperature
+    is taken to move slowly against the tracking rate, so the steps settle
+    between two sweeps and the code follows. One row a temperature, coldest
+    first.
+    """
+    rext, vref, offset = params["rext"], params["vref"], terms["offset"]
+    sweeps = sorted((sweep for sweep in params["sweeps"] if abs(sweep["vdd"] - params["vdd"]) < 1e-9),
+                    key=lambda sweep: sweep["temp"])
+    hold = next((sweep for sweep in sweeps if abs(sweep["temp"] - params["hold_temp"]) < 1e-9), None)
+    if hold is None:
+        raise ModelError(f"no I(code) sweep at the hold temperature, {params['hold_temp']:g} C")
+    held_code, _, _ = calibrate(params, hold, terms)
+    rows = np.arange(len(held_code))
+
+    # fresh search and held code
+    table = {}
+    for sweep in sweeps:
+        master, _ = seed_currents(params, sweep, terms)
+        _, fresh, _ = calibrate(params, sweep, terms)
+        table[sweep["temp"]] = {"temp": sweep["temp"], "fresh": fresh,
+                                "held": master_error(master[rows, held_code], rext, vref)}
+
+    # tracked, out from the hold temperature each way
+    warmer = [sweep for sweep in sweeps if sweep["temp"] >= hold["temp"]]
+    colder = [sweep for sweep in reversed(sweeps) if sweep["temp"] < hold["temp"]]
+    start = held_code
+    for branch in (warmer, colder):
+        code = start
+        for sweep in branch:
+            master, replica = seed_currents(params, sweep, terms)
+            code, steps, stuck = track(replica, rext, vref, offset, params["finger"], code, limit)
+            table[sweep["temp"]].update(tracked=master_error(master[rows, code], rext, vref),
+                                        code=code, steps=steps, stuck=stuck)
+            if sweep is hold:
+                start = code
+    return [table[sweep["temp"]] for sweep in sweeps]
+
+
+#------------------------------------------------------------------------------
 # Report
 #------------------------------------------------------------------------------
 def tagged(name, tag):
@@ -383,6 +514,30 @@ def report(params):
                   (f"drift_held_{tag}_pct", row["held"] * 100)]
     lines.append(("drift_cal_pp", max(abs(row["error"] - base["error"]) for row in table) * 100))
     lines.append(("drift_held_pp", max(abs(row["held"] - base["held"]) for row in table) * 100))
+    lines += drift_report(params, terms)
+    return lines
+
+
+def drift_report(params, terms):
+    """Drift over the seeds: fresh search, held code and tracked code."""
+    lines = []
+    rows = drift_seeds(params, terms)
+    for way in ("fresh", "held", "tracked"):
+        lines.append((f"drift_{way}_worst_pct", spread(np.concatenate([row[way] for row in rows]) * 100)[2]))
+    lines.append(("track_finger_pct", params["finger"] * 100))
+
+    # The first row of steps at the hold temperature is the move from the
+    # searched code into the tracking band, not a move between two sweeps.
+    moves = [row["steps"] for row in rows if abs(row["temp"] - params["hold_temp"]) > 1e-9]
+    lines.append(("track_steps_mean", float(np.mean(moves)) if moves else 0.0))
+    lines.append(("track_steps_max", int(max(row["steps"].max() for row in rows))))
+    lines.append(("track_stuck", int(sum(row["stuck"].sum() for row in rows))))
+    for row in rows:
+        tag = f"{row['temp']:g}c".replace("-", "m")
+        for way in ("fresh", "held", "tracked"):
+            mean, _, worst = spread(row[way] * 100)
+            lines += [(f"drift_{way}_mean_{tag}_pct", mean), (f"drift_{way}_worst_{tag}_pct", worst)]
+        lines.append((f"track_steps_mean_{tag}", float(np.mean(row["steps"]))))
     return lines
 
 

@@ -176,6 +176,141 @@ def test_drift_holds_the_code_of_the_hold_temperature(params_file):
 
 
 #------------------------------------------------------------------------------
+# Tracking over temperature
+#------------------------------------------------------------------------------
+TARGET = VREF / REXT
+FINGER = LSB / (0.6 * RNOM + 50 * LSB)
+
+
+def replica_of(sweep):
+    return np.array(sweep["i_replica"])
+
+
+def sweeps_at(params, temp):
+    return model.find_sweep(params, params["vdd"], temp)
+
+
+def test_finger_defaults_to_one_lsb_at_the_searched_code(params_file):
+    # R(51) / R(50) - 1 of the linear array, the current step between the codes
+    assert loaded(params_file)["finger"] == pytest.approx(FINGER, rel=1e-9)
+    assert 0.0079 < FINGER < 0.0080
+    drawn = model.load(params_file({**parameters(), "finger": 0.004}))
+    assert drawn["finger"] == 0.004
+
+
+def test_band_moves_toward_the_target_from_either_side():
+    assert model.band(TARGET, REXT, VREF, 0.0, 0.01) == 0
+    assert model.band(0.98 * TARGET, REXT, VREF, 0.0, 0.01) == -1
+    assert model.band(1.02 * TARGET, REXT, VREF, 0.0, 0.01) == 1
+    assert model.band(0.995 * TARGET, REXT, VREF, 0.0, 0.01) == 0
+    assert model.band(1.005 * TARGET, REXT, VREF, 0.0, 0.01) == 0
+
+
+def test_band_offset_of_each_sign_moves_its_own_way():
+    # 5 mV is 1.25 % of VREF, beyond a 1 % finger
+    assert model.band([TARGET, TARGET], REXT, VREF, [5e-3, -5e-3], 0.01).tolist() == [-1, 1]
+    assert model.band([TARGET, TARGET], REXT, VREF, [-5e-3, 5e-3], 0.01).tolist() == [1, -1]
+    assert model.band(TARGET, REXT, VREF, 3e-3, 0.01) == 0
+
+
+@pytest.mark.parametrize("scale, fresh, tracked", [(1.03, 54, 54), (0.96, 45, 46)])
+def test_tracked_code_follows_a_target_moved_by_a_few_percent(scale, fresh, tracked):
+    # 1 uA moves from code 50.8 to 54.6 at +3 % and to 45.7 at -4 %. Tracking
+    # stops once the pin lies within a finger, which going down is one code
+    # short of the search.
+    replica = replica_of(linear_sweep(volts=0.0674 * scale))
+    assert model.sar(replica, REXT, VREF, 0.0, BITS)[0] == fresh
+    code, steps, stuck = model.track(replica, REXT, VREF, 0.0, FINGER, 50)
+    assert code[0] == tracked
+    assert steps[0] == abs(tracked - 50)
+    assert not stuck[0]
+    assert abs(code[0] - fresh) <= 1
+
+
+def test_zero_finger_stops_at_the_step_limit():
+    # with no dead band the code toggles between 50 and 51 on every step
+    replica = replica_of(linear_sweep())
+    code, steps, stuck = model.track(replica, REXT, VREF, 0.0, 0.0, 50, limit=32)
+    assert code[0] in (50, 51)
+    assert steps[0] == 32
+    assert stuck[0]
+
+
+def test_tracking_stops_at_the_end_of_the_array():
+    high = np.full(CODES, 2 * TARGET)
+    code, steps, stuck = model.track(high, REXT, VREF, 0.0, FINGER, 120)
+    assert (code[0], steps[0], stuck[0]) == (127, 7, False)
+    code, steps, stuck = model.track(np.full(CODES, 0.5 * TARGET), REXT, VREF, 0.0, FINGER, 3)
+    assert (code[0], steps[0], stuck[0]) == (0, 3, False)
+
+
+def test_tracking_decisions_ignore_the_hold_factor(params_file):
+    # The search sees 0.99 of the DC replica and stops at code 49, 1.4 % high
+    # on the DC current, so tracking with gates joined moves it to code 50.
+    # 20 C then starts from code 50.
+    cold = linear_sweep(temp=20, volts=0.0674 * 0.97)
+    params = model.load(params_file({**parameters([linear_sweep(), cold]), "replica_hold": 0.99}))
+    sweep = model.find_sweep(params, 1.2, 27)
+    assert sweep["i_replica"] == pytest.approx(0.99 * sweep["i_replica_dc"])
+    assert model.nominal(params, sweep)[0] == 49
+    cold_row, row = model.drift_seeds(params, model.draw(params, 4, 1))
+    assert row["code"].tolist() == [50] * 4
+    assert row["steps"].tolist() == [1] * 4
+    assert cold_row["code"].tolist() == [47] * 4
+    assert cold_row["steps"].tolist() == [3] * 4
+
+
+def test_tracking_runs_out_from_the_hold_temperature(params_file):
+    # 50 C follows from the code of 40 C, 20 C from the code of 27 C and 10 C
+    # from the code of 20 C
+    sweeps = [linear_sweep(), linear_sweep(temp=40, volts=0.0674 * 1.03),
+              linear_sweep(temp=50, volts=0.0674 * 1.06), linear_sweep(temp=10, volts=0.0674 * 0.94),
+              linear_sweep(temp=20, volts=0.0674 * 0.97)]
+    params = model.load(params_file(parameters(sweeps)))
+    rows = model.drift_seeds(params, model.draw(params, 3, 1))
+    assert [row["temp"] for row in rows] == [10, 20, 27, 40, 50]
+    assert [int(row["code"][0]) for row in rows] == [44, 47, 50, 54, 58]
+    assert [int(row["steps"][0]) for row in rows] == [3, 3, 0, 4, 4]
+
+
+@pytest.mark.parametrize("cold, warm, worst", [(0.88, 1.10, -12.0), (0.90, 1.12, 12.0)])
+def test_drift_worst_of_each_way(params_file, cold, warm, worst):
+    sweeps = [linear_sweep(), linear_sweep(temp=0, volts=0.0674 * cold), linear_sweep(temp=70, volts=0.0674 * warm)]
+    params = model.load(params_file(parameters(sweeps)))
+    figures = dict(model.drift_report(params, model.draw(params, 20, 1)))
+    _, error = model.nominal(params, sweeps_at(params, 27))
+    held = (1 + error) * (1 + worst / 100) - 1
+    assert figures["drift_held_worst_pct"] == pytest.approx(held * 100, rel=1e-9)
+    assert abs(figures["drift_fresh_worst_pct"]) < 100 * FINGER
+    assert abs(figures["drift_tracked_worst_pct"]) < 100 * FINGER
+    assert figures["drift_tracked_mean_27c_pct"] == pytest.approx(error * 100)
+    assert figures["track_stuck"] == 0
+    assert figures["track_steps_max"] >= 10
+
+
+def test_stuck_seeds_are_counted(params_file):
+    params = model.load(params_file({**parameters([linear_sweep(), linear_sweep(temp=70, volts=0.0674 * 1.1)]),
+                                     "finger": 0.0}))
+    figures = dict(model.drift_report(params, model.draw(params, 20, 1)))
+    assert figures["track_stuck"] == 40
+    assert figures["track_steps_max"] == model.TRACK_LIMIT
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.__setitem__("finger", -0.01),
+    lambda p: p.__setitem__("finger", 0.6),
+    lambda p: p.__setitem__("finger", "0.008"),
+    lambda p: p.__setitem__("finger", True),
+    lambda p: p.__setitem__("hold_temp", 30),
+])
+def test_bad_finger_or_hold_temperature_fails(params_file, change):
+    params = parameters()
+    change(params)
+    with pytest.raises(model.ModelError):
+        model.load(params_file(params))
+
+
+#------------------------------------------------------------------------------
 # Statistics on known data
 #------------------------------------------------------------------------------
 def test_spread_of_known_errors():
