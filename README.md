@@ -71,7 +71,21 @@ which no good resistor gives.
 The FSM watches ok after the wait as well. ok low on two consecutive clock
 samples (a lost core) sends it back to the wait with code 0, en high, hold,
 done and err low, and it then searches again. A one-cycle glitch of ok is
-ignored. The signals of the FSM are listed in the table below.
+ignored.
+
+After done, a rising edge of track, synchronised on the free clock, starts
+a tracking step that leaves done high and hold low. The FSM raises en and
+up for 32 cycles and strobes the comparator on the last, then lowers up and
+raises down for 16 cycles and strobes again, and powers the replica and the
+comparator down. 32 cycles later it moves the code down by one when the
+first decision read low (the master more than a finger below target), up by
+one when the second read high (more than a finger above), and leaves it
+otherwise, never past 0 or 127, and err follows the new code. A track edge
+during a step or during the search is dropped. An integrated clock gate of
+sg13g2_stdcell (sg13g2_lgcp_1) stops the FSM's registers once done rises and
+opens for each step; the ok and track synchronisers and the gate's enable,
+a falling-edge flop, stay on the free clock. The signals of the FSM are
+listed in the table below.
 
 | Signal | Direction | Function |
 |---|---|---|
@@ -79,12 +93,18 @@ ignored. The signals of the FSM are listed in the table below.
 | rst_n | in | power-on reset, low active |
 | ok | in | core running, from the start-up |
 | cmp | in | comparator output, high for V(PIN) above VREF |
+| track | in | a rising edge after done starts one tracking step |
 | t6..t0 | out | trim code |
 | en | out | replica and comparator on |
 | hold | out | branch gates parted from vpg |
 | strobe | out | comparator strobe |
+| up, down | out | replica raised or lowered by one finger, in a tracking step |
 | done | out | calibrated bias ready |
-| err | out | search ended on code 0 or 127 |
+| err | out | code on 0 or 127, after the search and after each step |
+
+The replica's fingers and a wake-up that leaves the branches alone are not
+built yet (section 3.7), so the top level holds track low and up and down
+drive only their buffers.
 
 In ngspice the FSM is a d_cosim instance of its Verilator model and draws no
 supply current, so the quiescent figure below holds the analog blocks and
@@ -136,6 +156,8 @@ the model's spread. They are given in the table below.
 | pin_short_err | err = 1 | 1 (code 0, +79.0 %) | tt | pin_short |
 | model_mean (20 whole-circuit samples) | within ±2 standard errors | 0.036 | tt | spread |
 | model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | 0.92 | tt | spread |
+| track_temperature (0 to 70 C, 2000 model seeds) | −3 to 3 % | −1.86 % | tt | model |
+| track_temperature_aim (stretch) | −1 to 1 % | −1.86 %, unmet | tt | model |
 
 Each drawn block is also signed off alone, on its extracted layout, in the
 CI run of section 6, as given in the table below.
@@ -283,24 +305,76 @@ both signs, a late ok, one-cycle ok dips that must not restart it, a core
 lost for five cycles in a bit, in a strobe cycle and after done that must
 restart it once and land on the right code, rst_n asserted during a search
 and a second power-up, with the cycle protocol (code 0 while waiting, hold
-during the search, done 32 cycles after en falls) checked throughout.
+during the search, done 32 cycles after en falls) checked throughout. Its
+analog side raises and lowers the replica by one LSB with up and down, and
+the bench moves the target between tracking steps: steps up and down, a
+master inside the band, both ends of the range, track held low, track edges
+closer than one step, an edge during the search, ok lost and rst_n asserted
+in the middle of a step. In every cycle it checks the step's protocol (en,
+up, down, strobe, done high, hold low, the code and err) and that the gated
+clock runs exactly while the FSM has work, and it checks continuously that
+the clock gate's enable never changes while the clock is high.
 tb/burnish_cal_reset_tb.sv counts outputs left unknown after reset with
 unknown or held inputs. flow/run_flow.sh takes the FSM through the stock
 OpenROAD flow on sg13g2_stdcell with the slow and fast views and 5 %
 derates, and stops before the flow's own LVS target, which fails as
-installed. The figures of its run inside the CI run of section 6 are given
-in the table below.
+installed. It then simulates the routed netlist in Icarus with the kit's
+cell models over three windows (the search, 400 cycles after done with the
+gate closed, and one tracking step) and reads each window's activity into
+OpenROAD's power report. The figures of its run inside the CI run of
+section 6 are given in the table below.
 
 | Figure | Value |
 |---|---|
-| Cells, cell area | 189, 2730.7 um² (core 4768.2 um²) |
+| Cells, cell area | 348, 4405.4 um² (core 10239 um²) |
 | Routing violations | 0 |
-| Worst setup and hold slack | 18.287 ns (slow), 0.127 ns (fast) |
-| Power at 1 MHz, 1.2 V, during the search and after done | 2.34 uW, 1.75 uW |
-| Leakage at 1.2 V, 25 C | 32 nW |
+| Worst setup and hold slack | 17.502 ns (slow), 0.115 ns (fast) |
+| Power at 1 MHz, 1.2 V, typical: search, after done, one tracking step | 3.012 uW, 0.877 uW, 3.064 uW |
+| Leakage at 1.2 V, 25 C | 55 nW |
 
-After done the FSM's 1.75 uW at 1.2 V are 1.46 uA, which brings the
-quiescent current at tt with the FSM to 5.01 uA.
+The ±1 code update of the tracking step merges into the next-state logic
+of every trim bit, so the FSM holds 348 cells against 189 before the mode;
+ABC maps for area and the die is 140 um square. With the gate closed 27 of
+its 34 flip-flops see no clock. After done the FSM draws 0.88 uW, 0.73 uA
+at 1.2 V, and with one 81-cycle tracking step a millisecond about 1.05 uW,
+0.88 uA, against the 1.75 uW that the ungated FSM drew at a uniform
+activity of 0.2. The quiescent current at tt with the FSM and the gate
+closed is then 3.55 + 0.73 = 4.28 uA. The replica's and comparator's share
+of a step is not counted yet, because their wake-up is not built.
+
+### 3.7 Tracking
+
+The model tracks the code over temperature with the mode's band decisions:
+calibrated at 27 C, each step compares the settled pin with the replica
+raised and lowered by one finger (one LSB at the 27 C code, 0.91 % at tt),
+with the same offset, replica and resistor draws as the search, and the
+code follows from 27 C up to 70 C and down to 0 C. The largest master error
+over 0 to 70 C and 2000 seeds is given in the table below (model on the
+params of `make model` at commit ebd8828; doc/datasheet.md, section 7).
+
+| Corner | Searched at each temperature | Searched at 27 C, held | Searched at 27 C, tracked |
+|---|---|---|---|
+| tt, 1.2 V | 1.40 % | 16.48 % | −1.86 % |
+| slow, 1.08 V | 1.44 % | 16.82 % | −2.19 % |
+| fast, 1.32 V | 1.33 % | 15.55 % | 1.65 % |
+
+The tracked master stays inside the specification's 3 % (row
+track_temperature) but above the mode's aim of 1 % (stretch row
+track_temperature_aim, in signoff/pending), because the code moves only
+once the master has left the band of one finger each side, so it lags by
+up to a finger in the direction of travel. From one model temperature to
+the next (10 C apart, and 27 C between 20 and 30 C) the code takes about 3
+steps on average and 5 at most.
+
+The wake bench (`make wake`) holds the searched code with hold low and
+wakes the replica and the comparator for 48 cycles, as a step does. On the
+extracted blocks at tt branch 0 moves by +11 % in the microsecond after
+the wake and by −5 % after the power-down, against the 0.1 % that the mode
+allows, because the replica's mirror device and the comparator's tail
+change their charge on vpg (doc/failures.md, 9.1). The replica's fingers,
+a wake-up that leaves vpg alone, the track port of the top level and the
+whole-circuit tracking bench are not built, and their rows stand in
+signoff/pending.
 
 ## 4 Layout
 
@@ -350,7 +424,7 @@ below.
 | signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | SIGNOFF PASS |
 | signoff/burnish_dist.toml | DRC, LVS, extraction and the branch row (slow, 8 samples) of the drawn distribution from the dist bench, and one planted fault | SIGNOFF PASS |
 | signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the search-timed offset bench, with the samples' mean and sigma as stretch rows | SIGNOFF PASS |
-| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model, the FSM's testbenches and flow, and two planted faults | SIGNOFF PASS |
+| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the model and its tracking over temperature, the FSM's testbenches and flow, and three planted faults | SIGNOFF PASS |
 
 The planted faults are patches in tests/faults/, applied by signoff to a
 copy, and each must fail its check. They are listed in the table below.
@@ -360,6 +434,7 @@ copy, and each must fail its check. They are listed in the table below.
 | circuit_short_segment | burnish_trim | spice/burnish_trim.py generates the bit-5 segment two units short, so code 32 gives less resistance than code 31 | trim_dnl on the extracted array |
 | layout_swapped_segments | burnish_trim | the drawing exchanges the stubs of two units of different segments | LVS |
 | logic_early_strobe | burnish | the FSM strobes the comparator on the 15th cycle of a bit | fsm_bench |
+| logic_band_inverted | burnish | a tracking step moves the code up when the master lies below the band and down when above, so the code walks away from target | fsm_bench |
 | layout_dist_branch_gate | burnish_dist | the drawing contacts branch 5's gate fingers on vpg instead of vbg | LVS |
 | circuit_pin_load | burnish | the top level's estimated wire load on the pin is 50 pF instead of 50 fF, so the pin lags the search, which ends on code 31 (+19.5 %). The model takes the same load, and its pin residual grows from 0.4 to 43 %, but it carries only the last step's residual and ends on code 48 (+0.87 %) | model_agreement |
 
@@ -379,6 +454,7 @@ in the table below. Only `make test` gates anything.
 | `make test` | installs the Python packages, runs the tests of the project's measurement code and layout/rules.py, then the six sign-off configurations, the whole circuit beside the five drawn blocks |
 | `make blocks` | core, dist and comp benches at tt, slow and fast with 8 mismatch samples, and the threshold bench at both supply ends |
 | `make crossings` | powerup at the corner crossings (doc/crossings.md) |
+| `make wake` | the wake bench at tt, slow and fast: branch 0 while the replica and the comparator wake and power down |
 | `make fine` | powerup at tt, slow and fast at the earlier 10 ns maximum step and trtol 1, against which the benches' 200 ns and trtol 7 must give the same figures |
 | `make plots` | the layout pictures in doc/ |
 | `make flow` | the OpenROAD flow of the FSM into build/flow (also run by `make test`) |

@@ -216,6 +216,31 @@ front end sees between two power-ups at different temperatures.
 | slow, 1.08 V | −0.33 to 0.76 % | 28 to 53 | −8.78 % | 16.10 % | 15.45 pp |
 | fast, 1.32 V | −0.20 to 0.35 % | 51 to 78 | −9.12 % | 14.11 % | 14.00 pp |
 
+With the tracking mode, the code is searched at 27 C and then follows the
+temperature by one-LSB steps, each comparing the settled pin with the
+replica raised and lowered by one finger (one LSB at the 27 C code: 0.91 %
+at tt, 1.01 % at slow, 0.83 % at fast). The model draws the same offset,
+replica and resistor terms as for the search, and tracks from 27 C up to
+70 C and, again from 27 C, down to 0 C, with the temperature moving slowly
+against the tracking rate. The largest master error over 0 to 70 C and
+2000 seeds is given in the table below (model, `python3
+model/burnish_model.py` on the parameters of `make model` at commit
+ebd8828).
+
+| Corner | Searched at each temperature | Searched at 27 C, held | Searched at 27 C, tracked | Steps from one model temperature to the next, mean and most |
+|---|---|---|---|---|
+| tt, 1.2 V | 1.40 % | 16.48 % | −1.86 % | 3.2, 5 |
+| slow, 1.08 V | 1.44 % | 16.82 % | −2.19 % | 2.9, 4 |
+| fast, 1.32 V | 1.33 % | 15.55 % | 1.65 % | 3.3, 5 |
+
+The code moves only once the master has left the band, so it lags the
+temperature by up to one finger: at tt the tracked mean lies about 0.3 %
+high while warming and 0.6 % low while cooling, against 0.12 % for a fresh
+search. The three curves at tt are shown below. The replica's fingers and
+the wake-up are not drawn yet, so these figures are the model's alone.
+
+![Master over temperature with tracking](temperature_tracking.png)
+
 gm·R of the core device with the code of 27 C held changes by at most
 1.69 % at tt, 1.63 % at slow and 0.98 % at fast over 0 to 70 C (the gmr
 bench of the sign-off run), beside the row's 0.57, 0.47 and 0.36 % with the
@@ -264,28 +289,61 @@ The 221 rppd elements of the trim array contribute 0.0057 nA of it.
 rtl/burnish_cal.sv goes through the stock OpenROAD flow on sg13g2_stdcell
 (flow run), with the kit's 1.08 V, 125 C and 1.32 V, −40 C views as its
 slow and fast corners and 5 % derates, early and late, on cells and nets.
-The flow stops before its own LVS target, which fails as installed. Its
-results are given in the table below.
+The flow stops before its own LVS target, which fails as installed. An
+integrated clock gate of the kit (sg13g2_lgcp_1) stops the FSM's registers
+once done rises and opens for each tracking step, and the routed netlist
+keeps it. The power figures come from the routed netlist simulated in
+Icarus with the kit's cell models, one activity file a window, read into
+OpenROAD's power report. The results of the flow run inside the CI run of
+README section 6 (at the commit that README names) are given in the table
+below.
 
 | Figure | Value |
 |---|---|
-| Standard cells | 189 |
-| Cell area | 2730.7 um² |
-| Core area | 4768.2 um² |
+| Standard cells | 348 |
+| Cell area | 4405.4 um² |
+| Core area | 10239 um² |
 | Routing violations | 0 |
-| Worst setup slack | 18.287 ns (slow) |
-| Worst hold slack | 0.127 ns (fast) |
-| Leakage at 1.2 V, 25 C | 32 nW |
-| Power at 1 MHz during the search | 2.34 uW |
-| Power at 1 MHz after done | 1.75 uW |
+| Worst setup slack | 17.502 ns (slow) |
+| Worst hold slack | 0.115 ns (fast) |
+| Leakage at 1.2 V, 25 C | 55 nW |
+| Power at 1 MHz during the search | 3.01 uW |
+| Power at 1 MHz after done, gate closed | 0.88 uW |
+| Power at 1 MHz during a tracking step | 3.06 uW |
+| Power with one tracking step a millisecond | 1.05 uW (0.88 uA at 1.2 V) |
+
+With the gate closed and no tracking, the quiescent current at tt with the
+FSM is 3.55 uA of analog blocks and buffers (sign-off run) and 0.73 uA of
+FSM, 4.28 uA against the 6 uA of the specification. The replica's and the
+comparator's share of a tracking step is not counted, because their
+wake-up is not built (section 13).
+
+A tracking step starts at a rising edge of track after done, synchronised
+on the free clock. The FSM raises en and up for 32 cycles, strobes, lowers
+up and raises down for 16 cycles, strobes again, powers the replica and the
+comparator down and, 32 cycles later, moves the code by one LSB toward the
+target when a decision shows the master outside the band of one finger
+each side. done stays high and hold low. The FSM's signals beside the pins
+of section 2 are given in the table below.
+
+| Signal | Direction | Function |
+|---|---|---|
+| track | in | a rising edge after done starts one tracking step; held low in the top level until the replica's fingers are drawn |
+| up, down | out | replica raised or lowered by one finger during a step; not connected yet |
+| en | out | replica and comparator on, in the search and in a step |
+| err | out | code on 0 or 127, after the search and after each step |
 
 The self-checking testbench tb/burnish_cal_tb.sv runs the FSM in Icarus
 around a behavioural comparator. It covers all 128 thresholds with err at
 both ends, offsets of both signs, a late ok, one-cycle dips of ok, a core
 lost in a bit, in a strobe cycle and after done, rst_n asserted in the
 middle of a search and a second power-up, and it checks the cycle protocol.
-It reports 0 failed checks. The reset test tb/burnish_cal_reset_tb.sv
-counts 0 outputs left unknown.
+For the tracking mode it covers steps up and down, a master inside the
+band, both ends of the range, track held low, close edges, an edge during
+the search, and ok lost and rst_n asserted inside a step, and it checks
+that the gate's enable never changes while the clock is high. It reports 0
+failed checks. The reset test tb/burnish_cal_reset_tb.sv counts 0 outputs
+left unknown.
 
 ## 12 Layout
 

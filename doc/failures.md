@@ -470,6 +470,27 @@ be non-empty, so a clean route stopped it. Both must now exist, and
 flow/fsm_flow.py reads the violation counts from the routing log and checks
 them against those reports.
 
+### 7.4 Placement over the core with the tracking mode
+The first flow run with the tracking mode stopped in global placement with
+4848 um² of cells in the 4768 um² core. The step's saturating ±1 update and
+its err compare merge into every trim register's next-state logic, and ABC,
+mapping for speed, gave 4258 um² against about 2400 um² before. ABC now maps
+for area (every path has hundreds of nanoseconds to spare), which gave
+4055 um², and the core grew from 70.1 by 68.0 um to 100.3 by 102.1 um, so
+the routed 4405 um² fill 43 % of it.
+
+### 7.5 Comments read as Verilator pragmas
+The cosim build stopped twice with BADVLTPRAGMA on the clock gate's
+simulation model, because a comment line began with the tool's own name,
+which Verilator reads as a pragma. The Makefile had already removed the
+old library, so no d_cosim library existed until the line was reworded.
+
+### 7.6 Kit cell models in Icarus
+The kit's sg13g2_stdcell.v prints a "sorry: ifnone with an edge-sensitive
+path" line for every cell in Icarus, which first read as a failed compile.
+The compile succeeds. tb/icarus_run.py keeps the whole log in a file and
+drops those lines from any error it raises.
+
 ## 8 Error model
 
 ### 8.1 Master read with the replica on
@@ -572,3 +593,28 @@ strobe, as in the offset bench, and slow runs through with a mean of
 −0.083 mV and a sigma of 0.310 mV, the figures of the 50 ns deck. The
 deck runs beside the rest of the block chain, and the model bench at tt
 took 4.4 minutes against 10.5, on a machine shared with other runs.
+
+## 9 Tracking mode
+
+### 9.1 Wake-up that reaches the branches
+The wake bench holds the searched code with hold low, wakes the replica and
+the comparator for 50 us and powers them down again, as a tracking step
+would. On the extracted blocks at tt (code 49) branch 0 rose by 11.0 % in
+the first microsecond after the wake and fell by 5.3 % after the
+power-down (1 us average), against the 0.1 % that the mode allows, and sat
+0.04 % higher while they were awake. The replica's mirror device and the
+comparator's two tail devices hang on vpg, and their channel charge changes
+when the replica's cascode and the tail switch turn on and off. The master
+device must supply that charge, so vpg and every branch follow it. The fix
+is not built: the replica's mirror device is to conduct all the time, its
+cascode current steered between the pin and vss, and the comparator's tail
+is to take its gate from a bias leg of its own instead of vpg, so that
+neither changes the charge on vpg. Both cost supply current (about 1 uA
+for the replica and a quarter of that for the leg), and both change the
+drawn distribution.
+
+### 9.2 Tracking order that the tests did not check
+The model tracks the code from 27 C up to 70 C and, again from 27 C, down
+to 0 C. A model with the cold branch reversed (0 C first) passed every test,
+because the test held only one temperature below 27 C. The test now holds
+10 and 20 C and fails on a reversed order or a wrong start.
