@@ -412,9 +412,10 @@ The project needs `signoff`, the sign-off command installed on the machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending. The
 same list also names the parts of the plan that are not built yet (the
-tracking mode's rows and planted fault, the FSM's clock gate and the analog
-top drawn as one macro), each under a key of the project's own, which no
-configuration judges. Six configurations are run, as listed in the table
+tracking mode's whole-circuit rows and the analog top drawn as one macro)
+and the stretch figures still unmet (the comparator's offset sigma at fast
+and the tracked master against its 1 % aim), each under a key of the
+project's own, which no configuration judges. Six configurations are run, as listed in the table
 below.
 
 | Configuration | Judges | Verdict in the CI run of section 6 |
