@@ -17,6 +17,14 @@ rrst     rst_src  rst_n  1k
 * the comparator's input gate while every other node sits at 0 V, and the
 * operating point then converges only through the transient fallback.
 vclk     clk_src  0  pulse(0 {vdd} {0.5/fclk} 5n 5n {0.5/fclk-5n} {1/fclk})
+
+* step limiter until the reset is released
+* A 5 MHz sine on 1 pF holds the time step near 10 ns while the supply
+* ramps, where the comparator's latch splits from its balance point and a
+* 200 ns step has stopped the transient. A pulse source's own breakpoints
+* do not hold the step when nothing it drives changes.
+bmark    mark     0  v = (time < {tramp+5u}) * sin(6.2831853 * time / 200n)
+cmark    mark     0  1p
 rclk     clk_src  clk  1k
 vvref    vref_src 0  pwl(0 0 {tramp} {vref})
 rvref    vref_src vref 1k

@@ -393,6 +393,19 @@ digits (code 49, master error −0.05631 against −0.05632 %, done at
 177.5 us, iq 3.5501 uA). `make fine` reruns the nominal corners at the old
 settings.
 
+### 5.9 Ramp at the 200 ns step
+With the FSM's new bridges and buffers in the top level, the clean-clone CI
+run of commit f6933ef stopped one powerup run (tt, 1.32 V, sample 4) with
+"Timestep too small" at 4.76 us, while the supply ramped through the
+latch's balance point (section 5.2), and the master and err_clear rows had
+no value there. The 200 ns step of section 5.8 had crossed that point in
+one step. The rig now holds the step short until the reset is released: a
+5 MHz sine on 1 pF, cut at that time, keeps the step at 16 ns or less while
+the supply ramps, for 16 % more time points. A pulse train from an
+unloaded source was tried first and held nothing, since its breakpoints did
+not shorten the step. The five runs of that supply and corner then ran
+through with the same figures.
+
 ## 6 Layout
 
 ### 6.1 Metal1 pad under the minimum area
