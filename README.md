@@ -116,7 +116,8 @@ the FSM's own power.
 ### 3.1 Specification rows
 
 The figures below come from the clean-clone CI run of section 6 (`make
-test`, commit de6e0ca), in which every analog block runs as extracted from
+test`, commit de6e0ca), those of the tracking rows and the FSM's rows from
+the later run of commit e6fd1ba, in which every analog block runs as extracted from
 its layout and only the kit's buffer cells and the top-level wiring are
 schematic. signoff's own table marks the whole-circuit rows "met on the
 schematic" for that reason. The table gives each row with its limit, its
@@ -138,8 +139,8 @@ worst value and where that value was found.
 | fsm_bench | 0 failures | 0 | no corner | RTL in Icarus |
 | fsm_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
 | fsm_route | 0 violations | 0 | slow and fast | routed standard cells |
-| fsm_setup | ≥ 0 ns | 18.287 ns | slow | routed standard cells, 5 % derate |
-| fsm_hold | ≥ 0 ns | 0.127 ns | fast | routed standard cells, 5 % derate |
+| fsm_setup | ≥ 0 ns | 17.502 ns | slow | routed standard cells, 5 % derate |
+| fsm_hold | ≥ 0 ns | 0.115 ns | fast | routed standard cells, 5 % derate |
 | residual (stretch) | −1 to 1 % | 0.35 % (least −0.056 %) | fast | extracted |
 | noise (stretch) | ≤ 0.1 % | 0.035 % | tt | model, .noise of the extracted blocks |
 
@@ -524,6 +525,20 @@ faults.
    configuration's rows ended at 1,684 s against 1,710 s. The eight cores
    are busy for most of the run, so the order gains almost nothing, and
    less work, not another order, is what would shorten CI further.
+
+After the tracking mode's FSM, model and wake bench were added, the
+clean-clone run of commit f6933ef failed: one powerup run (tt, 1.32 V,
+sample 4) stopped with "Timestep too small" in the supply ramp, where the
+comparator's latch splits from its balance point (doc/failures.md, 5.9).
+The powerup rig now holds the step near 16 ns until the reset is released,
+for 16 % more time points. The clean-clone run of commit e6fd1ba, the last
+that changes code, was then green in 2,308 s (38 minutes): the main
+configuration took 2,213 s (rows 1,948 s, its three planted faults 264 s),
+and the block configurations 33, 73, 399, 395 and 752 s beside it. Every
+figure it shares with the run of commit de6e0ca agrees to four digits or
+more, apart from the FSM's slacks, since the FSM changed. The rows of the
+tracking model and the FSM's flow figures of section 3.6 come from that
+run.
 
 The operating points of the powerup and threshold benches also converge
 now without ngspice's transient fallback (doc/failures.md, 2.10 and 5.7),
