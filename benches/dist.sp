@@ -47,12 +47,12 @@ Bt6     t6s    0      v = {vdd} * ((1 - v(settle)) * bit(v(code), 64) + v(settle
 *------------------------------------------------------------------------------
 * Device under test and its loads
 *------------------------------------------------------------------------------
-Xdut    vdd 0 vbn vcn en hold pin vpg vcp mret out0 out1 out2 out3 out4 out5 out6
-+       out7 burnish_dist
+Xdut    vdd 0 vbn vcn en hold 0 0 pin vpg vcp vpt mret out0 out1 out2 out3 out4
++       out5 out6 out7 burnish_dist
 Vmret   mret   0      0
 
-* The comparator's tail hangs on vpg and vcp and powers down with the replica.
-Xcomp   vdd 0 vpg pin vref clk en cmp  burnish_comp
+* The comparator's tail hangs on vpt and powers down with en.
+Xcomp   vdd 0 vpt pin vref clk en cmp  burnish_comp
 Vref    vrefs  0      {vref}
 Rref    vrefs  vref   1k
 * One strobe at 10 us settles its latch, which a DC start leaves half-way.
@@ -63,6 +63,7 @@ Rclk    clks   clk    1k
 Xwbn    vbn    0      cparasitic c=40f
 Xwcn    vcn    0      cparasitic c=40f
 Xwpg    vpg    0      cparasitic c=60f
+Xwpt    vpt    0      cparasitic c=60f
 Xwcp    vcp    0      cparasitic c=60f
 Xwpin   pin    0      cparasitic c=50f
 

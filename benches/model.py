@@ -20,7 +20,7 @@ from analog_chain import OUTPUT_V, SOURCE_R, circuit
 from bench_run import environment, simulate
 from burnish_model import ModelError, sar, searched_replica
 from gmr_measure import MeasureError, parse_values
-from model_measure import (check_converged, check_sweep, device_line, integrated_rms, mismatch_header,
+from model_measure import (check_converged, check_sweep, device_line, finger_ratio, integrated_rms, mismatch_header,
                            offset_sigma, pair_sigma, read_raw, relative_sigma, residual_fraction,
                            section_header, seed_comparison, settled_ratio, sheet_spread, sigma, staircase_offset,
                            top_loads)
@@ -116,14 +116,14 @@ def comparator_bias(env, code):
         "Vin    ins    0      {vref}",
         f"Rin    ins    ing    {SOURCE_R}",
         f"Rinn   vrefs  inng   {SOURCE_R}",
-        "Xgain  vdd    0      vpg  ing  inng  clk  en  outg  burnish_comp",
+        "Xgain  vdd    0      vpt  ing  inng  clk  en  outg  burnish_comp",
         "",
         "* latch released with equal inputs, so it rests at its balance point",
         f"Vhigh  highs  0      {env['vdd']}",
         f"Rhigh  highs  strb   {SOURCE_R}",
         f"Rinl   vrefs  inl    {SOURCE_R}",
         f"Rinr   vrefs  inr    {SOURCE_R}",
-        "Xlatch vdd    0      vpg  inl  inr  strb  en  outl  burnish_comp",
+        "Xlatch vdd    0      vpt  inl  inr  strb  en  outl  burnish_comp",
     ]
 
     # An extracted comparator renumbers its devices and splits their fingers,
@@ -200,6 +200,21 @@ def master_bias(env, code):
             "vbn": values["v_bn"], "vcn": values["v_cn"]}
 
 
+def finger_share(env, code):
+    """The tracking fingers' current over the replica's, the mean of the
+    step with up high and the step with down high."""
+    vdd = env["vdd"]
+    lines = circuit(env, env["header"], vdd, code)
+    control = ["op", "let i_base = i(vsense)", "print i_base",
+               f"alter vup dc = {vdd}", "op", "let i_up = i(vsense)", "print i_up",
+               "alter vup dc = 0", f"alter vdown dc = {vdd}", "op", "let i_down = i(vsense)", "print i_down"]
+    folder = Path(env["dir"]) / "blocks"
+    values = simulate(folder, "finger", deck("model tracking fingers", lines, control),
+                      ("i_base", "i_up", "i_down"), env["temp"])
+    check_converged((folder / "finger.log").read_text())
+    return finger_ratio(values["i_base"], values["i_up"], values["i_down"])
+
+
 #------------------------------------------------------------------------------
 # Mismatch
 #------------------------------------------------------------------------------
@@ -228,8 +243,8 @@ def replica_copies(env, bias):
                   f"Vout   vout   0      {OUTPUT_V}"]
         names = []
         for copy in range(COPIES // REPLICA_GROUPS):
-            lines += [f"Xd{copy} vdd 0 vbn vcn en 0 pin{copy} vpg{copy} vcp{copy} mret{copy} vout vout vout vout"
-                      " vout vout vout vout burnish_dist",
+            lines += [f"Xd{copy} vdd 0 vbn vcn en 0 0 0 pin{copy} vpg{copy} vcp{copy} vpt{copy} mret{copy}"
+                      " vout vout vout vout vout vout vout vout burnish_dist",
                       f"Vm{copy} mret{copy} 0 0",
                       f"Vs{copy} pin{copy} pinr{copy} 0", f"Rx{copy} pinr{copy} 0 {{rext}}"]
             names.append(f"ratio_{copy}")
@@ -251,7 +266,7 @@ def preamp_copies(env, header, code):
     names = []
     for copy in range(COPIES):
         lines += [f"Rp{copy} vrefs inp{copy} {SOURCE_R}", f"Rn{copy} vrefs inn{copy} {SOURCE_R}",
-                  f"Xc{copy} vdd 0 vpg inp{copy} inn{copy} clk en out{copy} burnish_comp"]
+                  f"Xc{copy} vdd 0 vpt inp{copy} inn{copy} clk en out{copy} burnish_comp"]
     control = ["op"]
     for copy in range(COPIES):
         control += [f"let d_{copy} = v(xc{copy}.pb) - v(xc{copy}.pa)", f"print d_{copy}"]
@@ -332,7 +347,7 @@ STEP_HOLD     = 5e-6        # s, hold rises, the branch gates keep their charge
 STEP_TIMES    = (20e-6, 60e-6)  # s, code steps
 STEP_END      = 100e-6      # s
 WINDOW        = 4e-6        # s, settled pin averaged over this before each step
-LOAD_NETS     = ("pin", "vpg", "vcp", "vbn", "vcn")
+LOAD_NETS     = ("pin", "vpg", "vcp", "vpt", "vbn", "vcn")
 
 
 def replace_line(lines, start, new):
@@ -411,9 +426,9 @@ def clocked_offset(env, header, code):
 
     lines = circuit(env, header, vdd, code)
     lines += ["", "* comparator copies",
-              "* Their tails sit on a buffered copy of vpg: sixteen more tails on vpg",
-              "* itself would slow the master gate far beyond the chip's.",
-              "Evpg   vpgc   0      vpg  0  1",
+              "* Their tails sit on a buffered copy of vpt: sixteen more tails on vpt",
+              "* itself would slow the tail bias far beyond the chip's.",
+              "Evpt   vptc   0      vpt  0  1",
               "Vstair stair  0      pwl(" + " ".join(points) + ")",
               f"Vstrb  strbs  0      pulse(0 {vdd} {start + STROBE_CYCLES * tc:.9g} 1n 1n {tc - 1e-9:.9g} {slot:.9g})",
               "Rstrb  strbs  strb   1k",
@@ -424,7 +439,7 @@ def clocked_offset(env, header, code):
     for copy in range(OFFSET_COPIES):
         lines += [f"Rp{copy} stair inp{copy} {{rext}}", f"Cp{copy} inp{copy} 0 {{cpin}}",
                   f"Rn{copy} vrefs inn{copy} 1k",
-                  f"Xo{copy} vdd 0 vpgc inp{copy} inn{copy} strb en dec{copy} burnish_comp"]
+                  f"Xo{copy} vdd 0 vptc inp{copy} inn{copy} strb en dec{copy} burnish_comp"]
         saved += [f"v(inp{copy})", f"v(inn{copy})", f"v(dec{copy})"]
     control = ["save " + " ".join(saved), f"tran 50n {stop:.9g} 0 {OFFSET_TMAX:.9g}", "linearize",
                "set wr_singlescale", "set wr_vecnames", "wrdata offset_wave.txt " + " ".join(saved)]
@@ -611,11 +626,13 @@ def block_terms(env):
         devices = device_copies(env, header, bias)
         units = sheet_units(env, bias["i_rtop"])
         strobe = pin_steps(env)
+        finger = finger_share(env, code)
         noise = branch_noise(env, code)
         clocked = clocked_run.result()
     return {"sweeps": sweeps, "code": code, "bias": bias, "master": master,
             "replica_sigma": replica_sigma, "replica_mean": replica_mean, "preamp": preamp,
-            "devices": devices, "clocked": clocked, "strobe": strobe, "units": units, "noise": noise}
+            "devices": devices, "clocked": clocked, "strobe": strobe, "units": units, "noise": noise,
+            "finger": finger}
 
 
 #------------------------------------------------------------------------------
@@ -683,6 +700,7 @@ def main(argv=()):
                       "unit": devices["unit"], "sheet": sheet},
             "offset_mean_v": blocks["clocked"]["mean"],
             "replica_hold": strobe["hold_factor"],
+            "finger": blocks["finger"],
             "strobe": {"currents": strobe["currents"], "shares": strobe["shares"]},
             "sweeps": blocks["sweeps"],
         }

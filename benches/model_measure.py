@@ -230,6 +230,22 @@ def residual_fraction(before, at_strobe, final):
     return fraction
 
 
+def finger_ratio(base, raised, lowered):
+    """One tracking finger over the replica: half the span between the
+    replica raised and lowered, over the replica alone. The fingers must
+    raise and lower it by similar amounts."""
+    base, raised, lowered = (finite(name, value) for name, value in
+                             (("replica", base), ("replica raised", raised), ("replica lowered", lowered)))
+    if not base > 0:
+        raise MeasureError(f"replica current {base:g} A is not positive")
+    up, down = raised / base - 1, 1 - lowered / base
+    if not (up > 0 and down > 0):
+        raise MeasureError(f"the fingers move the replica by {up:+.3%} and {-down:+.3%}")
+    if abs(up - down) > 0.25 * (up + down):
+        raise MeasureError(f"the fingers differ: {up:.3%} up, {down:.3%} down")
+    return (up + down) / 2
+
+
 def window_mean(time, values, end, window):
     """Mean of `values` over the `window` that ends at `end`."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)

@@ -47,7 +47,8 @@ vout7    out7  0  pwl(0 0 {tramp} {vdd-0.4}  {tswap} {vdd-0.4}  {tswap+1u} 0.3)
 *------------------------------------------------------------------------------
 * Device under test
 *------------------------------------------------------------------------------
-xdut  vdd 0 clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done err  burnish
+xdut  vdd 0 clk rst_n track vref pin out0 out1 out2 out3 out4 out5 out6 out7 done err  burnish
+vtrack   track  0  0
 
 * bench values for the control section
 .csparam p_vdd    = {vdd}

@@ -9,7 +9,9 @@ burnish wake bench: branches while the replica and comparator wake and power dow
 * before 0      trim code searched bit by bit on operating points
 * 0 to 30 us    en low, as after done
 * 30 us         en rises with hold low, as a tracking step wakes them
+* 30 to 62 us   up high, the replica raised by one finger
 * 61, 77 us     strobes with the replica raised and lowered
+* 62 to 78 us   down high, the replica lowered by one finger
 * 78 us         en falls, 48 cycles after the wake as in the FSM
 * 150 us        end
 
@@ -42,10 +44,10 @@ Bt6     t6s    0      v = {vdd} * bit(v(code), 64)
 *------------------------------------------------------------------------------
 * Distribution, comparator and loads
 *------------------------------------------------------------------------------
-Xdut    vdd 0 vbn vcn en hold pin vpg vcp mret out0 out1 out2 out3 out4 out5 out6
-+       out7 burnish_dist
+Xdut    vdd 0 vbn vcn en hold up down pin vpg vcp vpt mret out0 out1 out2 out3
++       out4 out5 out6 out7 burnish_dist
 Vmret   mret   0      0
-Xcomp   vdd 0 vpg pin vref clk en cmp  burnish_comp
+Xcomp   vdd 0 vpt pin vref clk en cmp  burnish_comp
 Vref    vrefs  0      {vref}
 Rref    vrefs  vref   1k
 Vclk    clks   0      pulse(0 {vdd} 61u 1n 1n 1u 16u)
@@ -55,6 +57,7 @@ Rclk    clks   clk    1k
 Xwbn    vbn    0      cparasitic c=40f
 Xwcn    vcn    0      cparasitic c=40f
 Xwpg    vpg    0      cparasitic c=60f
+Xwpt    vpt    0      cparasitic c=60f
 Xwcp    vcp    0      cparasitic c=60f
 Xwpin   pin    0      cparasitic c=50f
 
@@ -65,6 +68,12 @@ Ven     enr    ens    pwl(0 0 30u 0 30.1u {vdd} 78u {vdd} 78.1u 0)
 Vsearch ens    0      {vdd}
 Ren     enr    en     1k
 Vhold   hold   0      0
+
+* the band fingers as the FSM's step moves them: up for 32 cycles, down for 16
+Vup     upr    0      pwl(0 0 30u 0 30.1u {vdd} 62u {vdd} 62.1u 0)
+Rup     upr    up     1k
+Vdown   downr  0      pwl(0 0 62u 0 62.1u {vdd} 78u {vdd} 78.1u 0)
+Rdown   downr  down   1k
 
 * resistor pin
 Vsense  pin    pinr   0

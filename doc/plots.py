@@ -21,7 +21,8 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import burnish_model
 from model_measure import read_raw
-from powerup import read_waves
+from powerup import averaged, read_waves
+import tracking
 
 CORNERS = (("tt", "C0"), ("slow", "C1"), ("fast", "C2"))
 SUPPLIES = ((1.08, "C3", "x"), (1.32, "C4", "+"))
@@ -175,6 +176,42 @@ def temperature(model, label, doc):
 
 
 #------------------------------------------------------------------------------
+# Tracking steps at tt
+#------------------------------------------------------------------------------
+def tracking_steps(spec, label, doc):
+    folder = spec / "tracking" / "tt_vstep_0.03" / "transient"
+    wave = tracking.read_waves(folder / tracking.WAVES)
+    vdd, _, vstep, *_ = tracking.read_bench(folder / tracking.BENCH)
+    time = wave["time"]
+    shown = (time >= 180e-6) & (time <= 700e-6)
+    code = sum((wave[f"v(xdut.t{bit})"] > vdd / 2) * (1 << bit) for bit in range(7))
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.0))
+    microseconds = time[shown] * 1e6
+    axes[0].plot(microseconds, wave["v(track)"][shown], label="track")
+    axes[0].plot(microseconds, wave["v(xdut.en)"][shown] * 0.8, label="en")
+    axes[0].plot(microseconds, wave["v(xdut.up)"][shown] * 0.6, label="up")
+    axes[0].plot(microseconds, wave["v(xdut.down)"][shown] * 0.4, label="down")
+    axes[0].set_ylabel("V (scaled)")
+    axes[0].legend(loc="upper right", fontsize=7, ncol=4)
+    axes[1].step(microseconds, code[shown], where="post")
+    axes[1].set_ylabel("code")
+    for out in (0, 1):
+        smooth = averaged(time, wave[f"i(vout{out})"], 1e-6)
+        axes[2].plot(microseconds, smooth[shown] * 1e6, label=f"branch {out}, 1 us average")
+    master = averaged(time, wave["imaster"], 1e-6)
+    axes[2].plot(microseconds, master[shown] * 1e6, "--", label="master, 1 us average")
+    axes[2].set_ylabel("uA")
+    axes[2].set_xlabel("time (us)")
+    axes[2].legend(loc="lower right", fontsize=7)
+    for axis in axes:
+        axis.grid(True, lw=0.3)
+    figure.suptitle(f"Tracking steps after a vref step of {vstep * 100:+.0f} % at 200 us, tt, "
+                    f"whole circuit ({label})", fontsize=8)
+    save(figure, doc / "datasheet_tracking.png")
+
+
+#------------------------------------------------------------------------------
 # Main
 #------------------------------------------------------------------------------
 def main(argv):
@@ -188,6 +225,7 @@ def main(argv):
     spread(spec, spec_label, model, model_label, doc)
     noise(model, model_label, doc)
     temperature(model, model_label, doc)
+    tracking_steps(spec, spec_label, doc)
     return 0
 
 

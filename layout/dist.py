@@ -7,8 +7,9 @@ from core import GAP, LINE, PAD, TRACK, Device, line, ntap, ptap, trunk
 # Sizes (um)
 #------------------------------------------------------------------------------
 MIRROR        = {"w": "42u", "l": "14u", "ng": 3}
-REPLICA       = {"w": "42.15u", "l": "14u", "ng": 3}
+REPLICA       = {"w": "41.77u", "l": "14u", "ng": 3}
 MIRROR_DUMMY  = {"w": "14u", "l": "14u", "ng": 1}       # one mirror finger
+FINGER        = {"w": "0.38u", "l": "20u", "ng": 1}     # one LSB of the replica
 CASCODE       = {"w": "20u", "l": "1u", "ng": 2}
 CASCODE_DUMMY = {"w": "10u", "l": "1u", "ng": 1}       # one cascode finger
 
@@ -16,6 +17,7 @@ MIRROR_WIDTH        = 43.44     # activ of the PCells above
 MIRROR_DUMMY_WIDTH  = 14.68
 CASCODE_WIDTH       = 3.06
 CASCODE_DUMMY_WIDTH = 1.68
+FINGER_WIDTH        = 20.68
 
 STUB       = 0.5      # widest poly stub to a gate contact
 RAIL       = 1.0      # ntap rail height
@@ -39,7 +41,7 @@ def mirror(name):
     if name == "M":
         return MIRROR, "vpg", "mm", "vcp", "vpg"
     if name == "R":
-        return REPLICA, "vpg", "mr", "rcg", "pin"
+        return REPLICA, "vpg", "mr", "vcp", "rs"
     branch = name[1:]
     return MIRROR, "vbg", f"mb{branch}", "vcp", f"out{branch}"
 
@@ -49,11 +51,11 @@ def mirror(name):
 #------------------------------------------------------------------------------
 # name, size, nets of the source/drain strips from the left, gate
 PMOS_ROW = [
-    ("XMpu",  {"w": "0.15u", "l": "100u", "ng": 1}, ["rcg", "rpu"],                 "en"),
-    ("XMpv",  {"w": "0.15u", "l": "100u", "ng": 1}, ["rpu", "vdd"],                 "en"),
     ("XMbp",  {"w": "2u", "l": "10u", "ng": 1},     ["vcp", "vdd"],                 "vcp"),
-    ("XMsp",  {"w": "1u", "l": "0.5u", "ng": 1},    ["rcg", "vcp"],                 "enb"),
+    ("XMtd",  {"w": "2.5u", "l": "3.3u", "ng": 1},  ["vpt", "vdd"],                 "vpt"),
     ("XMip",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vdd"],                 "en"),
+    ("XMup",  {"w": "1u", "l": "0.5u", "ng": 1},    ["upb", "vdd"],                 "up"),
+    ("XMdp",  {"w": "1u", "l": "0.5u", "ng": 1},    ["downb", "vdd"],               "down"),
     ("XMhp",  {"w": "1u", "l": "0.13u", "ng": 1},   ["holdb", "vdd"],               "hold"),
     ("XMjp",  {"w": "2u", "l": "0.13u", "ng": 1},   ["vbg", "vpg"],                 "hold"),
 ]
@@ -63,17 +65,34 @@ NMOS_ROW = [
     ("XMnd",  {"w": "40u", "l": "0.5u", "ng": 4},   ["zn", "vpg", "zn", "vpg", "zn"], "vcn"),
     ("XMbn",  {"w": "10u", "l": "8u", "ng": 1},     ["xb", "vss"],                  "vbn"),
     ("XMbnc", {"w": "5u", "l": "2u", "ng": 1},      ["vcp", "xb"],                  "vcn"),
-    ("XMsn",  {"w": "1u", "l": "0.5u", "ng": 1},    ["rcg", "vcp"],                 "en"),
+    ("XMtn",  {"w": "5u", "l": "8u", "ng": 1},      ["vss", "xt"],                  "vbn"),
+    ("XMtc",  {"w": "2.5u", "l": "2u", "ng": 1},    ["xt", "vpt"],                  "vcn"),
+    ("XMsp",  {"w": "1u", "l": "1u", "ng": 1},      ["pin", "rs"],                  "en"),
+    ("XMsg",  {"w": "1u", "l": "1u", "ng": 1},      ["rs", "vss"],                  "enb"),
+    ("XMfup", {"w": "0.5u", "l": "1u", "ng": 1},    ["pin", "fu"],                  "up"),
+    ("XMfug", {"w": "0.5u", "l": "1u", "ng": 1},    ["fu", "vss"],                  "upb"),
+    ("XMfdp", {"w": "0.5u", "l": "1u", "ng": 1},    ["pin", "fe"],                  "downb"),
+    ("XMfde", {"w": "0.5u", "l": "1u", "ng": 1},    ["fe", "fd"],                   "en"),
+    ("XMfdg", {"w": "0.5u", "l": "1u", "ng": 1},    ["fd", "vss"],                  "down"),
+    ("XMfds", {"w": "0.5u", "l": "1u", "ng": 1},    ["fd", "vss"],                  "enb"),
     ("XMin",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vss"],                 "en"),
+    ("XMun",  {"w": "1u", "l": "0.5u", "ng": 1},    ["upb", "vss"],                 "up"),
+    ("XMdn",  {"w": "1u", "l": "0.5u", "ng": 1},    ["downb", "vss"],               "down"),
     ("XMhn",  {"w": "1u", "l": "0.13u", "ng": 1},   ["holdb", "vss"],               "hold"),
     ("XMjn",  {"w": "2u", "l": "0.13u", "ng": 1},   ["vbg", "vpg"],                 "holdb"),
 ]
 
-PMOS_STRIP_NETS = ["rcg", "rpu", "vcp", "enb", "vbg", "vpg", "holdb"]
-PMOS_GATE_NETS  = ["en", "vcp", "enb", "hold"]
-NMOS_STRIP_NETS = ["mret", "xn", "zn", "vpg", "xb", "vcp", "rcg", "enb", "vbg", "holdb"]
-NMOS_GATE_NETS  = ["vbn", "vcn", "en", "holdb", "hold"]
-TRUNK_NETS      = ["vdd", "vpg", "vbg", "vcp", "rcg", "en", "enb", "hold", "holdb"]
+# Nets that switch in a tracking step keep a static track between them and
+# vpg or vbg. Beside them the first drawing coupled 5 to 10 fF onto the
+# branch gates and moved the branches by 0.36 % at a wake.
+PMOS_STRIP_NETS = ["vpg", "vbg", "vcp", "vpt", "holdb", "enb", "upb", "downb"]
+PMOS_GATE_NETS  = ["en", "up", "down", "hold", "vpt", "vcp"]
+NMOS_STRIP_NETS = ["mret", "xn", "zn", "vpg", "xb", "vbg", "vcp", "xt", "vpt", "holdb", "rs", "pin",
+                   "fu", "fe", "fd", "enb", "upb", "downb"]
+NMOS_GATE_NETS  = ["vbn", "vcn", "hold", "holdb", "en", "enb", "up", "upb", "down", "downb"]
+TOP_NETS        = ["vpg", "vcp", "rs", "fu", "fd"]
+TRUNK_NETS      = ["vdd", "vpg", "vbg", "vcp", "vpt", "hold", "holdb", "rs", "fu", "fd", "en", "enb",
+                   "up", "upb", "down", "downb"]
 
 
 #------------------------------------------------------------------------------
@@ -173,8 +192,18 @@ def draw(drawing):
     rail_middle = drains_high + 1.0
     cascode_tracks = rail_middle + RAIL + 1.0
     cascode_y = cascode_tracks + 10 * TRACK
-    cascode_gates = cascode_y + 11.0
-    outputs_y = cascode_gates + 3 * TRACK
+
+    # The NMOS tracks beside the trunks lie between the upper row's gate
+    # tracks and the cascode row's, which end on the same trunks. Their ties
+    # are kept under 40 um apart, so the row's middle is within LU.b's reach.
+    nmos_strips = gates_high + 2 * TRACK
+    tie_low = nmos_strips - 1.25
+    nmos_y = nmos_strips + len(NMOS_STRIP_NETS) * TRACK + 0.5
+    nmos_gates = nmos_y + 10.5
+    tie_high = nmos_gates + len(NMOS_GATE_NETS) * TRACK
+
+    cascode_gates = max(cascode_y + 11.0, tie_high)
+    outputs_y = cascode_gates + len(TOP_NETS) * TRACK
     rail_top = outputs_y + 1.0
     rails = [rail_bottom, rail_low, rail_middle, rail_top]
 
@@ -238,7 +267,7 @@ def draw(drawing):
     names = {mirror(name)[2]: name for members in ARRAY for name in members}
     outer_first = sorted(order, key=lambda drain: -abs(risers[drain][0] - centre))
     tracks = Channel(drawing, cascode_tracks, outer_first)
-    cascode_top = Channel(drawing, cascode_gates, ["vcp", "rcg", "vpg"])
+    cascode_top = Channel(drawing, cascode_gates, TOP_NETS)
     row_width = 2 * CASCODE_DUMMY_WIDTH + 10 * CASCODE_WIDTH + 11 * GAP
     x = centre - row_width / 2
     for slot in range(12):
@@ -257,11 +286,21 @@ def draw(drawing):
         for index in (0, 2):
             tracks.strip(device, index, drain)
         cascode_top.wide_gates(device, gate)
-        if output == "vpg":
-            cascode_top.strip(device, 1, "vpg")
+        if output in TOP_NETS:
+            cascode_top.strip(device, 1, output)
         else:
             output_pad(drawing, output, device.strip_to(1, outputs_y, via=False), outputs_y)
         x = device.right + GAP
+
+    # One-LSB fingers either side of the row, at the top of its activ. Their
+    # sources face outwards, so the pair is point-symmetric like the array.
+    finger_y = cascode_y + 10.0 - 0.38
+    left = Device(drawing, "pmos", FINGER, centre - row_width / 2 - GAP - FINGER_WIDTH, finger_y)
+    right = Device(drawing, "pmos", FINGER, centre + row_width / 2 + GAP, finger_y)
+    for device, source, drain, net in ((left, 0, 1, "fu"), (right, 1, 0, "fd")):
+        device.strip_to(source, vdd_top, via=False)
+        cascode_top.strip(device, drain, net)
+        cascode_top.wide_gates(device, "vpg")
 
     for drain, (riser_x, y) in risers.items():
         top = tracks.y[drain]
@@ -273,7 +312,7 @@ def draw(drawing):
         trunk_ys[net].append(y)
 
     #--------------------------------------------------------------------------
-    # Cascode bias load, replica enable and branch gate hold, PMOS
+    # Cascode bias load, tail diode, inverters and branch gate hold, PMOS
     #--------------------------------------------------------------------------
     below = Channel(drawing, pmos_strips, PMOS_STRIP_NETS, rails={"vdd": rail_bottom + RAIL / 2})
     above = Channel(drawing, pmos_gates, PMOS_GATE_NETS)
@@ -283,14 +322,9 @@ def draw(drawing):
             trunk_ys[net].append(y)
 
     #--------------------------------------------------------------------------
-    # NMOS copy, cascode bias leg and switches, beside the trunks
+    # NMOS copy, bias legs, steering switches and inverters, beside the trunks
     #--------------------------------------------------------------------------
     nmos_left = trunks[TRUNK_NETS[-1]] + TRUNK_GAP
-    tie_low = gates_high + 2 * TRACK + 0.5
-    nmos_strips = tie_low + 2.0
-    nmos_y = nmos_strips + len(NMOS_STRIP_NETS) * TRACK + 0.5
-    nmos_gates = nmos_y + 11.0
-    tie_high = nmos_gates + len(NMOS_GATE_NETS) * TRACK
     vss_low = tie_low + 0.39
     below = Channel(drawing, nmos_strips, NMOS_STRIP_NETS, rails={"vss": vss_low})
     above = Channel(drawing, nmos_gates, NMOS_GATE_NETS)
@@ -321,7 +355,7 @@ def draw(drawing):
     #--------------------------------------------------------------------------
     drawing.label("vdd", "Metal1", centre, vdd_top)
     drawing.label("vss", "Metal1", (nmos_left + column_x) / 2, vss_low, size=0.4)
-    for net in ("vpg", "vcp", "en", "hold"):
+    for net in ("vpg", "vcp", "vpt", "en", "up", "down", "hold"):
         drawing.label(net, "Metal3", trunks[net], max(trunk_ys[net]), size=LINE)
-    for channel, net in ((above, "vbn"), (above, "vcn"), (below, "mret")):
+    for channel, net in ((above, "vbn"), (above, "vcn"), (below, "mret"), (below, "pin")):
         drawing.label(net, "Metal2", min(channel.xs[net]), channel.y[net], size=LINE)

@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * burnish.spice  Top level of the self-calibrating bias generator
 *------------------------------------------------------------------------------
-.subckt burnish vdd vss clk rst_n vref pin out0 out1 out2 out3 out4 out5 out6 out7 done
-+ err
+.subckt burnish vdd vss clk rst_n track vref pin out0 out1 out2 out3 out4 out5 out6 out7
++ done err
 
 *------------------------------------------------------------------------------
 * Analog blocks
@@ -10,9 +10,9 @@
 xcore   vdd vss vbn vbp vcn rtop                              burnish_core
 xstart  vdd vss vbn vbp ok                                    burnish_startup
 xtrim   vdd vss rtop t0 t1 t2 t3 t4 t5 t6                     burnish_trim
-xdist   vdd vss vbn vcn en hold pin vpg vcp mret
+xdist   vdd vss vbn vcn en hold up down pin vpg vcp vpt mret
 +       out0 out1 out2 out3 out4 out5 out6 out7               burnish_dist
-xcomp   vdd vss vpg pin vref strobe en cmp                    burnish_comp
+xcomp   vdd vss vpt pin vref strobe en cmp                    burnish_comp
 
 * master current probe, read by the benches as i(v.xdut.vmaster)
 vmaster mret vss 0
@@ -31,10 +31,6 @@ acal_out  [down_d up_d err_d hold_d done_d strobe_d en_d t6_d t5_d t4_d t3_d t2_
 .model cal_dac   dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1e-15
 +                           t_rise=2e-10 t_fall=2e-10)
 .model cal_cosim d_cosim(simulation="$ROOT/build/cosim/burnish_cal.so")
-
-* The tracking port comes with the replica fingers. Until then track is held
-* low, and up and down drive only their buffers.
-vtrack  track  vss  0
 
 * output drivers
 xbuf_t0      t0      t0_a      vdd vss  sg13g2_buf_2
@@ -63,6 +59,7 @@ xw_vbn     vbn     vss  cparasitic c=40f
 xw_vcn     vcn     vss  cparasitic c=40f
 xw_vpg     vpg     vss  cparasitic c=60f
 xw_vcp     vcp     vss  cparasitic c=60f
+xw_vpt     vpt     vss  cparasitic c=60f
 xw_ok      ok      vss  cparasitic c=20f
 
 * comparator and pin
@@ -71,6 +68,7 @@ xw_vref    vref    vss  cparasitic c=30f
 xw_cmp     cmp     vss  cparasitic c=20f
 xw_clk     clk     vss  cparasitic c=30f
 xw_rst     rst_n   vss  cparasitic c=30f
+xw_track   track   vss  cparasitic c=30f
 
 * logic to analog
 xw_t0      t0      vss  cparasitic c=20f

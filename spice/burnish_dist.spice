@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * burnish_dist.spice  Cascoded PMOS distribution mirrors
 *------------------------------------------------------------------------------
-.subckt burnish_dist vdd vss vbn vcn en hold pin vpg vcp mret out0 out1 out2 out3
-+ out4 out5 out6 out7
+.subckt burnish_dist vdd vss vbn vcn en hold up down pin vpg vcp vpt mret out0 out1
++ out2 out3 out4 out5 out6 out7
 
 * master leg
 * The copy's cascodes take the core's own vcn, so with equal current density
@@ -42,22 +42,51 @@ XMb7   mb7    vbg  vdd    vdd  sg13_lv_pmos w=42u l=14u ng=3
 XMc7   out7   vcp  mb7    vdd  sg13_lv_pmos w=20u l=1u  ng=2
 
 * replica into the resistor pin
-* Half an LSB (0.36 % at code 64) wider than the master, so the search leaves
-* the master within half an LSB of Vref/Rext instead of up to one LSB above.
-XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=42.15u l=14u ng=3
-XMrc   pin    rcg  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2
+* The replica is never switched off: its current is steered between the pin
+* and ground below its cascode, so XMr's drain and gate charge stay the same
+* when the tracking mode wakes and powers down, and vpg sees no step. Cut at
+* its cascode gate instead, the mirror device left saturation and kicked vpg,
+* which took every branch down by about 10 % for a microsecond.
+* XMr and the down finger together are half an LSB (0.36 % at code 64) wider
+* than the master, so the search leaves the master within half an LSB of
+* Vref/Rext instead of up to one LSB above.
+XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=41.77u l=14u ng=3  $ with the down finger, 1.0012 of the master at tt
+XMrc   rs     vcp  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ the branches' cascode, so mr sits where mb0..7 sit
+XMsp   pin    en   rs     vss  sg13_lv_nmos w=1u  l=1u  ng=1  $ steers to the pin while awake
+XMsg   vss    enb  rs     vss  sg13_lv_nmos w=1u  l=1u  ng=1  $ steers to ground while asleep
 
-* replica enable
-* The cascode gate is let go from vcp at once but pulled up slowly, so the
-* replica current fades over a few microseconds. Cut at once, the mirror
-* device left saturation in nanoseconds and its gate charge kicked vpg,
-* which took every branch down to 40 % of its current.
-XMsn   rcg    en   vcp    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
-XMsp   rcg    enb  vcp    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
-XMpu   rcg    en   rpu    vdd  sg13_lv_pmos w=0.15u l=100u ng=1  $ about 30 nA, takes rcg up over a few us
-XMpv   rpu    en   vdd    vdd  sg13_lv_pmos w=0.15u l=100u ng=1
+* band fingers
+* Each finger carries about 0.9 % of the replica, one LSB at the codes the
+* corners search. At 0.38 um the narrow channel raises the current per width
+* by a third, so the fingers are 20 um long against XMr's 14. The down finger
+* belongs to the replica while en is high and down low, the up finger only
+* while up is high. Otherwise each is steered to ground, so vpg carries the
+* same load in every state and the pin carries nothing while asleep.
+XMfu   fu     vpg  vdd    vdd  sg13_lv_pmos w=0.38u l=20u ng=1  $ narrow, so longer than XMr for one LSB
+XMfup  pin    up   fu     vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XMfug  vss    upb  fu     vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XMfd   fd     vpg  vdd    vdd  sg13_lv_pmos w=0.38u l=20u ng=1  $ narrow, so longer than XMr for one LSB
+XMfde  fe     en   fd     vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XMfdp  pin    downb fe    vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XMfdg  vss    down fd     vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XMfds  vss    enb  fd     vss  sg13_lv_nmos w=0.5u l=1u ng=1
+
+* comparator tail bias
+* The comparator's tail takes its own leg, so its switch kicks vpt and not
+* vpg. A quarter of the core's M1 unit gives 0.25 uA, and the diode's W/L of
+* 0.76 is an eighth of the tail's two 30u/10u units, so the tail draws about
+* 2 uA as it did on vpg.
+XMtn   xt     vbn  vss    vss  sg13_lv_nmos w=5u  l=8u  ng=1  $ quarter of M1's 20u/8u
+XMtc   vpt    vcn  xt     vss  sg13_lv_nmos w=2.5u l=2u ng=1  $ quarter of Mc1
+XMtd   vpt    vpt  vdd    vdd  sg13_lv_pmos w=2.5u l=3.3u ng=1 $ W/L 0.76
+
+* enable, up and down inverters
 XMin   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMip   enb    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMun   upb    up   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMup   upb    up   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMdn   downb  down vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMdp   downb  down vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
 
 * branch gate hold
 * The branch gates hold their charge while hold is high and are joined to vpg

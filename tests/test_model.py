@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import burnish_model as model
 from gmr_measure import MeasureError
-from model_measure import (top_loads, check_converged, check_sweep, chi2_quantile, device_line, integrated_rms,
+from model_measure import (top_loads, check_converged, check_sweep, chi2_quantile, device_line, finger_ratio,
+                           integrated_rms,
                            mismatch_header, offset_sigma, read_raw, relative_sigma, residual_fraction,
                            section_header, seed_comparison, settled_ratio, sheet_spread,
                            sigma_ratio_range, staircase_offset)
@@ -685,6 +686,25 @@ def test_settled_ratio_rejects_bad_readings(before, after, window, level):
     time = np.linspace(0, 20e-6, 2001)
     with pytest.raises(MeasureError):
         settled_ratio(time, np.full(time.size, level), before, after, window)
+
+
+def test_finger_ratio_of_known_steps():
+    assert finger_ratio(1.0e-6, 1.009e-6, 0.991e-6) == pytest.approx(0.009)
+    assert finger_ratio(1.0e-6, 1.010e-6, 0.992e-6) == pytest.approx(0.009)
+    assert finger_ratio(2.0e-6, 2.018e-6, 1.982e-6) == pytest.approx(0.009)
+
+
+def test_finger_ratio_rejects_swapped_or_unequal_fingers():
+    with pytest.raises(MeasureError):
+        finger_ratio(1.0e-6, 0.991e-6, 1.009e-6)
+    with pytest.raises(MeasureError):
+        finger_ratio(1.0e-6, 1.018e-6, 0.991e-6)
+    with pytest.raises(MeasureError):
+        finger_ratio(1.0e-6, 1.009e-6, 0.982e-6)
+    with pytest.raises(MeasureError):
+        finger_ratio(0.0, 1.009e-6, 0.991e-6)
+    with pytest.raises(MeasureError):
+        finger_ratio(1.0e-6, float("nan"), 0.991e-6)
 
 
 def test_residual_fraction_of_known_steps():

@@ -623,11 +623,36 @@ is not built: the replica's mirror device is to conduct all the time, its
 cascode current steered between the pin and vss, and the comparator's tail
 is to take its gate from a bias leg of its own instead of vpg, so that
 neither changes the charge on vpg. Both cost supply current (about 1 uA
-for the replica and a quarter of that for the leg), and both change the
-drawn distribution.
+for the replica and a quarter of that for the leg). Both are now built,
+and in the schematic the wake bench gives −0.006 % and +0.007 % at tt
+(section 9.3 for the drawing).
 
 ### 9.2 Tracking order that the tests did not check
 The model tracks the code from 27 C up to 70 C and, again from 27 C, down
 to 0 C. A model with the cold branch reversed (0 C first) passed every test,
 because the test held only one temperature below 27 C. The test now holds
 10 and 20 C and fails on a reversed order or a wrong start.
+
+### 9.3 Wake-up coupled through the drawn tracks
+With the replica steered and the comparator's tail on its own leg, the
+schematic moves branch 0 by −0.006 % at the wake and +0.007 % at the
+power-down (wake bench, tt). The first drawing moved it by +0.36 % and
+−0.24 % (extracted). The tracks of rs, fu and downb ran beside vpg and vbg
+and coupled 5 to 10 fF each onto the branch gates. With static tracks put
+between them in every channel and among the trunks, the figures were
+−0.16 % and +0.16 %. Removing coupling capacitors one group at a time from
+the extracted netlist pinned the rest on down and downb. The top track of
+the PMOS gate channel was down, 2.3 fF from the vpg track of the lower
+mirror row across the n-tap rail. With vpt and vcp at the top of that
+channel the drawing gives −0.033 % and +0.031 % (wake bench, tt,
+extracted).
+
+### 9.4 Fingers wider than their width
+The band fingers were first drawn 0.38 um by 14 um, the replica's length,
+for 0.9 % of its 42.15 um. The replica raised and lowered moved by
+1.25 % each way (tt, code 49), and with the down finger on, the replica
+stood 0.50 % above the master against 0.14 % before. A 0.38 um channel
+carries a third more current per width than the 14 um fingers of XMr. At
+20 um length the fingers give 0.875 % each, and the replica stands 0.12 %
+above the master.
+
