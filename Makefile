@@ -146,6 +146,14 @@ wake: all
 	$(SIGNOFF) sim $(CONFIG) wake --corner tt,slow,fast -j 3 --out build/wake
 
 #------------------------------------------------------------------------------
+# Tracking steps at every corner, as in CI
+#------------------------------------------------------------------------------
+.PHONY: tracking
+
+tracking: all flow
+	$(SIGNOFF) sim $(CONFIG) tracking --corner tt,slow,fast --at vstep=-0.03,0.03 -j 6 --out build/tracking
+
+#------------------------------------------------------------------------------
 # OpenROAD flow of the FSM (read by the fsm_flow bench)
 #------------------------------------------------------------------------------
 .PHONY: flow

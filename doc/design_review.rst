@@ -382,3 +382,61 @@ and 5.7). Neither bench needs the fallback at any corner, supply or
 sample of CI. The CI time fell with a larger time step, trtol 7 for the
 FSM's bridges, the model's offset deck beside its other decks and the new
 offset bench (README, section 6).
+
+5 Review of the tracking mode
+=============================
+
+The tracking mode was read as netlists, RTL, layout and benches, with the
+wake bench and the whole-circuit tracking bench on the extracted blocks.
+Four findings came out of it, and all four are mended below. No limit was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - A wake-up of the replica and the comparator moved branch 0 by
+       +11.0 % and the power-down by −5.3 % (1 us average, tt, extracted),
+       because the replica's mirror device and the comparator's tail
+       changed their channel charge on vpg.
+     - high
+     - The replica conducts all the time, its current steered below its
+       cascode between the pin and ground, and the comparator's tail takes
+       its gate from a leg of its own (vpt, 0.25 uA). Both cost supply
+       current, 1.25 uA in all.
+     - row ``tracking_wakeup_branch`` of signoff/burnish.toml (tt, slow
+       and fast, vref stepped by ±3 %), and the wake bench
+       (``make wake``).
+   * - R30
+     - In the first drawing of that fix the tracks of rs, fu, down and
+       downb ran beside vpg and vbg and coupled 2 to 10 fF each onto the
+       branch gates; the wake moved the branches by 0.36 %.
+     - medium
+     - Every channel and the trunk row keep a static track between a net
+       that switches in a step and vpg or vbg (doc/failures.md, 9.3).
+     - the same row, on the extracted distribution.
+   * - R31
+     - The band fingers, 0.38 um wide and 14 um long, carried 1.25 % of
+       the replica each, about 1.7 LSB, since a narrow channel carries more
+       current per width.
+     - low
+     - The fingers are 20 um long and carry 0.875 % each at tt. The model
+       reads the drawn fingers' share from an operating point with up and
+       with down high, and tracks with it.
+     - the model bench (``track_finger_pct``) and row
+       ``track_temperature``.
+   * - R32
+     - A down finger that fed the pin whenever down was low would hold the
+       pin at 3.5 mV with en low, close to the 4 mV (1 % of vref) that the
+       supply bench allows, and would load the external resistor while
+       asleep.
+     - low
+     - The down finger reaches the pin only through a switch on en as
+       well, and goes to ground while asleep.
+     - the supply bench's pin check with en low, at every corner.

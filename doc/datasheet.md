@@ -47,6 +47,7 @@ below.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | calibration clock, 1 MHz |
 | rst_n | input | power-on reset, active low, asynchronous |
+| track | input | after done, each rising edge starts one tracking step (section 11); tie low where the mode is not used |
 | vref | input | 0.4 V calibration reference |
 | pin | analog | external resistor, 400 kOhm to vss, with up to 5 pF |
 | out0 to out7 | output | branch currents, 1 uA each, sourced into 0.3 V up to vdd − 0.4 V |
@@ -333,8 +334,8 @@ of section 2 are given in the table below.
 
 | Signal | Direction | Function |
 |---|---|---|
-| track | in | a rising edge after done starts one tracking step; held low in the top level until the replica's fingers are drawn |
-| up, down | out | replica raised or lowered by one finger during a step; not connected yet |
+| track | in | a rising edge after done starts one tracking step, from the top level's pin |
+| up, down | out | replica raised or lowered by one finger during a step, to the distribution |
 | en | out | replica and comparator on, in the search and in a step |
 | err | out | code on 0 or 127, after the search and after each step |
 
