@@ -160,7 +160,7 @@ tracking: all flow
 
 FLOW_DIR := build/flow
 
-$(FLOW_DIR)/done: rtl/burnish_cal.sv tb/burnish_cal_power_tb.sv flow/config.mk flow/constraint.sdc \
+$(FLOW_DIR)/done: rtl/burnish_cal.sv tb/burnish_cal_power_tb.sv tb/burnish_cal_dut.svh flow/config.mk flow/constraint.sdc \
                   flow/run_flow.sh
 	bash flow/run_flow.sh $(FLOW_DIR)
 	touch $@

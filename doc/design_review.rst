@@ -408,8 +408,9 @@ changed.
      - high
      - The replica conducts all the time, its current steered below its
        cascode between the pin and ground, and the comparator's tail takes
-       its gate from a leg of its own (vpt, 0.25 uA). Both cost supply
-       current, 1.25 uA in all.
+       its gate from a leg of its own (vpt, 0.25 uA, its diode at the tail
+       devices' length so that the preamplifier keeps its gain,
+       doc/failures.md, 9.5). Both cost supply current, 1.25 uA in all.
      - row ``tracking_wakeup_branch`` of signoff/burnish.toml (tt, slow
        and fast, vref stepped by ±3 %), and the wake bench
        (``make wake``).

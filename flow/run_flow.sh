@@ -112,7 +112,7 @@ fi
 cells="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 activity="$out/activity"
 mkdir -p "$activity"
-if ! iverilog -g2012 -Wno-timescale -s burnish_cal_power_tb -o "$activity/power_tb.vvp" \
+if ! iverilog -g2012 -Wno-timescale -I "$root/tb" -s burnish_cal_power_tb -o "$activity/power_tb.vvp" \
         "$results/6_final.v" "$root/tb/burnish_cal_power_tb.sv" \
         -l "$cells/sg13g2_udp.v" -l "$cells/sg13g2_stdcell.v" > "$activity/compile.log" 2>&1; then
     grep -v "sorry: ifnone" "$activity/compile.log" | tail -n 20 >&2

@@ -52,7 +52,7 @@ def mirror(name):
 # name, size, nets of the source/drain strips from the left, gate
 PMOS_ROW = [
     ("XMbp",  {"w": "2u", "l": "10u", "ng": 1},     ["vcp", "vdd"],                 "vcp"),
-    ("XMtd",  {"w": "2.5u", "l": "3.3u", "ng": 1},  ["vpt", "vdd"],                 "vpt"),
+    ("XMtd",  {"w": "5u", "l": "10u", "ng": 1},     ["vpt", "vdd"],                 "vpt"),
     ("XMip",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vdd"],                 "en"),
     ("XMup",  {"w": "1u", "l": "0.5u", "ng": 1},    ["upb", "vdd"],                 "up"),
     ("XMdp",  {"w": "1u", "l": "0.5u", "ng": 1},    ["downb", "vdd"],               "down"),

@@ -73,12 +73,14 @@ XMfds  vss    enb  fd     vss  sg13_lv_nmos w=0.5u l=1u ng=1
 
 * comparator tail bias
 * The comparator's tail takes its own leg, so its switch kicks vpt and not
-* vpg. A quarter of the core's M1 unit gives 0.25 uA, and the diode's W/L of
-* 0.76 is an eighth of the tail's two 30u/10u units, so the tail draws about
-* 2 uA as it did on vpg.
+* vpg. A quarter of the core's M1 unit gives 0.25 uA. The diode is a twelfth
+* of the tail's two 30u/10u units at their length, and sits at a lower VSD
+* than they do, so the tail draws the current it drew on vpg (preamplifier
+* gain 9.8 at tt). A diode of 2.5u/3.3u, an eighth by W/L, gave the tail
+* 30 % less current and the preamplifier a gain of 7.
 XMtn   xt     vbn  vss    vss  sg13_lv_nmos w=5u  l=8u  ng=1  $ quarter of M1's 20u/8u
 XMtc   vpt    vcn  xt     vss  sg13_lv_nmos w=2.5u l=2u ng=1  $ quarter of Mc1
-XMtd   vpt    vpt  vdd    vdd  sg13_lv_pmos w=2.5u l=3.3u ng=1 $ W/L 0.76
+XMtd   vpt    vpt  vdd    vdd  sg13_lv_pmos w=5u  l=10u ng=1  $ a twelfth of the tail, same L
 
 * enable, up and down inverters
 XMin   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1

@@ -16,14 +16,6 @@ module burnish_cal_power_tb;
     logic       ok     = 1'b0;
     logic       track  = 1'b0;
     logic       cmp;
-    logic [6:0] trim;
-    logic       en;
-    logic       hold;
-    logic       strobe;
-    logic       up;
-    logic       down;
-    logic       done;
-    logic       err;
 
     logic       latch  = 1'b0;
     logic       marker = 1'b0;
@@ -32,21 +24,7 @@ module burnish_cal_power_tb;
     string      window;
     string      file;
 
-    burnish_cal dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .ok     (ok),
-        .track  (track),
-        .cmp    (cmp),
-        .trim   (trim),
-        .en     (en),
-        .hold   (hold),
-        .strobe (strobe),
-        .up     (up),
-        .down   (down),
-        .done   (done),
-        .err    (err)
-    );
+    `include "burnish_cal_dut.svh"
 
     always #(PERIOD / 2) clk = ~clk;
 

@@ -15,34 +15,12 @@ module burnish_cal_reset_tb;
     logic       ok;
     logic       track;
     logic       cmp;
-    logic [6:0] trim;
-    logic       en;
-    logic       hold;
-    logic       strobe;
-    logic       up;
-    logic       down;
-    logic       done;
-    logic       err;
 
     logic       running  = 1'b0;
     int         unknown  = 0;
     int         cycles   = 0;
 
-    burnish_cal dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .ok     (ok),
-        .track  (track),
-        .cmp    (cmp),
-        .trim   (trim),
-        .en     (en),
-        .hold   (hold),
-        .strobe (strobe),
-        .up     (up),
-        .down   (down),
-        .done   (done),
-        .err    (err)
-    );
+    `include "burnish_cal_dut.svh"
 
     // clk stays unknown until the clock is started
     always begin

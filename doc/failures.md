@@ -656,3 +656,14 @@ carries a third more current per width than the 14 um fingers of XMr. At
 20 um length the fingers give 0.875 % each, and the replica stands 0.12 %
 above the master.
 
+### 9.5 Comparator tail on a short diode
+The comparator's tail first took vpt from a diode of 2.5 um by 3.3 um, an
+eighth of the tail's W/L at a quarter of a master unit. The preamplifier's
+gain fell from 10.0 to 7.0 at tt and from 9.5 to 7.3 at fast (comparator
+bench, schematic), and the model's clocked offset deck at fast then saw
+one of its 16 comparators decide low, high, low, high over three 0.1 mV
+steps at its threshold. The short diode carried its current at a smaller
+VSG than 10 um devices of the same W/L. A diode of the tail's length, first
+an eighth and then a twelfth of its W/L to allow for the lower VSD, gave
+gains of 7.7 and 9.5 at fast, and the twelfth (5 um by 10 um) is built.
+
