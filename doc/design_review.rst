@@ -388,7 +388,7 @@ offset bench (README, section 6).
 
 The tracking mode was read as netlists, RTL, layout and benches, with the
 wake bench and the whole-circuit tracking bench on the extracted blocks.
-Four findings came out of it, and all four are mended below. No limit was
+Five findings came out of it, and all five are mended below. No limit was
 changed.
 
 .. list-table::
@@ -441,3 +441,14 @@ changed.
      - The down finger reaches the pin only through a switch on en as
        well, and goes to ground while asleep.
      - the supply bench's pin check with en low, at every corner.
+   * - R33
+     - Off NMOS switches from the replica's and the fingers' nodes to
+       ground leaked 1 to 3 nA each at fast, 70 C, and left the replica
+       1.05 % below the master, so the search ended 1.09 % high at fast.
+     - medium
+     - Every switch that is off while the pin is read is a PMOS with its
+       gate a volt above its source (doc/failures.md, 9.6).
+     - the dist bench's replica at fast (``make blocks``), the model's
+       mean at fast (``make model``) and rows ``function_corners`` and
+       ``tracking_master``.
+

@@ -53,6 +53,13 @@ def mirror(name):
 PMOS_ROW = [
     ("XMbp",  {"w": "2u", "l": "10u", "ng": 1},     ["vcp", "vdd"],                 "vcp"),
     ("XMtd",  {"w": "5u", "l": "10u", "ng": 1},     ["vpt", "vdd"],                 "vpt"),
+    ("XMsg",  {"w": "4u", "l": "0.5u", "ng": 2},    ["vss", "rs", "vss"],           "en"),
+    ("XMfup", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["pin", "fu"],                  "upb"),
+    ("XMfug", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fu", "vss"],                  "up"),
+    ("XMfdp", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["pin", "fe"],                  "down"),
+    ("XMfde", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "fd"],                   "enb"),
+    ("XMfdg", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fd", "vss"],                  "downb"),
+    ("XMfds", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fd", "vss"],                  "en"),
     ("XMip",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vdd"],                 "en"),
     ("XMup",  {"w": "1u", "l": "0.5u", "ng": 1},    ["upb", "vdd"],                 "up"),
     ("XMdp",  {"w": "1u", "l": "0.5u", "ng": 1},    ["downb", "vdd"],               "down"),
@@ -68,13 +75,6 @@ NMOS_ROW = [
     ("XMtn",  {"w": "5u", "l": "8u", "ng": 1},      ["vss", "xt"],                  "vbn"),
     ("XMtc",  {"w": "2.5u", "l": "2u", "ng": 1},    ["xt", "vpt"],                  "vcn"),
     ("XMsp",  {"w": "1u", "l": "1u", "ng": 1},      ["pin", "rs"],                  "en"),
-    ("XMsg",  {"w": "1u", "l": "1u", "ng": 1},      ["rs", "vss"],                  "enb"),
-    ("XMfup", {"w": "0.5u", "l": "1u", "ng": 1},    ["pin", "fu"],                  "up"),
-    ("XMfug", {"w": "0.5u", "l": "1u", "ng": 1},    ["fu", "vss"],                  "upb"),
-    ("XMfdp", {"w": "0.5u", "l": "1u", "ng": 1},    ["pin", "fe"],                  "downb"),
-    ("XMfde", {"w": "0.5u", "l": "1u", "ng": 1},    ["fe", "fd"],                   "en"),
-    ("XMfdg", {"w": "0.5u", "l": "1u", "ng": 1},    ["fd", "vss"],                  "down"),
-    ("XMfds", {"w": "0.5u", "l": "1u", "ng": 1},    ["fd", "vss"],                  "enb"),
     ("XMin",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vss"],                 "en"),
     ("XMun",  {"w": "1u", "l": "0.5u", "ng": 1},    ["upb", "vss"],                 "up"),
     ("XMdn",  {"w": "1u", "l": "0.5u", "ng": 1},    ["downb", "vss"],               "down"),
@@ -85,14 +85,15 @@ NMOS_ROW = [
 # Nets that switch in a tracking step keep a static track between them and
 # vpg or vbg. Beside them the first drawing coupled 5 to 10 fF onto the
 # branch gates and moved the branches by 0.36 % at a wake.
-PMOS_STRIP_NETS = ["vpg", "vbg", "vcp", "vpt", "holdb", "enb", "upb", "downb"]
-PMOS_GATE_NETS  = ["en", "up", "down", "hold", "vpt", "vcp"]
+PMOS_STRIP_NETS = ["vpg", "vbg", "vcp", "vpt", "holdb", "vss", "rs", "pin", "fu", "fe", "fd", "enb",
+                   "upb", "downb"]
+PMOS_GATE_NETS  = ["en", "up", "down", "enb", "upb", "downb", "hold", "vpt", "vcp"]
 NMOS_STRIP_NETS = ["mret", "xn", "zn", "vpg", "xb", "vbg", "vcp", "xt", "vpt", "holdb", "rs", "pin",
-                   "fu", "fe", "fd", "enb", "upb", "downb"]
-NMOS_GATE_NETS  = ["vbn", "vcn", "hold", "holdb", "en", "enb", "up", "upb", "down", "downb"]
+                   "enb", "upb", "downb"]
+NMOS_GATE_NETS  = ["vbn", "vcn", "hold", "holdb", "en", "up", "down"]
 TOP_NETS        = ["vpg", "vcp", "rs", "fu", "fd"]
-TRUNK_NETS      = ["vdd", "vpg", "vbg", "vcp", "vpt", "hold", "holdb", "rs", "fu", "fd", "en", "enb",
-                   "up", "upb", "down", "downb"]
+TRUNK_NETS      = ["vdd", "vpg", "vbg", "vcp", "vpt", "hold", "holdb", "rs", "pin", "fu", "fd", "en", "enb",
+                   "up", "upb", "down", "downb", "vss"]
 
 
 #------------------------------------------------------------------------------
@@ -312,7 +313,7 @@ def draw(drawing):
         trunk_ys[net].append(y)
 
     #--------------------------------------------------------------------------
-    # Cascode bias load, tail diode, inverters and branch gate hold, PMOS
+    # Cascode bias load, tail diode, ground steering, inverters and hold, PMOS
     #--------------------------------------------------------------------------
     below = Channel(drawing, pmos_strips, PMOS_STRIP_NETS, rails={"vdd": rail_bottom + RAIL / 2})
     above = Channel(drawing, pmos_gates, PMOS_GATE_NETS)
@@ -322,7 +323,7 @@ def draw(drawing):
             trunk_ys[net].append(y)
 
     #--------------------------------------------------------------------------
-    # NMOS copy, bias legs, steering switches and inverters, beside the trunks
+    # NMOS copy, bias legs, pin switch and inverters, beside the trunks
     #--------------------------------------------------------------------------
     nmos_left = trunks[TRUNK_NETS[-1]] + TRUNK_GAP
     vss_low = tie_low + 0.39
@@ -340,6 +341,11 @@ def draw(drawing):
     column = ptap(drawing, column_x, tie_low, column_x + 0.78, tie_high + 0.78)
     for metal in (low, high):
         drawing.rect("Metal1", metal[2] - 0.5, metal[1], column[2], metal[3])
+
+    # The PMOS row's ground switches reach the tie rail through the vss trunk.
+    drawing.rect("Metal1", trunks["vss"] - 0.3, low[1], low[0] + 0.5, low[3])
+    stack_via(drawing, trunks["vss"], vss_low)
+    trunk_ys["vss"].append(vss_low)
 
     #--------------------------------------------------------------------------
     # Trunks

@@ -53,7 +53,7 @@ XMc7   out7   vcp  mb7    vdd  sg13_lv_pmos w=20u l=1u  ng=2
 XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=41.77u l=14u ng=3  $ with the down finger, 1.0012 of the master at tt
 XMrc   rs     vcp  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ the branches' cascode, so mr sits where mb0..7 sit
 XMsp   pin    en   rs     vss  sg13_lv_nmos w=1u  l=1u  ng=1  $ steers to the pin while awake
-XMsg   vss    enb  rs     vss  sg13_lv_nmos w=1u  l=1u  ng=1  $ steers to ground while asleep
+XMsg   vss    en   rs     vdd  sg13_lv_pmos w=4u  l=0.5u ng=2 $ wide, so rs stays low enough for XMrc at slow
 
 * band fingers
 * Each finger carries about 0.9 % of the replica, one LSB at the codes the
@@ -62,14 +62,17 @@ XMsg   vss    enb  rs     vss  sg13_lv_nmos w=1u  l=1u  ng=1  $ steers to ground
 * belongs to the replica while en is high and down low, the up finger only
 * while up is high. Otherwise each is steered to ground, so vpg carries the
 * same load in every state and the pin carries nothing while asleep.
+* Every switch that is off while the pin is read is a PMOS with its gate a
+* volt above its source. Off NMOS switches to ground leaked 1 to 3 nA each
+* at fast, 70 C, and left the replica 1 % below the master.
 XMfu   fu     vpg  vdd    vdd  sg13_lv_pmos w=0.38u l=20u ng=1  $ narrow, so longer than XMr for one LSB
-XMfup  pin    up   fu     vss  sg13_lv_nmos w=0.5u l=1u ng=1
-XMfug  vss    upb  fu     vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XMfup  pin    upb  fu     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMfug  vss    up   fu     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMfd   fd     vpg  vdd    vdd  sg13_lv_pmos w=0.38u l=20u ng=1  $ narrow, so longer than XMr for one LSB
-XMfde  fe     en   fd     vss  sg13_lv_nmos w=0.5u l=1u ng=1
-XMfdp  pin    downb fe    vss  sg13_lv_nmos w=0.5u l=1u ng=1
-XMfdg  vss    down fd     vss  sg13_lv_nmos w=0.5u l=1u ng=1
-XMfds  vss    enb  fd     vss  sg13_lv_nmos w=0.5u l=1u ng=1
+XMfde  fe     enb  fd     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMfdp  pin    down fe     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMfdg  vss    downb fd    vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMfds  vss    en   fd     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * comparator tail bias
 * The comparator's tail takes its own leg, so its switch kicks vpt and not

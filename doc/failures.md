@@ -667,3 +667,15 @@ VSG than 10 um devices of the same W/L. A diode of the tail's length, first
 an eighth and then a twelfth of its W/L to allow for the lower VSD, gave
 gains of 7.7 and 9.5 at fast, and the twelfth (5 um by 10 um) is built.
 
+### 9.6 Steering switches that leaked into the pin
+With NMOS switches steering the replica and the fingers to ground, the
+replica stood 1.05 % below the master at fast (dist bench, schematic,
+code 77) against 0.11 % below before the mode, and the model's mean master
+error at fast rose to 1.09 %. At 70 C on the fast models each off NMOS
+switch between a node that feeds the pin and ground passed 1 to 3 nA at
+0.4 V, and a longer, narrower one (0.3 um by 4 um) still 1.3 nA. Every
+switch that is off while the pin is read is now a PMOS, whose gate sits a
+volt above its source, and the replica stands 0.12 % above the master at
+fast (dist bench, extracted, code 78). The pin's NMOS switch still leaks
+4 nA into the pin while asleep, 1.6 mV across Rext.
+
