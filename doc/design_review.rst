@@ -423,15 +423,17 @@ changed.
        that switches in a step and vpg or vbg (doc/failures.md, 9.3).
      - the same row, on the extracted distribution.
    * - R31
-     - The band fingers, 0.38 um wide and 14 um long, carried 1.25 % of
-       the replica each, about 1.7 LSB, since a narrow channel carries more
-       current per width.
-     - low
-     - The fingers are 20 um long and carry 0.875 % each at tt. The model
-       reads the drawn fingers' share from an operating point with up and
-       with down high, and tracks with it.
-     - the model bench (``track_finger_pct``) and row
-       ``track_temperature``.
+     - The band fingers, 0.38 um wide, carried 0.78 % of the replica at
+       slow and 1.01 % at fast, 0.82 to 1.61 LSB. Above one LSB the band
+       stops a step short of a fresh search's code: 9 wake-ups at fast,
+       vref +3 %, two codes away.
+     - medium
+     - The fingers are 1.5 um by 100 um and carry 0.55 to 0.57 %, between
+       half an LSB at slow and one LSB at fast (doc/failures.md, 9.4 and
+       9.7). The model reads the drawn fingers' share from an operating
+       point with up and with down high, and tracks with it.
+     - row ``tracking_wakeups`` at tt, slow and fast, the model bench
+       (``track_finger_pct``) and row ``track_temperature``.
    * - R32
      - A down finger that fed the pin whenever down was low would hold the
        pin at 3.5 mV with en low, close to the 4 mV (1 % of vref) that the

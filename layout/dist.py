@@ -7,9 +7,9 @@ from core import GAP, LINE, PAD, TRACK, Device, line, ntap, ptap, trunk
 # Sizes (um)
 #------------------------------------------------------------------------------
 MIRROR        = {"w": "42u", "l": "14u", "ng": 3}
-REPLICA       = {"w": "41.77u", "l": "14u", "ng": 3}
+REPLICA       = {"w": "41.90u", "l": "14u", "ng": 3}
 MIRROR_DUMMY  = {"w": "14u", "l": "14u", "ng": 1}       # one mirror finger
-FINGER        = {"w": "0.38u", "l": "20u", "ng": 1}     # one LSB of the replica
+FINGER        = {"w": "1.5u", "l": "100u", "ng": 1}     # 0.55 % of the replica
 CASCODE       = {"w": "20u", "l": "1u", "ng": 2}
 CASCODE_DUMMY = {"w": "10u", "l": "1u", "ng": 1}       # one cascode finger
 
@@ -17,7 +17,7 @@ MIRROR_WIDTH        = 43.44     # activ of the PCells above
 MIRROR_DUMMY_WIDTH  = 14.68
 CASCODE_WIDTH       = 3.06
 CASCODE_DUMMY_WIDTH = 1.68
-FINGER_WIDTH        = 20.68
+FINGER_WIDTH        = 100.68
 
 STUB       = 0.5      # widest poly stub to a gate contact
 RAIL       = 1.0      # ntap rail height
@@ -295,7 +295,7 @@ def draw(drawing):
 
     # One-LSB fingers either side of the row, at the top of its activ. Their
     # sources face outwards, so the pair is point-symmetric like the array.
-    finger_y = cascode_y + 10.0 - 0.38
+    finger_y = cascode_y + 10.0 - 1.5
     left = Device(drawing, "pmos", FINGER, centre - row_width / 2 - GAP - FINGER_WIDTH, finger_y)
     right = Device(drawing, "pmos", FINGER, centre + row_width / 2 + GAP, finger_y)
     for device, source, drain, net in ((left, 0, 1, "fu"), (right, 1, 0, "fd")):

@@ -50,25 +50,28 @@ XMc7   out7   vcp  mb7    vdd  sg13_lv_pmos w=20u l=1u  ng=2
 * XMr and the down finger together are half an LSB (0.36 % at code 64) wider
 * than the master, so the search leaves the master within half an LSB of
 * Vref/Rext instead of up to one LSB above.
-XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=41.77u l=14u ng=3  $ with the down finger, 1.0012 of the master at tt
+XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=41.90u l=14u ng=3  $ with the down finger, half an LSB over the master
 XMrc   rs     vcp  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ the branches' cascode, so mr sits where mb0..7 sit
 XMsp   pin    en   rs     vss  sg13_lv_nmos w=1u  l=1u  ng=1  $ steers to the pin while awake
 XMsg   vss    en   rs     vdd  sg13_lv_pmos w=4u  l=0.5u ng=2 $ wide, so rs stays low enough for XMrc at slow
 
 * band fingers
-* Each finger carries about 0.9 % of the replica, one LSB at the codes the
-* corners search. At 0.38 um the narrow channel raises the current per width
-* by a third, so the fingers are 20 um long against XMr's 14. The down finger
-* belongs to the replica while en is high and down low, the up finger only
-* while up is high. Otherwise each is steered to ground, so vpg carries the
-* same load in every state and the pin carries nothing while asleep.
+* Each finger carries about 0.55 % of the replica, more than half an LSB at
+* slow (0.95 %) and less than one at fast (0.63 %). The band then never lets
+* a step jump over it, and it holds the code within one LSB of a fresh
+* search at every corner. Narrow fingers (0.38 um) carried 0.78 % at slow
+* and 1.01 % at fast, 1.6 LSB there, so the fingers are 1.5 um wide and
+* their share is set by length. The down finger belongs to the replica
+* while en is high and down low, the up finger only while up is high.
+* Otherwise each is steered to ground, so vpg carries the same load in every
+* state and the pin carries nothing while asleep.
 * Every switch that is off while the pin is read is a PMOS with its gate a
 * volt above its source. Off NMOS switches to ground leaked 1 to 3 nA each
 * at fast, 70 C, and left the replica 1 % below the master.
-XMfu   fu     vpg  vdd    vdd  sg13_lv_pmos w=0.38u l=20u ng=1  $ narrow, so longer than XMr for one LSB
+XMfu   fu     vpg  vdd    vdd  sg13_lv_pmos w=1.5u l=100u ng=1  $ W/L a 200th of XMr's
 XMfup  pin    upb  fu     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMfug  vss    up   fu     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMfd   fd     vpg  vdd    vdd  sg13_lv_pmos w=0.38u l=20u ng=1  $ narrow, so longer than XMr for one LSB
+XMfd   fd     vpg  vdd    vdd  sg13_lv_pmos w=1.5u l=100u ng=1  $ W/L a 200th of XMr's
 XMfde  fe     enb  fd     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMfdp  pin    down fe     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
 XMfdg  vss    downb fd    vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1

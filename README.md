@@ -336,45 +336,51 @@ The ±1 code update of the tracking step merges into the next-state logic
 of every trim bit, so the FSM holds 348 cells against 189 before the mode;
 ABC maps for area and the die is 140 um square. With the gate closed 27 of
 its 34 flip-flops see no clock. After done the FSM draws 0.88 uW, 0.73 uA
-at 1.2 V, and with one 81-cycle tracking step a millisecond about 1.05 uW,
-0.88 uA, against the 1.75 uW that the ungated FSM drew at a uniform
-activity of 0.2. The quiescent current at tt with the FSM and the gate
-closed is then 3.55 + 0.73 = 4.28 uA. The replica's and comparator's share
-of a step is not counted yet, because their wake-up is not built.
+at 1.2 V, and with one 80-cycle tracking step a millisecond 0.88 uA,
+against the 1.75 uW that the ungated FSM drew at a uniform activity of 0.2.
+The quiescent current with the FSM and one tracking step a millisecond is
+given in section 3.7.
 
 ### 3.7 Tracking
 
-The model tracks the code over temperature with the mode's band decisions:
-calibrated at 27 C, each step compares the settled pin with the replica
-raised and lowered by one finger (one LSB at the 27 C code, 0.91 % at tt),
-with the same offset, replica and resistor draws as the search, and the
-code follows from 27 C up to 70 C and down to 0 C. The largest master error
-over 0 to 70 C and 2000 seeds is given in the table below (model on the
-params of `make model` at commit ebd8828; doc/datasheet.md, section 7).
+A tracking step wakes the replica and the comparator without touching vpg.
+The replica's mirror device conducts all the time, its current steered
+below its cascode to the pin while en is high and to ground otherwise, and
+the comparator's tail takes its gate from a bias leg of its own, vpt
+(doc/failures.md, 9.1). Both cost supply current, 1.25 uA in all. Two
+one-LSB fingers raise and lower the replica, and every switch that is off
+while the pin is read is a PMOS, because off NMOS switches leaked into the
+pin at fast (doc/failures.md, 9.6).
 
-| Corner | Searched at each temperature | Searched at 27 C, held | Searched at 27 C, tracked |
-|---|---|---|---|
-| tt, 1.2 V | 1.40 % | 16.48 % | −1.86 % |
-| slow, 1.08 V | 1.44 % | 16.82 % | −2.19 % |
-| fast, 1.32 V | 1.33 % | 15.55 % | 1.65 % |
+The tracking bench calibrates the whole circuit, steps vref by −3 % or
++3 % at 200 us, a stand-in for a temperature move because ngspice holds one
+temperature for a run, and raises track eight times, 120 us apart. Its
+rows in the CI run of section 6 are given in the table below (transistors,
+extracted analog blocks).
+
+TRACKING_README_TABLE
+
+The wake bench (`make wake`) holds the searched code with hold low and
+wakes the replica and the comparator for 48 cycles, as a step does. On the
+extracted blocks at tt branch 0 moves by WAKE_TT in the microsecond after
+the wake and by POWERDOWN_TT after the power-down, where the first drawing
+of the mode moved it by +11 % and −5 %.
+
+The model tracks the code over temperature with the same band decisions:
+calibrated at 27 C, each step compares the settled pin with the replica
+raised and lowered by the drawn finger (its share measured on an operating
+point at each corner), with the same offset, replica and resistor draws as
+the search, and the code follows from 27 C up to 70 C and down to 0 C. The
+largest master error over 0 to 70 C and 2000 seeds is given in the table
+below (`make model`, MODEL_COMMIT; doc/datasheet.md, section 7).
+
+DRIFT_README_TABLE
 
 The tracked master stays inside the specification's 3 % (row
 track_temperature) but above the mode's aim of 1 % (stretch row
 track_temperature_aim, in signoff/pending), because the code moves only
 once the master has left the band of one finger each side, so it lags by
-up to a finger in the direction of travel. From one model temperature to
-the next (10 C apart, and 27 C between 20 and 30 C) the code takes about 3
-steps on average and 5 at most.
-
-The wake bench (`make wake`) holds the searched code with hold low and
-wakes the replica and the comparator for 48 cycles, as a step does. On the
-extracted blocks at tt branch 0 moves by +11 % in the microsecond after
-the wake and by −5 % after the power-down, against the 0.1 % that the mode
-allows, because the replica's mirror device and the comparator's tail
-change their charge on vpg (doc/failures.md, 9.1). The replica's fingers,
-a wake-up that leaves vpg alone, the track port of the top level and the
-whole-circuit tracking bench are not built, and their rows stand in
-signoff/pending.
+up to a finger in the direction of travel.
 
 ## 4 Layout
 

@@ -47,7 +47,7 @@ below.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | calibration clock, 1 MHz |
 | rst_n | input | power-on reset, active low, asynchronous |
-| track | input | after done, each rising edge starts one tracking step (section 11); tie low where the mode is not used |
+| track | input | after done, each rising edge starts one tracking step (section 12); tie low where the mode is not used |
 | vref | input | 0.4 V calibration reference |
 | pin | analog | external resistor, 400 kOhm to vss, with up to 5 pF |
 | out0 to out7 | output | branch currents, 1 uA each, sourced into 0.3 V up to vdd − 0.4 V |
@@ -242,8 +242,8 @@ ebd8828).
 The code moves only once the master has left the band, so it lags the
 temperature by up to one finger: at tt the tracked mean lies about 0.3 %
 high while warming and 0.6 % low while cooling, against 0.12 % for a fresh
-search. The three curves at tt are shown below. The replica's fingers and
-the wake-up are not drawn yet, so these figures are the model's alone.
+search. The three curves at tt are shown below. The whole-circuit tracking
+bench checks the steps themselves on the drawn blocks (section 12).
 
 ![Master over temperature with tracking](temperature_tracking.png)
 
@@ -319,10 +319,8 @@ below.
 | Power with one tracking step a millisecond | 1.05 uW (0.88 uA at 1.2 V) |
 
 With the gate closed and no tracking, the quiescent current at tt with the
-FSM is 3.55 uA of analog blocks and buffers (sign-off run) and 0.73 uA of
-FSM, 4.28 uA against the 6 uA of the specification. The replica's and the
-comparator's share of a tracking step is not counted, because their
-wake-up is not built (section 13).
+FSM is IQ_NOTRACK, and with one tracking step a millisecond IQ_TRACK, against
+the 6 uA of the specification (section 12).
 
 A tracking step starts at a rising edge of track after done, synchronised
 on the free clock. The FSM raises en and up for 32 cycles, strobes, lowers
@@ -351,7 +349,41 @@ that the gate's enable never changes while the clock is high. It reports 0
 failed checks. The reset test tb/burnish_cal_reset_tb.sv counts 0 outputs
 left unknown.
 
-## 12 Layout
+## 12 Tracking
+
+After done, each rising edge of track starts one tracking step (section
+11). The replica's mirror device conducts all the time, and its current is
+steered below its cascode to the pin while en is high and to ground
+otherwise, so no wake-up changes the charge on vpg. The comparator's tail
+takes its gate from a bias leg of its own (vpt). Two fingers of about one
+LSB each (0.87 % of the replica at tt, 0.78 % at slow, 1.01 % at fast,
+model run) raise and lower the replica. The down finger belongs to the
+replica in the search, so the band is centred on the searched target.
+
+The tracking bench calibrates the whole circuit, steps vref by +3 % or
+−3 % at 200 us, a stand-in for a temperature move, and raises track every
+120 us, eight times. The results of the sign-off run are given in the
+table below. Wake-ups count the steps until the code lies within one LSB of
+the code that a search on operating points finds at the new vref. The
+branch change is the largest change of any branch through a 1 us average
+from a wake until the code moves, against its level before the wake.
+
+TRACKING_TABLE
+
+A few steps at tt after the +3 % step are shown below: the code moves by
+one LSB a step from 49 to 46, and the branches follow the master with no
+visible kick at the wakes and power-downs.
+
+![Tracking steps at tt](datasheet_tracking.png)
+
+The quiescent current with one tracking step a millisecond is the sum of
+the analog idle current after done, the charge that a step draws beyond it,
+and the FSM's current from the flow's power report (section 11). At tt it
+is given in the table below (sign-off run).
+
+IQ_TABLE
+
+## 13 Layout
 
 Every analog block is drawn with the kit's PCells by layout/burnish_layout.py
 and passes the kit's DRC and LVS. Their areas, as LVS reports them, are
@@ -375,7 +407,7 @@ given in the table below.
 
 ![Comparator](layout_burnish_comp.png)
 
-## 13 Limitations
+## 14 Limitations
 
 The preamplifier's gain is 9.4 to 9.6 at fast in the comparator bench
 (9.0 in the model bench's DC sweep), against the 10 of its plan, since its

@@ -679,3 +679,16 @@ volt above its source, and the replica stands 0.12 % above the master at
 fast (dist bench, extracted, code 78). The pin's NMOS switch still leaks
 4 nA into the pin while asleep, 1.6 mV across Rext.
 
+### 9.7 Band wider than an LSB at fast
+With fingers of 0.38 um by 20 um the tracking bench at fast, vref +3 %,
+stopped on code 76 against the fresh search's 74, 1.07 % below target,
+and counted 9 wake-ups (CI run of commit 76191ac). A band of ±f holds a
+code within one LSB of a fresh search only while f is below one LSB, and it
+never lets a step jump over it only while f is above half an LSB. The LSB
+is 0.95 % of the current at slow, 0.79 % at tt and 0.63 % at fast (codes
+28, 49 and 78), while the narrow fingers carried 0.78, 0.87 and 1.01 %,
+0.82 to 1.61 LSB. Fingers of 1.5 um by 100 um carry 0.545, 0.556 and
+0.570 % (0.57, 0.70 and 0.91 LSB, operating points on the schematic), and
+XMr is 41.90 um so that the replica with its down finger stays half an
+LSB over the master.
+
