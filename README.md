@@ -505,9 +505,10 @@ signoff/pending. On a clean clone of commit eb98c73 with an empty HOME, on
 an 8-core machine with nothing else running, it took 2,671 s (45 minutes)
 and was green: all six configurations ended SIGNOFF PASS, and
 signoff/pending held the part not built yet and the two unmet stretch
-figures (section 5). The figures of section 3 name this run. Later commits
-change only the README, the datasheet and its plots, the wording of
-signoff/pending and one row's description. The main
+figures (section 5). The figures of section 3 name this run. Commit
+d5ad323 then changed only the README, the datasheet and its plots, the
+wording of signoff/pending and one row's description, and its clean-clone
+run was green in 2,803 s with every figure of the run of eb98c73. The main
 configuration runs on 5 cores beside the five block configurations, which
 run one after another on the other 3, and each configuration's time is
 printed in the log. The time went as given in the table below.
