@@ -231,10 +231,9 @@ searched at one supply end and held at the other, `signoff sim
 signoff/burnish.toml supply --corner tt,slow,fast` at commit eb98c73)
 moves the master by +0.28 and −0.27 % at tt, +0.46 and −0.46 % at slow and
 +0.30 and −0.31 % at fast.
-`make crossings` at commit b33a002, before the tracking mode and not run
-again since (doc/crossings.md), calibrates at the
+`make crossings` at commit 0c85b33 (doc/crossings.md) calibrates at the
 four corner crossings and from a 1 ms ramp within −0.06 to +0.34 %, err
-low, with the pin residual at the strobe 0.067 % at worst (fast MOS, 70 C,
+low, with the pin residual at the strobe 0.075 % at worst (fast MOS, 70 C,
 1.08 V).
 
 ### 3.4 Block benches
@@ -299,12 +298,12 @@ well (doc/datasheet.md, sections 5 to 7): spread sigma 0.397 % at slow and
 against transistors 3.4e-5 and 1.2e-5 percentage points.
 
 The same comparison at slow, 1.08 V (`signoff sim signoff/burnish.toml
-spread --corner slow` at commit 17d24a4, before the tracking mode changed
-the distribution, not run again since) puts the transistors' mean at
-0.266 % and the model's at 0.213 %, 0.54 standard errors apart, with a
-sigma ratio of 1.09 (doc/datasheet.md, section 6). Calibrated at 27 C and
-held, the master moves by −9.3 % at 0 C and +14.9 % at 70 C at tt (model
-run, doc/datasheet.md, section 7), because the core current is PTAT.
+spread --corner slow` at commit 0c85b33, the circuit of eb98c73) puts the
+transistors' mean at 0.218 % and the model's at 0.269 %, 0.50 standard
+errors apart, with a sigma ratio of 1.17 (doc/datasheet.md, section 6).
+Calibrated at 27 C and held, the master moves by −9.3 % at 0 C and +14.9 %
+at 70 C at tt (model run, doc/datasheet.md, section 7), because the core
+current is PTAT.
 
 ### 3.6 Calibration logic
 
@@ -508,7 +507,9 @@ signoff/pending held the part not built yet and the two unmet stretch
 figures (section 5). The figures of section 3 name this run. Commit
 d5ad323 then changed only the README, the datasheet and its plots, the
 wording of signoff/pending and one row's description, and its clean-clone
-run was green in 2,803 s with every figure of the run of eb98c73. The main
+run was green in 2,803 s with every figure of the run of eb98c73. The
+slow spread run and `make crossings` were then run again at commit
+0c85b33 on the same circuit, and only their documents changed. The main
 configuration runs on 5 cores beside the five block configurations, which
 run one after another on the other 3, and each configuration's time is
 printed in the log. The time went as given in the table below.

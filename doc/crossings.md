@@ -17,17 +17,18 @@ crossings/burnish_crossings.toml and gate nothing.
 ## 2 Results
 
 Each figure below comes from one run of `make crossings` at commit
-b33a002, which calls `signoff sim crossings/burnish_crossings.toml powerup`
-at the four crossings without mismatch. All five analog blocks are the
-extracted layouts; the kit's buffer cells and the top-level wiring are the
-schematic. The run took 17 minutes on two cores.
+0c85b33 (the circuit of eb98c73, with the tracking mode), which calls
+`signoff sim crossings/burnish_crossings.toml powerup` at the four
+crossings without mismatch. All five analog blocks are the extracted
+layouts; the kit's buffer cells and the top-level wiring are the
+schematic. The run took 21 minutes on two cores.
 
 | Crossing | Code | Master error | Branch error | start | ok | done | Pin residual at the strobe | iq |
 |---|---|---|---|---|---|---|---|---|
-| slow_bcs | 50 | 0.34 % | 0.15 % | 10.1 us | 10.6 us | 177.5 us | 0.049 % | 3.55 uA |
-| fast_low | 78 | 0.04 % | 0.57 % | 4.2 us | 5.0 us | 177.5 us | 0.067 % | 3.66 uA |
-| fast_wcs | 51 | 0.26 % | 0.56 % | 3.7 us | 5.0 us | 177.5 us | 0.050 % | 3.71 uA |
-| tt_ramp1ms | 49 | −0.06 % | 0.26 % | 374.1 us | 500.0 us | 1167.5 us | 0.047 % | 3.55 uA |
+| slow_bcs | 50 | 0.34 % | 0.13 % | 10.2 us | 10.7 us | 177.5 us | 0.054 % | 4.72 uA |
+| fast_low | 78 | 0.04 % | 0.46 % | 4.3 us | 5.0 us | 177.5 us | 0.075 % | 4.87 uA |
+| fast_wcs | 51 | 0.25 % | 0.45 % | 3.8 us | 5.0 us | 177.5 us | 0.051 % | 4.92 uA |
+| tt_ramp1ms | 49 | −0.06 % | 0.21 % | 374.1 us | 500.0 us | 1167.5 us | 0.048 % | 4.73 uA |
 
 Times count from the start of the supply ramp. From the 1 ms ramp the core
 starts at 374 us, while the supply is near 0.45 V, and done rises 167.5 us
@@ -39,4 +40,4 @@ Every crossing calibrates with err low, each master error lies within the
 1 % residual row, and each pin residual at the strobe lies inside the
 0.1 % that the master error budget allows for settling. fast_low, whose
 residual was 0.19 % with the branch gates joined to vpg during the search,
-now settles to 0.067 %.
+now settles to 0.075 %.
