@@ -692,3 +692,14 @@ is 0.95 % of the current at slow, 0.79 % at tt and 0.63 % at fast (codes
 XMr is 41.90 um so that the replica with its down finger stays half an
 LSB over the master.
 
+### 9.8 Search points that failed in the schematic dist bench
+The dist bench with `--schematic` at slow (no mismatch) ended on code 6
+and then on code 26, against 28 on the extracted blocks. Some of its
+operating points had failed gmin and source stepping, and the control
+section read the pin of a failed point as a decision. Neither the old nor
+the new distribution converges there on the schematic trim array. Every
+run on the extracted blocks (the dist configuration's 8 samples and CI's
+nominal runs) converged. The fix is not built: the bench's search should
+fail when an operating point does not converge, as the scripted benches
+do.
+
