@@ -8,6 +8,7 @@ BLOCKS  := signoff/burnish_core.toml signoff/burnish_startup.toml signoff/burnis
            signoff/burnish_dist.toml signoff/burnish_comp.toml
 COSIM   := build/cosim/burnish_cal.so
 RTL     := rtl/burnish_cal.sv rtl/burnish_cal_cosim.sv rtl/sim/sg13g2_lgcp_1.sv
+HEADERS := rtl/burnish_band.svh
 DRAWN   := burnish_core burnish_startup burnish_trim burnish_dist burnish_comp
 GDS     := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -21,14 +22,19 @@ all: netlists layout cosim
 #------------------------------------------------------------------------------
 # vlnggen names its library after the first .v file, and there is none, so the
 # library it leaves as .so is renamed.
-$(COSIM): $(RTL)
+$(COSIM): $(RTL) $(HEADERS)
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -b -- vlnggen --top-module burnish_cal_cosim \
+	cd build/cosim && ngspice -b -- vlnggen --top-module burnish_cal_cosim -I../../rtl \
 	    $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	test -f build/cosim/.so || (cat build/cosim/vlnggen.log; exit 1)
 	mv build/cosim/.so $@
 
 cosim: $(COSIM)
+
+# The band table is committed. It is made again whenever its generator or the
+# trim array's design changes.
+rtl/burnish_band.svh: rtl/burnish_band.py spice/burnish_trim.py
+	$(PYTHON) rtl/burnish_band.py
 
 netlists: spice/burnish_trim.spice
 
@@ -36,7 +42,7 @@ spice/burnish_trim.spice: spice/burnish_trim.py
 	$(PYTHON) spice/burnish_trim.py
 
 # PCells are created one at a time in one process.
-$(GDS) &: layout/*.py spice/burnish_trim.py
+$(GDS) &: layout/*.py spice/burnish_trim.py spice/burnish_dist.spice
 	$(KLAYOUT_PYTHON) layout/burnish_layout.py build/gds $(DRAWN)
 
 layout: $(GDS)
@@ -57,11 +63,11 @@ build/.deps: requirements.txt
 unit: build/.deps
 	$(PYTHON) -m pytest -q tests
 
-# The whole circuit runs on five eighths of the cores while the drawn blocks
-# are signed off alone, one after another, on the rest. Every configuration
-# runs, and any failure fails the target.
+# The whole circuit runs on three quarters of the cores while the drawn
+# blocks are signed off alone, one after another, on the rest. Every
+# configuration runs, and any failure fails the target.
 CORES      := $(shell nproc)
-MAIN_CORES := $(shell echo $$(( $(CORES) * 5 / 8 > 1 ? $(CORES) * 5 / 8 : 1 )))
+MAIN_CORES := $(shell echo $$(( $(CORES) * 3 / 4 > 1 ? $(CORES) * 3 / 4 : 1 )))
 REST_CORES := $(shell echo $$(( $(CORES) - $(MAIN_CORES) > 1 ? $(CORES) - $(MAIN_CORES) : 1 )))
 
 signoff: all flow
@@ -160,8 +166,8 @@ tracking: all flow
 
 FLOW_DIR := build/flow
 
-$(FLOW_DIR)/done: rtl/burnish_cal.sv tb/burnish_cal_power_tb.sv tb/burnish_cal_dut.svh flow/config.mk flow/constraint.sdc \
-                  flow/run_flow.sh
+$(FLOW_DIR)/done: rtl/burnish_cal.sv $(HEADERS) tb/burnish_cal_power_tb.sv tb/burnish_cal_dut.svh flow/config.mk \
+                  flow/constraint.sdc flow/run_flow.sh
 	bash flow/run_flow.sh $(FLOW_DIR)
 	touch $@
 

@@ -8,9 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "spice"))
 import burnish_trim
 from gmr_measure import code_bits
 
-OUTPUT_V   = 0.6         # V, branch outputs, inside 0.3 V to vdd - 0.4 V at both supplies
-HEADROOM_V = 0.4         # V, the noise branch sits this far below the supply
-SOURCE_R   = "1k"        # bits, en, clk and vref through a real source impedance
+OUTPUT_V    = 0.6        # V, branch outputs, inside 0.3 V to vdd - 0.4 V at both supplies
+HEADROOM_V  = 0.4        # V, the noise branch sits this far below the supply
+SOURCE_R    = "1k"       # every control input and vref through a real source impedance
+BAND_PIECES = 4          # band0..band3 of burnish_dist
 
 
 def core(env, header, supply, code=None, ac=False):
@@ -45,11 +46,18 @@ def circuit(env, header, supply, code=None, enable=True, noise_branch=False):
     lines = core(env, header, supply, code, ac=noise_branch)
     lines += [
         "",
-        "* distribution and comparator, strobe held low, branch gates joined, no finger moved",
-        "Xdist  vdd 0 vbn vcn en hold up down pin vpg vcp vpt mret out0 out1 out2 out3 out4",
-        "+      out5 out6 out7 burnish_dist",
-        "Vup    up     0      0",
-        "Vdown  down   0      0",
+        "* distribution and comparator, strobe held low, branch gates joined, no finger or band piece moved",
+        "Xdist  vdd 0 vbn vcn en hold up down band0 band1 band2 band3 pin vpg vcp vpt mret",
+        "+      out0 out1 out2 out3 out4 out5 out6 out7 burnish_dist",
+        "Vup    ups    0      0",
+        f"Rup    ups    up     {SOURCE_R}",
+        "Vdown  downs  0      0",
+        f"Rdown  downs  down   {SOURCE_R}",
+    ]
+    for piece in range(BAND_PIECES):
+        lines += [f"Vband{piece} band{piece}s 0      0",
+                  f"Rband{piece} band{piece}s band{piece}  {SOURCE_R}"]
+    lines += [
         "Vmaster mret  0      0",
         "Vhold  holds  0      0",
         f"Rhold  holds  hold   {SOURCE_R}",

@@ -31,8 +31,8 @@ Xb4     t4     lo     vdd  0  sg13g2_buf_2
 Xb5     t5     lo     vdd  0  sg13g2_buf_2
 Xb6     t6     vdd    vdd  0  sg13g2_buf_2
 
-Xdist   vdd 0 vbn vcn vdd 0 0 0 pind vpg vcp vpt mret o0 o1 o2 o3 o4 o5 o6 o7
-+       burnish_dist
+Xdist   vdd 0 vbn vcn vdd 0 0 0 0 0 0 0 pind vpg vcp vpt mret o0 o1 o2 o3 o4 o5 o6
++       o7 burnish_dist
 Vmret   mret   0      0
 Rpind   pind   0      {rext}
 Vo0     o0     0      0.6

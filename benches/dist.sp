@@ -47,8 +47,8 @@ Bt6     t6s    0      v = {vdd} * ((1 - v(settle)) * bit(v(code), 64) + v(settle
 *------------------------------------------------------------------------------
 * Device under test and its loads
 *------------------------------------------------------------------------------
-Xdut    vdd 0 vbn vcn en hold 0 0 pin vpg vcp vpt mret out0 out1 out2 out3 out4
-+       out5 out6 out7 burnish_dist
+Xdut    vdd 0 vbn vcn en hold 0 0 0 0 0 0 pin vpg vcp vpt mret out0 out1 out2 out3
++       out4 out5 out6 out7 burnish_dist
 Vmret   mret   0      0
 
 * The comparator's tail hangs on vpt and powers down with en.

@@ -16,11 +16,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "spice"))
 import burnish_trim
-from analog_chain import OUTPUT_V, SOURCE_R, circuit
+from analog_chain import BAND_PIECES, OUTPUT_V, SOURCE_R, circuit
 from bench_run import environment, simulate
 from burnish_model import ModelError, sar, searched_replica
 from gmr_measure import MeasureError, parse_values
-from model_measure import (check_converged, check_sweep, device_line, finger_ratio, integrated_rms, mismatch_header,
+from model_measure import (check_converged, check_sweep, device_line, finger_shares, integrated_rms, mismatch_header,
                            offset_sigma, pair_sigma, read_raw, relative_sigma, residual_fraction,
                            section_header, seed_comparison, settled_ratio, sheet_spread, sigma, staircase_offset,
                            top_loads)
@@ -201,23 +201,36 @@ def master_bias(env, code):
 
 
 def finger_share(env, code):
-    """The tracking fingers' current over the replica's, the mean of the
-    step with up high and the step with down high."""
+    """Shares of the replica that the up finger, the down base and each band
+    piece carry, one control raised at a time with the branch gates joined,
+    as in a tracking step."""
     vdd = env["vdd"]
     lines = circuit(env, env["header"], vdd, code)
-    control = ["op", "let i_base = i(vsense)", "print i_base",
-               f"alter vup dc = {vdd}", "op", "let i_up = i(vsense)", "print i_up",
-               "alter vup dc = 0", f"alter vdown dc = {vdd}", "op", "let i_down = i(vsense)", "print i_down"]
+    controls = [("up", "vup"), ("down", "vdown")] + [(f"band{piece}", f"vband{piece}")
+                                                     for piece in range(BAND_PIECES)]
+    control = ["op", "let i_replica = i(vsense)", "print i_replica"]
+    for name, source in controls:
+        control += [f"alter {source} dc = {vdd}", "op", f"let i_{name} = i(vsense)", f"print i_{name}",
+                    f"alter {source} dc = 0"]
+    names = ("i_replica", *(f"i_{name}" for name, _ in controls))
     folder = Path(env["dir"]) / "blocks"
-    values = simulate(folder, "finger", deck("model tracking fingers", lines, control),
-                      ("i_base", "i_up", "i_down"), env["temp"])
+    values = simulate(folder, "finger", deck("model tracking fingers", lines, control), names, env["temp"])
     check_converged((folder / "finger.log").read_text())
-    return finger_ratio(values["i_base"], values["i_up"], values["i_down"])
+    lowered = [values[f"i_{name}"] for name, _ in controls[1:]]
+    return finger_shares(values["i_replica"], values["i_up"], lowered)
 
 
 #------------------------------------------------------------------------------
 # Mismatch
 #------------------------------------------------------------------------------
+def replica_copy(copy):
+    """One copy of burnish_dist with its own pin, in the search's state."""
+    return [f"Xd{copy} vdd 0 vbn vcn en low low low low low low low pin{copy} vpg{copy} vcp{copy} vpt{copy}"
+            f" mret{copy} vout vout vout vout vout vout vout vout burnish_dist",
+            f"Vm{copy} mret{copy} 0 0",
+            f"Vs{copy} pin{copy} pinr{copy} 0", f"Rx{copy} pinr{copy} 0 {{rext}}"]
+
+
 def replica_copies(env, bias):
     """Replica over master in each of many copies of burnish_dist.
 
@@ -238,15 +251,13 @@ def replica_copies(env, bias):
                  f"Vdd    vdd    0      {env['vdd']}",
                  f"Vbn    vbn    0      {bias['vbn']:.9g}",
                  f"Vcn    vcn    0      {bias['vcn']:.9g}"]
-        lines += ["", "* copies of the distribution, each with its own pin",
+        lines += ["", "* copies of the distribution, each with its own pin, hold, fingers and band pieces low",
                   f"Ven    ens    0      {env['vdd']}", f"Ren    ens    en     {SOURCE_R}",
+                  "Vlow   lows   0      0", f"Rlow   lows   low    {SOURCE_R}",
                   f"Vout   vout   0      {OUTPUT_V}"]
         names = []
         for copy in range(COPIES // REPLICA_GROUPS):
-            lines += [f"Xd{copy} vdd 0 vbn vcn en 0 0 0 pin{copy} vpg{copy} vcp{copy} vpt{copy} mret{copy}"
-                      " vout vout vout vout vout vout vout vout burnish_dist",
-                      f"Vm{copy} mret{copy} 0 0",
-                      f"Vs{copy} pin{copy} pinr{copy} 0", f"Rx{copy} pinr{copy} 0 {{rext}}"]
+            lines += replica_copy(copy)
             names.append(f"ratio_{copy}")
         control = ["op"]
         for name in names:
@@ -626,13 +637,13 @@ def block_terms(env):
         devices = device_copies(env, header, bias)
         units = sheet_units(env, bias["i_rtop"])
         strobe = pin_steps(env)
-        finger = finger_share(env, code)
+        fingers = finger_share(env, code)
         noise = branch_noise(env, code)
         clocked = clocked_run.result()
     return {"sweeps": sweeps, "code": code, "bias": bias, "master": master,
             "replica_sigma": replica_sigma, "replica_mean": replica_mean, "preamp": preamp,
             "devices": devices, "clocked": clocked, "strobe": strobe, "units": units, "noise": noise,
-            "finger": finger}
+            "fingers": fingers}
 
 
 #------------------------------------------------------------------------------
@@ -700,7 +711,7 @@ def main(argv=()):
                       "unit": devices["unit"], "sheet": sheet},
             "offset_mean_v": blocks["clocked"]["mean"],
             "replica_hold": strobe["hold_factor"],
-            "finger": blocks["finger"],
+            "fingers": blocks["fingers"],
             "strobe": {"currents": strobe["currents"], "shares": strobe["shares"]},
             "sweeps": blocks["sweeps"],
         }

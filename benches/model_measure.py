@@ -3,10 +3,13 @@
 #------------------------------------------------------------------------------
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl"))
+import burnish_band
 from gmr_measure import MeasureError, finite
 
 # A failed operating point falls back to a transient one without an error.
@@ -14,6 +17,18 @@ NOT_CONVERGED = re.compile(r"(?im)^.*(transient op|source stepping failed|"
                            r"too many iterations without convergence).*$")
 LIB_LINE = re.compile(r"(?im)^(\.lib\s+)(\S+)(\s+)(\w+)\s*$")
 SEED_OPTION = re.compile(r"(?i)\bseed\s*=\s*\d+")
+
+# Each tracking finger against its drawn share of one unit finger. The check
+# is for the fingers' wiring: a piece on its neighbour's control is off by a
+# factor of 2, and the up finger in place of the base by 1.5. A stack of
+# eight units carries only 0.7 of an eighth at fast, so a finger may depart
+# from its weight by 40 %.
+FINGER_WEIGHTS = {"up finger": burnish_band.UP / burnish_band.FINGER_UNIT,
+                  "down base": burnish_band.BASE / burnish_band.FINGER_UNIT,
+                  **{f"band piece {k}": share / burnish_band.FINGER_UNIT
+                     for k, share in enumerate(burnish_band.PIECES)}}
+FINGER_SPREAD  = 0.4        # largest relative departure of a finger from its weight times the fitted unit
+UNIT_SPREAD    = 0.2        # largest relative departure of the fitted unit from its design share
 
 
 #------------------------------------------------------------------------------
@@ -230,20 +245,37 @@ def residual_fraction(before, at_strobe, final):
     return fraction
 
 
-def finger_ratio(base, raised, lowered):
-    """One tracking finger over the replica: half the span between the
-    replica raised and lowered, over the replica alone. The fingers must
-    raise and lower it by similar amounts."""
-    base, raised, lowered = (finite(name, value) for name, value in
-                             (("replica", base), ("replica raised", raised), ("replica lowered", lowered)))
-    if not base > 0:
-        raise MeasureError(f"replica current {base:g} A is not positive")
-    up, down = raised / base - 1, 1 - lowered / base
-    if not (up > 0 and down > 0):
-        raise MeasureError(f"the fingers move the replica by {up:+.3%} and {-down:+.3%}")
-    if abs(up - down) > 0.25 * (up + down):
-        raise MeasureError(f"the fingers differ: {up:.3%} up, {down:.3%} down")
-    return (up + down) / 2
+def finger_shares(replica, raised, lowered):
+    """Shares of the replica: u = I_up / I_r - 1 for the up finger, and
+    1 - I_k / I_r for the down base and each band piece, `lowered` holding
+    the replica with the base and then with each piece removed.
+
+    Every share must be positive and lie within FINGER_SPREAD of its drawn
+    weight times the unit that fits them all, sum(share) / sum(weight), and
+    that unit within UNIT_SPREAD of the design's unit finger.
+    """
+    replica = finite("replica", replica)
+    if not replica > 0:
+        raise MeasureError(f"replica current {replica:g} A is not positive")
+    if not isinstance(lowered, (list, tuple)) or len(lowered) != 1 + burnish_band.BAND_BITS:
+        raise MeasureError(f"the replica lowered needs the base and {burnish_band.BAND_BITS} pieces")
+    shares = {"up finger": finite("replica raised", raised) / replica - 1}
+    for name, current in zip(list(FINGER_WEIGHTS)[1:], lowered):
+        shares[name] = 1 - finite(f"replica less the {name}", current) / replica
+    for name, share in shares.items():
+        if not share > 0:
+            raise MeasureError(f"the {name} moves the replica by {share:+.4%}, not in its own direction")
+
+    unit = sum(shares.values()) / sum(FINGER_WEIGHTS.values())
+    if abs(unit / burnish_band.FINGER_UNIT - 1) > UNIT_SPREAD:
+        raise MeasureError(f"the unit finger carries {unit:.4%} of the replica, against {burnish_band.FINGER_UNIT:.4%}")
+    for name, share in shares.items():
+        expected = FINGER_WEIGHTS[name] * unit
+        if abs(share / expected - 1) > FINGER_SPREAD:
+            raise MeasureError(f"the {name} carries {share:.4%} of the replica, {share / expected:.2f} times "
+                               f"its {FINGER_WEIGHTS[name]:.4g} of the unit ({expected:.4%})")
+    return {"up": shares["up finger"], "base": shares["down base"],
+            "pieces": [shares[f"band piece {k}"] for k in range(burnish_band.BAND_BITS)]}
 
 
 def window_mean(time, values, end, window):

@@ -11,7 +11,7 @@ burnish wake bench: branches while the replica and comparator wake and power dow
 * 30 us         en rises with hold low, as a tracking step wakes them
 * 30 to 62 us   up high, the replica raised by one finger
 * 61, 77 us     strobes with the replica raised and lowered
-* 62 to 78 us   down high, the replica lowered by one finger
+* 62 to 78 us   down and every band piece high, the replica lowered
 * 78 us         en falls, 48 cycles after the wake as in the FSM
 * 150 us        end
 
@@ -44,8 +44,8 @@ Bt6     t6s    0      v = {vdd} * bit(v(code), 64)
 *------------------------------------------------------------------------------
 * Distribution, comparator and loads
 *------------------------------------------------------------------------------
-Xdut    vdd 0 vbn vcn en hold up down pin vpg vcp vpt mret out0 out1 out2 out3
-+       out4 out5 out6 out7 burnish_dist
+Xdut    vdd 0 vbn vcn en hold up down band0 band1 band2 band3 pin vpg vcp vpt mret
++       out0 out1 out2 out3 out4 out5 out6 out7 burnish_dist
 Vmret   mret   0      0
 Xcomp   vdd 0 vpt pin vref clk en cmp  burnish_comp
 Vref    vrefs  0      {vref}
@@ -74,6 +74,13 @@ Vup     upr    0      pwl(0 0 30u 0 30.1u {vdd} 62u {vdd} 62.1u 0)
 Rup     upr    up     1k
 Vdown   downr  0      pwl(0 0 62u 0 62.1u {vdd} 78u {vdd} 78.1u 0)
 Rdown   downr  down   1k
+
+* Every band piece moves with down, the most charge that any code's step
+* puts on vpg.
+Rband0  downr  band0  1k
+Rband1  downr  band1  1k
+Rband2  downr  band2  1k
+Rband3  downr  band3  1k
 
 * resistor pin
 Vsense  pin    pinr   0
@@ -116,17 +123,22 @@ alter vsearch dc = 0
 
 tran 10n 150u 0 20n
 
-* branch 0 and 1 through a 1 us average, against their level before the wake
+* branch 0 and 1 through a 1 us and a 100 ns average, from the en edge on,
+* against their level before the wake
 let nfail = 0
 let wake_pct = 0
 let powerdown_pct = 0
+let wake_peak_pct = 0
+let powerdown_peak_pct = 0
 foreach k 0 1
   let iref = 1e99
   meas tran iref avg i(vo$k) from=20u to=29u > /dev/null
   if abs(iref) > 1e98
     let nfail = nfail + 1
   end
-  let start = 30.2u
+
+  * 1 us windows every 200 ns
+  let start = 30u
   while start < 149u
     let iwin = 1e99
     let stop = start + 1u
@@ -146,6 +158,29 @@ foreach k 0 1
       end
     end
     let start = start + 0.2u
+  end
+
+  * 100 ns windows every 50 ns
+  let start = 30u
+  while start < 149.9u
+    let iwin = 1e99
+    let stop = start + 100n
+    meas tran iwin avg i(vo$k) from=$&start to=$&stop > /dev/null
+    if abs(iwin) > 1e98
+      let nfail = nfail + 1
+    else
+      let moved = (iwin / iref - 1) * 100
+      if start < 77.9u
+        if abs(moved) > abs(wake_peak_pct)
+          let wake_peak_pct = moved
+        end
+      else
+        if abs(moved) > abs(powerdown_peak_pct)
+          let powerdown_peak_pct = moved
+        end
+      end
+    end
+    let start = start + 50n
   end
 end
 
@@ -168,7 +203,7 @@ else
   let awake_pct = (iawake / ibefore - 1) * 100
   let after_pct = (iasleep / ibefore - 1) * 100
   let code = searched
-  print code wake_pct powerdown_pct awake_pct after_pct
+  print code wake_pct powerdown_pct wake_peak_pct powerdown_peak_pct awake_pct after_pct
 end
 .endc
 .end

@@ -171,19 +171,42 @@ def temperature(model, label, doc):
     whole.legend(fontsize=7, loc="upper left")
     close.set_ylim(-2.5, 2.5)
     figure.suptitle(f"Master at tt, {params['vdd']:g} V, model, mean and range of {params['seeds']} seeds, "
-                    f"finger {params['finger'] * 100:.2f} % ({label})", fontsize=8)
+                    f"band of {burnish_model.band_width_text(params)} ({label})", fontsize=8)
     save(figure, doc / "temperature_tracking.png")
+
+
+#------------------------------------------------------------------------------
+# Tracking band over the code range
+#------------------------------------------------------------------------------
+def band(model, label, doc):
+    figure, axes = plt.subplots(1, 3, sharey=True, figsize=(7.6, 3.6))
+    for axis, (corner, colour) in zip(axes, CORNERS):
+        params = burnish_model.load(model / "spec" / "model" / corner / "model_params.json")
+        edges = burnish_model.band_edges(params)
+        codes = np.arange(len(edges["low"]))
+        axis.fill_between(codes, edges["search_low"] * 100, edges["search_high"] * 100, color="0.85", lw=0,
+                          label="fresh search")
+        axis.plot(codes, edges["low"] * 100, color=colour, label="code moves down below")
+        axis.plot(codes, edges["high"] * 100, color=colour, ls="--", label="code moves up above")
+        axis.plot(codes, (edges["low"] + edges["high"]) * 50, color="k", lw=0.6, label="band centre")
+        axis.set_title(f"{corner}, {params['vdd']:g} V, {params['hold_temp']:g} C", fontsize=8)
+        axis.set_xlabel("trim code")
+        axis.grid(True, lw=0.3)
+    axes[0].set_ylabel("master error (%)")
+    axes[0].legend(fontsize=6, loc="lower left")
+    figure.suptitle(f"Tracking band about the target, nominal circuit, model ({label})", fontsize=8)
+    save(figure, doc / "datasheet_band.png")
 
 
 #------------------------------------------------------------------------------
 # Tracking steps at tt
 #------------------------------------------------------------------------------
 def tracking_steps(spec, label, doc):
-    folder = spec / "tracking" / "tt_vstep_0.03" / "transient"
+    folder = spec / "tracking" / "tt_direction_1.0" / "transient"
     wave = tracking.read_waves(folder / tracking.WAVES)
-    vdd, _, vstep, *_ = tracking.read_bench(folder / tracking.BENCH)
+    vdd, _, vstep, _, _, _, _, _, trestart = tracking.read_bench(folder / tracking.BENCH)
     time = wave["time"]
-    shown = (time >= 180e-6) & (time <= 700e-6)
+    shown = (time >= 180e-6) & (time <= trestart + 200e-6)
     code = sum((wave[f"v(xdut.t{bit})"] > vdd / 2) * (1 << bit) for bit in range(7))
 
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 5.0))
@@ -206,8 +229,8 @@ def tracking_steps(spec, label, doc):
     axes[2].legend(loc="lower right", fontsize=7)
     for axis in axes:
         axis.grid(True, lw=0.3)
-    figure.suptitle(f"Tracking steps after a vref step of {vstep * 100:+.0f} % at 200 us, tt, "
-                    f"whole circuit ({label})", fontsize=8)
+    figure.suptitle(f"Tracking steps after a vref step of {vstep * 100:+.0f} % at 200 us and a second search "
+                    f"from a reset, tt, whole circuit ({label})", fontsize=8)
     save(figure, doc / "datasheet_tracking.png")
 
 
@@ -225,6 +248,7 @@ def main(argv):
     spread(spec, spec_label, model, model_label, doc)
     noise(model, model_label, doc)
     temperature(model, model_label, doc)
+    band(model, model_label, doc)
     tracking_steps(spec, spec_label, doc)
     return 0
 

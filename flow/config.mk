@@ -8,9 +8,10 @@ export DESIGN_NAME     = burnish_cal
 export DESIGN_NICKNAME = burnish_cal
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(BURNISH_ROOT)/rtl/burnish_cal.sv
-export SDC_FILE           = $(BURNISH_FLOW)/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES        = $(BURNISH_ROOT)/rtl/burnish_cal.sv
+export VERILOG_INCLUDE_DIRS = $(BURNISH_ROOT)/rtl
+export SDC_FILE             = $(BURNISH_FLOW)/constraint.sdc
+export SYNTH_HDL_FRONTEND   = slang
 
 # At 1 MHz every path has hundreds of nanoseconds to spare, so ABC maps for
 # area.

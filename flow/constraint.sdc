@@ -26,8 +26,8 @@ set_timing_derate -late  -net_delay  1.05
 # port budgets
 # The comparator latches on strobe and its output is sampled one cycle later,
 # so half a cycle is left outside for the latch decision. The analog blocks
-# see trim, en, hold, strobe, up, down, done and err through their buffers and
-# get half a cycle.
+# see trim, en, hold, strobe, up, down, band, done and err through their
+# buffers and get half a cycle.
 set outside [at_mean_arrival clk]
 set_input_delay  {*}$outside -max [expr {0.5 * $period}] $input_ports
 set_input_delay  {*}$outside -min 0.0 $input_ports

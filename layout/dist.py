@@ -1,15 +1,35 @@
 #------------------------------------------------------------------------------
 # dist.py  Placement and wiring of burnish_dist
 #------------------------------------------------------------------------------
+import re
+from pathlib import Path
+
+import klayout.db as db
+
 from core import GAP, LINE, PAD, TRACK, Device, line, ntap, ptap, trunk
 
 #------------------------------------------------------------------------------
 # Sizes (um)
 #------------------------------------------------------------------------------
+NETLIST = Path(__file__).resolve().parents[1] / "spice" / "burnish_dist.spice"
+
+
+def netlist_width(name):
+    """W of one device of the distribution's netlist, as its PCell takes it.
+
+    LVS matches sizes within 1 %, so a width drawn apart from the netlist
+    can pass it while the replica stands 0.8 % off.
+    """
+    found = re.search(rf"^{name}\s.*?\bw=(\S+)", NETLIST.read_text(), re.M)
+    if not found:
+        raise ValueError(f"no {name} with a width in {NETLIST}")
+    return found[1]
+
+
 MIRROR        = {"w": "42u", "l": "14u", "ng": 3}
-REPLICA       = {"w": "41.90u", "l": "14u", "ng": 3}
+REPLICA       = {"w": netlist_width("XMr"), "l": "14u", "ng": 3}
 MIRROR_DUMMY  = {"w": "14u", "l": "14u", "ng": 1}       # one mirror finger
-FINGER        = {"w": "1.5u", "l": "100u", "ng": 1}     # 0.55 % of the replica
+FINGER        = {"l": "100u", "ng": 1}                  # band finger, its width from the netlist
 CASCODE       = {"w": "20u", "l": "1u", "ng": 2}
 CASCODE_DUMMY = {"w": "10u", "l": "1u", "ng": 1}       # one cascode finger
 
@@ -56,13 +76,25 @@ PMOS_ROW = [
     ("XMsg",  {"w": "4u", "l": "0.5u", "ng": 2},    ["vss", "rs", "vss"],           "en"),
     ("XMfup", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["pin", "fu"],                  "upb"),
     ("XMfug", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fu", "vss"],                  "up"),
-    ("XMfdp", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["pin", "fe"],                  "down"),
-    ("XMfde", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "fd"],                   "enb"),
+    ("XMfdp", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "fd"],                   "down"),
     ("XMfdg", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fd", "vss"],                  "downb"),
-    ("XMfds", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fd", "vss"],                  "en"),
+    ("XMq0p", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "q0"],                   "band0"),
+    ("XMq0s", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["q0", "vss"],                  "band0b"),
+    ("XMq1p", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "q1"],                   "band1"),
+    ("XMq1s", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["q1", "vss"],                  "band1b"),
+    ("XMq2p", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "q2"],                   "band2"),
+    ("XMq2s", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["q2", "vss"],                  "band2b"),
+    ("XMq3p", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "q3"],                   "band3"),
+    ("XMq3s", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["q3", "vss"],                  "band3b"),
+    ("XMfde", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["pin", "fe"],                  "enb"),
+    ("XMfds", {"w": "0.5u", "l": "0.5u", "ng": 1},  ["fe", "vss"],                  "en"),
     ("XMip",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vdd"],                 "en"),
     ("XMup",  {"w": "1u", "l": "0.5u", "ng": 1},    ["upb", "vdd"],                 "up"),
     ("XMdp",  {"w": "1u", "l": "0.5u", "ng": 1},    ["downb", "vdd"],               "down"),
+    ("XMk0p", {"w": "1u", "l": "0.5u", "ng": 1},    ["band0b", "vdd"],              "band0"),
+    ("XMk1p", {"w": "1u", "l": "0.5u", "ng": 1},    ["band1b", "vdd"],              "band1"),
+    ("XMk2p", {"w": "1u", "l": "0.5u", "ng": 1},    ["band2b", "vdd"],              "band2"),
+    ("XMk3p", {"w": "1u", "l": "0.5u", "ng": 1},    ["band3b", "vdd"],              "band3"),
     ("XMhp",  {"w": "1u", "l": "0.13u", "ng": 1},   ["holdb", "vdd"],               "hold"),
     ("XMjp",  {"w": "2u", "l": "0.13u", "ng": 1},   ["vbg", "vpg"],                 "hold"),
 ]
@@ -78,6 +110,10 @@ NMOS_ROW = [
     ("XMin",  {"w": "1u", "l": "0.5u", "ng": 1},    ["enb", "vss"],                 "en"),
     ("XMun",  {"w": "1u", "l": "0.5u", "ng": 1},    ["upb", "vss"],                 "up"),
     ("XMdn",  {"w": "1u", "l": "0.5u", "ng": 1},    ["downb", "vss"],               "down"),
+    ("XMk0n", {"w": "1u", "l": "0.5u", "ng": 1},    ["band0b", "vss"],              "band0"),
+    ("XMk1n", {"w": "1u", "l": "0.5u", "ng": 1},    ["band1b", "vss"],              "band1"),
+    ("XMk2n", {"w": "1u", "l": "0.5u", "ng": 1},    ["band2b", "vss"],              "band2"),
+    ("XMk3n", {"w": "1u", "l": "0.5u", "ng": 1},    ["band3b", "vss"],              "band3"),
     ("XMhn",  {"w": "1u", "l": "0.13u", "ng": 1},   ["holdb", "vss"],               "hold"),
     ("XMjn",  {"w": "2u", "l": "0.13u", "ng": 1},   ["vbg", "vpg"],                 "holdb"),
 ]
@@ -85,15 +121,33 @@ NMOS_ROW = [
 # Nets that switch in a tracking step keep a static track between them and
 # vpg or vbg. Beside them the first drawing coupled 5 to 10 fF onto the
 # branch gates and moved the branches by 0.36 % at a wake.
-PMOS_STRIP_NETS = ["vpg", "vbg", "vcp", "vpt", "holdb", "vss", "rs", "pin", "fu", "fe", "fd", "enb",
-                   "upb", "downb"]
-PMOS_GATE_NETS  = ["en", "up", "down", "enb", "upb", "downb", "hold", "vpt", "vcp"]
-NMOS_STRIP_NETS = ["mret", "xn", "zn", "vpg", "xb", "vbg", "vcp", "xt", "vpt", "holdb", "rs", "pin",
-                   "enb", "upb", "downb"]
-NMOS_GATE_NETS  = ["vbn", "vcn", "hold", "holdb", "en", "up", "down"]
-TOP_NETS        = ["vpg", "vcp", "rs", "fu", "fd"]
-TRUNK_NETS      = ["vdd", "vpg", "vbg", "vcp", "vpt", "hold", "holdb", "rs", "pin", "fu", "fd", "en", "enb",
-                   "up", "upb", "down", "downb", "vss"]
+BAND_NETS       = ["band0", "band1", "band2", "band3"]
+BANDB_NETS      = ["band0b", "band1b", "band2b", "band3b"]
+PIECE_NETS      = ["q0", "q1", "q2", "q3"]
+PMOS_STRIP_NETS = (["vpg", "vbg", "vcp", "vpt", "holdb", "vss", "rs", "pin", "fu", "fe", "fd", "enb",
+                    "upb", "downb"] + PIECE_NETS + BANDB_NETS)
+PMOS_GATE_NETS  = ["en", "up", "down", "enb", "upb", "downb"] + BAND_NETS + BANDB_NETS + ["hold", "vpt", "vcp"]
+NMOS_STRIP_NETS = (["mret", "xn", "zn", "vpg", "xb", "vbg", "vcp", "xt", "vpt", "holdb", "rs", "pin",
+                    "enb", "upb", "downb"] + BANDB_NETS)
+NMOS_GATE_NETS  = ["vbn", "vcn", "hold", "holdb", "en", "up", "down"] + BAND_NETS
+TOP_NETS        = ["vpg", "vcp", "rs"]
+NMOS_TIES       = ["XMn", "XMbn", "XMtn", "XMsp", "XMk0n", "XMhn"]   # a tie column before each
+TRUNK_NETS      = (["vdd", "vpg", "vbg", "vcp", "vpt", "hold", "holdb", "rs", "pin", "fu", "fd", "en", "enb",
+                    "up", "upb", "down", "downb"] + [net for pair in zip(BAND_NETS, BANDB_NETS) for net in pair]
+                   + PIECE_NETS + ["vss"])
+
+#------------------------------------------------------------------------------
+# Finger block
+#------------------------------------------------------------------------------
+# Single fingers of 100 um length, two a row: name and drain net. Each
+# takes its source from the column's outer vdd spine and gives its drain at
+# the inner end.
+FINGERS = [
+    (("XMq0", "q0"), ("XMq1", "q1")),
+    (("XMq2", "q2"), ("XMq3", "q3")),
+    (("XMfd", "fd"), ("XMfu", "fu")),
+]
+SPINE_GAP = 1.0       # finger activ to the outer vdd spine
 
 
 #------------------------------------------------------------------------------
@@ -165,6 +219,53 @@ def output_pad(drawing, net, x, y):
     drawing.label(net, "Metal1", x, y, size=0.3)
 
 
+def finger_block(drawing, left, right, rail, trunks, trunk_ys):
+    """Draw the fingers over the rail at y `rail` between x `left` and
+    `right`; returns the top rail's Metal1."""
+    centre = (left + right) / 2
+    columns = (centre - GAP / 2 - FINGER_WIDTH, centre + GAP / 2)
+    spines = (columns[0] - SPINE_GAP - 0.3, columns[1] + FINGER_WIDTH + SPINE_GAP)
+    y = rail + RAIL + 1.5
+    for fingers in FINGERS:
+        placed = []
+        for column, (name, _) in enumerate(fingers):
+            device = Device(drawing, "pmos", {**FINGER, "w": netlist_width(name)}, columns[column], y)
+            device.instance.transform(db.DTrans(0.0, y - device.bottom))
+            device.read()
+            placed.append(device)
+
+        # The drain tracks lie between two vdd tracks, one parting them from
+        # the row's vpg track and one from the gates of the row above.
+        # Unshielded, a drain track under the next row coupled 4 to 6 fF
+        # onto vpg.
+        drains = [net for _, net in fingers]
+        nets = ["vpg", "shield"] + drains + ["cover"]
+        channel = Channel(drawing, max(device.top for device in placed) + 1.2, nets)
+        for column, device in enumerate(placed):
+            outer, inner = (0, 1) if column == 0 else (1, 0)
+            channel.wide_gates(device, "vpg")
+            x1, y1, x2, y2 = device.strips[outer]
+            spine = spines[column]
+            drawing.rect("Metal1", min(x1, spine), (y1 + y2) / 2 - 0.15, max(x2, spine + 0.6), (y1 + y2) / 2 + 0.15)
+            channel.strip(device, inner, drains[column])
+        for shield in ("shield", "cover"):
+            shield_y = channel.y[shield]
+            channel.xs[shield] = [spines[0] + 0.3, trunks["vdd"]]
+            for spine in spines:
+                drawing.via(spine + 0.3, shield_y)
+            drawing.via(trunks["vdd"], shield_y, bottom="Metal2", top="Metal3")
+            trunk_ys["vdd"].append(shield_y)
+        for net, track_y in channel.draw(trunks).items():
+            trunk_ys[net].append(track_y)
+        y = channel.y[nets[-1]] + 1.2
+
+    # a tie rail on top, held with the one below by the outer vdd spines
+    top = ntap(drawing, spines[0], y, spines[1] + 0.6, y + RAIL)
+    for spine in spines:
+        drawing.rect("Metal1", spine, rail, spine + 0.6, top[3])
+    return top
+
+
 #------------------------------------------------------------------------------
 # Drawing
 #------------------------------------------------------------------------------
@@ -218,7 +319,14 @@ def draw(drawing):
         stack_via(drawing, trunks["vdd"], middle)
         trunk_ys["vdd"].append(middle)
     vdd_low, vdd_middle, vdd_top = (y + RAIL / 2 for y in rails[1:])
-    drawing.rect("NWell", 0.0, rail_bottom - 0.5, well_right, rail_top + RAIL + 0.5)
+
+    # finger stacks over the top rail, their own rail on top
+    block = finger_block(drawing, array_left, array_right, rail_top, trunks, trunk_ys)
+    middle = (block[1] + block[3]) / 2
+    drawing.rect("Metal1", block[2] - 0.5, block[1], trunks["vdd"] + 0.3, block[3])
+    stack_via(drawing, trunks["vdd"], middle)
+    trunk_ys["vdd"].append(middle)
+    drawing.rect("NWell", 0.0, rail_bottom - 0.5, well_right, block[3] + 0.5 + RAIL / 2)
 
     #--------------------------------------------------------------------------
     # Mirror array
@@ -293,16 +401,6 @@ def draw(drawing):
             output_pad(drawing, output, device.strip_to(1, outputs_y, via=False), outputs_y)
         x = device.right + GAP
 
-    # One-LSB fingers either side of the row, at the top of its activ. Their
-    # sources face outwards, so the pair is point-symmetric like the array.
-    finger_y = cascode_y + 10.0 - 1.5
-    left = Device(drawing, "pmos", FINGER, centre - row_width / 2 - GAP - FINGER_WIDTH, finger_y)
-    right = Device(drawing, "pmos", FINGER, centre + row_width / 2 + GAP, finger_y)
-    for device, source, drain, net in ((left, 0, 1, "fu"), (right, 1, 0, "fd")):
-        device.strip_to(source, vdd_top, via=False)
-        cascode_top.strip(device, drain, net)
-        cascode_top.wide_gates(device, "vpg")
-
     for drain, (riser_x, y) in risers.items():
         top = tracks.y[drain]
         drawing.rect("Metal3", riser_x - LINE / 2, y - LINE / 2, riser_x + LINE / 2, top + LINE / 2)
@@ -329,7 +427,17 @@ def draw(drawing):
     vss_low = tie_low + 0.39
     below = Channel(drawing, nmos_strips, NMOS_STRIP_NETS, rails={"vss": vss_low})
     above = Channel(drawing, nmos_gates, NMOS_GATE_NETS)
-    nmos_right = row(drawing, "nmos", NMOS_ROW, nmos_left + 1.0, nmos_y, below, above)
+    # The small devices sit 20 um above the lower rail and over 20 um under
+    # the upper one, so tie columns stand among them every few devices.
+    names = [entry[0] for entry in NMOS_ROW]
+    cuts = [names.index(name) for name in NMOS_TIES] + [len(NMOS_ROW)]
+    x = nmos_left
+    columns_x = []
+    for start, stop in zip(cuts, cuts[1:]):
+        columns_x.append(x + 1.0)
+        x += 1.0 + 0.78 + 2.0
+        x = row(drawing, "nmos", NMOS_ROW[start:stop], x, nmos_y, below, above) + GAP
+    nmos_right = x - GAP
     for channel in (below, above):
         for net, y in channel.draw(trunks).items():
             trunk_ys[net].append(y)
@@ -341,6 +449,9 @@ def draw(drawing):
     column = ptap(drawing, column_x, tie_low, column_x + 0.78, tie_high + 0.78)
     for metal in (low, high):
         drawing.rect("Metal1", metal[2] - 0.5, metal[1], column[2], metal[3])
+    for x in columns_x:
+        metal = ptap(drawing, x, tie_low + 0.78, x + 0.78, tie_high)
+        drawing.rect("Metal1", metal[0], low[1], metal[2], high[3])
 
     # The PMOS row's ground switches reach the tie rail through the vss trunk.
     drawing.rect("Metal1", trunks["vss"] - 0.3, low[1], low[0] + 0.5, low[3])
@@ -361,7 +472,7 @@ def draw(drawing):
     #--------------------------------------------------------------------------
     drawing.label("vdd", "Metal1", centre, vdd_top)
     drawing.label("vss", "Metal1", (nmos_left + column_x) / 2, vss_low, size=0.4)
-    for net in ("vpg", "vcp", "vpt", "en", "up", "down", "hold"):
+    for net in ["vpg", "vcp", "vpt", "en", "up", "down", "hold"] + BAND_NETS:
         drawing.label(net, "Metal3", trunks[net], max(trunk_ys[net]), size=LINE)
     for channel, net in ((above, "vbn"), (above, "vcn"), (below, "mret"), (below, "pin")):
         drawing.label(net, "Metal2", min(channel.xs[net]), channel.y[net], size=LINE)

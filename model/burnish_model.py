@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "rtl"))
+import burnish_band
+
 
 class ModelError(ValueError):
     pass
@@ -20,6 +23,7 @@ class ModelError(ValueError):
 SWEEP_KEYS = ("vdd", "temp", "i_master", "i_replica", "v_rtop", "i_rtop")
 SIGMA_KEYS = ("replica", "offset_v", "unit", "sheet")
 TRACK_LIMIT = 32          # tracking steps at one temperature before a seed is called stuck
+FINGER_MAX  = 0.05        # largest share of the replica that one finger or piece may carry
 
 
 def number(name, value, positive=False):
@@ -95,15 +99,40 @@ def load(path):
         raise ModelError(f"{path}: no I(code) sweep")
     params["sweeps"] = sweeps
     find_sweep(params, params["vdd"], params["temp"])
+    find_sweep(params, params["vdd"], params["hold_temp"])
 
-    # tracking finger, one LSB unless the file gives the drawn one
-    if "finger" in raw:
-        params["finger"] = number("finger", raw["finger"])
-        if not 0 <= params["finger"] < 0.5:
-            raise ModelError(f"finger {params['finger']:g} is outside 0 to 0.5 of the replica")
-    else:
-        params["finger"] = lsb_step(params)
+    # tracking band
+    params["fingers"] = finger_shares(raw.get("fingers"))
+    params["band_codes"] = band_codes(codes)
+    params["down"] = down_shares(params["fingers"], params["band_codes"])
     return params
+
+
+def finger_shares(raw):
+    """Shares of the replica that the up finger, the down base and each band
+    piece carry, checked."""
+    if not isinstance(raw, dict):
+        raise ModelError("no finger shares (fingers: up, base, pieces)")
+    try:
+        result = {"up": number("fingers.up", raw["up"], positive=True),
+                  "base": number("fingers.base", raw["base"], positive=True),
+                  "pieces": series("fingers.pieces", raw["pieces"], burnish_band.BAND_BITS)}
+    except KeyError as error:
+        raise ModelError(f"fingers: missing {error}") from error
+    shares = [result["up"], result["base"], *result["pieces"]]
+    if max(shares) >= FINGER_MAX:
+        raise ModelError(f"a finger share of {max(shares):g} is not below {FINGER_MAX:g} of the replica")
+    return result
+
+
+def band_codes(codes):
+    """band_code(c) of every trim code, from the FSM's own table."""
+    table = np.array(burnish_band.table(), dtype=int)
+    if len(table) != codes:
+        raise ModelError(f"the band table holds {len(table)} codes, the array {codes}")
+    if np.any(table < 0) or np.any(table >> burnish_band.BAND_BITS):
+        raise ModelError("a band code lies outside the band pieces")
+    return table
 
 
 def searched_replica(swept, hold):
@@ -115,17 +144,6 @@ def searched_replica(swept, hold):
     at the corner's own supply and temperature and taken for every sweep.
     """
     return swept * hold
-
-
-def lsb_step(params):
-    """f = I_r(c) / I_r(c+1) - 1 at the code c that the search finds at the hold temperature.
-
-    At the top code, which has no c+1, the step below it is taken.
-    """
-    sweep = find_sweep(params, params["vdd"], params["hold_temp"])
-    code, _ = nominal(params, sweep)
-    code = min(code, len(sweep["i_replica_dc"]) - 2)
-    return float(sweep["i_replica_dc"][code] / sweep["i_replica_dc"][code + 1] - 1)
 
 
 def find_sweep(params, vdd, temp):
@@ -221,28 +239,52 @@ def master_error(master, rext, vref):
     return master * rext / vref - 1
 
 
-def band(replica, rext, vref, offset, finger):
-    """d = -1 if I_t * (1 + f) * Rext <= VREF + offset, +1 if I_t * (1 - f) * Rext > VREF + offset, else 0.
+def down_shares(fingers, codes):
+    """d(c) = d_0 + sum_k b_k(band_code(c)) * q_k, one value a trim code.
+
+    `codes` holds band_code(c) of every trim code. The base is always
+    removed in the down reading, and the pieces that the band code selects
+    with it.
+    """
+    pieces = np.asarray(fingers["pieces"], dtype=float)
+    selected = (np.asarray(codes)[:, None] >> np.arange(len(pieces))[None, :]) & 1
+    return fingers["base"] + selected @ pieces
+
+
+def code_steps(sweep):
+    """s(c) = I_m(c) / I_m(c+1) - 1, the master's step from code c to c + 1.
+
+    The top code, which has no c + 1, takes the step below it.
+    """
+    master = np.asarray(sweep["i_master"], dtype=float)
+    steps = master[:-1] / master[1:] - 1
+    return np.append(steps, steps[-1])
+
+
+def band(replica, rext, vref, offset, up, down):
+    """-1 if I_t * (1 + u) * Rext <= VREF + offset, +1 if I_t * (1 - d) * Rext > VREF + offset, else 0.
 
     One tracking decision on a settled pin, as the code step it asks for:
-    -1 when the master is more than a finger low (a lower code gives more
-    current), +1 when it is more than a finger high. The comparator reads
-    high only above its threshold, as in the search, so with no finger
-    every decision moves the code.
+    -1 when the replica raised by the up finger still reads low (a lower
+    code gives more current), +1 when the replica lowered by the down pieces
+    still reads high. I_t is the replica with every down piece in it, as in
+    the search. The comparator reads high only above its threshold, so with
+    no finger every decision moves the code.
     """
     threshold = vref + np.asarray(offset, dtype=float)
     replica = np.asarray(replica, dtype=float)
-    low = replica * (1 + finger) * rext <= threshold
-    high = replica * (1 - finger) * rext > threshold
+    low = replica * (1 + up) * rext <= threshold
+    high = replica * (1 - np.asarray(down, dtype=float)) * rext > threshold
     return np.where(low, -1, np.where(high, 1, 0))
 
 
-def track(replica, rext, vref, offset, finger, code, limit=TRACK_LIMIT):
-    """c <- clip(c + d(c), 0, 2**N - 1) until d = 0, one row a seed.
+def track(replica, rext, vref, offset, up, down, code, limit=TRACK_LIMIT):
+    """c <- clip(c + step(c), 0, 2**N - 1) until the step is 0, one row a seed.
 
-    Returns the codes, the steps each seed took and whether it was still
-    moving after `limit` steps. A seed at either end of the array that asks
-    to go beyond it stays there.
+    `down` holds d(c) of every code, so each decision removes the pieces of
+    the seed's own code. Returns the codes, the steps each seed took and
+    whether it was still moving after `limit` steps. A seed at either end of
+    the array that asks to go beyond it stays there.
     """
     replica = np.atleast_2d(replica)
     code = np.array(code, dtype=int, ndmin=1)
@@ -253,9 +295,10 @@ def track(replica, rext, vref, offset, finger, code, limit=TRACK_LIMIT):
     rows = np.arange(count)
     top = replica.shape[1] - 1
     steps = np.zeros(count, dtype=int)
+    down = np.broadcast_to(np.asarray(down, dtype=float), (replica.shape[1],))
 
     def stepped(code):
-        return np.clip(code + band(replica[rows, code], rext, vref, offset, finger), 0, top)
+        return np.clip(code + band(replica[rows, code], rext, vref, offset, up, down[code]), 0, top)
 
     for _ in range(limit):
         target = stepped(code)
@@ -416,8 +459,8 @@ def drift_seeds(params, terms, limit=TRACK_LIMIT):
     table = {}
     for sweep in sweeps:
         master, _ = seed_currents(params, sweep, terms)
-        _, fresh, _ = calibrate(params, sweep, terms)
-        table[sweep["temp"]] = {"temp": sweep["temp"], "fresh": fresh,
+        fresh_code, fresh, _ = calibrate(params, sweep, terms)
+        table[sweep["temp"]] = {"temp": sweep["temp"], "fresh": fresh, "fresh_code": fresh_code,
                                 "held": master_error(master[rows, held_code], rext, vref)}
 
     # tracked, out from the hold temperature each way
@@ -428,7 +471,8 @@ def drift_seeds(params, terms, limit=TRACK_LIMIT):
         code = start
         for sweep in branch:
             master, replica = seed_currents(params, sweep, terms)
-            code, steps, stuck = track(replica, rext, vref, offset, params["finger"], code, limit)
+            code, steps, stuck = track(replica, rext, vref, offset, params["fingers"]["up"], params["down"],
+                                       code, limit)
             table[sweep["temp"]].update(tracked=master_error(master[rows, code], rext, vref),
                                         code=code, steps=steps, stuck=stuck)
             if sweep is hold:
@@ -518,13 +562,91 @@ def report(params):
     return lines
 
 
+def half_band_over_step(up, down, steps):
+    """h(c) / s(c), h = (u + d(c)) / 2, one value a code.
+
+    Below 1/2 the band is narrower than the step and the code toggles, above
+    1 it is wider than two steps and the code may rest a step from the target.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if np.any(~np.isfinite(steps)) or np.any(steps <= 0):
+        raise ModelError("the master does not fall from every code to the next")
+    return (up + np.asarray(down, dtype=float)) / 2 / steps
+
+
+def codes_in_use(rows):
+    """Every code that a seed's fresh search or tracked code takes at any temperature."""
+    return np.unique(np.concatenate([np.concatenate([row["fresh_code"], row["code"]]) for row in rows]))
+
+
+def tracked_less_fresh(rows):
+    """Mean tracked error less the mean fresh error at each temperature, and
+    the one of largest magnitude, with its sign."""
+    differences = [float(np.mean(row["tracked"]) - np.mean(row["fresh"])) for row in rows]
+    if not differences:
+        raise ModelError("no drift temperature")
+    return differences, differences[int(np.argmax(np.abs(differences)))]
+
+
+def band_report(params, rows):
+    """The band against the master's step of the I(code) sweep at the hold temperature."""
+    sweep = find_sweep(params, params["vdd"], params["hold_temp"])
+    ratio = half_band_over_step(params["fingers"]["up"], params["down"], code_steps(sweep))
+    used = codes_in_use(rows)
+    width = params["fingers"]["up"] + params["down"]
+    return [("track_code_min", int(used.min())), ("track_code_max", int(used.max())),
+            ("track_half_band_over_step_min", float(ratio[used].min())),
+            ("track_half_band_over_step_max", float(ratio[used].max())),
+            ("track_toggling_codes", int(np.sum(ratio < 0.5))),
+            ("track_resting_codes", int(np.sum(ratio > 1))),
+            ("track_band_min_pct", float(width.min()) * 100), ("track_band_max_pct", float(width.max()) * 100)]
+
+
+def band_edges(params):
+    """Master errors at which a tracking step moves the code, one value a code,
+    at the corner's supply and the hold temperature with the comparator at its
+    mean offset.
+
+    low:         e_l(c) = (VREF + offset) / (VREF * rho(c) * (1 + u)) - 1, below it the code moves down
+    high:        e_h(c) = (VREF + offset) / (VREF * rho(c) * (1 - d(c))) - 1, above it the code moves up
+    search_low:  e_s(c) = (VREF + offset) / (VREF * rho_s(c)) - 1, the least error a search leaves
+    search_high: e_s(c) + s(c)
+
+    rho is the replica over the master with the branch gates joined, as in a
+    tracking step, and rho_s with them held, as in the search.
+    """
+    sweep = find_sweep(params, params["vdd"], params["hold_temp"])
+    master = np.asarray(sweep["i_master"], dtype=float)
+    level = (params["vref"] + params["offset_mean_v"]) / params["vref"]
+    joined = np.asarray(sweep["i_replica_dc"], dtype=float) / master
+    held = np.asarray(sweep["i_replica"], dtype=float) / master
+    search_low = level / held - 1
+    return {"low": level / (joined * (1 + params["fingers"]["up"])) - 1,
+            "high": level / (joined * (1 - params["down"])) - 1,
+            "search_low": search_low, "search_high": search_low + code_steps(sweep)}
+
+
+def band_width_text(params):
+    """The band's narrowest and widest over the code range, as text."""
+    width = (params["fingers"]["up"] + params["down"]) * 100
+    return f"{width.min():.2f} to {width.max():.2f} %"
+
+
 def drift_report(params, terms):
     """Drift over the seeds: fresh search, held code and tracked code."""
     lines = []
     rows = drift_seeds(params, terms)
     for way in ("fresh", "held", "tracked"):
         lines.append((f"drift_{way}_worst_pct", spread(np.concatenate([row[way] for row in rows]) * 100)[2]))
-    lines.append(("track_finger_pct", params["finger"] * 100))
+    differences, worst = tracked_less_fresh(rows)
+    lines.append(("drift_tracked_less_fresh_worst_pct", worst * 100))
+
+    # fingers and band
+    lines.append(("track_up_pct", params["fingers"]["up"] * 100))
+    lines.append(("track_base_pct", params["fingers"]["base"] * 100))
+    lines += [(f"track_piece{index}_pct", float(piece) * 100)
+              for index, piece in enumerate(params["fingers"]["pieces"])]
+    lines += band_report(params, rows)
 
     # The first row of steps at the hold temperature is the move from the
     # searched code into the tracking band, not a move between two sweeps.
@@ -532,11 +654,12 @@ def drift_report(params, terms):
     lines.append(("track_steps_mean", float(np.mean(moves)) if moves else 0.0))
     lines.append(("track_steps_max", int(max(row["steps"].max() for row in rows))))
     lines.append(("track_stuck", int(sum(row["stuck"].sum() for row in rows))))
-    for row in rows:
+    for row, difference in zip(rows, differences):
         tag = f"{row['temp']:g}c".replace("-", "m")
         for way in ("fresh", "held", "tracked"):
             mean, _, worst = spread(row[way] * 100)
             lines += [(f"drift_{way}_mean_{tag}_pct", mean), (f"drift_{way}_worst_{tag}_pct", worst)]
+        lines.append((f"drift_tracked_less_fresh_{tag}_pct", difference * 100))
         lines.append((f"track_steps_mean_{tag}", float(np.mean(row["steps"]))))
     return lines
 

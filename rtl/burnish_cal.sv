@@ -13,6 +13,7 @@ module burnish_cal (
     output logic       strobe,
     output logic       up,
     output logic       down,
+    output logic [3:0] band,
     output logic       done,
     output logic       err
 );
@@ -50,6 +51,9 @@ module burnish_cal (
     logic [6:0] tracked;
     logic       gate_open;
     logic       gated_clk;
+
+    // band pieces of each trim code, generated
+    `include "burnish_band.svh"
 
     //--------------------------------------------------------------------------
     // Synchronisers on the free clock
@@ -112,6 +116,7 @@ module burnish_cal (
             strobe      <= 1'b0;
             up          <= 1'b0;
             down        <= 1'b0;
+            band        <= 4'd0;
             master_low  <= 1'b0;
             master_high <= 1'b0;
             done        <= 1'b0;
@@ -127,6 +132,7 @@ module burnish_cal (
             strobe    <= 1'b0;
             up        <= 1'b0;
             down      <= 1'b0;
+            band      <= 4'd0;
             done      <= 1'b0;
             err       <= 1'b0;
         end else begin
@@ -199,6 +205,7 @@ module burnish_cal (
                         count      <= 5'd0;
                         up         <= 1'b0;
                         down       <= 1'b1;
+                        band       <= band_code(trim);
                         master_low <= !cmp;
                     end
                 end
@@ -210,6 +217,7 @@ module burnish_cal (
                         count       <= 5'd0;
                         en          <= 1'b0;
                         down        <= 1'b0;
+                        band        <= 4'd0;
                         master_high <= cmp;
                     end
                 end

@@ -3,10 +3,10 @@
 //------------------------------------------------------------------------------
 // vlnggen reorders scalar ports, so the analog side sees one vector each way.
 // d_cosim lists a vector MSB first: [track cmp ok rst_n clk] and
-// [down up err hold done strobe en t6 t5 t4 t3 t2 t1 t0].
+// [band3 band2 band1 band0 down up err hold done strobe en t6 t5 t4 t3 t2 t1 t0].
 module burnish_cal_cosim (
     input  logic [4:0]  pins_in,
-    output logic [13:0] pins_out
+    output logic [17:0] pins_out
 );
 
     burnish_cal cal (
@@ -22,7 +22,8 @@ module burnish_cal_cosim (
         .hold   (pins_out[10]),
         .err    (pins_out[11]),
         .up     (pins_out[12]),
-        .down   (pins_out[13])
+        .down   (pins_out[13]),
+        .band   (pins_out[17:14])
     );
 
 endmodule

@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * burnish_dist.spice  Cascoded PMOS distribution mirrors
 *------------------------------------------------------------------------------
-.subckt burnish_dist vdd vss vbn vcn en hold up down pin vpg vcp vpt mret out0 out1
-+ out2 out3 out4 out5 out6 out7
+.subckt burnish_dist vdd vss vbn vcn en hold up down band0 band1 band2 band3 pin vpg vcp
++ vpt mret out0 out1 out2 out3 out4 out5 out6 out7
 
 * master leg
 * The copy's cascodes take the core's own vcn, so with equal current density
@@ -47,35 +47,67 @@ XMc7   out7   vcp  mb7    vdd  sg13_lv_pmos w=20u l=1u  ng=2
 * when the tracking mode wakes and powers down, and vpg sees no step. Cut at
 * its cascode gate instead, the mirror device left saturation and kicked vpg,
 * which took every branch down by about 10 % for a microsecond.
-* XMr and the down finger together are half an LSB (0.36 % at code 64) wider
-* than the master, so the search leaves the master within half an LSB of
-* Vref/Rext instead of up to one LSB above.
-XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=41.90u l=14u ng=3  $ with the down finger, half an LSB over the master
+* In the search XMr carries the down base and every band piece as well,
+* 1.41 % in all, and the sum is half an LSB (0.32 % at code 64) over the
+* master, so the search leaves the master within half an LSB of Vref/Rext
+* instead of up to one LSB above.
+XMr    mr     vpg  vdd    vdd  sg13_lv_pmos w=41.54u l=14u ng=3  $ 1.0032 of the master less the down pieces
 XMrc   rs     vcp  mr     vdd  sg13_lv_pmos w=20u l=1u  ng=2  $ the branches' cascode, so mr sits where mb0..7 sit
 XMsp   pin    en   rs     vss  sg13_lv_nmos w=1u  l=1u  ng=1  $ steers to the pin while awake
 XMsg   vss    en   rs     vdd  sg13_lv_pmos w=4u  l=0.5u ng=2 $ wide, so rs stays low enough for XMrc at slow
 
-* band fingers
-* Each finger carries about 0.55 % of the replica, more than half an LSB at
-* slow (0.95 %) and less than one at fast (0.63 %). The band then never lets
-* a step jump over it, and it holds the code within one LSB of a fresh
-* search at every corner. Narrow fingers (0.38 um) carried 0.78 % at slow
-* and 1.01 % at fast, 1.6 LSB there, so the fingers are 1.5 um wide and
-* their share is set by length. The down finger belongs to the replica
-* while en is high and down low, the up finger only while up is high.
-* Otherwise each is steered to ground, so vpg carries the same load in every
-* state and the pin carries nothing while asleep.
+* tracking band
+* A tracking step reads the pin with the replica raised by the up finger and
+* then lowered by the down pieces that the FSM removes, and moves the code
+* only when the master lies outside that band. Narrower than the master's
+* step at the code, the band leaves no code still and the code steps back
+* and forth; wider than two steps, it may leave the code a step from the
+* target. The step falls 2.7:1 from code 0 to code 127, so the down finger
+* is a base and four binary pieces, and the FSM removes band_code(trim) of
+* them (rtl/burnish_band.py): a band of 1.2 to 1.4 nominal steps at every
+* code, which leaves room for the array's DNL. The search reads its replica
+* with the branch gates held, about 0.16 % higher at tt than a tracking
+* step reads it, so the up finger is that much over half the band's excess
+* and the band sits on the search's own window.
+* Every finger is one device of 100 um length, whose current follows a step
+* of vpg within a few microseconds. Stacks of series units 1.5 um wide kept
+* the unit's ratio at every corner, but their inner nodes settled for
+* hundreds of microseconds and the search read them late. Narrow fingers
+* carry more than their width's share, more at fast than at slow (0.2 um:
+* 0.069 to 0.123 %), so the FSM's table weighs the pieces by their shares.
+* A piece out of use is steered to ground, so vpg carries the same load in
+* every state and the pin carries nothing while asleep.
 * Every switch that is off while the pin is read is a PMOS with its gate a
 * volt above its source. Off NMOS switches to ground leaked 1 to 3 nA each
 * at fast, 70 C, and left the replica 1 % below the master.
-XMfu   fu     vpg  vdd    vdd  sg13_lv_pmos w=1.5u l=100u ng=1  $ W/L a 200th of XMr's
-XMfup  pin    upb  fu     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMfug  vss    up   fu     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMfd   fd     vpg  vdd    vdd  sg13_lv_pmos w=1.5u l=100u ng=1  $ W/L a 200th of XMr's
-XMfde  fe     enb  fd     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMfdp  pin    down fe     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMfdg  vss    downb fd    vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
-XMfds  vss    en   fd     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
+
+* up finger
+XMfu   fu     vpg  vdd    vdd  sg13_lv_pmos w=0.5u  l=100u ng=1  $ 0.21 %, about the hold factor over half the excess
+XMfup  pin    upb  fu     vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMfug  vss    up   fu     vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+
+* down base
+XMfd   fd     vpg  vdd    vdd  sg13_lv_pmos w=0.75u l=100u ng=1  $ 0.30 %, the band's floor at the top codes
+XMfdp  fe     down fd     vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMfdg  vss    downb fd    vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+
+* band pieces
+XMq0   q0     vpg  vdd    vdd  sg13_lv_pmos w=0.2u  l=100u ng=1  $ 0.09 %
+XMq0p  fe     band0 q0    vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMq0s  vss    band0b q0   vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMq1   q1     vpg  vdd    vdd  sg13_lv_pmos w=0.4u  l=100u ng=1  $ 0.17 %
+XMq1p  fe     band1 q1    vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMq1s  vss    band1b q1   vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMq2   q2     vpg  vdd    vdd  sg13_lv_pmos w=0.75u l=100u ng=1  $ 0.30 %
+XMq2p  fe     band2 q2    vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMq2s  vss    band2b q2   vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMq3   q3     vpg  vdd    vdd  sg13_lv_pmos w=1.5u  l=100u ng=1  $ 0.55 %
+XMq3p  fe     band3 q3    vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+XMq3s  vss    band3b q3   vdd  sg13_lv_pmos w=0.5u  l=0.5u ng=1
+
+* down pieces to the pin while awake
+XMfde  pin    enb  fe     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
+XMfds  vss    en   fe     vdd  sg13_lv_pmos w=0.5u l=0.5u ng=1
 
 * comparator tail bias
 * The comparator's tail takes its own leg, so its switch kicks vpt and not
@@ -88,13 +120,21 @@ XMtn   xt     vbn  vss    vss  sg13_lv_nmos w=5u  l=8u  ng=1  $ quarter of M1's 
 XMtc   vpt    vcn  xt     vss  sg13_lv_nmos w=2.5u l=2u ng=1  $ quarter of Mc1
 XMtd   vpt    vpt  vdd    vdd  sg13_lv_pmos w=5u  l=10u ng=1  $ a twelfth of the tail, same L
 
-* enable, up and down inverters
+* enable, up, down and band inverters
 XMin   enb    en   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMip   enb    en   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
 XMun   upb    up   vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMup   upb    up   vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
 XMdn   downb  down vss    vss  sg13_lv_nmos w=1u  l=0.5u ng=1
 XMdp   downb  down vdd    vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMk0n  band0b band0 vss   vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMk0p  band0b band0 vdd   vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMk1n  band1b band1 vss   vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMk1p  band1b band1 vdd   vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMk2n  band2b band2 vss   vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMk2p  band2b band2 vdd   vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
+XMk3n  band3b band3 vss   vss  sg13_lv_nmos w=1u  l=0.5u ng=1
+XMk3p  band3b band3 vdd   vdd  sg13_lv_pmos w=1u  l=0.5u ng=1
 
 * branch gate hold
 * The branch gates hold their charge while hold is high and are joined to vpg

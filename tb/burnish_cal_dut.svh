@@ -9,6 +9,7 @@
     logic       strobe;
     logic       up;
     logic       down;
+    logic [3:0] band;
     logic       done;
     logic       err;
 
@@ -24,6 +25,7 @@
         .strobe (strobe),
         .up     (up),
         .down   (down),
+        .band   (band),
         .done   (done),
         .err    (err)
     );

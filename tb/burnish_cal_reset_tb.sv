@@ -37,16 +37,16 @@ module burnish_cal_reset_tb;
 
     // Every output bit that is x or z counts once per check.
     task automatic count_unknown(input string where);
-        logic [13:0] outputs;
+        logic [17:0] outputs;
         int          found;
-        outputs = {down, up, err, hold, done, strobe, en, trim};
+        outputs = {band, down, up, err, hold, done, strobe, en, trim};
         found   = 0;
-        for (int position = 0; position < 14; position++)
+        for (int position = 0; position < $bits(outputs); position++)
             if (outputs[position] !== 1'b0 && outputs[position] !== 1'b1)
                 found++;
         if (found > 0)
-            $display("UNKNOWN %s: err %b hold %b done %b strobe %b en %b trim %b up %b down %b",
-                     where, err, hold, done, strobe, en, trim, up, down);
+            $display("UNKNOWN %s: err %b hold %b done %b strobe %b en %b trim %b up %b down %b band %b",
+                     where, err, hold, done, strobe, en, trim, up, down, band);
         unknown += found;
     endtask
 

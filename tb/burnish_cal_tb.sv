@@ -28,6 +28,7 @@ module burnish_cal_tb;
     localparam int         TRACK_HIGH    = 4;
     localparam int         STEP_WAIT     = STEP_CYCLES + SYNC_CYCLES + 2;
     localparam int         QUIET_CYCLES  = 2000;
+    localparam int         TRAIN_EDGES   = 4;
     localparam logic [6:0] WAIT_CODE     = 7'd0;
     localparam logic [6:0] MID_CODE      = 7'd64;
 
@@ -46,6 +47,9 @@ module burnish_cal_tb;
     int cycles   = 0;
 
     `include "burnish_cal_dut.svh"
+
+    // band pieces of each trim code, as the FSM reads them
+    `include "burnish_band.svh"
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -129,14 +133,15 @@ module burnish_cal_tb;
     logic       lowered;
     logic       gate_due   = 1'b0;
     logic       gate_known = 1'b0;
+    bit         band_read [128];
 
     task automatic expect_outputs(input logic [6:0] code, input logic enable,
                                   input logic strobed, input logic finished,
                                   input string where);
         if (trim !== code || en !== enable || strobe !== strobed || done !== finished
-                || hold !== 1'b0 || err !== 1'b0 || up !== 1'b0 || down !== 1'b0)
-            fail($sformatf("%s: trim %0d en %b strobe %b done %b hold %b err %b up %b down %b, expected %0d %b %b %b 0 0 0 0",
-                           where, trim, en, strobe, done, hold, err, up, down,
+                || hold !== 1'b0 || err !== 1'b0 || up !== 1'b0 || down !== 1'b0 || band !== 4'd0)
+            fail($sformatf("%s: trim %0d en %b strobe %b done %b hold %b err %b up %b down %b band %0d, expected %0d %b %b %b 0 0 0 0 0",
+                           where, trim, en, strobe, done, hold, err, up, down, band,
                            code, enable, strobed, finished));
     endtask
 
@@ -150,6 +155,7 @@ module burnish_cal_tb;
         logic rise;
         logic lost;
         logic ends;
+        logic lowering;
 
         if (rst_n !== 1'b1) begin
             age        = -1;
@@ -179,9 +185,9 @@ module burnish_cal_tb;
                 below    = (7'd1 << index) - 7'd1;
 
                 if (en !== 1'b1 || done !== 1'b0 || hold !== 1'b1 || err !== 1'b0
-                        || up !== 1'b0 || down !== 1'b0)
-                    fail($sformatf("bit %0d: en %b done %b hold %b err %b up %b down %b during the search",
-                                   index, en, done, hold, err, up, down));
+                        || up !== 1'b0 || down !== 1'b0 || band !== 4'd0)
+                    fail($sformatf("bit %0d: en %b done %b hold %b err %b up %b down %b band %0d during the search",
+                                   index, en, done, hold, err, up, down, band));
                 if (strobe !== (position == BIT_CYCLES - 1))
                     fail($sformatf("bit %0d cycle %0d: strobe %b", index, position + 1, strobe));
                 if (trim[index] !== 1'b1 || (trim & below) !== 7'd0)
@@ -216,9 +222,10 @@ module burnish_cal_tb;
                 end else if (trim !== settled)
                     fail($sformatf("after the search: trim %b, expected %b", trim, settled));
 
-                if (en !== 1'b0 || strobe !== 1'b0 || hold !== 1'b0 || up !== 1'b0 || down !== 1'b0)
-                    fail($sformatf("after the search: en %b strobe %b hold %b up %b down %b",
-                                   en, strobe, hold, up, down));
+                if (en !== 1'b0 || strobe !== 1'b0 || hold !== 1'b0 || up !== 1'b0 || down !== 1'b0
+                        || band !== 4'd0)
+                    fail($sformatf("after the search: en %b strobe %b hold %b up %b down %b band %0d",
+                                   en, strobe, hold, up, down, band));
                 if (done !== (trial >= SEARCH_CYCLES + DONE_CYCLES))
                     fail($sformatf("%0d cycles after en fell: done %b", trial - SEARCH_CYCLES, done));
                 if (err !== (done && (trim == WAIT_CODE || trim == 7'd127)))
@@ -239,6 +246,14 @@ module burnish_cal_tb;
                         || strobe !== (step == WAKE_CYCLES || step == WAKE_CYCLES + LOWER_CYCLES))
                     fail($sformatf("step cycle %0d: en %b up %b down %b strobe %b",
                                    step, en, up, down, strobe));
+
+                // the pieces of the code being read leave with the base
+                lowering = step > WAKE_CYCLES && step <= WAKE_CYCLES + LOWER_CYCLES;
+                if (band !== (lowering ? band_code(settled) : 4'd0))
+                    fail($sformatf("step cycle %0d on code %0d: band %0d, expected %0d",
+                                   step, settled, band, lowering ? band_code(settled) : 4'd0));
+                else if (lowering)
+                    band_read[settled] = 1'b1;
 
                 if (step == WAKE_CYCLES)
                     raised = cmp;
@@ -297,6 +312,17 @@ module burnish_cal_tb;
     always @(posedge en)            wakes++;
     always @(posedge strobe)        strobes++;
 
+    // shortest spacing of two wake-ups after done, in cycles, 0 before two
+    realtime wake_last     = -1.0;
+    int      wake_shortest = 0;
+
+    always @(posedge en)
+        if (done === 1'b1) begin
+            if (wake_last >= 0.0 && (wake_shortest == 0 || $realtime - wake_last < wake_shortest * PERIOD))
+                wake_shortest = $rtoi(($realtime - wake_last) / PERIOD + 0.5);
+            wake_last = $realtime;
+        end
+
     always @(negedge clk) begin
         if (gate_known && rst_n === 1'b1 && gated_edges - gated_mark != int'(gate_due))
             fail($sformatf("gated clock: %0d edges at the last rising edge, %0d due",
@@ -309,6 +335,32 @@ module burnish_cal_tb;
     always @(dut.gate_open)
         if (clk !== 1'b0)
             fail($sformatf("clock gate enable went to %b while the clock was high", dut.gate_open));
+
+    //--------------------------------------------------------------------------
+    // Band pieces against the down base
+    //--------------------------------------------------------------------------
+    // band may move only in a time step in which down moves too. Each change
+    // is held until the next change of band or the next falling clock edge,
+    // by which time down has settled.
+    realtime band_moved = -1.0;
+    realtime down_moved = -1.0;
+
+    task automatic check_band_moved;
+        if (band_moved >= 0.0 && band_moved != down_moved)
+            fail($sformatf("band moved at %.1f ns without down (down last moved at %.1f ns)",
+                           band_moved, down_moved));
+        band_moved = -1.0;
+    endtask
+
+    always @(band) begin
+        if (band_moved != $realtime)
+            check_band_moved();
+        band_moved = $realtime;
+    end
+
+    always @(down) down_moved = $realtime;
+
+    always @(negedge clk) check_band_moved();
 
     //--------------------------------------------------------------------------
     // Power-up steps
@@ -427,6 +479,25 @@ module burnish_cal_tb;
             fail($sformatf("%s: code %0d, expected %0d", label, trim, expected));
     endtask
 
+    // TRAIN_EDGES rising edges of track, gap cycles apart, with the steps
+    // they started and the shortest spacing of those steps
+    task automatic track_train(input real threshold, input int gap,
+                               output int started, output int shortest);
+        int wakes_before;
+
+        vref          = threshold;
+        wakes_before  = wakes;
+        wake_last     = -1.0;
+        wake_shortest = 0;
+        for (int pulse = 0; pulse < TRAIN_EDGES; pulse++) begin
+            pulse_track();
+            repeat (gap - TRACK_HIGH - 1) @(negedge clk);
+        end
+        repeat (STEP_WAIT) @(negedge clk);
+        started  = wakes - wakes_before;
+        shortest = wake_shortest;
+    endtask
+
     //--------------------------------------------------------------------------
     // Runs
     //--------------------------------------------------------------------------
@@ -437,6 +508,9 @@ module burnish_cal_tb;
         int   gated;
         int   rising [4];
         int   falling [6];
+        int   started;
+        int   shortest;
+        int   spacing;
         real  threshold;
 
         // power-on reset, asserted after time zero so that its edge is seen
@@ -664,6 +738,42 @@ module burnish_cal_tb;
         reset_pulse();
         wait_done("reset in a step");
         check_code(vref, "reset in a step");
+
+        //----------------------------------------------------------------------
+        // Band pieces and step rate
+        //----------------------------------------------------------------------
+        // one step from every code, 0 to 127, against a target beyond 127
+        calibrate(pin_voltage(0) + 0.01, 0.0, 3, "before the walk");
+        for (int from = 0; from < 128; from++)
+            track_step(pin_voltage(127) - 0.01, (from < 127) ? from + 1 : 127,
+                       $sformatf("walk from code %0d", from));
+        for (int from = 0; from < 128; from++)
+            if (!band_read[from])
+                fail($sformatf("band never read in a step from code %0d", from));
+
+        // An edge inside a step is dropped, so below the spacing every other
+        // edge of a train starts a step, and from it every edge does.
+        calibrate(threshold_for(60), 0.0, 3, "before the step trains");
+        spacing = 0;
+        for (int gap = STEP_CYCLES - 1; gap <= STEP_CYCLES + 2; gap++) begin
+            track_train(threshold_for(60), gap, started, shortest);
+            if (spacing == 0 && started == TRAIN_EDGES) begin
+                spacing = gap;
+                if (shortest != gap)
+                    fail($sformatf("train %0d cycles apart: steps %0d cycles apart", gap, shortest));
+            end else if (spacing == 0 && started != (TRAIN_EDGES + 1) / 2)
+                fail($sformatf("train %0d cycles apart: %0d steps from %0d edges, expected %0d",
+                               gap, started, TRAIN_EDGES, (TRAIN_EDGES + 1) / 2));
+            else if (spacing != 0 && started != TRAIN_EDGES)
+                fail($sformatf("train %0d cycles apart: %0d steps from %0d edges",
+                               gap, started, TRAIN_EDGES));
+            if (trim !== 7'd60)
+                fail($sformatf("train %0d cycles apart: code %0d, expected 60", gap, trim));
+        end
+        if (spacing != STEP_CYCLES + 1)
+            fail($sformatf("fastest step rate: one step every %0d cycles, expected %0d",
+                           spacing, STEP_CYCLES + 1));
+        $display("fastest step rate: one step every %0d cycles", spacing);
 
         if (failures > SHOWN)
             $display("%0d further failures not shown", failures - SHOWN);

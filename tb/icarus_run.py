@@ -13,7 +13,7 @@ RTL   = [ROOT / "rtl" / "burnish_cal.sv"]
 CELLS = ("sg13g2_udp.v", "sg13g2_stdcell.v")
 
 # The RTL carries no timescale, and none of its statements has a delay.
-COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "tb")]
+COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", str(ROOT / "rtl"), "-I", str(ROOT / "tb")]
 
 
 class RunError(Exception):

@@ -145,6 +145,40 @@ def test_fsm_bench_passes_on_the_simulation_model(tmp_path):
     assert figure == 0
 
 
+#------------------------------------------------------------------------------
+# Band table
+#------------------------------------------------------------------------------
+# The committed table, read through the runner's include path, must give the
+# generator's band code at every trim code.
+BAND_TB = """\
+`timescale 1ns / 1ps
+module band_tb;
+    `include "burnish_band.svh"
+    initial begin
+        for (int code = 0; code < 128; code++)
+            $display("band %0d %0d", code, band_code(code[6:0]));
+        $display("failures = 0");
+        $finish(0);
+    end
+endmodule
+"""
+
+
+def test_band_table_agrees_with_its_generator(tmp_path):
+    sys.path.insert(0, str(ROOT / "rtl"))
+    from burnish_band import table
+
+    testbench = tmp_path / "band_tb.sv"
+    testbench.write_text(BAND_TB)
+    _, output = run_testbench(testbench, "band_tb", "failures", tmp_path / "run", [str(MODEL)])
+    read = {}
+    for line in output.splitlines():
+        if line.startswith("band "):
+            code, value = line.split()[1:]
+            read[int(code)] = int(value)
+    assert read == dict(enumerate(table()))
+
+
 def test_missing_kit_is_an_error(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(RunError, match="PDK_ROOT"):

@@ -1,6 +1,7 @@
 #------------------------------------------------------------------------------
 # test_model.py  Tests of the error model and its bench's arithmetic
 #------------------------------------------------------------------------------
+import importlib.util
 import json
 import math
 import sys
@@ -12,14 +13,22 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "rtl"))
+import analog_chain
+import burnish_band
 import burnish_model as model
 from gmr_measure import MeasureError
-from model_measure import (top_loads, check_converged, check_sweep, chi2_quantile, device_line, finger_ratio,
+from model_measure import (top_loads, check_converged, check_sweep, chi2_quantile, device_line, finger_shares,
                            integrated_rms,
                            mismatch_header, offset_sigma, read_raw, relative_sigma, residual_fraction,
                            section_header, seed_comparison, settled_ratio, sheet_spread,
                            sigma_ratio_range, staircase_offset)
 from powerup import read_table
+
+# the bench script, whose name the model folder would shadow
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
 
 BITS = 7
 CODES = 1 << BITS
@@ -40,12 +49,20 @@ def linear_sweep(vdd=1.2, temp=27, volts=0.0674, ratio=1.0):
             "v_rtop": list(master * r), "i_rtop": list(master)}
 
 
+# The master's step at code 50 of the linear array. The test band is one
+# step each side there: up a step, base half a step and band pieces of a
+# sixteenth to half a step, of which band code 8 (codes 42 to 50) takes the last.
+FINGER = LSB / (0.6 * RNOM + 50 * LSB)
+FINGERS = {"up": FINGER, "base": FINGER / 2, "pieces": [FINGER * 2 ** k / 16 for k in range(4)]}
+
+
 def parameters(sweeps=None, **sigma):
     return {
         "corner": "tt", "bits": BITS, "fixed_units": 76, "vdd": 1.2, "temp": 27, "hold_temp": 27,
         "vref": VREF, "rext": REXT, "seeds": 400, "seed": 1, "bands_pct": [3, 1],
         "sigma": {"replica": 0.0, "offset_v": 0.0, "unit": 0.0, "sheet": 0.0, **sigma},
         "offset_mean_v": 0.0, "replica_hold": 1.0, "strobe": {"currents": [0.7e-6, 1.2e-6], "shares": [0.0, 0.0]},
+        "fingers": json.loads(json.dumps(FINGERS)),
         "sweeps": sweeps or [linear_sweep()],
     }
 
@@ -180,7 +197,12 @@ def test_drift_holds_the_code_of_the_hold_temperature(params_file):
 # Tracking over temperature
 #------------------------------------------------------------------------------
 TARGET = VREF / REXT
-FINGER = LSB / (0.6 * RNOM + 50 * LSB)
+R0 = 0.6 * RNOM
+
+
+def step_at(code):
+    """The linear array's master step from code to code + 1."""
+    return LSB / (R0 + code * LSB)
 
 
 def replica_of(sweep):
@@ -191,27 +213,50 @@ def sweeps_at(params, temp):
     return model.find_sweep(params, params["vdd"], temp)
 
 
-def test_finger_defaults_to_one_lsb_at_the_searched_code(params_file):
-    # R(51) / R(50) - 1 of the linear array, the current step between the codes
-    assert loaded(params_file)["finger"] == pytest.approx(FINGER, rel=1e-9)
-    assert 0.0079 < FINGER < 0.0080
-    drawn = model.load(params_file({**parameters(), "finger": 0.004}))
-    assert drawn["finger"] == 0.004
+def test_down_share_adds_the_pieces_of_the_band_code():
+    # band codes 15 at code 0, 8 at code 50 and 2 at code 127
+    table = model.band_codes(CODES)
+    assert (table[0], table[50], table[127]) == (15, 8, 2)
+    fingers = {"up": 1e-3, "base": 5e-3, "pieces": [1e-4, 2e-4, 4e-4, 8e-4]}
+    down = model.down_shares(fingers, table)
+    assert down[[0, 50, 127]] == pytest.approx([5e-3 + 15e-4, 5e-3 + 8e-4, 5e-3 + 2e-4])
+    # the pieces taken in the other order give other shares
+    reversed_down = model.down_shares({**fingers, "pieces": [8e-4, 4e-4, 2e-4, 1e-4]}, table)
+    assert reversed_down[[50, 127]] == pytest.approx([5e-3 + 1e-4, 5e-3 + 4e-4])
+
+
+def test_loaded_band_follows_the_table(params_file):
+    params = loaded(params_file)
+    assert params["fingers"]["up"] == pytest.approx(FINGER)
+    assert params["down"][50] == pytest.approx(FINGER)
+    assert params["down"][0] == pytest.approx(FINGER * (0.5 + 15 / 16))
+    assert params["down"][127] == pytest.approx(FINGER * (0.5 + 2 / 16))
 
 
 def test_band_moves_toward_the_target_from_either_side():
-    assert model.band(TARGET, REXT, VREF, 0.0, 0.01) == 0
-    assert model.band(0.98 * TARGET, REXT, VREF, 0.0, 0.01) == -1
-    assert model.band(1.02 * TARGET, REXT, VREF, 0.0, 0.01) == 1
-    assert model.band(0.995 * TARGET, REXT, VREF, 0.0, 0.01) == 0
-    assert model.band(1.005 * TARGET, REXT, VREF, 0.0, 0.01) == 0
+    assert model.band(TARGET, REXT, VREF, 0.0, 0.01, 0.01) == 0
+    assert model.band(0.98 * TARGET, REXT, VREF, 0.0, 0.01, 0.01) == -1
+    assert model.band(1.02 * TARGET, REXT, VREF, 0.0, 0.01, 0.01) == 1
+    assert model.band(0.995 * TARGET, REXT, VREF, 0.0, 0.01, 0.01) == 0
+    assert model.band(1.005 * TARGET, REXT, VREF, 0.0, 0.01, 0.01) == 0
+
+
+def test_band_reads_the_up_finger_low_and_the_down_pieces_high():
+    # up 1 %, down 2 %: the band runs from 0.990 to 1.0204 of the target
+    assert model.band(0.985 * TARGET, REXT, VREF, 0.0, 0.01, 0.02) == -1
+    assert model.band(1.015 * TARGET, REXT, VREF, 0.0, 0.01, 0.02) == 0
+    assert model.band(1.025 * TARGET, REXT, VREF, 0.0, 0.01, 0.02) == 1
+    # and the other way round, from 0.980 to 1.0101
+    assert model.band(0.985 * TARGET, REXT, VREF, 0.0, 0.02, 0.01) == 0
+    assert model.band(1.015 * TARGET, REXT, VREF, 0.0, 0.02, 0.01) == 1
+    assert model.band([0.975 * TARGET, 1.015 * TARGET], REXT, VREF, 0.0, 0.02, [0.01, 0.02]).tolist() == [-1, 0]
 
 
 def test_band_offset_of_each_sign_moves_its_own_way():
     # 5 mV is 1.25 % of VREF, beyond a 1 % finger
-    assert model.band([TARGET, TARGET], REXT, VREF, [5e-3, -5e-3], 0.01).tolist() == [-1, 1]
-    assert model.band([TARGET, TARGET], REXT, VREF, [-5e-3, 5e-3], 0.01).tolist() == [1, -1]
-    assert model.band(TARGET, REXT, VREF, 3e-3, 0.01) == 0
+    assert model.band([TARGET, TARGET], REXT, VREF, [5e-3, -5e-3], 0.01, 0.01).tolist() == [-1, 1]
+    assert model.band([TARGET, TARGET], REXT, VREF, [-5e-3, 5e-3], 0.01, 0.01).tolist() == [1, -1]
+    assert model.band(TARGET, REXT, VREF, 3e-3, 0.01, 0.01) == 0
 
 
 @pytest.mark.parametrize("scale, fresh, tracked", [(1.03, 54, 54), (0.96, 45, 46)])
@@ -221,17 +266,26 @@ def test_tracked_code_follows_a_target_moved_by_a_few_percent(scale, fresh, trac
     # short of the search.
     replica = replica_of(linear_sweep(volts=0.0674 * scale))
     assert model.sar(replica, REXT, VREF, 0.0, BITS)[0] == fresh
-    code, steps, stuck = model.track(replica, REXT, VREF, 0.0, FINGER, 50)
+    code, steps, stuck = model.track(replica, REXT, VREF, 0.0, FINGER, np.full(CODES, FINGER), 50)
     assert code[0] == tracked
     assert steps[0] == abs(tracked - 50)
     assert not stuck[0]
     assert abs(code[0] - fresh) <= 1
 
 
-def test_zero_finger_stops_at_the_step_limit():
-    # with no dead band the code toggles between 50 and 51 on every step
+def test_tracking_takes_the_down_share_of_the_code_it_stands_on():
+    # A flat replica 1 % high moves up while the down share is below 0.99 %,
+    # and stops on code 53, the first whose share is larger.
+    down = np.full(CODES, 0.005)
+    down[53] = 0.02
+    code, steps, stuck = model.track(np.full(CODES, 1.01 * TARGET), REXT, VREF, 0.0, 0.005, down, 50)
+    assert (code[0], steps[0], stuck[0]) == (53, 3, False)
+
+
+def test_a_band_narrower_than_the_step_stops_at_the_step_limit():
+    # the code toggles between 50 and 51 on every step
     replica = replica_of(linear_sweep())
-    code, steps, stuck = model.track(replica, REXT, VREF, 0.0, 0.0, 50, limit=32)
+    code, steps, stuck = model.track(replica, REXT, VREF, 0.0, 1e-5, np.full(CODES, 1e-5), 50, limit=32)
     assert code[0] in (50, 51)
     assert steps[0] == 32
     assert stuck[0]
@@ -239,9 +293,10 @@ def test_zero_finger_stops_at_the_step_limit():
 
 def test_tracking_stops_at_the_end_of_the_array():
     high = np.full(CODES, 2 * TARGET)
-    code, steps, stuck = model.track(high, REXT, VREF, 0.0, FINGER, 120)
+    down = np.full(CODES, FINGER)
+    code, steps, stuck = model.track(high, REXT, VREF, 0.0, FINGER, down, 120)
     assert (code[0], steps[0], stuck[0]) == (127, 7, False)
-    code, steps, stuck = model.track(np.full(CODES, 0.5 * TARGET), REXT, VREF, 0.0, FINGER, 3)
+    code, steps, stuck = model.track(np.full(CODES, 0.5 * TARGET), REXT, VREF, 0.0, FINGER, down, 3)
     assert (code[0], steps[0], stuck[0]) == (0, 3, False)
 
 
@@ -272,6 +327,7 @@ def test_tracking_runs_out_from_the_hold_temperature(params_file):
     assert [row["temp"] for row in rows] == [10, 20, 27, 40, 50]
     assert [int(row["code"][0]) for row in rows] == [44, 47, 50, 54, 58]
     assert [int(row["steps"][0]) for row in rows] == [3, 3, 0, 4, 4]
+    assert [int(row["fresh_code"][0]) for row in rows] == [43, 46, 50, 54, 58]
 
 
 @pytest.mark.parametrize("cold, warm, worst", [(0.88, 1.10, -12.0), (0.90, 1.12, 12.0)])
@@ -290,25 +346,190 @@ def test_drift_worst_of_each_way(params_file, cold, warm, worst):
 
 
 def test_stuck_seeds_are_counted(params_file):
+    narrow = {"up": 1e-5, "base": 1e-5, "pieces": [1e-5] * 4}
     params = model.load(params_file({**parameters([linear_sweep(), linear_sweep(temp=70, volts=0.0674 * 1.1)]),
-                                     "finger": 0.0}))
+                                     "fingers": narrow}))
     figures = dict(model.drift_report(params, model.draw(params, 20, 1)))
     assert figures["track_stuck"] == 40
     assert figures["track_steps_max"] == model.TRACK_LIMIT
 
 
+#------------------------------------------------------------------------------
+# Band against the step
+#------------------------------------------------------------------------------
+def test_code_steps_of_the_linear_array(params_file):
+    steps = model.code_steps(sweeps_at(loaded(params_file), 27))
+    assert len(steps) == CODES
+    assert steps[0] == pytest.approx(step_at(0))
+    assert steps[50] == pytest.approx(FINGER)
+    assert steps[126] == pytest.approx(step_at(126))
+    # the top code has no step above it and takes the one below
+    assert steps[127] == steps[126]
+    assert 0.0131 < steps[0] < 0.0132 and 0.0049 < steps[126] < 0.0050
+
+
+def test_band_edges_of_a_replica_equal_to_the_master(params_file):
+    params = loaded(params_file)
+    edges = model.band_edges(params)
+    down = params["down"]
+    # code 50: down is the base and band code 8's piece, one step in all
+    assert edges["low"][50] == pytest.approx(1 / (1 + FINGER) - 1)
+    assert edges["high"][50] == pytest.approx(1 / (1 - down[50]) - 1)
+    assert down[50] == pytest.approx(FINGER)
+    assert edges["search_low"][50] == pytest.approx(0.0)
+    assert edges["search_high"][50] == pytest.approx(FINGER)
+    # the band lies below the target on one side and above it on the other
+    assert np.all(edges["low"] < 0) and np.all(edges["high"] > 0)
+
+
+@pytest.mark.parametrize("hold, offset", [(1.004, 0.0), (1.0, 0.4e-3)])
+def test_band_edges_move_with_the_hold_factor_and_the_offset(params_file, hold, offset):
+    base = model.band_edges(loaded(params_file))
+    changed = parameters()
+    changed["replica_hold"] = hold
+    changed["offset_mean_v"] = offset
+    edges = model.band_edges(model.load(params_file(changed)))
+    level = (VREF + offset) / VREF
+    # the held replica moves only the search's window, the offset every edge
+    assert edges["search_low"][50] == pytest.approx(level / hold - 1)
+    assert edges["low"][50] == pytest.approx(level * (1 + base["low"][50]) - 1)
+    assert edges["high"][50] == pytest.approx(level * (1 + base["high"][50]) - 1)
+
+
+def test_band_width_text_names_the_narrowest_and_widest(params_file):
+    params = loaded(params_file)
+    width = (params["fingers"]["up"] + params["down"]) * 100
+    assert model.band_width_text(params) == f"{width.min():.2f} to {width.max():.2f} %"
+    assert width.min() < width.max()
+
+
+def test_half_band_over_step_of_known_shares():
+    ratio = model.half_band_over_step(0.002, np.array([0.004, 0.010, 0.001]), np.array([0.006, 0.006, 0.006]))
+    assert ratio == pytest.approx([0.5, 1.0, 0.25])
+    with pytest.raises(model.ModelError):
+        model.half_band_over_step(0.002, np.array([0.004, 0.004]), np.array([0.006, 0.0]))
+    with pytest.raises(model.ModelError):
+        model.half_band_over_step(0.002, np.array([0.004, 0.004]), np.array([0.006, float("nan")]))
+
+
+def test_codes_in_use_join_the_fresh_and_tracked_codes():
+    rows = [{"fresh_code": np.array([50, 51]), "code": np.array([52, 50])},
+            {"fresh_code": np.array([47, 48]), "code": np.array([48, 48])}]
+    assert model.codes_in_use(rows).tolist() == [47, 48, 50, 51, 52]
+
+
+@pytest.mark.parametrize("fresh, tracked", [(np.array([44]), np.array([50])), (np.array([50]), np.array([44]))])
+def test_band_report_over_the_codes_in_use(params_file, fresh, tracked):
+    # Codes 42 to 50 take band code 8, so the band is 2 FINGER wide and h / s
+    # is (R0 + c LSB) / (R0 + 50 LSB): below 1 at code 44, 1 at code 50.
+    params = loaded(params_file)
+    figures = dict(model.band_report(params, [{"fresh_code": fresh, "code": tracked}]))
+    assert (figures["track_code_min"], figures["track_code_max"]) == (44, 50)
+    assert figures["track_half_band_over_step_min"] == pytest.approx((R0 + 44 * LSB) / (R0 + 50 * LSB))
+    assert figures["track_half_band_over_step_max"] == pytest.approx(1.0)
+    assert figures["track_band_min_pct"] == pytest.approx(100 * FINGER * (1.5 + 2 / 16))
+    assert figures["track_band_max_pct"] == pytest.approx(100 * FINGER * (1.5 + 15 / 16))
+
+
+@pytest.mark.parametrize("shares, toggling, resting", [
+    ({"up": 1e-5, "base": 1e-5, "pieces": [1e-5] * 4}, CODES, 0),
+    ({"up": 0.02, "base": 0.02, "pieces": [1e-5] * 4}, 0, CODES),
+])
+def test_toggling_and_resting_codes_are_counted_over_every_code(params_file, shares, toggling, resting):
+    # a band far below the smallest step (0.49 %) toggles everywhere, and one
+    # far above twice the largest (1.31 %) rests everywhere
+    params = model.load(params_file({**parameters(), "fingers": shares}))
+    rows = [{"fresh_code": np.array([50]), "code": np.array([50])}]
+    figures = dict(model.band_report(params, rows))
+    assert (figures["track_toggling_codes"], figures["track_resting_codes"]) == (toggling, resting)
+
+
+def test_toggling_and_resting_codes_of_the_test_band(params_file):
+    # With the test band 2 % wider, h / s = 1.02 (0.75 + k(c) / 32) (R0 + c LSB)
+    # / (R0 + 50 LSB), k(c) the band code, and no code lies on a limit.
+    wider = {"up": FINGER * 1.02, "base": FINGER * 1.02 / 2,
+             "pieces": [FINGER * 1.02 * 2 ** k / 16 for k in range(4)]}
+    params = model.load(params_file({**parameters(), "fingers": wider}))
+    table = model.band_codes(CODES)
+    ratio = 1.02 * (0.75 + table / 32) * (R0 + np.arange(CODES) * LSB) / (R0 + 50 * LSB)
+    ratio[127] = 1.02 * (0.75 + table[127] / 32) * (R0 + 126 * LSB) / (R0 + 50 * LSB)
+    assert np.min(np.abs(ratio - 1)) > 1e-3 and np.min(np.abs(ratio - 0.5)) > 1e-3
+    figures = dict(model.band_report(params, [{"fresh_code": np.array([50]), "code": np.array([50])}]))
+    assert figures["track_toggling_codes"] == int(np.sum(ratio < 0.5))
+    assert figures["track_resting_codes"] == int(np.sum(ratio > 1))
+    assert 0 < figures["track_resting_codes"] < CODES
+
+
+def test_tracked_less_fresh_takes_the_signed_worst_in_both_orders():
+    rows = [{"tracked": np.array([0.001, 0.003]), "fresh": np.array([0.0, 0.0])},
+            {"tracked": np.array([0.0, 0.0]), "fresh": np.array([0.002, 0.004])}]
+    differences, worst = model.tracked_less_fresh(rows)
+    assert differences == pytest.approx([0.002, -0.003])
+    assert worst == pytest.approx(-0.003)
+    differences, worst = model.tracked_less_fresh(rows[::-1])
+    assert worst == pytest.approx(-0.003)
+    assert model.tracked_less_fresh(rows[:1])[1] == pytest.approx(0.002)
+    with pytest.raises(model.ModelError):
+        model.tracked_less_fresh([])
+
+
+def test_drift_report_prints_the_band_figures(params_file):
+    # The target falls 4 % at 0 C: the search takes code 45 and tracking
+    # stops on 46, one code high, so the tracked mean lies one step low.
+    sweeps = [linear_sweep(), linear_sweep(temp=0, volts=0.0674 * 0.96)]
+    params = model.load(params_file(parameters(sweeps)))
+    figures = dict(model.drift_report(params, model.draw(params, 5, 1)))
+    fresh = 0.0674 * 0.96 / (R0 + 45 * LSB) * REXT / VREF - 1
+    tracked = 0.0674 * 0.96 / (R0 + 46 * LSB) * REXT / VREF - 1
+    assert figures["drift_tracked_less_fresh_0c_pct"] == pytest.approx((tracked - fresh) * 100)
+    assert figures["drift_tracked_less_fresh_27c_pct"] == pytest.approx(0.0)
+    assert figures["drift_tracked_less_fresh_worst_pct"] == pytest.approx((tracked - fresh) * 100)
+    assert figures["drift_tracked_less_fresh_worst_pct"] < -0.5
+    assert (figures["track_code_min"], figures["track_code_max"]) == (45, 50)
+    assert figures["track_half_band_over_step_max"] == pytest.approx(1.0)
+    assert figures["track_up_pct"] == pytest.approx(100 * FINGER)
+    assert figures["track_base_pct"] == pytest.approx(50 * FINGER)
+    assert [figures[f"track_piece{k}_pct"] for k in range(4)] == pytest.approx([100 * FINGER * 2 ** k / 16
+                                                                                for k in range(4)])
+    assert figures["track_stuck"] == 0
+
+
+def test_model_prints_every_band_figure(params_file, capsys):
+    path = params_file(parameters(replica=0.003, offset_v=0.3e-3, unit=0.004, sheet=0.03))
+    assert model.main(["burnish_model.py", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("track_stuck", "track_half_band_over_step_min", "track_half_band_over_step_max",
+                 "track_toggling_codes", "track_resting_codes", "drift_tracked_less_fresh_27c_pct",
+                 "drift_tracked_less_fresh_worst_pct", "drift_tracked_worst_pct"):
+        assert name in printed
+
+
 @pytest.mark.parametrize("change", [
-    lambda p: p.__setitem__("finger", -0.01),
-    lambda p: p.__setitem__("finger", 0.6),
-    lambda p: p.__setitem__("finger", "0.008"),
-    lambda p: p.__setitem__("finger", True),
+    lambda p: p.pop("fingers"),
+    lambda p: p.__setitem__("fingers", 0.008),
+    lambda p: p.__setitem__("finger", 0.008) or p.pop("fingers"),
+    lambda p: p["fingers"].pop("up"),
+    lambda p: p["fingers"].pop("pieces"),
+    lambda p: p["fingers"].__setitem__("up", -0.001),
+    lambda p: p["fingers"].__setitem__("base", 0.0),
+    lambda p: p["fingers"].__setitem__("up", "0.008"),
+    lambda p: p["fingers"].__setitem__("base", True),
+    lambda p: p["fingers"].__setitem__("up", 0.06),
+    lambda p: p["fingers"].__setitem__("pieces", [1e-4, 2e-4, 4e-4]),
+    lambda p: p["fingers"].__setitem__("pieces", [1e-4, 2e-4, 4e-4, None]),
+    lambda p: p["fingers"].__setitem__("pieces", 1e-4),
     lambda p: p.__setitem__("hold_temp", 30),
 ])
-def test_bad_finger_or_hold_temperature_fails(params_file, change):
+def test_missing_or_garbled_fingers_or_hold_temperature_fail(params_file, change):
     params = parameters()
     change(params)
     with pytest.raises(model.ModelError):
         model.load(params_file(params))
+
+
+def test_band_table_must_cover_the_array():
+    with pytest.raises(model.ModelError):
+        model.band_codes(64)
 
 
 #------------------------------------------------------------------------------
@@ -688,23 +909,63 @@ def test_settled_ratio_rejects_bad_readings(before, after, window, level):
         settled_ratio(time, np.full(time.size, level), before, after, window)
 
 
-def test_finger_ratio_of_known_steps():
-    assert finger_ratio(1.0e-6, 1.009e-6, 0.991e-6) == pytest.approx(0.009)
-    assert finger_ratio(1.0e-6, 1.010e-6, 0.992e-6) == pytest.approx(0.009)
-    assert finger_ratio(2.0e-6, 2.018e-6, 1.982e-6) == pytest.approx(0.009)
+# Replica currents with the design's shares of the FSM's table.
+UNIT = burnish_band.FINGER_UNIT
+SHARES = {"up": burnish_band.UP, "base": burnish_band.BASE, "pieces": list(burnish_band.PIECES)}
+UP, BASE, (Q0, Q1, Q2, Q3) = SHARES["up"], SHARES["base"], SHARES["pieces"]
 
 
-def test_finger_ratio_rejects_swapped_or_unequal_fingers():
+def lowered_currents(replica, base, pieces):
+    return [replica * (1 - base)] + [replica * (1 - piece) for piece in pieces]
+
+
+@pytest.mark.parametrize("replica", [1.0e-6, 2.0e-6])
+def test_finger_shares_of_known_currents(replica):
+    raised = replica * (1 + UP)
+    shares = finger_shares(replica, raised, lowered_currents(replica, BASE, SHARES["pieces"]))
+    assert shares["up"] == pytest.approx(UP, rel=1e-9)
+    assert shares["base"] == pytest.approx(BASE, rel=1e-9)
+    assert shares["pieces"] == pytest.approx(SHARES["pieces"], rel=1e-9)
+    # every finger 5 % wide of the design's, every piece 15 % wider still
+    skewed = [share * 1.05 * 1.15 for share in SHARES["pieces"]]
+    shares = finger_shares(replica, replica * (1 + UP * 1.05), lowered_currents(replica, BASE * 1.05, skewed))
+    assert shares["pieces"] == pytest.approx(skewed, rel=1e-9)
+    # the narrowest piece at 0.75 of its share, as at slow
+    short = [Q0 * 0.75, Q1, Q2, Q3]
+    shares = finger_shares(replica, raised, lowered_currents(replica, BASE, short))
+    assert shares["pieces"][0] == pytest.approx(Q0 * 0.75, rel=1e-9)
+
+
+@pytest.mark.parametrize("raised, base, pieces", [
+    (1 + UP, BASE, [Q3, Q2, Q1, Q0]),
+    (1 - UP, BASE, SHARES["pieces"]),
+    (1 + UP, -BASE, SHARES["pieces"]),
+    (1 + UP, BASE, [Q0, Q1, Q2, -Q3]),
+    (1 + UP, BASE, [Q1, Q1, Q2, Q3]),
+    (1 + UP, BASE, [Q0, Q1, Q3, Q3]),
+    (1 + 2 * UP, 2 * BASE, [2 * Q0, 2 * Q1, 2 * Q2, 2 * Q3]),
+    (1 + UP / 2, BASE / 2, [Q0 / 2, Q1 / 2, Q2 / 2, Q3 / 2]),
+    (1 + UP, BASE, [0.0, Q1, Q2, Q3]),
+    (1 + UP, BASE, [Q0, Q0, Q2, Q3]),
+    (1 + UP, BASE, [Q0 * 0.55, Q1, Q2, Q3]),
+    (1 + UP * 1.33, BASE * 1.33, [Q0 * 1.33, Q1 * 1.33, Q2 * 1.33, Q3 * 1.33]),
+])
+def test_finger_shares_reject_swapped_doubled_or_reversed_fingers(raised, base, pieces):
     with pytest.raises(MeasureError):
-        finger_ratio(1.0e-6, 0.991e-6, 1.009e-6)
+        finger_shares(1.0e-6, raised * 1.0e-6, lowered_currents(1.0e-6, base, pieces))
+
+
+@pytest.mark.parametrize("replica, raised, lowered", [
+    (0.0, 1.0e-6, lowered_currents(1.0e-6, BASE, SHARES["pieces"])),
+    (1.0e-6, float("nan"), lowered_currents(1.0e-6, BASE, SHARES["pieces"])),
+    (1.0e-6, None, lowered_currents(1.0e-6, BASE, SHARES["pieces"])),
+    (1.0e-6, 1.0e-6 * (1 + UP), lowered_currents(1.0e-6, BASE, SHARES["pieces"])[:-1]),
+    (1.0e-6, 1.0e-6 * (1 + UP), lowered_currents(1.0e-6, BASE, SHARES["pieces"])[:-1] + [None]),
+    (1.0e-6, 1.0e-6 * (1 + UP), None),
+])
+def test_finger_shares_with_missing_or_garbled_currents_fail(replica, raised, lowered):
     with pytest.raises(MeasureError):
-        finger_ratio(1.0e-6, 1.018e-6, 0.991e-6)
-    with pytest.raises(MeasureError):
-        finger_ratio(1.0e-6, 1.009e-6, 0.982e-6)
-    with pytest.raises(MeasureError):
-        finger_ratio(0.0, 1.009e-6, 0.991e-6)
-    with pytest.raises(MeasureError):
-        finger_ratio(1.0e-6, float("nan"), 0.991e-6)
+        finger_shares(replica, raised, lowered)
 
 
 def test_residual_fraction_of_known_steps():
@@ -816,3 +1077,58 @@ def test_top_loads_follow_a_changed_line():
 def test_top_loads_missing_or_garbled_fails(text):
     with pytest.raises(MeasureError):
         top_loads(text, ("pin",))
+
+
+#------------------------------------------------------------------------------
+# Distribution instances
+#------------------------------------------------------------------------------
+def joined(lines):
+    """Deck lines with their + continuations joined."""
+    result = []
+    for line in lines:
+        if line.startswith("+") and result:
+            result[-1] += " " + line[1:].strip()
+        else:
+            result.append(line)
+    return result
+
+
+def dist_ports():
+    text = (ROOT / "spice" / "burnish_dist.spice").read_text().splitlines()
+    line = next(line for line in joined(text) if line.lower().startswith(".subckt burnish_dist"))
+    return line.split()[2:]
+
+
+def instance_nodes(lines, name):
+    line = next(line for line in joined(lines) if line.split()[:1] == [name])
+    fields = line.split()
+    assert fields[-1] == "burnish_dist"
+    return dict(zip(dist_ports(), fields[1:-1])), len(fields) - 2
+
+
+def test_distribution_has_the_band_ports():
+    ports = dist_ports()
+    assert ports[:12] == ["vdd", "vss", "vbn", "vcn", "en", "hold", "up", "down", "band0", "band1", "band2", "band3"]
+    assert len(ports) == 25
+
+
+def test_chain_drives_every_control_of_the_distribution_through_its_source_impedance():
+    lines = analog_chain.circuit({"netlist": "dist.spice"}, "header.spice", 1.2, code=50)
+    nodes, count = instance_nodes(lines, "Xdist")
+    assert count == len(dist_ports())
+    assert nodes["pin"] == "pin" and nodes["mret"] == "mret" and nodes["out7"] == "out7"
+    for port in ("hold", "up", "down", "band0", "band1", "band2", "band3", "en"):
+        node = nodes[port]
+        assert node == port
+        sources = [line.split() for line in lines if line.split()[:1] and line.split()[0].lower() == f"v{port}"]
+        assert len(sources) == 1 and sources[0][1:3] == [f"{node}s", "0"]
+        resistors = [line.split() for line in lines if line.split()[1:3] == [f"{node}s", node]]
+        assert len(resistors) == 1 and resistors[0][0].startswith("R") and resistors[0][3] == analog_chain.SOURCE_R
+    assert [line.split()[3] for line in lines if line.split()[:1] == ["Vband0"]] == ["0"]
+
+
+def test_replica_copies_hold_every_control_low_in_the_search_state():
+    nodes, count = instance_nodes(bench.replica_copy(3), "Xd3")
+    assert count == len(dist_ports())
+    assert all(nodes[port] == "low" for port in ("hold", "up", "down", "band0", "band1", "band2", "band3"))
+    assert (nodes["en"], nodes["pin"], nodes["mret"], nodes["out0"]) == ("en", "pin3", "mret3", "vout")

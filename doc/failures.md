@@ -703,3 +703,110 @@ nominal runs) converged. The fix is not built: the bench's search should
 fail when an operating point does not converge, as the scripted benches
 do.
 
+
+## 10 Tracking band
+
+### 10.1 Band table that the simulators could not read
+The first band table was a `case inside` on ranges of the trim code.
+Verilator and Yosys's slang refused its range items, and Icarus 13 reads no
+`case inside` at all. rtl/burnish_band.py now writes an if chain on the
+last code of each range, which all three read without a warning.
+
+### 10.2 Fingers in series that settled for hundreds of microseconds
+The first coded band built every finger from units of 1.5u/100u, with the
+small pieces as stacks of 2, 4 and 8 units in series, so that each piece
+kept the unit's ratio at every corner. The inner nodes of a stack carry
+the gate capacitance of the devices beside them, so a step of vpg reached
+the stack's output only after hundreds of microseconds: 16 us after a
+15 % step of the master, an 8-unit stack carried 13 % less than it settles
+to (transient beside the replica, tt). Every trial of the search moves
+vpg, so the search read the pieces late, and the whole circuit searched
+code 48 where the model found 49 (model agreement 0.93 pp, model bench at
+tt on the extracted blocks). The pin's residual at the strobe had grown
+from 0.28 to 1.81 %. Every piece is now one device of 100 um length, which
+settles within a bit, and the residual is 0.28 % again. Narrow devices carry
+more than their width's share, and more at fast than at slow (0.2 um:
+0.069 % at slow, 0.123 % at fast), so the FSM's table weighs each piece by
+its simulated share at tt and makes the band 1.25 nominal steps wide.
+
+### 10.3 Drain tracks under the next row of fingers
+The first drawing of the finger block ran each stack's drain track on
+Metal2 1.2 um under the next row's fingers, whose gate poly is vpg. q0 and
+fu coupled 5.8 and 3.8 fF onto vpg, and a wake moved branch 0 by +0.216 %
+(wake bench, tt, extracted distribution) against +0.008 % on the
+schematic. A vdd track now lies on each side of a row's drain tracks, and
+the couplings fell to 0.5 and 0.7 fF. With the single fingers the wake
+bench reads +0.047 % at the wake and −0.051 % at the power-down (1 us
+average), and 0.23 % through a 100 ns average.
+
+### 10.4 Replica drawn at its old width
+XMr went from 41.90 to 41.58 um in the netlist while the drawing kept
+41.90 um, and LVS matched the two within its 1 % size tolerance. The model
+bench's 64 extracted copies read the replica 0.78 % over the master
+instead of 0.16 %. The drawing now takes XMr's width and every finger's
+from spice/burnish_dist.spice.
+
+### 10.5 NMOS row out of a tie's reach
+The band inverters added eight tracks to the NMOS row's channels, which
+moved its devices to just over 20 um from the lower tie rail and further
+from the upper one, and layout/rules.py found eight LU.b violations. Tie
+columns now stand among the devices, before XMn, XMbn, XMtn, XMsp, XMk0n
+and XMhn. The first columns ended short of the rails and left Metal1
+notches under 0.18 um (M1.b), so their Metal1 now runs over the rails.
+
+## 11 CI time
+
+Each note gives a clean-clone CI run that was too slow or failed, its
+cause and the change that followed. The README gives the last run.
+
+### 11.1 Whole-circuit decks at a 10 ns step
+The CI runs of commits b33a002 and 22471f4 took 4,380 and 4,821 s (73 and
+80 minutes). In the later one the main configuration's rows took 4,110 s
+and the comparator configuration 2,464 s. Four changes brought CI to 34
+minutes, each with the same figures from the same circuit and extraction
+at the same corners, samples and faults.
+
+1. The whole-circuit decks run at a 200 ns maximum step instead of 10 ns,
+   and set xtrtol to 7, the default trtol that ngspice lowers to 1 for a
+   circuit with XSPICE bridges. A powerup run at tt fell from 170 s to
+   69 s with every figure equal to four or five digits, and the slow
+   corner's 16 samples moved by at most 0.001 pp (5.8).
+2. The model's clocked offset deck runs at a 200 ns step beside the other
+   block decks, with the same offsets to 0.02 uV, which brought the model
+   bench from about 10.5 to about 5 minutes (8.11). It runs three times in
+   CI: the model and spread benches and the pin-load fault.
+3. The comparator's offset row comes from the search-timed offset bench
+   (design review, R25), one comparator and 41 trials at up to a 1 us step
+   with a breakpoint ahead of each strobe, so the comparator configuration
+   fell from 2,464 to 477 s.
+4. The spread bench, the longest single run, was the last bench that
+   signoff started, at 1,201 s, and its rows now come first among the
+   project's own rows of signoff/burnish.toml. A second clean-clone run, of
+   commit ebd8828, gave every figure of the first and took 2,058 s: the
+   spread bench started at 812 s, but beside the other rows and its own
+   four workers it took 852 s instead of 505 s, and the main
+   configuration's rows ended at 1,684 s against 1,710 s. The eight cores
+   are busy for most of the run, so the order gains almost nothing, and
+   less work, not another order, is what would shorten CI further.
+
+### 11.2 A ramp that stopped the transient
+After the tracking mode's FSM, model and wake bench were added, the
+clean-clone run of commit f6933ef failed: one powerup run (tt, 1.32 V,
+sample 4) stopped with "Timestep too small" in the supply ramp, where the
+comparator's latch splits from its balance point (5.9). The powerup rig,
+and the tracking bench after it, hold the step near 16 ns until the reset
+is released, for 16 % more time points. The clean-clone run of commit
+e6fd1ba was then green in 2,308 s (38 minutes). The operating points of
+the powerup and threshold benches also converge without ngspice's
+transient fallback (2.10 and 5.7), which the threshold bench pays for with
+a transient of its own (22 s a run).
+
+### 11.3 The first tracking bench
+The tracking bench added six whole-circuit transients of 1.15 ms, about
+10 minutes each, which lengthened CI by about 6 minutes against the 2,308 s
+of commit e6fd1ba. The first clean-clone run of the mode's analog side, at
+commit 76191ac, took 2,672 s and failed on one row: with the first, narrow
+fingers the tracking bench at fast, vref +3 %, counted 9 wake-ups (9.7).
+The clean-clone runs of eb98c73 and d5ad323 were green in 2,671 and
+2,803 s on one machine, and the same CI took 6,569 s on another machine of
+the same kind, with a powerup run at 291 s against 109 s.
