@@ -503,8 +503,11 @@ blocks, the whole-circuit figures from the CI run named in the README.
        tracking step does, so the up finger (0.21 %) is that much over half
        the band's excess, and the down pieces take the rest.
      - row ``track_less_fresh`` (model, tt, tracked mean less fresh mean
-       within ±0.1 % at every model temperature), and row
-       ``tracking_search`` of the whole circuit.
+       within ±0.1 % at every model temperature, +0.092 % at worst), and
+       row ``tracking_search`` of the whole circuit: every case ends on the
+       chip's own search code but fast with vref −3 %, which rests one code
+       short because the held replica's excess at fast (0.33 %) exceeds
+       the 0.16 % of tt that places the band (signoff/pending).
    * - R36
      - tracking_master's ±3 % equalled the vref step, so a dead mode
        passed it. The steps never crossed a carry of four bits or the low

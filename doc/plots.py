@@ -193,7 +193,8 @@ def band(model, label, doc):
         axis.set_xlabel("trim code")
         axis.grid(True, lw=0.3)
     axes[0].set_ylabel("master error (%)")
-    axes[0].legend(fontsize=6, loc="lower left")
+    axes[0].set_ylim(-1.0, 2.0)
+    axes[0].legend(fontsize=6, loc="upper right")
     figure.suptitle(f"Tracking band about the target, nominal circuit, model ({label})", fontsize=8)
     save(figure, doc / "datasheet_band.png")
 
@@ -202,7 +203,7 @@ def band(model, label, doc):
 # Tracking steps at tt
 #------------------------------------------------------------------------------
 def tracking_steps(spec, label, doc):
-    folder = spec / "tracking" / "tt_direction_1.0" / "transient"
+    folder = spec / "tracking" / "tt_direction_1" / "transient"
     wave = tracking.read_waves(folder / tracking.WAVES)
     vdd, _, vstep, _, _, _, _, _, trestart = tracking.read_bench(folder / tracking.BENCH)
     time = wave["time"]
@@ -229,8 +230,8 @@ def tracking_steps(spec, label, doc):
     axes[2].legend(loc="lower right", fontsize=7)
     for axis in axes:
         axis.grid(True, lw=0.3)
-    figure.suptitle(f"Tracking steps after a vref step of {vstep * 100:+.0f} % at 200 us and a second search "
-                    f"from a reset, tt, whole circuit ({label})", fontsize=8)
+    figure.suptitle(f"Tracking steps after a {vstep * 100:+.0f} % vref step, then a second search, tt\n"
+                    f"whole circuit ({label})", fontsize=8)
     save(figure, doc / "datasheet_tracking.png")
 
 

@@ -122,7 +122,7 @@ the FSM's own power.
 ### 3.1 Specification rows
 
 The figures below come from the clean-clone CI run of section 6 (`make
-test`, commit eb98c73), in which every analog block runs as extracted from
+test`, commit ad6849d), in which every analog block runs as extracted from
 its layout and only the kit's buffer cells and the top-level wiring are
 schematic. signoff's own table marks the whole-circuit rows "met on the
 schematic" for that reason. The table gives each row with its limit, its
@@ -132,21 +132,21 @@ worst value and where that value was found.
 |---|---|---|---|---|
 | startup (core leaves zero current) | ≤ 250 us | 10.15 us | slow | extracted |
 | done | ≤ 250 us | 177.5 us | every corner | extracted |
-| master (every corner, 1.08 and 1.32 V, 5 samples) | −3 to 3 % | −0.79 % (greatest +0.63 %) | fast 1.32 V sample 3 | extracted |
+| master (every corner, 1.08 and 1.32 V, 5 samples) | −3 to 3 % | +1.00 % (least −0.69 %) | slow 1.32 V sample 2 | extracted |
 | trim_dnl (10 samples) | ≤ 0.5 LSB | 0.127 LSB | fast sample 1 | extracted trim array |
 | trim_monotonic (10 samples) | ≥ 0 LSB | 0.873 LSB | fast sample 1 | extracted trim array |
-| branch (slow, 8 samples) | ≤ 2 % | 0.73 % | slow sample 1 | extracted |
+| branch (slow, 8 samples) | ≤ 2 % | 0.34 % | slow sample 2 | extracted |
 | gmr | ≤ 5 % | 0.57 % | tt | extracted core, start-up, trim |
 | iq | ≤ 6 uA | 4.73 uA | tt | extracted |
 | function_tt | −3 to 3 % | −0.056 % | tt | extracted |
-| function_corners | −3 to 3 % | 0.35 % (least −0.056 %) | fast | extracted |
-| model_agreement | ≤ 0.5 pp | 0.000007 pp (code 49 on both sides) | tt | model on I(code) of the extracted blocks, against the powerup deck on the same |
+| function_corners | −3 to 3 % | −0.41 % (greatest +0.26 %) | fast | extracted |
+| model_agreement | ≤ 0.5 pp | 0.000005 pp (code 49 on both sides) | tt | model on I(code) of the extracted blocks, against the powerup deck on the same |
 | fsm_bench | 0 failures | 0 | no corner | RTL in Icarus |
 | fsm_reset | 0 unknown outputs | 0 | no corner | RTL in Icarus |
 | fsm_route | 0 violations | 0 | slow and fast | routed standard cells |
-| fsm_setup | ≥ 0 ns | 17.502 ns | slow | routed standard cells, 5 % derate |
-| fsm_hold | ≥ 0 ns | 0.115 ns | fast | routed standard cells, 5 % derate |
-| residual (stretch) | −1 to 1 % | 0.35 % (least −0.056 %) | fast | extracted |
+| fsm_setup | ≥ 0 ns | 17.869 ns | slow | routed standard cells, 5 % derate |
+| fsm_hold | ≥ 0 ns | 0.104 ns | fast | routed standard cells, 5 % derate |
+| residual (stretch) | −1 to 1 % | −0.41 % (greatest +0.26 %) | fast | extracted |
 | noise (stretch) | ≤ 0.1 % | 0.035 % | tt | model, .noise of the extracted blocks |
 
 The project's own rows in signoff/burnish.toml, beside the included
@@ -157,17 +157,22 @@ model's spread and the tracking mode. They are given in the table below.
 |---|---|---|---|---|
 | err_clear (every corner, 1.08 and 1.32 V, 5 samples) | err = 0 | 0 in all 30 runs | every run | powerup |
 | wait_margin (every corner, 1.08 and 1.32 V, 8 samples) | ≥ 1.2 | 1.92 | slow 1.32 V sample 2 | threshold |
-| dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | 0.35 % (least −0.056 %) | fast | dip |
+| dip_master (supply to 0.3 V inside bit 3, reset held high) | −3 to 3 % | −0.41 % (greatest +0.26 %) | fast | dip |
 | pin_open_err | err = 1 | 1 (code 127, −41.8 %) | tt | pin_open |
 | pin_short_err | err = 1 | 1 (code 0, +79.0 %) | tt | pin_short |
-| model_mean (20 whole-circuit samples) | within ±2 standard errors | −0.019 | tt | spread |
-| model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | 1.04 | tt | spread |
-| track_temperature (0 to 70 C, 2000 model seeds) | −3 to 3 % | −1.36 % | tt | model |
-| track_temperature_aim (stretch) | −1 to 1 % | −1.36 %, unmet | tt | model |
-| tracking_wakeups (every corner, vref −3 and +3 %) | ≤ 8 | 3 | tt +3 % and fast | tracking |
-| tracking_wakeup_branch (every corner, vref −3 and +3 %) | −0.1 to 0.1 % | 0.049 % (least 0.045 %) | tt −3 % | tracking |
-| tracking_master (every corner, vref −3 and +3 %) | −3 to 3 % | −0.47 % (greatest +0.41 %) | slow +3 % | tracking |
-| tracking_iq (one step a millisecond, FSM included) | ≤ 6 uA | 5.84 uA | tt +3 % | tracking and the flow's power report |
+| model_mean (20 whole-circuit samples) | within ±2 standard errors | 0.66 | tt | spread |
+| model_sigma (20 whole-circuit samples) | 0.730 to 1.260 | 0.754 | tt | spread |
+| track_temperature (0 to 70 C, 2000 model seeds) | −3 to 3 % | 1.45 % | tt | model |
+| track_temperature_aim (stretch) | −1 to 1 % | 1.45 %, unmet | tt | model |
+| track_stuck (0 to 70 C, 2000 model seeds) | 0 | 0 | tt | model |
+| track_less_fresh (tracked mean less fresh mean, 0 to 70 C) | −0.1 to 0.1 % | +0.092 % | tt, 50 C | model |
+| tracking_wakeups (every corner, both directions) | ≤ 8 | 3 | tt, slow and fast | tracking |
+| tracking_wakeup_branch (every corner, both directions) | −0.1 to 0.1 % | −0.063 % (greatest +0.058 %) | tt, vref −3 % | tracking |
+| tracking_move (overshoot of a code move) | −0.1 to 0.1 % | −0.0006 % | slow, vref +6 % | tracking |
+| tracking_carry (most bits a move changes) | ≥ 4 | 4 | tt and fast | tracking |
+| tracking_master (every corner, both directions) | −3 to 3 % | +0.41 % (least −0.30 %) | fast, vref −3 % | tracking |
+| tracking_search (tracked code less the chip's own search) | −1 to 1 | −1 | fast, vref −3 % | tracking |
+| tracking_iq (one step a millisecond, FSM included) | ≤ 6 uA | 5.92 uA | tt, vref +3 % | tracking and the flow's power report |
 
 Each drawn block is also signed off alone, on its extracted layout, in the
 CI run of section 6, as given in the table below.
@@ -177,8 +182,8 @@ CI run of section 6, as given in the table below.
 | signoff/burnish_core.toml | gmr ≤ 5 % | 0.57 % | tt | SIGNOFF PASS |
 | signoff/burnish_startup.toml | startup ≤ 250 us (10 us ramp) | 9.73 us (fast 3.36 us) | slow | SIGNOFF PASS |
 | signoff/burnish_trim.toml | trim_dnl ≤ 0.5 LSB, 10 samples | 0.122 LSB | fast sample 1 | SIGNOFF PASS, both planted faults caught |
-| signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples, each at its searched code | 0.608 % | slow sample 8 | SIGNOFF PASS, planted fault caught |
-| signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner, search-timed | −0.55 mV (means −0.18 to −0.11 mV and sigmas 0.25 to 0.27 mV at the three corners, inside the stretch rows offset_mean and offset_sigma) | slow sample 4 | SIGNOFF PASS |
+| signoff/burnish_dist.toml | branch ≤ 2 %, slow, 8 samples, each at its searched code | 0.624 % | slow sample 7 | SIGNOFF PASS, planted fault caught |
+| signoff/burnish_comp.toml | offset within ±1.5 mV, 8 samples a corner, search-timed | +1.18 mV (means −0.06 to +0.04 mV, inside the stretch row offset_mean, and sigmas 0.44 to 0.63 mV, above the stretch row offset_sigma's 0.5 mV at two corners) | fast sample 2 | SIGNOFF PASS |
 
 ### 3.2 Nominal power-up at each corner
 
@@ -192,15 +197,15 @@ the pin's decay, in % of Vref.
 
 | Corner | Code | Master error | Branch error | start | Branches settled | done | Kick at the join | iq | Pin residual |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 49 | −0.057 % | 0.21 % | 8.7 us | 158.3 us | 177.5 us | 20.8 % | 4.73 uA | 0.048 % |
-| slow, 1.08 V, 0 C | 28 | 0.26 % | 0.13 % | 10.1 us | 161.3 us | 177.5 us | 32.2 % | 4.72 uA | 0.054 % |
-| fast, 1.32 V, 70 C | 78 | 0.35 % | 0.45 % | 3.7 us | 156.7 us | 177.5 us | 8.2 % | 4.99 uA | 0.074 % |
+| tt, 1.2 V, 27 C | 49 | −0.057 % | 0.21 % | 8.7 us | 158.5 us | 177.5 us | 20.9 % | 4.73 uA | 0.059 % |
+| slow, 1.08 V, 0 C | 28 | 0.26 % | 0.13 % | 10.1 us | 161.5 us | 177.5 us | 32.2 % | 4.72 uA | 0.058 % |
+| fast, 1.32 V, 70 C | 79 | −0.41 % | 0.45 % | 3.7 us | 156.5 us | 177.5 us | 7.5 % | 4.93 uA | 0.085 % |
 
-Over all 41 powerup runs the code lies between 26 and 81 of 127 and err is
-0. The pin residual is 0.078 % at worst (fast, 1.08 V, sample 2), inside
+Over all 41 powerup runs the code lies between 26 and 80 of 127 and err is
+0. The pin residual is 0.093 % at worst (fast, 1.08 V, sample 2), inside
 the 0.1 % that the master budget gives to settling. The largest branch step
-after done is 0.0004 % through the 100 ns average. The branches read 0.13
-to 0.78 % below the master at the port, mostly the gate leakage of the
+after done is 0.0003 % through the 100 ns average. The branches read 0.13
+to 0.65 % below the master at the port, mostly the gate leakage of the
 devices on vpg, which the port counts as master current (doc/failures.md,
 4.14). The quiescent current is 1.2 uA higher than before the tracking
 mode, because the replica's current is steered to ground after done and
@@ -217,7 +222,7 @@ in the table below.
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| dip: code, err, master error, done | 49, 0, −0.056 %, 265.5 us | 28, 0, 0.26 %, 265.5 us | 78, 0, 0.35 %, 265.5 us |
+| dip: code, err, master error, done | 49, 0, −0.057 %, 265.5 us | 28, 0, 0.26 %, 265.5 us | 79, 0, −0.41 %, 265.5 us |
 | pin_open: code, err, master error, done | 127, 1, −41.8 %, 177.5 us | | |
 | pin_short: code, err, master error, done | 0, 1, +79.0 %, 177.5 us | | |
 
@@ -232,10 +237,12 @@ high in every run, so the injector stays off through the whole search. The
 first carries 1.44 uA or more at code 0, the code that the FSM holds while
 it waits, 1.92 times the rising threshold at worst. The supply bench (code
 searched at one supply end and held at the other, `signoff sim
-signoff/burnish.toml supply --corner tt,slow,fast` at commit eb98c73)
+signoff/burnish.toml supply --corner tt,slow,fast` at commit eb98c73, on
+the circuit before the coded band, not run again since)
 moves the master by +0.28 and −0.27 % at tt, +0.46 and −0.46 % at slow and
 +0.30 and −0.31 % at fast.
-`make crossings` at commit 0c85b33 (doc/crossings.md) calibrates at the
+`make crossings` at commit 0c85b33 (doc/crossings.md, the circuit before
+the coded band) calibrates at the
 four corner crossings and from a 1 ms ramp within −0.06 to +0.34 %, err
 low, with the pin residual at the strobe 0.075 % at worst (fast MOS, 70 C,
 1.08 V).
@@ -244,7 +251,7 @@ low, with the pin residual at the strobe 0.075 % at worst (fast MOS, 70 C,
 
 The mismatch terms of the master error at each corner are given in the
 table below. The replica comes from 64 copies of the extracted distribution
-in the model bench (`make model` at commit eb98c73), the comparator's
+in the model bench (`make model` at commit ad6849d), the comparator's
 offset from its own configuration (8 samples a corner) and from the model
 bench's 16 clocked comparators, and the powerup pin residual from the CI
 run's powerup runs. The budgets are those of the master error in its
@@ -253,18 +260,24 @@ most 0.5 mV, settling at the strobe at most 0.1 %).
 
 | Corner | Replica against master, mean and sigma | Comparator offset, 8 samples, mean and sigma | Comparator offset, model's 16, mean and sigma | Powerup pin residual, worst |
 |---|---|---|---|---|
-| tt | 0.16 %, 0.22 % | −0.14 mV, 0.25 mV | +0.02 mV, 0.38 mV | 0.050 % |
-| slow | 0.25 %, 0.23 % | −0.18 mV, 0.27 mV | −0.01 mV, 0.29 mV | 0.058 % |
-| fast | −0.01 %, 0.20 % | −0.11 mV, 0.27 mV | +0.07 mV, 0.58 mV | 0.078 % |
+| tt | 0.17 %, 0.26 % | −0.01 mV, 0.52 mV | +0.01 mV, 0.34 mV | 0.062 % |
+| slow | 0.19 %, 0.28 % | −0.06 mV, 0.44 mV | +0.06 mV, 0.27 mV | 0.062 % |
+| fast | 0.11 %, 0.24 % | +0.04 mV, 0.63 mV | −0.06 mV, 0.48 mV | 0.093 % |
 
 The replica pair and the settling at the strobe are inside their shares
 (doc/failures.md, 4.13): the replica pair with mirror devices of 588 um²,
 and the settling with the branch gates held apart from vpg during the
-search and the comparator's input pair halved. The comparator's offset
-sigma at fast lies above its 0.5 mV share in the model's 16 comparators,
-while every sample of its configuration meets the offset row and its
-sigma row (doc/failures.md, 4.16). The branch row of the dist
-configuration reads each sample at its own searched code: 0.608 % at
+search and the comparator's input pair halved. The replica's sigma rose by
+about 0.04 % with the coded band, whose narrow fingers carry the
+mismatch of their width. The comparator's offset sigma at fast lies just
+inside its 0.5 mV share in the model's 16 comparators, while the 8 samples
+a corner of its own configuration give 0.44 to 0.63 mV, above the share at
+tt and fast (stretch row offset_sigma, in signoff/pending), against 0.25
+to 0.27 mV in the run before the coded band with the same comparator:
+the distribution instanced before it in the bench now holds more devices,
+so each sample most likely draws other mismatch numbers for it. Every
+sample meets the offset row's 1.5 mV (doc/failures.md, 4.16). The branch row of the dist
+configuration reads each sample at its own searched code: 0.624 % at
 worst at slow.
 
 ### 3.5 Error model
@@ -281,28 +294,32 @@ benches/model.py is its bench. The spread bench runs the same model and 20
 whole-circuit powerup runs with mismatch at its corner, and compares the
 means in standard errors of the transistors' mean and the sigmas against
 the 90 % chi-square range for 20 samples. The figures at tt, from the CI
-run of section 6, are given in the table below.
+run of section 6, are given in the table below. The sigma ratio lies near
+the low end of its range: the replica's sigma in the model rose from 0.22
+to 0.26 % with the coded band's narrow fingers, while the 20 seeds' own
+sigma came out at 0.287 % against 0.374 % in the run before.
 
 | Figure | tt |
 |---|---|
 | Code and error, model | 49, −0.0565 % |
 | Code and error, powerup | 49, −0.0565 % |
-| Replica with the branch gates held, over joined | +0.157 % |
-| Spread over 2000 seeds (mean, sigma, worst) | 0.161 %, 0.360 %, 1.17 % |
-| Shares of the variance (quantisation, replica, offset, resistor) | 0.55, 0.37, 0.07, 0.00 |
+| Replica with the branch gates held, over joined | +0.156 % |
+| Spread over 2000 seeds (mean, sigma, worst) | 0.112 %, 0.381 %, −1.22 % |
+| Shares of the variance (quantisation, replica, offset, resistor) | 0.47, 0.48, 0.05, −0.01 |
 | Branch noise, 0.5 to 100 Hz | 0.035 % |
-| Transistors over 20 seeds (mean, sigma, codes) | 0.159 %, 0.374 %, 44 to 52 |
-| Model at the same supply (mean, sigma) | 0.161 %, 0.360 % |
-| Means apart, in standard errors of the transistors' mean | −0.019 (limit ±2) |
-| Sigma ratio, transistors over model | 1.04 (0.730 to 1.260) |
+| Transistors over 20 seeds (mean, sigma, codes) | 0.155 %, 0.287 %, 45 to 55 |
+| Model at the same supply (mean, sigma) | 0.112 %, 0.381 % |
+| Means apart, in standard errors of the transistors' mean | 0.66 (limit ±2) |
+| Sigma ratio, transistors over model | 0.754 (0.730 to 1.260) |
 
-`make model` at the same commit runs the model bench at slow and fast as
-well (doc/datasheet.md, sections 5 to 7): spread sigma 0.397 % at slow and
-0.339 % at fast, replica held over joined +0.078 % and +0.332 %, model
-against transistors 3.4e-5 and 1.2e-5 percentage points.
+`make model` at commit ad6849d runs the model bench at slow and fast as
+well (doc/datasheet.md, sections 5 to 7): spread sigma 0.431 % at slow and
+0.351 % at fast, replica held over joined +0.076 % and +0.331 %, model
+against transistors 3.9e-5 and 1.2e-5 percentage points.
 
 The same comparison at slow, 1.08 V (`signoff sim signoff/burnish.toml
-spread --corner slow` at commit 0c85b33, the circuit of eb98c73) puts the
+spread --corner slow` at commit 0c85b33, on the circuit before the coded
+band, not run again since) puts the
 transistors' mean at 0.218 % and the model's at 0.269 %, 0.50 standard
 errors apart, with a sigma ratio of 1.17 (doc/datasheet.md, section 6).
 Calibrated at 27 C and held, the master moves by −9.3 % at 0 C and +14.9 %
@@ -322,10 +339,14 @@ analog side raises and lowers the replica by one LSB with up and down, and
 the bench moves the target between tracking steps: steps up and down, a
 master inside the band, both ends of the range, track held low, track edges
 closer than one step, an edge during the search, ok lost and rst_n asserted
-in the middle of a step. In every cycle it checks the step's protocol (en,
-up, down, strobe, done high, hold low, the code and err) and that the gated
-clock runs exactly while the FSM has work, and it checks continuously that
-the clock gate's enable never changes while the clock is high.
+in the middle of a step, and one step from every code 0 to 127. In every
+cycle it checks the step's protocol (en, up, down, band, strobe, done high,
+hold low, the code and err), that band equals the band code of the trim
+code while down is high and is zero otherwise, and that the gated clock
+runs exactly while the FSM has work, and it checks continuously that band
+moves only with down and that the clock gate's enable never changes while
+the clock is high. Trains of track edges 79 to 82 cycles apart check that
+the FSM accepts one step every 81 cycles and drops an edge inside a step.
 tb/burnish_cal_reset_tb.sv counts outputs left unknown after reset with
 unknown or held inputs. flow/run_flow.sh takes the FSM through the stock
 OpenROAD flow on sg13g2_stdcell with the slow and fast views and 5 %
@@ -338,18 +359,19 @@ section 6 are given in the table below.
 
 | Figure | Value |
 |---|---|
-| Cells, cell area | 348, 4405.4 um² (core 10239 um²) |
+| Cells, cell area | 430, 5252.7 um² (core 10239 um²) |
 | Routing violations | 0 |
-| Worst setup and hold slack | 17.502 ns (slow), 0.115 ns (fast) |
-| Power at 1 MHz, 1.2 V, typical: search, after done, one tracking step | 3.012 uW, 0.877 uW, 3.064 uW |
-| Leakage at 1.2 V, 25 C | 55 nW |
+| Worst setup and hold slack | 17.869 ns (slow), 0.104 ns (fast) |
+| Power at 1 MHz, 1.2 V, typical: search, after done, one tracking step | 3.506 uW, 0.935 uW, 3.563 uW |
+| Leakage at 1.2 V, 25 C | 66 nW |
 
 The ±1 code update of the tracking step merges into the next-state logic
-of every trim bit, so the FSM holds 348 cells against 189 before the mode;
-ABC maps for area and the die is 140 um square. With the gate closed 27 of
-its 34 flip-flops see no clock. After done the FSM draws 0.88 uW, 0.73 uA
-at 1.2 V, and with one 80-cycle tracking step a millisecond 0.88 uA,
-against the 1.75 uW that the ungated FSM drew at a uniform activity of 0.2.
+of every trim bit, and the band table and its four registers add 82 cells,
+so the FSM holds 430 cells against 189 before the mode; ABC maps for area
+and the die is 140 um square. With the gate closed most of its flip-flops
+see no clock. After done the FSM draws 0.94 uW, 0.78 uA at 1.2 V, and with
+one 80-cycle tracking step a millisecond 0.95 uA, against the 1.75 uW that
+the ungated FSM drew at a uniform activity of 0.2.
 The quiescent current with the FSM and one tracking step a millisecond is
 given in section 3.7.
 
@@ -359,63 +381,84 @@ A tracking step wakes the replica and the comparator without touching vpg.
 The replica's mirror device conducts all the time, its current steered
 below its cascode to the pin while en is high and to ground otherwise, and
 the comparator's tail takes its gate from a bias leg of its own, vpt
-(doc/failures.md, 9.1). Both cost supply current, 1.25 uA in all. Two
-fingers of about 0.55 % raise and lower the replica, and every switch that
-is off while the pin is read is a PMOS, because off NMOS switches leaked
-into the pin at fast (doc/failures.md, 9.6).
+(doc/failures.md, 9.1). Both cost supply current, 1.25 uA in all. Every
+switch that is off while the pin is read is a PMOS, because off NMOS
+switches leaked into the pin at fast (doc/failures.md, 9.6).
 
-The tracking bench calibrates the whole circuit, steps vref by −3 % or
-+3 % at 200 us, a stand-in for a temperature move because ngspice holds one
-temperature for a run, and raises track eight times, 120 us apart. Its
-rows in the CI run of section 6 are given in the table below (transistors,
-extracted analog blocks).
+The band follows the code. The step reads the pin with the replica raised
+by the up finger (0.21 % at tt) and then lowered by the down base (0.30 %)
+and the band pieces (0.09, 0.18, 0.30 and 0.55 %) that the FSM selects by
+the trim code from the table of rtl/burnish_band.py, which makes the band at
+least 1.25 nominal steps wide at every code. Each finger is one device of
+100 um length (doc/failures.md, 10.2). The up finger exceeds half the
+band's excess by the replica's excess with the branch gates held in the
+search (0.16 % at tt), so the band lies on the search's own window. Over
+the codes that the model's seeds take from 0 to 70 C the half band over
+the step lies between 0.547 and 0.624 at tt, 0.515 and 0.573 at slow and
+0.565 and 0.705 at fast, and no seed at any temperature still moves after
+32 steps (`make model`; doc/datasheet.md, section 12).
 
-| Corner, vref step | Code before, fresh search, after eight steps | Wake-ups (≤ 8) | Largest branch change at a wake (±0.1 %) | Master error at the end (±3 %) | Quiescent current with one step a millisecond |
-|---|---|---|---|---|---|
-| tt, −3 % | 49, 52, 52 | 2 | +0.049 % | +0.29 % | 5.58 uA |
-| tt, +3 % | 49, 45, 46 | 3 | +0.047 % | −0.24 % | 5.84 uA |
-| slow, −3 % | 28, 31, 31 | 2 | +0.047 % | +0.06 % | 5.54 uA |
-| slow, +3 % | 28, 25, 26 | 2 | +0.045 % | −0.47 % | 5.80 uA |
-| fast, −3 % | 78, 82, 82 | 3 | +0.048 % | +0.41 % | 5.86 uA |
-| fast, +3 % | 78, 74, 75 | 3 | +0.046 % | −0.34 % | 6.02 uA |
+The tracking bench starts the whole circuit at a vref offset, calibrates,
+steps vref by 3 to 6 % at 200 us, a stand-in for a temperature move because
+ngspice holds one temperature for a run, raises track 6 to 8 times, 100 us
+apart, and then pulses rst_n, so that the FSM searches again at the new
+vref in the same deck and gives the reference code and master. Each case
+crosses a carry of four or more bits, and the slow case upwards runs among
+the lowest codes that the slow dies use. Its rows in the CI run of section
+6 are given in the table below (transistors, extracted analog blocks).
 
-The quiescent current adds the analog blocks' current after done (4.61 to
-5.03 uA), the charge of one step spread over a millisecond (0.09 to
-0.11 uA) and the FSM's 0.88 uA from the flow's typical power report, so
-only the tt figure is a row; the others use the typical FSM power and are
-given for reference. The vref steps move the master's target by 3 %, and
-with it every current in the core, so the quiescent figure grows with the
-+3 % step.
+| Corner, vref offset and step | Code at the start, after the steps, searched | Wake-ups (≤ 8) | Branch change at a wake (±0.1 %) | Move's overshoot (±0.1 %) | Master error at the end (±3 %) | Quiescent current with one step a millisecond |
+|---|---|---|---|---|---|---|
+| tt, −4 %, −3 % | 53, 57, 57 | 3 | −0.063 % | +0.0002 % | +0.02 % | 5.45 uA |
+| tt, 0, +3 % | 49, 46, 46 | 2 | +0.055 % | −0.0004 % | −0.24 % | 5.92 uA |
+| slow, −3 %, −3 % | 31, 34, 34 | 2 | +0.058 % | +0.0003 % | −0.04 % | 5.47 uA |
+| slow, +12 %, +6 % | 18, 14, 14 | 3 | +0.048 % | −0.0006 % | −0.24 % | 6.64 uA |
+| fast, 0, −3 % | 79, 82, 83 | 3 | +0.053 % | +0.0002 % | +0.41 % | 5.99 uA |
+| fast, +4 %, +3 % | 73, 70, 70 | 2 | +0.050 % | −0.0003 % | −0.30 % | 6.43 uA |
+
+Every case but one ends on the code of the chip's own search. At fast
+with vref −3 % the code rests one below it (row tracking_search, within
+one code, is met; signoff/pending lists the case): the band is placed with
+the held replica's excess at tt, and at fast that excess is 0.33 %. The
+quiescent current adds the analog blocks' current after done, the charge
+of one step spread over a millisecond and the FSM's 0.95 uA from the flow's
+typical power report, so only the tt figures are a row (tracking_iq, 6 uA);
+the others, whose vref offsets raise every current in the core by up to
+19 %, are given for reference. At the fastest step rate that the FSM
+accepts, one step every 81 cycles, the figure at tt is 8.99 uA, and it
+stays within 6 uA up to 1.3 kHz of steps.
 
 The wake bench (`make wake`) holds the searched code with hold low and
-wakes the replica and the comparator for 48 cycles, as a step does. On the
-extracted blocks branch 0 moves by −0.035 % in the worst microsecond after
-the wake and by +0.022 % after the power-down at tt (−0.029 and +0.018 % at
-slow, −0.033 and +0.023 % at fast, `make wake` at commit eb98c73), where
-the blocks before the mode moved it by +11 % and −5 %.
+wakes the replica and the comparator for 48 cycles, as a step does, with
+every band piece moving with down. Its windows start at the en edge. On
+the extracted blocks at tt branch 0 moves by +0.047 % in the worst
+microsecond after the wake and by −0.051 % after the power-down, and by
++0.23 and −0.10 % through a 100 ns average (wake bench at tt, commit
+ad6849d).
 
-The model tracks the code over temperature with the same band decisions:
-calibrated at 27 C, each step compares the settled pin with the replica
-raised and lowered by the drawn finger (its share measured on an operating
-point at each corner), with the same offset, replica and resistor draws as
-the search, and the code follows from 27 C up to 70 C and down to 0 C. The
-largest master error over 0 to 70 C and 2000 seeds is given in the table
-below (`make model` at commit eb98c73; doc/datasheet.md, section 7).
+The model tracks the code over temperature with the same band decisions,
+each finger's share measured on operating points at the corner's code and
+the pieces of each code taken from the FSM's table, with the same offset,
+replica and resistor draws as the search, from 27 C up to 70 C and down to
+0 C. The largest master error over 0 to 70 C and 2000 seeds is given in
+the table below (`make model` at commit ad6849d; doc/datasheet.md,
+section 7).
 
-| Corner | Finger | Searched at each temperature | Searched at 27 C, held | Searched at 27 C, tracked |
-|---|---|---|---|---|
-| tt, 1.2 V | 0.554 % | 1.41 % | 16.48 % | −1.36 % |
-| slow, 1.08 V | 0.543 % | 1.46 % | 16.82 % | −1.51 % |
-| fast, 1.32 V | 0.568 % | 1.33 % | 15.55 % | 1.37 % |
+| Corner | Band, narrowest to widest | Searched at each temperature | Searched at 27 C, held | Searched at 27 C, tracked | Tracked mean less fresh mean, worst |
+|---|---|---|---|---|---|
+| tt, 1.2 V | 0.69 to 1.64 % | 1.45 % | 16.48 % | 1.45 % | +0.092 % |
+| slow, 1.08 V | 0.64 to 1.55 % | 1.78 % | 17.31 % | 1.59 % | −0.144 % |
+| fast, 1.32 V | 0.76 to 1.77 % | −1.47 % | 15.53 % | 1.42 % | +0.334 % |
 
 The tracked master stays inside the specification's 3 % (row
-track_temperature) but above the mode's aim of 1 % (stretch row
-track_temperature_aim, in signoff/pending), because the code moves only
-once the master has left the band of one finger each side, so it lags by
-up to a finger in the direction of travel. The finger lies between half an
-LSB at slow and one LSB at fast (doc/failures.md, 9.7). At slow 37 of the
-model's 18,000 seed and temperature cases, where one LSB is more than twice
-the finger, step back and forth between two codes.
+track_temperature) and within the fresh search's own spread, but above the
+mode's aim of 1 % (stretch row track_temperature_aim, in signoff/pending),
+because quantisation, replica mismatch and comparator offset already
+spread a fresh search over 1.45 % at tt. Rows track_stuck (0 at tt) and
+track_less_fresh (±0.1 % at tt) hold the band's width and place. At slow
+and fast the tracked mean lies 0.14 % below and 0.33 % above a fresh
+search's, where the held replica's excess (0.08 and 0.33 %) departs from
+the 0.16 % of tt that places the band.
 
 ## 4 Layout
 
@@ -433,10 +476,13 @@ LVS reports in the clean-clone CI run of section 6.
 | burnish_core | 5645.0 um² | M1 at the centre of the eight M2 units, dummies at both row ends; the PMOS mirror pair common-centroid (ABBA) on one activ between dummy fingers, its self-cascodes interleaved ABBA ABBA in finger pairs between dummies, in one n-well |
 | burnish_startup | 1076.3 um² | the long reference devices stacked, the three with their gates on vss merged into one gate |
 | burnish_trim | 15591 um² | rppd units common-centroid, one orientation, dummies at the row ends |
-| burnish_dist | 34248 um² | the ten mirror devices in two rows, master under replica at the centre, each branch opposite its partner (0 and 7, 1 and 6, 2 and 5, 3 and 4), dummies at the row ends, one gate orientation; the ten cascodes in a matched row above, master's and replica's at the centre, with the two band fingers either side of it, sources outward; the small PMOS (cascode bias load, tail diode, ground steering, inverters, hold) in a row below the array; the NMOS copy, the bias legs and the pin switch in a row beside; every track that switches in a tracking step kept a static track away from vpg and vbg |
+| burnish_dist | 54055 um² | the ten mirror devices in two rows, master under replica at the centre, each branch opposite its partner (0 and 7, 1 and 6, 2 and 5, 3 and 4), dummies at the row ends, one gate orientation; the ten cascodes in a matched row above, master's and replica's at the centre; the six band fingers of 100 um length two a row in a block of their own over the array, each row's drain tracks between two vdd tracks; the small PMOS (cascode bias load, tail diode, ground steering, inverters, hold) in a row below the array; the NMOS copy, the bias legs and the pin switch in a row beside; every track that switches in a tracking step kept a static track away from vpg and vbg |
 | burnish_comp | 18017 um² | the input pair cross-coupled (ABBA over BAAB) with dummies, in its own n-well tied to the tail; the two rppd loads interleaved ABBA and their 1 pF plates side by side about the axis; the latch routed as mirror pairs about its axis |
 
-The pictures doc/layout_CELL.png are made by `make plots` (layout/plot.py).
+The coded band's finger block over the array, its shielded drain tracks,
+twelve more trunks and the tie columns among the NMOS row's devices grew
+the distribution from 34,248 to 54,055 um² (doc/failures.md, 10.3 and
+10.5). The pictures doc/layout_CELL.png are made by `make plots` (layout/plot.py).
 layout/rules.py checks two kit rules that the sign-off DRC deck leaves out,
 on the same GDS: LU.b (every part of an N+ area outside a well within 20 um
 of a substrate tie) and the wide-metal spacing rules. It prints each
@@ -453,10 +499,12 @@ The project needs `signoff`, the sign-off command installed on the machine.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending. The
 same list also names the part of the plan that is not built yet (the
-analog top drawn as one macro) and the stretch figures still unmet (the
-comparator's offset sigma at fast in the model and the tracked master
-against its 1 % aim), each under a key of the project's own, which no
-configuration judges. Six configurations are run, as listed in the table
+analog top drawn as one macro), the stretch figures still unmet (the
+tracked master against its 1 % aim and the comparator's offset sigma in
+its own configuration), the one tracking case that ends a code short of
+the chip's own search (fast, vref −3 %) and the CI time against its aim of
+30 minutes, each under a key of the project's own, which no configuration
+judges. Six configurations are run, as listed in the table
 below.
 
 | Configuration | Judges | Verdict in the CI run of section 6 |
@@ -466,7 +514,7 @@ below.
 | signoff/burnish_trim.toml | DRC, LVS, extraction and the trim_dnl row of the drawn trim array, and two planted faults | SIGNOFF PASS |
 | signoff/burnish_dist.toml | DRC, LVS, extraction and the branch row (slow, 8 samples) of the drawn distribution from the dist bench, and one planted fault | SIGNOFF PASS |
 | signoff/burnish_comp.toml | DRC, LVS, extraction and the offset row (±1.5 mV, 8 samples at each corner) of the drawn comparator from the search-timed offset bench, with the samples' mean and sigma as stretch rows | SIGNOFF PASS |
-| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the tracking mode on the whole circuit, the model and its tracking over temperature, the FSM's testbenches and flow, and three planted faults | SIGNOFF PASS |
+| signoff/burnish.toml | every row of signoff/burnish.limits.toml (an equal copy of the locked limits) and the project's own rows on the whole circuit, the tracking mode on the whole circuit, the model and its tracking over temperature, the FSM's testbenches and flow, and four planted faults | SIGNOFF PASS |
 
 The planted faults are patches in tests/faults/, applied by signoff to a
 copy, and each must fail its check. They are listed in the table below.
@@ -477,6 +525,7 @@ copy, and each must fail its check. They are listed in the table below.
 | layout_swapped_segments | burnish_trim | the drawing exchanges the stubs of two units of different segments | LVS |
 | logic_early_strobe | burnish | the FSM strobes the comparator on the 15th cycle of a bit | fsm_bench |
 | logic_band_inverted | burnish | a tracking step moves the code up when the master lies below the band and down when above, so the code walks away from target | fsm_bench |
+| logic_band_code | burnish | the band pieces of a step are looked up from the previous step's result instead of the code being read, so at the edge of a band range the lowered replica loses the wrong pieces | fsm_bench |
 | layout_dist_branch_gate | burnish_dist | the drawing contacts branch 5's gate fingers on vpg instead of vbg | LVS |
 | circuit_pin_load | burnish | the top level's estimated wire load on the pin is 50 pF instead of 50 fF, so the pin lags the search, which ends on code 31 (+19.5 %). The model takes the same load, and its pin residual grows from 0.4 to 43 %, but it carries only the last step's residual and ends on code 48 (+0.87 %) | model_agreement |
 
@@ -504,27 +553,26 @@ in the table below. Only `make test` gates anything.
 | `make datasheet SIGNOFF_RUN=... MODEL_RUN=...` | the plots of doc/datasheet.md, from the last sign-off run and `make model`, each plot naming its run as given |
 
 .ci/run installs what is missing, runs `make test` and prints
-signoff/pending. On a clean clone of commit eb98c73 with an empty HOME, on
-an 8-core machine with nothing else running, it took 2,671 s (45 minutes)
+signoff/pending. On a clean clone of commit ad6849d with an empty HOME, on
+an 8-core machine with nothing else running, it took 5,026 s (84 minutes)
 and was green: all six configurations ended SIGNOFF PASS, and
-signoff/pending held the part not built yet and the two unmet stretch
-figures (section 5). The figures of section 3 name this run. Commit
-d5ad323 then changed only the README, the datasheet and its plots, the
-wording of signoff/pending and one row's description, and its clean-clone
-run was green in 2,803 s with every figure of the run of eb98c73. The
-slow spread run and `make crossings` were then run again at commit
-0c85b33 on the same circuit, and only their documents changed. The main
-configuration runs on 5 cores beside the five block configurations, which
-run one after another on the other 3, and each configuration's time is
+signoff/pending held the part not built yet, the unmet stretch figures,
+the one tracking case that ends a code short and the CI time (section 5). The figures of
+section 3 name this run. The machine was of the slower kind: a powerup run
+took 259 s on it, against 109 s in the earlier runs of doc/failures.md,
+section 11, so the same work would take about 35 minutes on the faster
+kind. The aim of 30 minutes is not met (signoff/pending). The main
+configuration runs on 6 cores beside the five block configurations, which
+run one after another on the other 2, and each configuration's time is
 printed in the log. The time went as given in the table below.
 
 | Part | Time |
 |---|---|
-| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM | 89 s |
-| signoff/burnish.toml, rows | 2,318 s |
-| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 263 s |
-| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml | 35 s, 71 s, 341 s |
-| signoff/burnish_dist.toml, burnish_comp.toml | 368 s, 759 s |
+| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM | 222 s |
+| signoff/burnish.toml, rows | 4,335 s |
+| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 469 s |
+| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml | 91 s, 252 s, 868 s |
+| signoff/burnish_dist.toml, burnish_comp.toml | 1,433 s, 1,691 s |
 
 Inside the main configuration's rows, the benches ran as given in the
 table below (start and end from the run folders' times, counted from the
@@ -532,14 +580,29 @@ first run, and the sum of their runs' own times).
 
 | Bench | Runs | From, to | Sum of runs |
 |---|---|---|---|
-| powerup | 41 | 0 to 1,033 s | 4,485 s (109 s a run) |
-| trim_dnl | 30 | 609 to 730 s | 269 s |
-| gmr | 3 | 848 to 898 s | 74 s |
-| model (its block decks beside one powerup run, on up to 3 cores) | 1 | 873 to 1,357 s | 484 s |
-| spread (20 seeds and the nominal run beside the block decks, on 4 cores) | 1 | 900 to 1,884 s | 983 s |
-| tracking (tt, slow and fast, vref −3 and +3 %) | 6 | 1,013 to 2,156 s | 3,507 s (585 s a run) |
-| threshold | 48 | 1,710 to 2,182 s | 1,070 s |
-| dip, pin_open, pin_short | 3, 1, 1 | 2,168 to 2,314 s | 631 s |
+| powerup | 41 | 0 to 2,116 s | 10,637 s (259 s a run) |
+| trim_dnl | 30 | 1,274 to 1,475 s | 567 s |
+| gmr | 3 | 1,729 to 1,809 s | 142 s |
+| model (its block decks beside one powerup run, on up to 3 cores) | 1 | 1,769 to 2,517 s | 747 s |
+| spread (20 seeds and the nominal run beside the block decks, on 4 cores) | 1 | 1,780 to 3,774 s | 1,994 s |
+| tracking (tt, slow and fast, both directions) | 6 | 1,809 to 4,188 s | 7,755 s (1,293 s a run) |
+| threshold | 48 | 3,265 to 4,018 s | 2,364 s |
+| dip, pin_open, pin_short | 3, 1, 1 | 3,990 to 4,328 s | 1,377 s |
+
+The tracking bench's cases now start at vref offsets, so that steps of 3
+to 6 % cross their carries in 3 to 5 codes with 6 to 8 edges, 42 in all,
+and each adds a second search of about 190 us as its reference: 6.7 ms of
+simulated time in six runs against 6.9 ms for the earlier eight edges
+120 us apart, and the separate run at the lowest slow codes was folded
+into the slow case upwards. The runs' own times, with the spread and model
+benches' inner workers and the block configurations, add up to about
+40,000 s of core time, 83 minutes over 8 cores, so the machine is busy for
+nearly the whole run, and less work, not another order, is what would
+shorten CI further:
+the spread, model and pin-load fault each run the model's block decks and
+its clocked offset deck, and the powerup rows take a third of the time.
+The history of earlier CI times and what shortened them is in
+doc/failures.md, section 11.
 
 ## 7 Files
 
