@@ -14,9 +14,11 @@ from burnish_trim import BITS, UNITS
 #------------------------------------------------------------------------------
 # Every finger is one device of 100 um length from vpg. The shares are those
 # of the replica at tt, from an operating point of each finger beside the
-# 42u/14u replica with both drains at 0.4 V. Narrow fingers carry more than
-# their width's share, and more so at fast than at slow, so the pieces are
-# weighted by their simulated shares and not by width.
+# 42u/14u replica with both drains at 0.4 V; the model bench's operating
+# points of the extracted distribution at tt give them within 1 %. Narrow
+# fingers carry more than their width's share, and more so at fast than at
+# slow, so the pieces are weighted by their simulated shares and not by
+# width.
 UP           = 0.2119e-2                                 # 0.5 um
 BASE         = 0.3005e-2                                 # 0.75 um
 PIECES       = (0.0895e-2, 0.1743e-2, 0.3005e-2, 0.5497e-2)  # 0.2, 0.4, 0.75 and 1.5 um

@@ -11,8 +11,8 @@ powers the comparator down, steers the replica's current to ground and
 raises done, with err high when the search ended on either end of the code
 range (a missing or shorted resistor). After done, each rising edge of
 track starts a tracking step that moves the code by one LSB when the master
-has left a band laid on the search's own window and 1.25 nominal steps
-wide at every code, so the current follows the temperature between
+has left a band laid on the search's own window and 1.24 to 1.41 nominal
+steps wide, so the current follows the temperature between
 power-ups.
 
 ## 1 Block diagram
@@ -237,10 +237,10 @@ high in every run, so the injector stays off through the whole search. The
 first carries 1.44 uA or more at code 0, the code that the FSM holds while
 it waits, 1.92 times the rising threshold at worst. The supply bench (code
 searched at one supply end and held at the other, `signoff sim
-signoff/burnish.toml supply --corner tt,slow,fast` at commit eb98c73, on
-the circuit before the coded band, not run again since)
+signoff/burnish.toml supply --corner tt,slow,fast` at commit bfc71db, the
+circuit of ad6849d)
 moves the master by +0.28 and −0.27 % at tt, +0.46 and −0.46 % at slow and
-+0.30 and −0.31 % at fast.
++0.31 and −0.31 % at fast.
 `make crossings` at commit 0c85b33 (doc/crossings.md, the circuit before
 the coded band) calibrates at the
 four corner crossings and from a 1 ms ramp within −0.06 to +0.34 %, err
@@ -318,10 +318,10 @@ well (doc/datasheet.md, sections 5 to 7): spread sigma 0.431 % at slow and
 against transistors 3.9e-5 and 1.2e-5 percentage points.
 
 The same comparison at slow, 1.08 V (`signoff sim signoff/burnish.toml
-spread --corner slow` at commit 0c85b33, on the circuit before the coded
-band, not run again since) puts the
-transistors' mean at 0.218 % and the model's at 0.269 %, 0.50 standard
-errors apart, with a sigma ratio of 1.17 (doc/datasheet.md, section 6).
+spread --corner slow` at commit bfc71db, the circuit of ad6849d, 19
+minutes) puts the transistors' mean at 0.293 % and the model's at
+0.311 %, 0.24 standard errors apart, with a sigma ratio of 0.78
+(doc/datasheet.md, section 6).
 Calibrated at 27 C and held, the master moves by −9.3 % at 0 C and +14.9 %
 at 70 C at tt (model run, doc/datasheet.md, section 7), because the core
 current is PTAT.
@@ -389,7 +389,8 @@ The band follows the code. The step reads the pin with the replica raised
 by the up finger (0.21 % at tt) and then lowered by the down base (0.30 %)
 and the band pieces (0.09, 0.18, 0.30 and 0.55 %) that the FSM selects by
 the trim code from the table of rtl/burnish_band.py, which makes the band at
-least 1.25 nominal steps wide at every code. Each finger is one device of
+least 1.25 nominal steps wide at every code from 6 up (1.24 to 1.32 at
+codes 0 to 5, where the pieces run out). Each finger is one device of
 100 um length (doc/failures.md, 10.2). The up finger exceeds half the
 band's excess by the replica's excess with the branch gates held in the
 search (0.16 % at tt), so the band lies on the search's own window. Over
@@ -431,9 +432,10 @@ stays within 6 uA up to 1.3 kHz of steps.
 The wake bench (`make wake`) holds the searched code with hold low and
 wakes the replica and the comparator for 48 cycles, as a step does, with
 every band piece moving with down. Its windows start at the en edge. On
-the extracted blocks at tt branch 0 moves by +0.047 % in the worst
-microsecond after the wake and by −0.051 % after the power-down, and by
-+0.23 and −0.10 % through a 100 ns average (wake bench at tt, commit
+the extracted blocks branch 0 moves by +0.047 % in the worst microsecond
+after the wake and by −0.051 % after the power-down at tt (+0.046 and
+−0.049 % at slow, +0.044 and −0.049 % at fast), and by at most 0.27 %
+through a 100 ns average (`make wake` at commit bfc71db, the circuit of
 ad6849d).
 
 The model tracks the code over temperature with the same band decisions,
@@ -549,7 +551,7 @@ in the table below. Only `make test` gates anything.
 | `make fine` | powerup at tt, slow and fast at the earlier 10 ns maximum step and trtol 1, against which the benches' 200 ns and trtol 7 must give the same figures |
 | `make plots` | the layout pictures in doc/ |
 | `make flow` | the OpenROAD flow of the FSM into build/flow (also run by `make test`) |
-| `make model` | the model bench at tt, slow and fast into build/model |
+| `make model` | the model bench at tt, slow and fast into build/model; it exits non-zero because the tt row track_less_fresh reads −0.14 % at slow and +0.33 % at fast, where it is no row (section 3.7) |
 | `make datasheet SIGNOFF_RUN=... MODEL_RUN=...` | the plots of doc/datasheet.md, from the last sign-off run and `make model`, each plot naming its run as given |
 
 .ci/run installs what is missing, runs `make test` and prints
