@@ -241,11 +241,11 @@ signoff/burnish.toml supply --corner tt,slow,fast` at commit bfc71db, the
 circuit of ad6849d)
 moves the master by +0.28 and −0.27 % at tt, +0.46 and −0.46 % at slow and
 +0.31 and −0.31 % at fast.
-`make crossings` at commit 0c85b33 (doc/crossings.md, the circuit before
-the coded band) calibrates at the
-four corner crossings and from a 1 ms ramp within −0.06 to +0.34 %, err
-low, with the pin residual at the strobe 0.075 % at worst (fast MOS, 70 C,
-1.08 V).
+The three corner crossings with a 10 us ramp (doc/crossings.md, commit
+81f7876, the circuit of ad6849d) calibrate within +0.04 to +0.34 %, err
+low, with the pin residual at the strobe 0.088 % at worst (fast MOS, 70 C,
+1.08 V); the 1 ms ramp's row there is from commit 0c85b33, before the
+coded band (−0.06 %).
 
 ### 3.4 Block benches
 

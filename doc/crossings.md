@@ -16,19 +16,22 @@ crossings/burnish_crossings.toml and gate nothing.
 
 ## 2 Results
 
-Each figure below comes from one run of `make crossings` at commit
-0c85b33 (the circuit of eb98c73, with the tracking mode), which calls
-`signoff sim crossings/burnish_crossings.toml powerup` at the four
-crossings without mismatch. All five analog blocks are the extracted
+The three crossings with a 10 us ramp come from `signoff sim
+crossings/burnish_crossings.toml powerup --corner slow_bcs,fast_low,fast_wcs`
+at commit 81f7876, the circuit of ad6849d with the coded tracking band.
+The 1 ms ramp's run on that circuit had not ended when this page was
+written, so its row still comes from `make crossings` at commit 0c85b33,
+the circuit of eb98c73 before the coded band. No crossing was run without
+mismatch in any other way. All five analog blocks are the extracted
 layouts; the kit's buffer cells and the top-level wiring are the
-schematic. The run took 21 minutes on two cores.
+schematic.
 
 | Crossing | Code | Master error | Branch error | start | ok | done | Pin residual at the strobe | iq |
 |---|---|---|---|---|---|---|---|---|
-| slow_bcs | 50 | 0.34 % | 0.13 % | 10.2 us | 10.7 us | 177.5 us | 0.054 % | 4.72 uA |
-| fast_low | 78 | 0.04 % | 0.46 % | 4.3 us | 5.0 us | 177.5 us | 0.075 % | 4.87 uA |
-| fast_wcs | 51 | 0.25 % | 0.45 % | 3.8 us | 5.0 us | 177.5 us | 0.051 % | 4.92 uA |
-| tt_ramp1ms | 49 | −0.06 % | 0.21 % | 374.1 us | 500.0 us | 1167.5 us | 0.048 % | 4.73 uA |
+| slow_bcs | 50 | 0.34 % | 0.13 % | 10.2 us | 10.7 us | 177.5 us | 0.062 % | 4.72 uA |
+| fast_low | 78 | 0.04 % | 0.46 % | 4.3 us | 5.0 us | 177.5 us | 0.088 % | 4.92 uA |
+| fast_wcs | 51 | 0.25 % | 0.45 % | 3.8 us | 5.0 us | 177.5 us | 0.064 % | 4.98 uA |
+| tt_ramp1ms (commit 0c85b33) | 49 | −0.06 % | 0.21 % | 374.1 us | 500.0 us | 1167.5 us | 0.048 % | 4.73 uA |
 
 Times count from the start of the supply ramp. From the 1 ms ramp the core
 starts at 374 us, while the supply is near 0.45 V, and done rises 167.5 us
@@ -40,4 +43,4 @@ Every crossing calibrates with err low, each master error lies within the
 1 % residual row, and each pin residual at the strobe lies inside the
 0.1 % that the master error budget allows for settling. fast_low, whose
 residual was 0.19 % with the branch gates joined to vpg during the search,
-now settles to 0.075 %.
+now settles to 0.088 %.
