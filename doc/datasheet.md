@@ -46,7 +46,7 @@ below.
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | clk | input | calibration clock, 1 MHz |
-| rst_n | input | power-on reset, active low, asynchronous |
+| rst_n | input | power-on reset, active low, asynchronous; once the start-up's ok is high (section 5), done rises 162.5 us after the release (162 clk periods after the first rising clk edge that follows it), so done within 250 us of the ramp needs the release in section 3 |
 | track | input | after done, each rising edge starts one tracking step (section 12); at most 1 kHz where the 6 uA quiescent current must hold (1.3 kHz at tt); edges less than 81 clock cycles apart are dropped; tie low where the mode is not used |
 | vref | input | 0.4 V calibration reference |
 | pin | analog | external resistor, 400 kOhm to vss, with up to 5 pF |
@@ -66,11 +66,17 @@ The three corners of every run are tt (1.2 V, 27 C, typical models), slow
 | Supply | 1.08 | 1.2 | 1.32 | V |
 | Temperature | 0 | 27 | 70 | C |
 | Supply ramp | | 10 | | us |
+| rst_n release, from the start of the supply ramp | | 15 | 87.5 | us |
 | Clock | | 1 | | MHz |
 | vref | | 0.4 | | V |
 | External resistor | | 400 | | kOhm |
 | Pin capacitance | | | 5 | pF |
 | Branch output voltage | 0.3 | | vdd − 0.4 | V |
+
+The release of rst_n at 87.5 us at most keeps done within 250 us of the
+start of a 10 us ramp (section 4). It holds where clk rises half a period
+after the release, as in the whole-circuit runs; for any phase of clk, the
+release must come by 87 us.
 
 ## 4 Characteristics
 
@@ -280,9 +286,10 @@ The nominal power-up at tt from the sign-off run is shown below: the
 supply, ok, done, the master current, the trim code and the pin voltage
 (extracted analog blocks). The code shows 127 for a moment while the supply
 is still below the buffers' logic threshold, and 0 from the reset on, while
-the FSM waits for ok. The core starts at 8.7 us and ok rises at 8.7 us; the
-FSM loads code 64 at 17.5 us, strobes the first decision at 48.5 us and
-the last at 144.5 us, and raises done at 177.5 us on code 49.
+the FSM waits for ok. The core starts at 8.7 us and ok rises at 8.7 us;
+rst_n is released at 15 us, and the FSM loads code 64 at 17.5 us, strobes
+the first decision at 48.5 us and the last at 144.5 us, and raises done at
+177.5 us on code 49, 162.5 us after the release.
 
 ![Power-up at tt](datasheet_powerup.png)
 
