@@ -555,41 +555,47 @@ in the table below. Only `make test` gates anything.
 | `make datasheet SIGNOFF_RUN=... MODEL_RUN=...` | the plots of doc/datasheet.md, from the last sign-off run and `make model`, each plot naming its run as given |
 
 .ci/run installs what is missing, runs `make test` and prints
-signoff/pending. On a clean clone of commit ad6849d with an empty HOME, on
-an 8-core machine with nothing else running, it took 5,026 s (84 minutes)
+signoff/pending. On a clean clone of commit 62827be with an empty HOME, on
+an 8-core machine with nothing else running, it took 3,744 s (62 minutes)
 and was green: all six configurations ended SIGNOFF PASS, and
 signoff/pending held the part not built yet, the unmet stretch figures,
-the one tracking case that ends a code short and the CI time (section 5). The figures of
-section 3 name this run. The machine was of the slower kind: a powerup run
-took 259 s on it, against 109 s in the earlier runs of doc/failures.md,
-section 11, so the same work would take about 35 minutes on the faster
-kind. The aim of 30 minutes is not met (signoff/pending). The main
-configuration runs on 6 cores beside the five block configurations, which
-run one after another on the other 2, and each configuration's time is
-printed in the log. The time went as given in the table below.
+the one tracking case that ends a code short and the CI time (section 5).
+Commit 62827be holds the circuit of ad6849d and differs from it in the
+datasheet's text alone, and its run gave every figure of section 3.1 as
+the clean-clone run of ad6849d did, at the precision given there. The
+figures of section 3 name that earlier run, which took 5,026 s (84
+minutes), also green on 8 cores. A powerup run took 163 s in the run of
+62827be, 259 s in that of ad6849d and 109 s in the earlier runs of
+doc/failures.md, section 11, so the machines that ran them differ by more
+than a factor of two in speed. The aim of 30 minutes is not met
+(signoff/pending). The main configuration runs on 6 cores beside the five
+block configurations, which run one after another on the other 2, and each
+configuration's time is printed in the log. The run of 62827be spent its
+time as given in the table below.
 
 | Part | Time |
 |---|---|
-| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM | 222 s |
-| signoff/burnish.toml, rows | 4,335 s |
-| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 469 s |
-| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml | 91 s, 252 s, 868 s |
-| signoff/burnish_dist.toml, burnish_comp.toml | 1,433 s, 1,691 s |
+| layouts, FSM library, Python packages, unit tests, layout/rules.py and the OpenROAD flow of the FSM | 175 s |
+| signoff/burnish.toml, rows | 3,151 s |
+| signoff/burnish.toml, planted faults (the pin-load fault reruns the model bench) | 416 s |
+| signoff/burnish_core.toml, burnish_startup.toml, burnish_trim.toml | 85 s, 143 s, 566 s |
+| signoff/burnish_dist.toml, burnish_comp.toml | 1,044 s, 1,345 s |
 
-Inside the main configuration's rows, the benches ran as given in the
-table below (start and end from the run folders' times, counted from the
-first run, and the sum of their runs' own times).
+Inside the main configuration's rows, the benches of that run went as
+given in the table below (start and end from the file times of the run
+folders, counted from the first run, and the sum of their runs' own
+times, each from its first file to its last).
 
 | Bench | Runs | From, to | Sum of runs |
 |---|---|---|---|
-| powerup | 41 | 0 to 2,116 s | 10,637 s (259 s a run) |
-| trim_dnl | 30 | 1,274 to 1,475 s | 567 s |
-| gmr | 3 | 1,729 to 1,809 s | 142 s |
-| model (its block decks beside one powerup run, on up to 3 cores) | 1 | 1,769 to 2,517 s | 747 s |
-| spread (20 seeds and the nominal run beside the block decks, on 4 cores) | 1 | 1,780 to 3,774 s | 1,994 s |
-| tracking (tt, slow and fast, both directions) | 6 | 1,809 to 4,188 s | 7,755 s (1,293 s a run) |
-| threshold | 48 | 3,265 to 4,018 s | 2,364 s |
-| dip, pin_open, pin_short | 3, 1, 1 | 3,990 to 4,328 s | 1,377 s |
+| powerup | 41 | 0 to 1,373 s | 6,684 s (163 s a run) |
+| trim_dnl | 30 | 777 to 920 s | 382 s |
+| gmr | 3 | 1,083 to 1,133 s | 127 s |
+| model (its block decks beside one powerup run, on up to 3 cores) | 1 | 1,098 to 1,745 s | 646 s |
+| spread (20 seeds and the nominal run beside the block decks, on 4 cores) | 1 | 1,127 to 2,694 s | 1,567 s |
+| tracking (tt, slow and fast, both directions) | 6 | 1,132 to 3,017 s | 6,082 s (1,014 s a run) |
+| threshold | 48 | 2,209 to 2,916 s | 2,042 s |
+| dip, pin_open, pin_short | 3, 1, 1 | 2,893 to 3,145 s | 1,089 s |
 
 The tracking bench's cases now start at vref offsets, so that steps of 3
 to 6 % cross their carries in 3 to 5 codes with 6 to 8 edges, 42 in all,
@@ -598,9 +604,9 @@ simulated time in six runs against 6.9 ms for the earlier eight edges
 120 us apart, and the separate run at the lowest slow codes was folded
 into the slow case upwards. The runs' own times, with the spread and model
 benches' inner workers and the block configurations, add up to about
-40,000 s of core time, 83 minutes over 8 cores, so the machine is busy for
-nearly the whole run, and less work, not another order, is what would
-shorten CI further:
+40,000 s of core time in the run of ad6849d, 83 minutes over 8 cores, so
+the machine is busy for nearly the whole run, and less work, not another
+order, is what would shorten CI further:
 the spread, model and pin-load fault each run the model's block decks and
 its clocked offset deck, and the powerup rows take a third of the time.
 The history of earlier CI times and what shortened them is in
