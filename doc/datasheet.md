@@ -75,8 +75,9 @@ The three corners of every run are tt (1.2 V, 27 C, typical models), slow
 
 The release of rst_n at 87.5 us at most keeps done within 250 us of the
 start of a 10 us ramp (section 4). It holds where clk rises half a period
-after the release, as in the whole-circuit runs; for any phase of clk, the
-release must come by 87 us.
+after the release, as in the whole-circuit runs of the sign-off run of
+commit ad6849d, which release rst_n at 15 us; for any phase of clk, the
+release must come by 87 us, from the FSM's count of clk edges in section 2.
 
 ## 4 Characteristics
 
